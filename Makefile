@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# Makefile    lenbandtrim benches, tests and sign-off
+# ----------------------------------------------------------------------------
+
+CONFIG   := signoff/lenbandtrim.toml
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES  := supply preamp_loop amp2_loop trim channel_ac channel_tran noise temperature
+CORNER   ?= tt
+
+.PHONY: channel test pytest signoff cells $(addprefix bench-,$(BENCHES))
+
+# ----------------------------------------------------------------------------
+# Main job: the whole channel at one corner
+# ----------------------------------------------------------------------------
+
+channel: cells
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done
+
+bench-%: cells
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Generated netlists
+# ----------------------------------------------------------------------------
+
+cells: cells/trim_dac.spice
+
+cells/trim_dac.spice: tools/gen_trim_dac.py
+	python3 tools/gen_trim_dac.py > $@
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: cells
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done

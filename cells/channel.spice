@@ -1,0 +1,27 @@
+* ----------------------------------------------------------------------------
+* channel.spice    one recording channel, top level
+* ----------------------------------------------------------------------------
+* Wires the blocks only, so that a drawn leaf keeps its layout. The preamp
+* and amp2 bring out their OTA output (out) and feedback top (fb) apart, and
+* they are joined here; the loop-gain benches break the loop there.
+* Gain about 46 dB (preamp -100, amp2 -2, so OUT is in phase with IN - REF).
+* Supply 1.7 V to 1.9 V, 0 C to 70 C, about 50 uA.
+
+.include bias.spice
+.include vcm.spice
+.include trim_dac.spice
+.include preamp.spice
+.include amp2.spice
+
+.subckt channel IN REF OUT IBIAS VCOARSE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ BAND VDD VSS
+
+* bias and references
+xbias IBIAS ib_pre ib_amp2 ib_dac VDD VSS bias
+xvcm  vcm VDD VSS vcm
+xdac  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg ib_dac VDD VSS trim_dac
+
+* signal path
+xpre  IN REF vg vcm pre_out pre_out ib_pre VDD VSS preamp
+xamp2 pre_out OUT OUT BAND vcm ib_amp2 VDD VSS amp2
+.ends channel

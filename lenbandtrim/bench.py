@@ -1,0 +1,189 @@
+# ----------------------------------------------------------------------------
+# bench.py    command benches of the channel
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+
+import numpy as np
+
+from lenbandtrim import measure, tone
+from lenbandtrim.curve import TrimError
+from lenbandtrim.measure import Bound, MeasureError
+from lenbandtrim.spice import Corner, Session, SpiceError, bench_deck
+from lenbandtrim.trim import (NOMINAL_CODE, lowcut_at, reference_db, response,
+                              trim)
+
+WIDE_WINDOW = (1e-4, 1000.0)
+WIDE_SWEEP = "ac dec 10 5e-5 2k"
+TEMPERATURES = range(0, 71, 10)
+TRIM_TEMP = 37.0
+
+
+# Every bench trims first and measures at the trimmed code of its own corner
+# and sample. Only figures that the specification's rows read are printed as
+# 'name = value'; all else is a '#' line.
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def note(text):
+    print(f"# {text}")
+
+
+def open_session(corner, name, **deck):
+    return Session(corner, bench_deck(corner, f"lenbandtrim {name}", **deck), name)
+
+
+def sampled(corner):
+    """A mismatch sample bisects; a nominal corner sweeps every code."""
+    return bool(corner.seed)
+
+
+def offset_mv(session):
+    """Output offset from VCM at the present code, from an operating point."""
+    session.run("op")
+    return 1e3 * (session.value("v(OUT)") - session.value("v(xchan.vcm)"))
+
+
+def trimmed(session, corner):
+    code, points, ref_db = trim(session, full=not sampled(corner))
+    values = dict(points)
+    note(f"trimmed code {code}, low cut-off {values[code]:.4g} Hz, "
+         f"reference gain {ref_db:.3f} dB")
+    return code, values, ref_db
+
+
+def wide_lowcut(session, code, ref_db):
+    """Low cut-off over a wider window, for a code outside the trim window."""
+    value = lowcut_at(session, code, ref_db, WIDE_WINDOW, WIDE_SWEEP)
+    if isinstance(value, Bound):
+        raise MeasureError(f"code {code}: low cut-off {value.value} "
+                           f"{WIDE_WINDOW[0]} Hz to {WIDE_WINDOW[1]} Hz")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def bench_trim(corner):
+    with open_session(corner, "trim") as session:
+        code, values, ref_db = trimmed(session, corner)
+        measured = [v for v in values.values() if not isinstance(v, Bound)]
+
+        nominal = values.get(NOMINAL_CODE)
+        if nominal is None or isinstance(nominal, Bound):
+            nominal = wide_lowcut(session, NOMINAL_CODE, ref_db)
+        session.set_code(NOMINAL_CODE)
+        offset_nominal = offset_mv(session)
+        inputs_nominal = operating_point(session)
+        session.set_code(code)
+        offset_trimmed = offset_mv(session)
+        inputs_trimmed = operating_point(session)
+
+    note(f"OTA inputs at code {NOMINAL_CODE}: {inputs_nominal}")
+    note(f"OTA inputs at code {code}: {inputs_trimmed}")
+    figure("lowcut_trimmed_hz", values[code])
+    figure("lowcut_nominal_hz", nominal)
+    figure("lowcut_lowest_hz", min(measured))
+    figure("lowcut_highest_hz", max(measured))
+    figure("offset_nominal_mv", offset_nominal)
+    figure("offset_trimmed_mv", offset_trimmed)
+
+
+def operating_point(session):
+    """DC levels of the preamp OTA inputs and output against VCM (mV)."""
+    vcm = session.value("v(xchan.vcm)")
+    levels = {}
+    for name in ("xchan.xpre.inn", "xchan.xpre.inp", "xchan.pre_out"):
+        levels[name] = f"{1e3 * (session.value(f'v({name})') - vcm):+.2f} mV"
+    return ", ".join(f"{name} {level}" for name, level in levels.items())
+
+
+def bench_noise(corner):
+    with open_session(corner, "noise", noiseless_electrodes=True) as session:
+        code, _, _ = trimmed(session, corner)
+        session.set_code(code)
+        freq, gain = response(session, "ac dec 10 300 3k", "gain.txt")
+        gain_1k = 10 ** (measure.value_at(freq, gain, 1e3) / 20)
+        session.run("noise v(OUT) vin dec 20 1 10k\nsetplot noise1\n"
+                    "wrdata noise.txt onoise_spectrum")
+        freq, density = measure.read_wrdata(session.folder / "noise.txt",
+                                            complex_values=False)
+        output = measure.integrate_noise(freq, density, 1.0, 1e4)
+    note(f"output noise {1e6 * output:.3f} uV rms, gain {gain_1k:.2f} at 1 kHz")
+    figure("noise_uvrms", 1e6 * output / gain_1k)
+
+
+def bench_temperature(corner):
+    with open_session(corner, "temperature") as session:
+        session.set_temp(TRIM_TEMP)
+        code, _, _ = trimmed(session, corner)
+        lowcuts = []
+        for temp in TEMPERATURES:
+            session.set_temp(temp)
+            ref_db = reference_db(session)
+            lowcuts.append(wide_lowcut(session, code, ref_db))
+            note(f"{temp} C: low cut-off {lowcuts[-1]:.4g} Hz")
+    figure("lowcut_min_hz", min(lowcuts))
+    figure("lowcut_max_hz", max(lowcuts))
+
+
+def bench_channel_ac(corner):
+    with open_session(corner, "channel_ac") as session:
+        code, _, _ = trimmed(session, corner)
+        session.set_code(code)
+        freq, spike = response(session, "ac dec 20 0.1 100k", "ac_spike.txt")
+        session.set_band(1)
+        freq_lfp, lfp = response(session, "ac dec 20 0.1 100k", "ac_lfp.txt")
+    note(f"spike-setting peaking {measure.peaking_db(freq, spike, 1e3):.3f} dB "
+         "above the 1 kHz gain")
+    figure("gain_1k_db", measure.value_at(freq, spike, 1e3))
+    figure("highcut_spike_hz", measure.highcut_hz(freq, spike, 1e3))
+    figure("highcut_lfp_hz", measure.highcut_hz(freq_lfp, lfp, 20.0))
+
+
+def bench_channel_tran(corner):
+    with open_session(corner, "channel_tran") as session:
+        code, _, _ = trimmed(session, corner)
+        session.set_code(code)
+        session.run("save OUT el_in\ntran 1u 6m 2m 1u\n"
+                    "wrdata tran.txt v(OUT) v(el_in)")
+        time, (out, source) = measure.read_wrdata(
+            session.folder / "tran.txt", vectors=2, complex_values=False)
+    amplitude_out = tone.amplitude(time, out, 1e3)
+    amplitude_in = tone.amplitude(time, source, 1e3)
+    note(f"tone {1e6 * amplitude_in:.2f} uV in, {1e3 * amplitude_out:.3f} mV out")
+    figure("gain_1k_db", 20 * math.log10(amplitude_out / amplitude_in))
+
+
+BENCHES = {
+    "trim": bench_trim,
+    "noise": bench_noise,
+    "temperature": bench_temperature,
+    "channel_ac": bench_channel_ac,
+    "channel_tran": bench_channel_tran,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m lenbandtrim.bench {{{','.join(BENCHES)}}}",
+              file=sys.stderr)
+        return 2
+    try:
+        corner = Corner()
+        note(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, "
+             f"seed {corner.seed or 'none'}")
+        BENCHES[argv[0]](corner)
+    except (SpiceError, MeasureError, TrimError, KeyError, OSError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,197 @@
+# ----------------------------------------------------------------------------
+# spice.py    channel testbench deck and ngspice session
+# ----------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CHANNEL = ROOT / "cells" / "channel.spice"
+CONDITIONS = ROOT / "benches" / "conditions.spice"
+BITS = 6
+
+
+class SpiceError(RuntimeError):
+    """ngspice failed, or printed something that cannot be trusted."""
+
+
+# ----------------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------------
+
+def read_conditions(path=CONDITIONS):
+    """The .param lines of the shared conditions file, as numbers."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+             "k": 1e3, "meg": 1e6, "g": 1e9}
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+.\deE]+)([a-z]*)\s*$",
+                         line, re.I)
+        if match:
+            name, number, suffix = match.groups()
+            values[name.lower()] = float(number) * scale.get(suffix.lower(), 1)
+        elif re.match(r"\s*\.param", line, re.I):
+            raise SpiceError(f"{path}: cannot read '{line.strip()}'")
+    for name in ("ibias", "vcoarse"):
+        if name not in values:
+            raise SpiceError(f"{path}: no .param {name}")
+    return values
+
+
+class Corner:
+    """The corner that signoff, or the caller, asks for."""
+
+    def __init__(self, name=None, vdd=None, temp=None, header=None,
+                 netlist=None, folder=None):
+        env = os.environ
+        self.name = name or env.get("SIGNOFF_CORNER", "tt")
+        self.vdd = float(vdd if vdd is not None else env["SIGNOFF_VDD"])
+        self.temp = float(temp if temp is not None else env["SIGNOFF_TEMP"])
+        self.header = pathlib.Path(header or env["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(netlist or env["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(folder or env["SIGNOFF_DIR"])
+        self.seed = env.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SpiceError(f"missing {path}")
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def channel_subcircuit():
+    """channel.spice without its .include lines: the netlist that signoff
+    hands over already holds every block."""
+    lines = CHANNEL.read_text().splitlines()
+    return "\n".join(line for line in lines
+                     if not line.lower().startswith(".include"))
+
+
+def bench_deck(corner, title, noiseless_electrodes=False, tone=False):
+    """The channel with the bench around it."""
+    conditions = read_conditions()
+    noisy = " noisy=0" if noiseless_electrodes else ""
+    stimulus = "sin(0 100u 1k)" if tone else ""
+    return f"""* {title}, corner {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+{channel_subcircuit()}
+
+* supply
+vdd VDD 0 {corner.vdd}
+
+* electrodes: 10 kOhm in series with 1 nF parallel 100 MOhm
+vin  el_in  0 dc 0 ac 1 {stimulus}
+cel_in  el_in  el_in_m  1n
+rel_in  el_in  el_in_m  100meg{noisy}
+rser_in el_in_m IN 10k{noisy}
+vref el_ref 0 dc 0
+cel_ref  el_ref  el_ref_m  1n
+rel_ref  el_ref  el_ref_m  100meg{noisy}
+rser_ref el_ref_m REF 10k{noisy}
+
+* bias current with its source resistance, coarse gate voltage
+iib 0 IBIAS {conditions['ibias']:.6g}
+rib IBIAS 0 100meg
+vco vco_src 0 {conditions['vcoarse']:.6g}
+rco vco_src VCOARSE 100
+
+* digital pins through 1 kOhm
+{digital_pins()}
+
+* digitiser load
+cout OUT 0 2.5p
+
+xchan IN REF OUT IBIAS VCOARSE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BAND VDD 0
++ channel
+.end
+"""
+
+
+def digital_pins():
+    pins = [f"TRIM{bit}" for bit in reversed(range(BITS))] + ["BAND"]
+    return "\n".join(f"v{pin.lower()} {pin.lower()}_src 0 dc 0\n"
+                     f"r{pin.lower()} {pin.lower()}_src {pin} 1k"
+                     for pin in pins)
+
+
+# ----------------------------------------------------------------------------
+# Session
+# ----------------------------------------------------------------------------
+
+class Session:
+    """One ngspice process in pipe mode, fed command by command."""
+
+    def __init__(self, corner, deck, name):
+        self.corner = corner
+        self.folder = corner.folder
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text(deck)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.count = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(self.deck)], cwd=self.folder,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.run("")
+
+    def run(self, commands):
+        """Send commands, return what ngspice printed for them."""
+        self.count += 1
+        marker = f"@@done{self.count}"
+        self.process.stdin.write(f"{commands}\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        else:
+            raise SpiceError(f"ngspice ended early; see {self.log.name}")
+        self.log.flush()
+        text = "".join(lines)
+        bad = [line for line in lines if re.search(
+            r"\berror\b|fatal|singular|timestep too small|"
+            r"no convergence|iteration limit|gmin stepping failed|"
+            r"source stepping failed", line, re.I)]
+        if bad:
+            raise SpiceError(f"ngspice: {bad[0].strip()} (see {self.log.name})")
+        return text
+
+    def value(self, expression):
+        """One real number that ngspice prints for an expression."""
+        text = self.run(f"print {expression}")
+        match = re.search(r"=\s*([-+\d.eE]+)\s*$", text.strip())
+        if not match:
+            raise SpiceError(f"cannot read '{expression}' from: {text[-200:]}")
+        return float(match.group(1))
+
+    def set_code(self, code):
+        commands = []
+        for bit in range(BITS):
+            level = self.corner.vdd if code >> bit & 1 else 0.0
+            commands.append(f"alter vtrim{bit} dc = {level}")
+        self.run("\n".join(commands))
+
+    def set_band(self, band):
+        self.run(f"alter vband dc = {self.corner.vdd if band else 0.0}")
+
+    def set_temp(self, temp):
+        self.run(f"option temp={temp}")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

@@ -1,0 +1,101 @@
+# ----------------------------------------------------------------------------
+# trim.py    production trim of the low cut-off
+# ----------------------------------------------------------------------------
+
+import math
+
+from lenbandtrim import measure
+from lenbandtrim.curve import CODES, TARGET_HZ, TrimError, check_curve, pick_code
+from lenbandtrim.measure import Bound
+
+WINDOW = (0.01, 200.0)
+SWEEP = "ac dec 10 0.005 400"
+REFERENCE_CODE = CODES[-1]
+REFERENCE_HZ = 1000.0
+NOMINAL_CODE = 32
+
+
+def response(session, sweep, name):
+    """Gain in dB from the electrode source to OUT over one .ac sweep."""
+    session.run(f"{sweep}\nwrdata {name} v(OUT)")
+    freq, values = measure.read_wrdata(session.folder / name)
+    return freq, measure.gain_db(values)
+
+
+def reference_db(session):
+    """Spike-setting mid-band gain at 1 kHz at code 63, whose low cut-off is
+    the lowest, so that the -3 dB level does not move with the code."""
+    session.set_band(0)
+    session.set_code(REFERENCE_CODE)
+    freq, gain = response(session, "ac dec 10 300 3k", "reference.txt")
+    return float(measure.value_at(freq, gain, REFERENCE_HZ))
+
+
+def lowcut_at(session, code, ref_db, window=WINDOW, sweep=SWEEP):
+    """Low cut-off of one code: Hz, or a Bound outside the window."""
+    session.set_code(code)
+    freq, gain = response(session, sweep, f"ac_code{code:02d}.txt")
+    return measure.lowcut_hz(freq, gain, ref_db, window)
+
+
+def _order(value):
+    """Bounds as numbers, for comparing with the target."""
+    if value is Bound.BELOW:
+        return 0.0
+    if value is Bound.ABOVE:
+        return math.inf
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Searches
+# ----------------------------------------------------------------------------
+
+def sweep(session, ref_db, codes=CODES):
+    """Every code, in order: the curve of the nominal corners."""
+    return [(code, lowcut_at(session, code, ref_db)) for code in codes]
+
+
+def bisect(session, ref_db, target_hz=TARGET_HZ):
+    """The bracket of the target and its two neighbours, found by halving
+    the monotonic curve: about ten codes instead of 64."""
+    known = {}
+
+    def at(code):
+        if code not in known:
+            known[code] = lowcut_at(session, code, ref_db)
+        return _order(known[code])
+
+    low, high = CODES[0], CODES[-1]
+    falling = at(low) > at(high)
+    if (at(low) - target_hz) * (at(high) - target_hz) > 0:
+        raise TrimError(f"codes {low} and {high} do not bracket {target_hz} Hz")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (at(middle) > target_hz) == falling:
+            low = middle
+        else:
+            high = middle
+    run = range(max(low - 1, CODES[0]), min(high + 1, CODES[-1]) + 1)
+    for code in run:
+        at(code)
+    return [(code, known[code]) for code in run]
+
+
+def write_curve(path, points):
+    lines = ["# code  low cut-off (Hz), or a bound of the window "
+             f"{WINDOW[0]} Hz to {WINDOW[1]} Hz"]
+    for code, value in points:
+        text = value.value if isinstance(value, Bound) else f"{value:.6e}"
+        lines.append(f"{code:2d} {text}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def trim(session, full=True):
+    """Trimmed code, the checked curve, and the reference gain."""
+    ref_db = reference_db(session)
+    points = sweep(session, ref_db) if full else bisect(session, ref_db)
+    write_curve(session.folder / "curve.txt", points)
+    codes = CODES if full else None
+    points = check_curve(points, codes=codes)
+    return pick_code(points), points, ref_db

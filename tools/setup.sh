@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# setup.sh    installs what the benches and tests need
+# ----------------------------------------------------------------------------
+set -euo pipefail
+
+# Debian packages
+if [ "$(id -u)" = 0 ]; then
+  apt-get update -qq
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make patch rsync >/dev/null
+fi
+
+# Python packages
+python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# Tools and kit that come with the machine, not from a registry
+missing=0
+for tool in ngspice signoff; do
+  if ! command -v "$tool" >/dev/null; then
+    echo "setup: $tool is not on PATH" >&2
+    missing=1
+  fi
+done
+if [ ! -f "${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" ]; then
+  echo "setup: the sky130A kit is not under PDK_ROOT" >&2
+  missing=1
+fi
+exit $missing
