@@ -26,10 +26,13 @@ bench-%: cells
 # Generated netlists
 # ----------------------------------------------------------------------------
 
-cells: cells/trim_dac.spice
+cells: cells/trim_dac.spice cells/vcm.spice
 
 cells/trim_dac.spice: tools/gen_trim_dac.py
 	python3 tools/gen_trim_dac.py > $@
+
+cells/vcm.spice: tools/gen_vcm.py
+	python3 tools/gen_vcm.py > $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,4 +1,6 @@
-* amp2_loop.sp    amp2 loop gain at the out/fb split, both settings
+amp2 loop gain at the out/fb split, spike and field-potential settings
+* ----------------------------------------------------------------------------
+* amp2_loop.sp    amp2 loop gain, both settings
 * ----------------------------------------------------------------------------
 * Conditions: VDD = {vdd}; IBIAS 1 uA from a current source with 100 MOhm in
 * parallel, through the bias block; the vcm block; BAND from 0 V or {vdd}
@@ -9,18 +11,18 @@
 * The loop is broken between the OTA output (out) and the feedback network
 * (fb) by Tian's method: a series voltage probe and a shunt current probe,
 * each driven alone, so that the loading on both sides of the break counts.
-* With Tv = -v(out)/v(fb) from the voltage run and Ti = i(it)/i(fb side) - 1
-* from the current run, T = (Tv Ti - 1)/(Tv + Ti + 2), and the closed loop
-* goes as 1/(1 + T). T is written as frequency, real, imaginary to
+* The voltage run gives Tv = -v(out)/v(fb). The current run injects 1 A into
+* out, of which i flows on through vt into fb, and gives Ti = (1 - i)/i.
+* Then T = (Tv Ti - 1)/(Tv + Ti + 2), and the closed loop goes as 1/(1 + T). T is written as frequency, real, imaginary to
 * loop_spike.txt (BAND = 0) and loop_lfp.txt (BAND = 1) in the run folder.
 * Each file is written only after the operating point has been checked:
 * the summing node within 20 mV of vcm and vcm within 20 mV of VDD/2.
 
-* supply and bias
+* supply and bias, the sinks for the preamp and the DAC returned to VDD
 vdd       VDD      0        {vdd}
 iibias    VDD      IBIAS    1u
 ribias    VDD      IBIAS    100meg
-xbias     IBIAS    ib_pre   ib_amp2  ib_dac VDD 0 bias
+xbias     IBIAS    VDD      ib_amp2  VDD    VDD 0 bias
 xvcm      vcm      VDD      0        vcm
 
 * preamp output stand-in
@@ -44,8 +46,6 @@ it        0        out      dc 0 ac 0
 .include ../cells/amp2.spice
 
 .control
-set num_threads=1
-
 * ------------------------------------------------------------------
 * spike setting
 * ------------------------------------------------------------------

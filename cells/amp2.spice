@@ -53,37 +53,38 @@ xr2_seg9  r2_9     fb       VSS sky130_fd_pr__res_high_po_0p35 l=2009
 xcs       sum  fb   sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2
 
 * Clfp, 15 x 1.82 pF = 27.3 pF: bottom plate on the output side
-xclfp_00   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_01   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_02   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_03   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_04   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_05   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_06   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_07   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_08   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_09   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_10   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_11   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_12   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_13   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_14   clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_00  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_01  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_02  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_03  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_04  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_05  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_06  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_07  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_08  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_09  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_10  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_11  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_12  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_13  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xclfp_14  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * series gates, on in the field-potential setting: 4 kOhm at slow, so the
-* poles they make with the plate and summing-node capacitance stay above
-* 30 MHz
+* pole with the 0.8 pF bottom plate stays above 40 MHz; lvt PMOS because
+* pfet_01v8 barely conducts at mid-supply and 1.7 V
 xsw_sum_n  sum      band_p clfp_top VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw_sum_p  sum      band_n clfp_top VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw_out_n  fb       band_p clfp_bot VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsw_out_p  fb       band_n clfp_bot VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* hold switches, on in the spike setting: both plates to vcm, minimum size
+* hold switches, on in the spike setting: both plates to vcm, minimum size,
+* they carry no signal
 xhold_top_n clfp_top band_n vcm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_top_p clfp_top band_p vcm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_bot_n clfp_bot band_n vcm VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_bot_p clfp_bot band_p vcm VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* BAND buffer on the block's own supply
+* BAND buffer on the block's own supply: band_p follows BAND
 xinv1_n   band_n BAND   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv1_p   band_n BAND   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinv2_n   band_p band_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
