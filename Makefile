@@ -7,8 +7,10 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES  := supply preamp_loop amp2_loop trim channel_ac channel_tran noise temperature
 CORNER   ?= tt
+SEGMENTS ?= 20
+RESISTORS ?= r1,r2
 
-.PHONY: channel test pytest signoff cells $(addprefix bench-,$(BENCHES))
+.PHONY: channel test pytest signoff cells segments $(addprefix bench-,$(BENCHES))
 
 # ----------------------------------------------------------------------------
 # Main job: the whole channel at one corner
@@ -21,6 +23,10 @@ channel: cells
 
 bench-%: cells
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# amp2 with R1 and R2 in $(SEGMENTS) segments against cells/amp2.spice
+segments: cells
+	python3 tools/segment_variant.py --segments $(SEGMENTS) --resistors $(RESISTORS) --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Generated netlists

@@ -63,85 +63,113 @@ block is extracted.
 3 Performance
 =============
 
-The figures below come from the schematic. Phase margins come from
-benches/amp2_loop.sp run by ``signoff sim signoff/lenbandtrim.toml amp2_loop
---corner C``, with the margin read from loop_spike.txt and loop_lfp.txt by
-``python3 -m lenbandtrim.loop``. The closed-loop figures come from a scratch
-.ac deck of amp2 alone (in driven by a voltage source, out and fb joined,
-the bias and vcm blocks, 2.5 pF on OUT); the spike cut-off is referred to
-the gain at 1 kHz and the field-potential cut-off to the gain at 20 Hz.
-Currents come from an operating point of the same circuit with amp2 and
-vcm on separate supplies.
+Every figure below comes from the schematic. Two benches make them, each run
+by ``signoff sim signoff/lenbandtrim.toml BENCH --corner C`` at C = slow, tt
+and fast:
 
-===============================  ========  ========  ========  ===========
-Figure                           slow      tt        fast      Limit
-===============================  ========  ========  ========  ===========
-Phase margin, spike (deg)        96.1      94.1      91.7
-Phase margin, field pot. (deg)   84.4      82.2      78.6      55 or more
-Crossover, spike (MHz)           0.62      0.67      0.71
-Crossover, field pot. (MHz)      0.77      0.83      0.88
-Gain at 1 kHz, spike (dB)        5.99      6.00      6.00
-High cut-off, spike (kHz)        12.0      14.3      17.4      10 to 20
-High cut-off, field pot. (Hz)    235       287       358       200 to 400
-Peaking, spike (dB)              0         0         0         under 0.5
-amp2 supply current (uA)         10.9      11.1      11.2      15 budget
-vcm (V)                          0.850     0.900     0.950     VDD/2
-vcm divider current (uA)         1.74      2.00      2.34
-===============================  ========  ========  ========  ===========
+- benches/amp2_loop.sp (amp2_loop) breaks the loop at the out/fb split. Its
+  post step ``python3 -m lenbandtrim.loop`` writes the phase margin and the
+  crossover of each setting to post.log.
+- benches/amp2_block.sp (amp2_block) is amp2 alone with the bias and vcm
+  blocks, out and fb joined, 2.5 pF on OUT, in driven through 5 MOhm from a
+  source at VDD/2, and BAND through 1 kOhm. It prints the gain from the in
+  pin to OUT at 1 kHz (amp2_gain_db), the spike high cut-off relative to
+  that gain (amp2_highcut_spike_hz), the field-potential high cut-off
+  relative to the gain at 20 Hz (amp2_highcut_lfp_hz), the peaking of the
+  spike setting above 1 kHz (amp2_peaking_db), and the currents of amp2's
+  and vcm's own supply sources (amp2_idd_ua, vcm_idd_ua) with vcm (vcm_v).
+
+===============================  ========  ========  ========  ===========  ===========
+Figure                           slow      tt        fast      Limit        Bench
+===============================  ========  ========  ========  ===========  ===========
+Phase margin, spike (deg)        96.1      94.1      91.7                   amp2_loop
+Phase margin, field pot. (deg)   84.4      82.2      78.6      55 or more   amp2_loop
+Crossover, spike (MHz)           0.62      0.67      0.71                   amp2_loop
+Crossover, field pot. (MHz)      0.77      0.83      0.88                   amp2_loop
+Gain at 1 kHz, spike (dB)        5.99      6.00      6.00                   amp2_block
+High cut-off, spike (kHz)        12.0      14.3      17.4      10 to 20     amp2_block
+High cut-off, field pot. (Hz)    235       287       358       200 to 400   amp2_block
+Peaking, spike (dB)              0         0         0         under 0.5    amp2_block
+amp2 supply current (uA)         10.9      11.1      11.2      15 budget    amp2_block
+vcm (V)                          0.850     0.900     0.950     VDD/2        amp2_block
+vcm divider current (uA)         1.74      2.00      2.34                   amp2_block
+===============================  ========  ========  ========  ===========  ===========
 
 The limits on the high cut-off apply to the whole channel, whose preamp
-lowers the spike figure a little further. In both settings the loop bench
-finds the summing node within 0.1 mV of vcm at every corner. The gain margin
-is about 30 dB. With the loop bench at fast process, 70 C and 1.7 V the
-margins are 91.7 deg and 78.4 deg, and at slow process, 0 C and 1.9 V they
-are 96.0 deg and 85.3 deg (scratch copies of the bench). A transient at tt
-that switched BAND in and out under a 1 kHz input moved vcm by 0.1 mV.
+lowers the spike figure a little further. Both benches check the operating
+point of each setting before they measure, and their run.log shows the
+summing node within 0.1 mV of vcm at every corner. The gain margin, read
+from loop_spike.txt and loop_lfp.txt of the same amp2_loop runs where the
+phase of the loop gain has turned by 180 deg, is 31 dB to 33 dB. amp2_loop
+at fast process and 70 C with VDD at 1.7 V (``--corner fast --at vdd=1.7``)
+gives margins of 91.7 deg (spike) and 78.4 deg (field potential), and at
+slow process and 0 C with VDD at 1.9 V (``--corner slow --at vdd=1.9``)
+96.0 deg and 85.3 deg (schematic).
 
-The OTA alone, in unity feedback with 3 pF, has an open-loop gain of 80 dB
-and a unity-gain frequency of 0.78 MHz (slow), 0.84 MHz (tt) and 0.88 MHz
-(fast), from a scratch open-loop deck.
+Two results have no bench in the project; they come from scratch decks on
+the schematic that were not kept. A transient at tt that switched BAND in
+and out under a 1 kHz input moved vcm by 0.1 mV. The OTA alone, in unity
+feedback with 3 pF, has an open-loop gain of 80 dB and a unity-gain
+frequency of 0.78 MHz (slow), 0.84 MHz (tt) and 0.88 MHz (fast).
 
-4 Segmentation of R2
-====================
+4 Segmentation of R1 and R2
+===========================
 
 R2 as a line of 20 MOhm and 0.70 pF to the substrate passes current ahead of
-a lumped resistor, which acts as about -0.12 pF across Cs near 14 kHz. The
-scratch closed-loop deck was run with R2 in 1, 10 and 20 segments of the same
-total length, and the results are listed below.
+a lumped resistor, which acts as about -0.12 pF across Cs near 14 kHz.
+tools/segment_variant.py writes a variant of cells/amp2.spice into
+build/variants/ with R1 and R2, or one of them, redrawn as N equal segments
+of the same total resistance at typical, and runs benches/amp2_block.sp with
+plain ngspice on the cell and on the variant at each corner asked for. The
+table below comes from two of its runs (schematic):
 
-=================  ========  ========  ========
-R2 segments        slow      tt        fast
-=================  ========  ========  ========
-1, spike (kHz)     9.57      11.65     14.55
-10, spike (kHz)    12.02     14.30     17.38
-20, spike (kHz)    12.05     14.33     17.40
-10, field (Hz)     235.5     286.5     357.9
-20, field (Hz)     235.5     286.5     357.9
-=================  ========  ========  ========
+- ``make segments CORNER=tt,slow,fast``, that is ``python3
+  tools/segment_variant.py --segments 20 --corner tt,slow,fast``: R1 and R2
+  in 20 segments each;
+- ``make segments SEGMENTS=1 RESISTORS=r2 CORNER=tt,slow,fast``: R2 as one
+  lumped segment, R1 as in the cell.
 
-Ten segments are within 0.2 % of twenty, so ten are kept. A single lumped
-resistor would read 19 % low.
+Its figures for the cell itself are those of amp2_block above.
+
+==============================  ========  ========  ========
+R1 and R2 segments              slow      tt        fast
+==============================  ========  ========  ========
+10 and 1, spike (kHz)           9.57      11.65     14.55
+10 and 10, spike (kHz)          12.02     14.30     17.38
+20 and 20, spike (kHz)          12.05     14.33     17.40
+10 and 1, field (Hz)            234.4     285.4     356.6
+10 and 10, field (Hz)           235.5     286.5     357.9
+20 and 20, field (Hz)           235.5     286.5     357.9
+==============================  ========  ========  ========
+
+Ten segments read 0.16 % to 0.21 % below twenty, so ten are kept. A single
+lumped R2 reads 16 % to 20 % low.
 
 5 Noise
 =======
 
-A scratch .noise run at tt (spike setting, output at OUT, 1 Hz to 10 kHz)
-lists every segment of R1 and R2 among the contributors, with thermal noise
-only. The combined model's res_high_po is built from plain resistors, which
-ngspice treats as noisy; the card with isnoisy = 0 is commented out in the
-kit. The contributions at OUT are listed below, with their value referred to
-the channel input by the channel gain of 200.
+amp2_block also runs .noise in the spike setting, output at OUT, 1 Hz to
+10 kHz, with in driven from 1 Ohm and the stand-in made noiseless: in band
+the preamp holds its output with its loop, so amp2 works at its largest
+noise gain of 3. It prints the total (amp2_noise_out_uv) and the groups
+below (amp2_noise_r1_uv, amp2_noise_r2_uv, amp2_noise_mirror_uv,
+amp2_noise_pair_uv, amp2_noise_vcm_uv). Every segment of R1 and R2 makes
+thermal noise only. The combined model's res_high_po is built from plain
+resistors, which ngspice treats as noisy; the card with isnoisy = 0 is
+commented out in the kit. The last column refers the typical figure to the
+channel input by the channel gain of 200 (schematic, amp2_block at each
+corner).
 
-=======================  ===========  ==================
-Source                   At OUT (uV)  At the input (uV)
-=======================  ===========  ==================
-R1, ten segments         76.1         0.38
-R2, ten segments         53.9         0.27
-NMOS mirror (flicker)    86.4         0.43
-Input pair               42.5         0.21
-vcm divider              16.4         0.08
-Total                    135.0        0.68
-=======================  ===========  ==================
+=======================  ========  ========  ========  ==================
+Source, at OUT (uV)      slow      tt        fast      tt at input (uV)
+=======================  ========  ========  ========  ==================
+R1, ten segments         74.0      76.1      78.8      0.38
+R2, ten segments         52.5      53.9      55.8      0.27
+NMOS mirror (flicker)    85.5      86.4      87.5      0.43
+Input pair               41.6      42.5      43.8      0.21
+vcm divider              15.8      16.4      17.2      0.08
+Total, every source      132.4     135.0     138.5     0.68
+=======================  ========  ========  ========  ==================
 
 The total is above the plan's 0.5 uV for amp2, but adds only 0.07 uV to a
 channel total of about 3.5 uV.
@@ -152,8 +180,10 @@ channel total of about 3.5 uV.
 tests/faults/clfp_single_plate.patch switches Clfp on the summing-node plate
 only and wires its other plate to fb, so that in the spike setting the hold
 switch puts 27.3 pF from OUT to vcm. The fault is not caught by
-amp2_phase_margin. With the patch applied to a copy of the project, the loop
-bench gives the results below (scratch copies of the bench, schematic).
+amp2_phase_margin. The figures below come from ``signoff sim
+signoff/lenbandtrim.toml amp2_loop amp2_block --corner tt,slow,fast`` in a
+copy of the project with the patch applied (schematic): the margins from
+amp2_loop's post.log, the cut-off and peaking from amp2_block.
 
 =================================  ========  ========  ========
 Figure, with the fault             slow      tt        fast
@@ -166,9 +196,10 @@ Peaking, spike (dB)                7.7       7.0       6.4
 
 The second stage drives the extra load without losing margin. Clfp in
 series with the vcm decoupling adds about 18 pF, which moves the output pole
-to about 1 MHz, still above the spike crossover of 0.44 MHz at tt. Part of
-OUT also returns through vcm to the non-inverting input. This positive
-feedback lowers the net feedback near 17 kHz, so the closed-loop response
-peaks and its cut-off moves far outside 10 kHz to 20 kHz, while the loop gain
-stays large there and the margin at crossover does not fall. The fault is therefore
-caught by highcut_spike at every corner and not by amp2_phase_margin.
+to about 1 MHz, still above the spike crossover of 0.44 MHz at tt (amp2_loop
+with the patch). Part of OUT also returns through vcm to the non-inverting
+input. This positive feedback lowers the net feedback near 17 kHz, so the
+closed-loop response peaks and its cut-off moves far outside 10 kHz to
+20 kHz, while the loop gain stays large there and the margin at crossover
+does not fall. The fault is therefore caught by highcut_spike at every
+corner and not by amp2_phase_margin.

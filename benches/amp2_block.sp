@@ -1,0 +1,168 @@
+lenbandtrim amp2 block run, closed loop in both settings
+* ----------------------------------------------------------------------------
+* amp2_block.sp    amp2 closed-loop response, current and noise
+* ----------------------------------------------------------------------------
+* Conditions: VDD = {vdd} from three sources of that level, so that amp2 and
+* vcm each draw from their own; IBIAS {ibias} from a current source with
+* 100 MOhm in parallel, through the bias block; the vcm block; BAND from 0 V
+* or {vdd} through 1 kOhm; 2.5 pF on OUT, with out and fb joined as in the
+* channel. in is driven through 5 MOhm from a source at VDD/2, the stand-in
+* for the preamp output that amp2_loop uses.
+*
+* The gain is taken from the in pin to OUT, so the stand-in's resistance sets
+* the operating point but none of the .ac figures. amp2_highcut_spike_hz is
+* where that gain falls 3 dB below its value at 1 kHz (amp2_gain_db),
+* amp2_highcut_lfp_hz 3 dB below its value at 20 Hz. amp2_peaking_db is the
+* highest gain of the spike setting from the 1 kHz point to 1 MHz, less the
+* gain at 1 kHz. amp2_idd_ua and vcm_idd_ua are the currents of amp2's and
+* vcm's own sources in the spike setting. amp2_noise_*_uv is the output
+* noise from 1 Hz to 10 kHz in the spike setting, in all and by group, with
+* the stand-in at 1 Ohm and noiseless: in band the preamp holds its output
+* with its loop, so amp2 sees a noise gain of 3, its worst.
+* Each setting is checked first: vcm within 20 mV of VDD/2, the summing node
+* and OUT within 20 mV of vcm, and the switch drive band_p at its rail.
+
+.include conditions.spice
+
+* supplies: bias and bench sources, amp2, vcm
+vdd       VDD      0        {vdd}
+vdd_amp2  vdd_amp2 0        {vdd}
+vdd_vcm   vdd_vcm  0        {vdd}
+
+* bias, the sinks for the preamp and the DAC returned to VDD
+iibias    VDD      IBIAS    {ibias}
+ribias    VDD      IBIAS    100meg
+xbias     IBIAS    VDD      ib_amp2  VDD    VDD 0 bias
+xvcm      vcm      vdd_vcm  0        vcm
+
+* preamp output stand-in, noiseless
+vpre      pre_dc   0        dc {vdd/2} ac 1
+rpre      pre_dc   in       5meg noisy=0
+
+* band select through the pin's source impedance
+vband     band_src 0        0
+rband     band_src BAND     1k
+
+* device under test, out and fb joined
+xamp      in       OUT      OUT      BAND vcm ib_amp2 vdd_amp2 0 amp2
+cload     OUT      0        2.5p
+
+.include ../cells/bias.spice
+.include ../cells/vcm.spice
+.include ../cells/amp2.spice
+
+.control
+* segments of R1 and R2 (cells/amp2.spice) and of each half of the vcm
+* divider (tools/gen_vcm.py), for the noise groups
+set r1_segments = 10
+set r2_segments = 10
+set vcm_segments = 4
+
+* ------------------------------------------------------------------
+* spike setting
+* ------------------------------------------------------------------
+op
+let supply = v(VDD)
+set supply_volts = $&supply
+let vcm_error = abs(v(vcm) - v(VDD)/2)
+let sum_error = abs(v(xamp.sum) - v(vcm))
+let out_error = abs(v(OUT) - v(vcm))
+let band_error = abs(v(xamp.band_p))
+echo "spike setting: vcm $&v(vcm) V, summing node $&v(xamp.sum) V, OUT $&v(OUT) V, band_p $&v(xamp.band_p) V"
+if (vcm_error > 0.02) or (sum_error > 0.02) or (out_error > 0.02) or (band_error > 0.05)
+  echo "operating point check failed in the spike setting"
+  quit 1
+end
+let idd_amp2 = -i(vdd_amp2) * 1e6
+let idd_vcm = -i(vdd_vcm) * 1e6
+let vcm_level = v(vcm)
+echo "amp2_idd_ua = $&idd_amp2"
+echo "vcm_idd_ua = $&idd_vcm"
+echo "vcm_v = $&vcm_level"
+
+ac dec 100 1 1meg
+let gain_db = db(v(OUT) / v(in))
+meas ac gain_1k find gain_db at=1k
+let limit = gain_1k - 3
+meas ac cut_spike when gain_db=$&limit fall=last
+meas ac gain_top max gain_db from=999 to=1meg
+let peaking = gain_top - gain_1k
+echo "amp2_gain_db = $&gain_1k"
+echo "amp2_highcut_spike_hz = $&cut_spike"
+echo "amp2_peaking_db = $&peaking"
+
+* ------------------------------------------------------------------
+* field-potential setting
+* ------------------------------------------------------------------
+alter vband dc = $supply_volts
+op
+let vcm_error = abs(v(vcm) - v(VDD)/2)
+let sum_error = abs(v(xamp.sum) - v(vcm))
+let out_error = abs(v(OUT) - v(vcm))
+let band_error = abs(v(xamp.band_p) - v(VDD))
+echo "field-potential setting: vcm $&v(vcm) V, summing node $&v(xamp.sum) V, OUT $&v(OUT) V, band_p $&v(xamp.band_p) V"
+if (vcm_error > 0.02) or (sum_error > 0.02) or (out_error > 0.02) or (band_error > 0.05)
+  echo "operating point check failed in the field-potential setting"
+  quit 1
+end
+
+ac dec 100 1 1meg
+let gain_db = db(v(OUT) / v(in))
+meas ac gain_20 find gain_db at=20
+let limit = gain_20 - 3
+meas ac cut_lfp when gain_db=$&limit fall=last
+echo "amp2_highcut_lfp_hz = $&cut_lfp"
+
+* ------------------------------------------------------------------
+* output noise, spike setting, in driven from 1 Ohm
+* ------------------------------------------------------------------
+alter vband dc = 0
+alter rpre resistance = 1
+noise v(OUT) vpre dec 20 1 10k 1
+* the integrated noise is now the current plot
+
+* R1 and R2: body and head of every segment
+let r1_sq = 0
+let seg = 0
+while seg < $r1_segments
+  set k = "$&seg"
+  let r1_sq = r1_sq + onoise_total_r.xamp.xr1_seg{$k}.x0.rbody^2 + onoise_total_r.xamp.xr1_seg{$k}.x0.rhead^2
+  let seg = seg + 1
+end
+let r2_sq = 0
+let seg = 0
+while seg < $r2_segments
+  set k = "$&seg"
+  let r2_sq = r2_sq + onoise_total_r.xamp.xr2_seg{$k}.x0.rbody^2 + onoise_total_r.xamp.xr2_seg{$k}.x0.rhead^2
+  let seg = seg + 1
+end
+
+* vcm divider: both halves
+let vcm_sq = 0
+let seg = 0
+while seg < $vcm_segments
+  set k = "$&seg"
+  let vcm_sq = vcm_sq + onoise_total_r.xvcm.xr_upper_{$k}.x0.rbody^2 + onoise_total_r.xvcm.xr_upper_{$k}.x0.rhead^2
+  let vcm_sq = vcm_sq + onoise_total_r.xvcm.xr_lower_{$k}.x0.rbody^2 + onoise_total_r.xvcm.xr_lower_{$k}.x0.rhead^2
+  let seg = seg + 1
+end
+
+* OTA: NMOS mirror and input pair
+let mirror_sq = onoise_total.m.xamp.xota.xmirror_a.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xamp.xota.xmirror_b.msky130_fd_pr__nfet_01v8^2
+let pair_sq = onoise_total.m.xamp.xota.xpair_a.msky130_fd_pr__pfet_01v8_lvt^2 + onoise_total.m.xamp.xota.xpair_b.msky130_fd_pr__pfet_01v8_lvt^2
+
+let noise_out = onoise_total * 1e6
+let noise_r1 = sqrt(r1_sq) * 1e6
+let noise_r2 = sqrt(r2_sq) * 1e6
+let noise_mirror = sqrt(mirror_sq) * 1e6
+let noise_pair = sqrt(pair_sq) * 1e6
+let noise_vcm = sqrt(vcm_sq) * 1e6
+echo "amp2_noise_out_uv = $&noise_out"
+echo "amp2_noise_r1_uv = $&noise_r1"
+echo "amp2_noise_r2_uv = $&noise_r2"
+echo "amp2_noise_mirror_uv = $&noise_mirror"
+echo "amp2_noise_pair_uv = $&noise_pair"
+echo "amp2_noise_vcm_uv = $&noise_vcm"
+.endc
+
+.end
