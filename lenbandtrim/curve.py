@@ -10,6 +10,12 @@ from lenbandtrim.measure import Bound
 CODES = range(64)
 TARGET_HZ = 1.6
 
+# Where junction leakage shunts the pseudo-resistor, the curve flattens and
+# neighbouring codes differ by less than the low cut-off can be read (0.1 %
+# at 10 points a decade). A step back smaller than this share is taken as
+# flat, not as a reversal.
+RESOLUTION = 0.005
+
 
 class TrimError(ValueError):
     pass
@@ -108,12 +114,13 @@ def check_curve(points, codes=None, target_hz=TARGET_HZ):
         if isinstance(value, Bound):
             raise TrimError(f"code {code}: bound '{value.value}' inside the curve")
 
-    # monotonic, in either direction
+    # monotonic, in either direction, flat within the resolution
     values = [points[i][1] for i in measured]
     steps = [b - a for a, b in zip(values, values[1:])]
-    falling = _direction(head, tail, steps)
+    falling = _direction(head, tail, values)
     for i, step in enumerate(steps):
-        if (step < 0) != falling:
+        backwards = step > 0 if falling else step < 0
+        if backwards and abs(step) > RESOLUTION * max(values[i], values[i + 1]):
             code = points[measured[i + 1]][0]
             raise TrimError(f"curve not monotonic at code {code}: "
                             f"{values[i]:g} Hz then {values[i + 1]:g} Hz")
@@ -133,10 +140,10 @@ def check_curve(points, codes=None, target_hz=TARGET_HZ):
     return points
 
 
-def _direction(head, tail, steps):
+def _direction(head, tail, values):
     """True for a curve falling with code."""
-    if steps:
-        return steps[0] < 0
+    if len(values) > 1 and values[-1] != values[0]:
+        return values[-1] < values[0]
     if head:
         return head[0][1] is Bound.ABOVE
     if tail:

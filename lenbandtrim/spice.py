@@ -154,10 +154,11 @@ class Session:
             raise SpiceError(f"ngspice ended early; see {self.log.name}")
         self.log.flush()
         text = "".join(lines)
+        # gmin and source stepping may report a failed step on the way to
+        # a good operating point, so only final failures count here
         bad = [line for line in lines if re.search(
-            r"\berror\b|fatal|singular|timestep too small|"
-            r"no convergence|iteration limit|gmin stepping failed|"
-            r"source stepping failed", line, re.I)]
+            r"\berror\b|fatal|singular matrix|timestep too small|"
+            r"aborted|op failed", line, re.I)]
         if bad:
             raise SpiceError(f"ngspice: {bad[0].strip()} (see {self.log.name})")
         return text

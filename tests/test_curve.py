@@ -85,6 +85,7 @@ def test_parse_keeps_file_order_and_bounds():
     ("curve_bound_inside", "inside the curve"),
     ("curve_bound_at_wrong_end", "expected 'above'"),
     ("curve_not_monotonic", "not monotonic at code 23"),
+    ("curve_flat_tail_reversal", "not monotonic at code 14"),
     ("curve_not_bracketing", "bracket"),
     ("curve_bound_next_to_target", "bracket"),
 ])
@@ -116,3 +117,7 @@ def test_only_bounds():
 def test_bad_target(target):
     with pytest.raises(TrimError, match="target"):
         pick_code(parse_curve((CASES / "curve_exact_hit.txt").read_text()), target_hz=target)
+
+
+def test_flat_tail_within_resolution_is_accepted():
+    assert pick_code(load_curve(CASES / "curve_falling_flat_tail.txt")) == 10
