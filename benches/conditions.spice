@@ -5,4 +5,4 @@
 * at the slow and fast corners (doc/vcoarse_placement.rst).
 
 .param ibias   = 1u
-.param vcoarse = 0.40
+.param vcoarse = 0.220

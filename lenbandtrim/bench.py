@@ -37,18 +37,19 @@ def open_session(corner, name, **deck):
 
 
 def sampled(corner):
-    """A mismatch sample bisects; a nominal corner sweeps every code."""
     return bool(corner.seed)
 
 
 def offset_mv(session):
     """Output offset from VCM at the present code, from an operating point."""
     session.run("op")
-    return 1e3 * (session.value("v(OUT)") - session.value("v(xchan.vcm)"))
+    return 1e3 * (session.value("v(out)") - session.value("v(xchan.vcm)"))
 
 
-def trimmed(session, corner):
-    code, points, ref_db = trim(session, full=not sampled(corner))
+def trimmed(session, corner, full=False):
+    """The trim bench sweeps every code at the nominal corners; mismatch
+    samples and the other benches bisect the monotonic curve."""
+    code, points, ref_db = trim(session, full=full)
     values = dict(points)
     note(f"trimmed code {code}, low cut-off {values[code]:.4g} Hz, "
          f"reference gain {ref_db:.3f} dB")
@@ -70,7 +71,7 @@ def wide_lowcut(session, code, ref_db):
 
 def bench_trim(corner):
     with open_session(corner, "trim") as session:
-        code, values, ref_db = trimmed(session, corner)
+        code, values, ref_db = trimmed(session, corner, full=not sampled(corner))
         measured = [v for v in values.values() if not isinstance(v, Bound)]
 
         nominal = values.get(NOMINAL_CODE)
@@ -108,7 +109,8 @@ def bench_noise(corner):
         session.set_code(code)
         freq, gain = response(session, "ac dec 10 300 3k", "gain.txt")
         gain_1k = 10 ** (measure.value_at(freq, gain, 1e3) / 20)
-        session.run("noise v(OUT) vin dec 20 1 10k\nsetplot noise1\n"
+        # the spectral densities are the plot made just before the totals
+        session.run("noise v(out) vin dec 20 1 10k\nsetplot previous\n"
                     "wrdata noise.txt onoise_spectrum")
         freq, density = measure.read_wrdata(session.folder / "noise.txt",
                                             complex_values=False)
@@ -146,11 +148,11 @@ def bench_channel_ac(corner):
 
 
 def bench_channel_tran(corner):
-    with open_session(corner, "channel_tran") as session:
+    with open_session(corner, "channel_tran", tone=True) as session:
         code, _, _ = trimmed(session, corner)
         session.set_code(code)
-        session.run("save OUT el_in\ntran 1u 6m 2m 1u\n"
-                    "wrdata tran.txt v(OUT) v(el_in)")
+        session.run("save out el_in\ntran 1u 6m 2m 1u\n"
+                    "wrdata tran.txt v(out) v(el_in)")
         time, (out, source) = measure.read_wrdata(
             session.folder / "tran.txt", vectors=2, complex_values=False)
     amplitude_out = tone.amplitude(time, out, 1e3)

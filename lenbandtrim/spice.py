@@ -123,7 +123,10 @@ def digital_pins():
 # ----------------------------------------------------------------------------
 
 class Session:
-    """One ngspice process in pipe mode, fed command by command."""
+    """One ngspice process in pipe mode, fed command by command. Commands
+    name nodes in lower case: ngspice folds the deck's names to lower case,
+    but not what is typed at its prompt, and .noise or save of an unknown
+    node gives zeros or stops the run."""
 
     def __init__(self, corner, deck, name):
         self.corner = corner
@@ -149,7 +152,8 @@ class Session:
             self.log.write(line)
             if line.strip() == marker:
                 break
-            lines.append(line)
+            if not re.match(r"ngspice \d+ ->", line):
+                lines.append(line)
         else:
             raise SpiceError(f"ngspice ended early; see {self.log.name}")
         self.log.flush()
@@ -166,7 +170,7 @@ class Session:
     def value(self, expression):
         """One real number that ngspice prints for an expression."""
         text = self.run(f"print {expression}")
-        match = re.search(r"=\s*([-+\d.eE]+)\s*$", text.strip())
+        match = re.search(r"^\S+\s*=\s*([-+\d.eE]+)\s*$", text, re.M)
         if not match:
             raise SpiceError(f"cannot read '{expression}' from: {text[-200:]}")
         return float(match.group(1))

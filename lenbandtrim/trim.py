@@ -7,17 +7,20 @@ import math
 from lenbandtrim import measure
 from lenbandtrim.curve import CODES, TARGET_HZ, TrimError, check_curve, pick_code
 from lenbandtrim.measure import Bound
+from lenbandtrim.spice import SpiceError
 
 WINDOW = (0.01, 200.0)
 SWEEP = "ac dec 10 0.005 400"
 REFERENCE_CODE = CODES[-1]
 REFERENCE_HZ = 1000.0
 NOMINAL_CODE = 32
+INPUT_FROM_VCM = 0.050
+INPUT_SPLIT = 0.005
 
 
 def response(session, sweep, name):
     """Gain in dB from the electrode source to OUT over one .ac sweep."""
-    session.run(f"{sweep}\nwrdata {name} v(OUT)")
+    session.run(f"{sweep}\nwrdata {name} v(out)")
     freq, values = measure.read_wrdata(session.folder / name)
     return freq, measure.gain_db(values)
 
@@ -31,9 +34,22 @@ def reference_db(session):
     return float(measure.value_at(freq, gain, REFERENCE_HZ))
 
 
+def check_inputs(session, code):
+    """The preamp OTA inputs must sit at VCM, and at each other, before a
+    code is measured: a failed operating point would pass as a bad curve."""
+    session.run("op")
+    vcm = session.value("v(xchan.vcm)")
+    inp = session.value("v(xchan.xpre.inp)")
+    inn = session.value("v(xchan.xpre.inn)")
+    if abs(inp - vcm) > INPUT_FROM_VCM or abs(inn - inp) > INPUT_SPLIT:
+        raise SpiceError(f"code {code}: OTA inputs at {1e3 * (inn - vcm):+.1f} mV "
+                         f"and {1e3 * (inp - vcm):+.1f} mV from VCM")
+
+
 def lowcut_at(session, code, ref_db, window=WINDOW, sweep=SWEEP):
     """Low cut-off of one code: Hz, or a Bound outside the window."""
     session.set_code(code)
+    check_inputs(session, code)
     freq, gain = response(session, sweep, f"ac_code{code:02d}.txt")
     return measure.lowcut_hz(freq, gain, ref_db, window)
 
