@@ -35,7 +35,9 @@ it. The last column says whether that test or run exists and was run.
        high cut-off of 23 kHz to 38 kHz with peaking.
      - serious
      - R1 and R2 of ten segments each, no capacitance estimated on top; Cs
-       sized with the line in place.
+       sized with the line in place. The kit's card gives 0.035 fF/um to the
+       substrate, not 0.138 fF/um, so the line acts as about -0.12 pF and Cs
+       is 0.67 pF, not 1.0 pF.
      - channel_ac highcut_spike_hz at three corners (exists); the segment
        count run (10 against 20) in doc/amp2.rst.
    * - R3
@@ -62,9 +64,10 @@ it. The last column says whether that test or run exists and was run.
      - Tuning span and trim window budgeted at typical only leave a window
        of a few mV for the one VCOARSE.
      - serious
-     - Step 8.4 mV at typical (479 mV of span at fast), unit cells of
-       60 um2, VCOARSE placed from pseudo_resistor block runs at slow and
-       fast.
+     - Step 9.7 mV at typical (559 mV of span at fast), unit cells of
+       60 um2, VCOARSE (0.220 V) placed from pseudo_resistor block runs at
+       slow and fast and checked with the trim bench. The 1 Hz reach at fast
+       is still unmet (pending), because junction leakage caps the stack.
      - trim lowcut_lowest_hz and lowcut_highest_hz at every corner (exist);
        lowcut_trimmed_mismatch (exists); trim_dac_block step and DNL, with
        mismatch, recorded in doc/trim_dac.rst.

@@ -180,10 +180,11 @@ def caption(title, bench, corners):
     return f"{title}\nschematic, bench {bench}, {', '.join(corners)}"
 
 
-def finish(fig, ax, out, name):
+def finish(fig, ax, out, name, ncol):
+    """Grid, the legend under the axes where it hides no curve, and the file."""
     ax.grid(True, which="major", alpha=0.4)
     ax.grid(True, which="minor", alpha=0.15)
-    fig.tight_layout()
+    fig.legend(loc="outside lower center", ncol=ncol, fontsize=7, frameon=False)
     path = out / f"{name}.png"
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
@@ -191,7 +192,7 @@ def finish(fig, ax, out, name):
 
 
 def figure():
-    fig, ax = plt.subplots(figsize=SIZE_IN)
+    fig, ax = plt.subplots(figsize=SIZE_IN, layout="constrained")
     return fig, ax
 
 
@@ -229,8 +230,7 @@ def plot_gain(runs, corners, out):
     ax.set_ylabel("gain (dB)")
     ax.set_title(caption("Channel gain, electrode to OUT, trimmed code",
                          "channel_ac", corners), fontsize=10)
-    ax.legend(fontsize=7, loc="lower center", ncol=len(curves))
-    return finish(fig, ax, out, "gain")
+    return finish(fig, ax, out, "gain", ncol=3)
 
 
 def plot_lowcut_vs_code(runs, corners, out):
@@ -269,7 +269,7 @@ def plot_lowcut_vs_code(runs, corners, out):
     for bound, edge in sorted(edges, key=lambda e: e[1]):
         ax.axhline(edge, color="grey", lw=0.8, ls=":")
         ax.plot([], [], ls="none", marker="o", ms=4, mfc="none", color="grey",
-                label=f"'{bound.value}': open, at the {edge:g} Hz window edge")
+                label=f"open: {bound.value} {edge:g} Hz, window edge")
     shown = [TARGET_HZ / 10, TARGET_HZ * 10]
     shown += [v for _, points, _, _ in curves for _, v in points if not isinstance(v, Bound)]
     shown += [edge for _, _, window, _ in curves for edge in window]
@@ -282,8 +282,7 @@ def plot_lowcut_vs_code(runs, corners, out):
     ax.set_ylabel("low cut-off (Hz)")
     ax.set_title(caption("Low cut-off against trim code, spike setting",
                          "trim", corners), fontsize=10)
-    ax.legend(fontsize=7, loc="best")
-    return finish(fig, ax, out, "lowcut_vs_code")
+    return finish(fig, ax, out, "lowcut_vs_code", ncol=3)
 
 
 def plot_noise(runs, corners, out):
@@ -312,8 +311,7 @@ def plot_noise(runs, corners, out):
     ax.set_ylabel(r"output noise / 1 kHz gain (nV/$\sqrt{\mathrm{Hz}}$)")
     ax.set_title(caption("Input-referred noise, trimmed code, spike setting, "
                          "source resistors noiseless", "noise", corners), fontsize=10)
-    ax.legend(fontsize=7, loc="best")
-    return finish(fig, ax, out, "noise")
+    return finish(fig, ax, out, "noise", ncol=2)
 
 
 def sample_lowcuts(runs):
@@ -390,8 +388,7 @@ def plot_lowcut_spread(runs, corners, out):
     ax.set_title(caption("Low cut-off of each mismatch sample before and after trim",
                          "trim", [f"{'/'.join(map(str, counts))} samples a corner"]),
                  fontsize=10)
-    ax.legend(fontsize=7, loc="best")
-    return finish(fig, ax, out, "lowcut_spread")
+    return finish(fig, ax, out, "lowcut_spread", ncol=4)
 
 
 PLOTS = {
