@@ -10,7 +10,7 @@ CORNER   ?= tt
 SEGMENTS ?= 20
 RESISTORS ?= r1,r2
 
-.PHONY: channel test pytest signoff cells segments $(addprefix bench-,$(BENCHES))
+.PHONY: channel test pytest signoff cells segments plots $(addprefix bench-,$(BENCHES))
 
 # ----------------------------------------------------------------------------
 # Main job: the whole channel at one corner
@@ -27,6 +27,10 @@ bench-%: cells
 # amp2 with R1 and R2 in $(SEGMENTS) segments against cells/amp2.spice
 segments: cells
 	python3 tools/segment_variant.py --segments $(SEGMENTS) --resistors $(RESISTORS) --corner $(CORNER)
+
+# datasheet curves from the last signoff run
+plots:
+	python3 tools/plots.py
 
 # ----------------------------------------------------------------------------
 # Generated netlists

@@ -160,43 +160,50 @@ runs of section 6.
 6 Noise
 =======
 
-The preamp was run in .noise with bias, vcm and amp2 on out, vg from a
-source through 100 kOhm at the 1.6 Hz value of section 5, and the electrode
-resistors noiseless. The output noise at out from 1 Hz to 10 kHz, divided by
-the gain from the electrode to out at 1 kHz, gives the input-referred
-figure. The deck is a scratch deck that was not kept; its conditions are
-those of preamp_loop with the DAC replaced by the source (schematic).
+The channel's noise bench (trimmed, spike setting, electrode resistors
+noiseless, output noise from 1 Hz to 10 kHz divided by the 1 kHz gain) gives
+3.57 uV, 3.72 uV and 3.97 uV rms at slow, tt and fast (`signoff run`,
+schematic). An earlier scratch deck of the preamp alone, with vg from a
+source, gave 3.66 uV, 3.78 uV and 3.99 uV; that deck was not kept. In that
+run the input pair gave 53 % of the noise power at tt, the bleed sinks 25 %,
+the NMOS mirrors 18 % and the PMOS mirror 4 %.
 
-===============================  ========  ========  ========
-Figure                           slow      tt        fast
-===============================  ========  ========  ========
-Gain at 1 kHz (dB)               39.52     39.51     39.47
-Input-referred noise (uV rms)    3.66      3.78      3.99
-===============================  ========  ========  ========
+The pseudo-resistors give 0.2 %, because the kit's BSIM4 channel noise at
+zero drain voltage is about a hundredth of 4kT times the channel
+conductance: a single stack device at 100 GOhm shows 3.8 uV/sqrt(Hz)
+open-circuit in .noise against 41 uV/sqrt(Hz) for a resistor of the same
+value (scratch deck, not kept). The thermal noise of the two stacks, kT/Cf
+above 1 Hz with the low cut-off at 1.5 Hz, is about 1.6 uV at the input
+(estimate), which would raise the tt figure to about 4.1 uV. The .noise
+figure understates the pseudo-resistor noise for this reason.
 
-At tt the input pair gives 53 % of the noise power, the bleed sinks 25 %,
-the NMOS mirrors 18 % and the PMOS mirror 4 %. The pseudo-resistors give
-0.2 %, because the kit's BSIM4 channel noise at zero drain voltage is about
-a hundredth of 4kT times the channel conductance: a single stack device at
-100 GOhm shows 3.8 uV/sqrt(Hz) open-circuit in .noise against 41 uV/sqrt(Hz)
-for a resistor of the same value. The thermal noise of the two stacks,
-kT/Cf above 1 Hz with the low cut-off at 1.5 Hz, is about 1.6 uV at the
-input, which would raise the tt figure to about 4.1 uV. The .noise figure
-understates the pseudo-resistor noise for this reason.
+7 Well leakage at fast
+======================
 
-7 Open items
+The trim bench at fast was run once with the two n-well diodes and once
+with them removed from a copy of cells/preamp.spice (`signoff sim ... trim
+--corner fast --samples 0`, schematic). The wells are tied to the driven
+end, so their leakage does not flow through the stacks, and the curve moves
+by less than a code.
+
+==========================  ===============  ===============
+Figure                      with diodes      without diodes
+==========================  ===============  ===============
+Trimmed code                61               61
+Trimmed low cut-off         1.623 Hz         1.615 Hz
+Lowest low cut-off          1.553 Hz         1.546 Hz
+Code 32                     45.9 Hz          46.1 Hz
+OTA inputs from VCM         +0.05 mV         +0.05 mV
+==========================  ===============  ===============
+
+8 Open items
 ============
 
 The items below are not closed in this cut.
 
-- The fast-corner floor of the stack (section 5) leaves the 1 Hz reach and
-  the placement of VCOARSE open.
-- signoff turns every element with a kit model into a subcircuit call, so
-  the n-well diodes, written as diode elements, fail in signoff with "too
-  few nodes". A subcircuit of the diode's own name in
-  models/nwell_diode.spice, holding the diode element, serves both plain
-  ngspice and signoff (doc/failures/preamp_nwell_diode_signoff.rst). Until
-  it is there, preamp_loop does not run under signoff.
-- The supply current is 2.7 uA over the preamp's budget.
+- The fast-corner floor of the stack (section 5) leaves the 1 Hz reach at
+  fast unmet, with 1.55 Hz as the best figure.
+- The supply current is 2.7 uA over the preamp's budget; the channel draws
+  45.7 uA at tt.
 - The pseudo-resistor noise is not simulated (section 6).
-- No mismatch run and no layout have been made.
+- No layout has been made.

@@ -66,7 +66,7 @@ following at the three corners.
 =====================  ========  ========  ========
 Figure                 slow      tt        fast
 =====================  ========  ========  ========
-Trimmed code           13        25        61
+Trimmed code           12        25        61
 Trimmed low cut-off    1.601 Hz  1.793 Hz  1.623 Hz
 Highest, code 0        66.7 Hz   176 Hz    173 Hz
 Lowest measured        0.011 Hz  0.012 Hz  1.55 Hz

@@ -88,8 +88,12 @@ def bench_trim(corner):
     note(f"OTA inputs at code {code}: {inputs_trimmed}")
     figure("lowcut_trimmed_hz", values[code])
     figure("lowcut_nominal_hz", nominal)
-    figure("lowcut_lowest_hz", min(measured))
-    figure("lowcut_highest_hz", max(measured))
+    if sampled(corner):
+        note("a bisected sample measures only the codes near 1.6 Hz, so it "
+             "gives no tuning range")
+    else:
+        figure("lowcut_lowest_hz", min(measured))
+        figure("lowcut_highest_hz", max(measured))
     figure("offset_nominal_mv", offset_nominal)
     figure("offset_trimmed_mv", offset_trimmed)
 

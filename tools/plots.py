@@ -167,8 +167,8 @@ def plain_log_ticks(axis):
     plain = matplotlib.ticker.FuncFormatter(lambda v, _: f"{v:g}")
     axis.set_major_formatter(plain)
     low, high = axis.get_view_interval()
-    if high / low < 30:
-        # a decade and a half or less: label minor ticks too
+    if high / low < 100:
+        # two decades or less: label minor ticks too
         subs = (2, 3, 4, 5, 6, 7, 8, 9) if high / low < 10 else (2, 5)
         axis.set_minor_locator(matplotlib.ticker.LogLocator(subs=subs))
         axis.set_minor_formatter(plain)
@@ -365,11 +365,11 @@ def plot_lowcut_spread(runs, corners, out):
         before = np.array([b for _, b, _ in rows])
         after = np.array([a for _, _, a in rows])
         # fixed spread across the strip, by sample order
-        jitter = np.linspace(-0.15, 0.15, len(rows)) if len(rows) > 1 else np.zeros(1)
+        jitter = np.linspace(-0.3, 0.3, len(rows)) if len(rows) > 1 else np.zeros(1)
         x = 3 * i
-        ax.semilogy(x + jitter, before, ls="none", marker="o", ms=5, mfc="none",
+        ax.semilogy(x + jitter, before, ls="none", marker="o", ms=4, mfc="none",
                     color=colour(corner))
-        ax.semilogy(x + 1 + jitter, after, ls="none", marker="o", ms=5,
+        ax.semilogy(x + 1 + jitter, after, ls="none", marker="o", ms=4, alpha=0.8,
                     color=colour(corner))
         ticks += [x, x + 1]
         labels += [f"{corner}\ncode {NOMINAL_CODE}\n{spread(before)}",
@@ -379,7 +379,7 @@ def plot_lowcut_spread(runs, corners, out):
             label=f"before trim, code {NOMINAL_CODE}")
     ax.plot([], [], ls="none", marker="o", color="grey", label="after trim")
     ax.set_xticks(ticks, labels, fontsize=7)
-    ax.set_xlim(-0.7, 3 * len(samples) - 1.3)
+    ax.set_xlim(-0.8, 3 * len(samples) - 1.2)
     ax.set_ylim(min(values + [band[0]]) / 1.5, max(values + [band[1]]) * 1.5)
     plain_log_ticks(ax.yaxis)
     ax.set_ylabel("low cut-off (Hz)")

@@ -19,7 +19,7 @@ closed.
 
 **Fix.** The DAC load and dump resistors went from 102 kOhm to 119 kOhm,
 so the step is 9.7 mV at tt, 8.9 mV at fast (559 mV of span) and 10.5 mV at
-slow. VCOARSE is 0.220 V. The trim bench then trims at code 13 (slow), 25
+slow. VCOARSE is 0.220 V. The trim bench then trims at code 12 (slow), 25
 (tt) and 61 (fast), and code 0 reaches 66.7 Hz at slow. The fast corner
 keeps two codes of margin, and its lowest cut-off is 1.55 Hz, so the 1 Hz
 reach at fast stays unmet and is listed in signoff/pending.
