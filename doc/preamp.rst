@@ -148,14 +148,16 @@ driven end. The same stack with its junction areas set to zero reaches
 4 TOhm and gives 0.683 V for 1 Hz and 0.653 V for 1.6 Hz at fast (scratch
 run of the same deck). The 1 Hz reach of the tuning row is therefore out of
 reach at fast with this stack, and the span from 0.231 V (60 Hz at slow) to
-0.742 V (1.6 Hz at fast), 511 mV, exceeds the 466 mV of the DAC at fast.
-doc/failures/preamp_junction_floor.rst holds the case.
+0.742 V (1.6 Hz at fast), 511 mV, exceeded the 466 mV that the DAC then
+spanned at fast. doc/failures/preamp_junction_floor.rst holds the case, and
+doc/trim_dac.rst the larger DAC step and the VCOARSE of 0.220 V that
+followed.
 
 In the channel the low cut-off is a little below 1/(2 pi R Cf), because Cin
 and the input node capacitance reach the feedback node through the finite
 loop gain. With vg at the 1.6 Hz value of the table, the preamp's low
-cut-off reads 1.51 Hz (tt), 1.32 Hz (slow) and 1.72 Hz (fast) in the noise
-runs of section 6.
+cut-off reads 1.51 Hz (tt), 1.32 Hz (slow) and 1.72 Hz (fast) in the
+scratch noise runs of section 6.
 
 6 Noise
 =======

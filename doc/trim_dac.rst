@@ -46,7 +46,13 @@ Current out of VCOARSE     5.14 uA   5.19 uA   5.23 uA
 Its change over the codes  0.32 nA   0.14 nA   0.11 nA
 =========================  ========  ========  ========
 
-MISMATCH_TEXT
+With mismatch (20 fixed-seed samples at tt, `signoff sim ... trim_dac_block
+--corner tt --samples 20`, schematic) the step lies between 9.51 mV and
+9.96 mV (sigma 0.14 mV), the DNL at the carry from code 31 to 32 has a sigma
+of 0.054 LSB (3 sigma 0.16 LSB, against the 0.15 LSB of the plan's budget),
+and the largest DNL of any sample is 0.116 LSB. The current out of VCOARSE
+has a sigma of 76 nA from sample to sample and changes by at most 0.32 nA
+over the codes of one sample.
 
 3 VCOARSE placement
 ===================
