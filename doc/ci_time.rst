@@ -3,9 +3,9 @@
    ci_time.rst    time of a code evaluation and of the CI run
    ----------------------------------------------------------------------------
 
-=====================
+======================
 Simulation and CI time
-=====================
+======================
 
 1 Code evaluation
 =================
@@ -23,4 +23,11 @@ measures about ten codes.
 2 CI run
 ========
 
-CI_TEXT
+.ci/run was run once in a fresh clone with an empty HOME, on this machine
+(8 cores). It took 4 min 56 s of wall time and 32 min 48 s of CPU time in
+all: setup, 102 Python tests in 5.8 s, and `signoff run
+signoff/lenbandtrim.toml`, whose spec check took 268 s (every row at three
+corners, 20 mismatch samples at each of them for the trimmed low cut-off)
+and whose fault check took 14 s. The run ended SIGNOFF OPEN, with exit 0.
+This is well inside the 30 minutes that CI aims at. On a machine with two
+cores the CPU time alone would take about 17 minutes.

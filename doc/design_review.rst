@@ -28,8 +28,11 @@ it. The last column says whether that test or run exists and was run.
        at VCM while open (cells/amp2.spice).
      - amp2_loop in both settings with the real vcm block (exists, run at
        every corner by CI); channel_ac prints the spike-setting peaking as a
-       note (exists); the planted fault clfp_single_plate must fail
-       amp2_phase_margin (exists, run by CI).
+       note (exists). The planted fault clfp_single_plate does not lower the
+       phase margin (82.7 degrees at tt in amp2_loop with the patch, because
+       the second stage drives the extra load well); it shows instead as
+       7 dB of peaking and a spike high cut-off of 43.6 kHz (amp2_block), so
+       its fault entry fails highcut_spike (exists, caught by CI).
    * - R2
      - Cs sized without R2's own capacitance to the substrate gives a spike
        high cut-off of 23 kHz to 38 kHz with peaking.
@@ -86,8 +89,9 @@ it. The last column says whether that test or run exists and was run.
      - serious
      - The kit's n-well diode at each pseudo-resistor well, the well tied to
        the driven end so that its leakage does not flow through the stack.
-     - trim at fast with and without the diodes, recorded in doc/preamp.rst;
-       the trim bench prints the OTA input levels as notes (exists).
+     - trim at fast with and without the diodes, recorded in doc/preamp.rst
+       (run: 1.623 Hz and 1.615 Hz at code 61); the trim bench checks the
+       OTA input levels at every code and prints them (exists).
    * - R8
      - About 4,450 code evaluations with a re-parse each take one to two
        hours.
@@ -95,17 +99,22 @@ it. The last column says whether that test or run exists and was run.
      - Codes stepped by alter in one ngspice process in pipe mode,
        bisection in mismatch samples and in the benches other than trim.
      - CI wall time and the time of one code evaluation, recorded in
-       doc/ci_time.rst.
+       doc/ci_time.rst (exists).
    * - L1
      - Flicker budget low for a 200 um2 lvt pair.
      - lesser
      - Input pair of 400 um2 or more per side, long NMOS mirror.
-     - Noise contributions by device, recorded in doc/preamp.rst.
+     - Noise contributions by device group, recorded in doc/preamp.rst from
+       a scratch deck that was not kept (pair 53 %, bleed sinks 25 %,
+       mirrors 22 %); not yet a committed run.
    * - L2
      - Poly resistors may be silent in .noise.
      - lesser
      - Checked on the kit's card.
-     - doc/amp2.rst records whether R1 and R2 contribute.
+     - amp2_block's .noise prints the R1 and R2 contributions (exists);
+       every segment contributes thermal noise. The pseudo-resistors are
+       nearly silent in the kit's model at zero drain voltage, recorded in
+       doc/preamp.rst.
    * - L3
      - The input nodes recover from overload at about 12 mV/s.
      - lesser

@@ -10,7 +10,7 @@ import numpy as np
 from lenbandtrim import measure, tone
 from lenbandtrim.curve import TrimError
 from lenbandtrim.measure import Bound, MeasureError
-from lenbandtrim.spice import Corner, Session, SpiceError, bench_deck
+from lenbandtrim.spice import Corner, Simulator, SpiceError, bench_deck
 from lenbandtrim.trim import (NOMINAL_CODE, lowcut_at, reference_db, response,
                               trim)
 
@@ -32,33 +32,33 @@ def note(text):
     print(f"# {text}")
 
 
-def open_session(corner, name, **deck):
-    return Session(corner, bench_deck(corner, f"lenbandtrim {name}", **deck), name)
+def open_simulator(corner, name, **deck):
+    return Simulator(corner, bench_deck(corner, f"lenbandtrim {name}", **deck), name)
 
 
 def sampled(corner):
     return bool(corner.seed)
 
 
-def offset_mv(session):
+def offset_mv(sim):
     """Output offset from VCM at the present code, from an operating point."""
-    session.run("op")
-    return 1e3 * (session.value("v(out)") - session.value("v(xchan.vcm)"))
+    sim.run("op")
+    return 1e3 * (sim.value("v(out)") - sim.value("v(xchan.vcm)"))
 
 
-def trimmed(session, corner, full=False):
+def trimmed(sim, corner, full=False):
     """The trim bench sweeps every code at the nominal corners; mismatch
     samples and the other benches bisect the monotonic curve."""
-    code, points, ref_db = trim(session, full=full)
+    code, points, ref_db = trim(sim, full=full)
     values = dict(points)
     note(f"trimmed code {code}, low cut-off {values[code]:.4g} Hz, "
          f"reference gain {ref_db:.3f} dB")
     return code, values, ref_db
 
 
-def wide_lowcut(session, code, ref_db):
+def wide_lowcut(sim, code, ref_db):
     """Low cut-off over a wider window, for a code outside the trim window."""
-    value = lowcut_at(session, code, ref_db, WIDE_WINDOW, WIDE_SWEEP)
+    value = lowcut_at(sim, code, ref_db, WIDE_WINDOW, WIDE_SWEEP)
     if isinstance(value, Bound):
         raise MeasureError(f"code {code}: low cut-off {value.value} "
                            f"{WIDE_WINDOW[0]} Hz to {WIDE_WINDOW[1]} Hz")
@@ -70,19 +70,19 @@ def wide_lowcut(session, code, ref_db):
 # ----------------------------------------------------------------------------
 
 def bench_trim(corner):
-    with open_session(corner, "trim") as session:
-        code, values, ref_db = trimmed(session, corner, full=not sampled(corner))
+    with open_simulator(corner, "trim") as sim:
+        code, values, ref_db = trimmed(sim, corner, full=not sampled(corner))
         measured = [v for v in values.values() if not isinstance(v, Bound)]
 
         nominal = values.get(NOMINAL_CODE)
         if nominal is None or isinstance(nominal, Bound):
-            nominal = wide_lowcut(session, NOMINAL_CODE, ref_db)
-        session.set_code(NOMINAL_CODE)
-        offset_nominal = offset_mv(session)
-        inputs_nominal = operating_point(session)
-        session.set_code(code)
-        offset_trimmed = offset_mv(session)
-        inputs_trimmed = operating_point(session)
+            nominal = wide_lowcut(sim, NOMINAL_CODE, ref_db)
+        sim.set_code(NOMINAL_CODE)
+        offset_nominal = offset_mv(sim)
+        inputs_nominal = operating_point(sim)
+        sim.set_code(code)
+        offset_trimmed = offset_mv(sim)
+        inputs_trimmed = operating_point(sim)
 
     note(f"OTA inputs at code {NOMINAL_CODE}: {inputs_nominal}")
     note(f"OTA inputs at code {code}: {inputs_trimmed}")
@@ -98,25 +98,25 @@ def bench_trim(corner):
     figure("offset_trimmed_mv", offset_trimmed)
 
 
-def operating_point(session):
+def operating_point(sim):
     """DC levels of the preamp OTA inputs and output against VCM (mV)."""
-    vcm = session.value("v(xchan.vcm)")
+    vcm = sim.value("v(xchan.vcm)")
     levels = {}
     for name in ("xchan.xpre.inn", "xchan.xpre.inp", "xchan.pre_out"):
-        levels[name] = f"{1e3 * (session.value(f'v({name})') - vcm):+.2f} mV"
+        levels[name] = f"{1e3 * (sim.value(f'v({name})') - vcm):+.2f} mV"
     return ", ".join(f"{name} {level}" for name, level in levels.items())
 
 
 def bench_noise(corner):
-    with open_session(corner, "noise", noiseless_electrodes=True) as session:
-        code, _, _ = trimmed(session, corner)
-        session.set_code(code)
-        freq, gain = response(session, "ac dec 10 300 3k", "gain.txt")
+    with open_simulator(corner, "noise", noiseless_electrodes=True) as sim:
+        code, _, _ = trimmed(sim, corner)
+        sim.set_code(code)
+        freq, gain = response(sim, "ac dec 10 300 3k", "gain.txt")
         gain_1k = 10 ** (measure.value_at(freq, gain, 1e3) / 20)
         # the spectral densities are the plot made just before the totals
-        session.run("noise v(out) vin dec 20 1 10k\nsetplot previous\n"
+        sim.run("noise v(out) vin dec 20 1 10k\nsetplot previous\n"
                     "wrdata noise.txt onoise_spectrum")
-        freq, density = measure.read_wrdata(session.folder / "noise.txt",
+        freq, density = measure.read_wrdata(sim.folder / "noise.txt",
                                             complex_values=False)
         output = measure.integrate_noise(freq, density, 1.0, 1e4)
     note(f"output noise {1e6 * output:.3f} uV rms, gain {gain_1k:.2f} at 1 kHz")
@@ -124,26 +124,26 @@ def bench_noise(corner):
 
 
 def bench_temperature(corner):
-    with open_session(corner, "temperature") as session:
-        session.set_temp(TRIM_TEMP)
-        code, _, _ = trimmed(session, corner)
+    with open_simulator(corner, "temperature") as sim:
+        sim.set_temp(TRIM_TEMP)
+        code, _, _ = trimmed(sim, corner)
         lowcuts = []
         for temp in TEMPERATURES:
-            session.set_temp(temp)
-            ref_db = reference_db(session)
-            lowcuts.append(wide_lowcut(session, code, ref_db))
+            sim.set_temp(temp)
+            ref_db = reference_db(sim)
+            lowcuts.append(wide_lowcut(sim, code, ref_db))
             note(f"{temp} C: low cut-off {lowcuts[-1]:.4g} Hz")
     figure("lowcut_min_hz", min(lowcuts))
     figure("lowcut_max_hz", max(lowcuts))
 
 
 def bench_channel_ac(corner):
-    with open_session(corner, "channel_ac") as session:
-        code, _, _ = trimmed(session, corner)
-        session.set_code(code)
-        freq, spike = response(session, "ac dec 20 0.1 100k", "ac_spike.txt")
-        session.set_band(1)
-        freq_lfp, lfp = response(session, "ac dec 20 0.1 100k", "ac_lfp.txt")
+    with open_simulator(corner, "channel_ac") as sim:
+        code, _, _ = trimmed(sim, corner)
+        sim.set_code(code)
+        freq, spike = response(sim, "ac dec 20 0.1 100k", "ac_spike.txt")
+        sim.set_band(1)
+        freq_lfp, lfp = response(sim, "ac dec 20 0.1 100k", "ac_lfp.txt")
     note(f"spike-setting peaking {measure.peaking_db(freq, spike, 1e3):.3f} dB "
          "above the 1 kHz gain")
     figure("gain_1k_db", measure.value_at(freq, spike, 1e3))
@@ -152,13 +152,13 @@ def bench_channel_ac(corner):
 
 
 def bench_channel_tran(corner):
-    with open_session(corner, "channel_tran", tone=True) as session:
-        code, _, _ = trimmed(session, corner)
-        session.set_code(code)
-        session.run("save out el_in\ntran 1u 6m 2m 1u\n"
+    with open_simulator(corner, "channel_tran", tone=True) as sim:
+        code, _, _ = trimmed(sim, corner)
+        sim.set_code(code)
+        sim.run("save out el_in\ntran 1u 6m 2m 1u\n"
                     "wrdata tran.txt v(out) v(el_in)")
         time, (out, source) = measure.read_wrdata(
-            session.folder / "tran.txt", vectors=2, complex_values=False)
+            sim.folder / "tran.txt", vectors=2, complex_values=False)
     amplitude_out = tone.amplitude(time, out, 1e3)
     amplitude_in = tone.amplitude(time, source, 1e3)
     note(f"tone {1e6 * amplitude_in:.2f} uV in, {1e3 * amplitude_out:.3f} mV out")

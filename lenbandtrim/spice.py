@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# spice.py    channel testbench deck and ngspice session
+# spice.py    channel testbench deck and ngspice sim
 # ----------------------------------------------------------------------------
 
 import os
@@ -119,10 +119,10 @@ def digital_pins():
 
 
 # ----------------------------------------------------------------------------
-# Session
+# Simulator
 # ----------------------------------------------------------------------------
 
-class Session:
+class Simulator:
     """One ngspice process in pipe mode, fed command by command. Commands
     name nodes in lower case: ngspice folds the deck's names to lower case,
     but not what is typed at its prompt, and .noise or save of an unknown

@@ -18,39 +18,39 @@ INPUT_FROM_VCM = 0.050
 INPUT_SPLIT = 0.005
 
 
-def response(session, sweep, name):
+def response(sim, sweep, name):
     """Gain in dB from the electrode source to OUT over one .ac sweep."""
-    session.run(f"{sweep}\nwrdata {name} v(out)")
-    freq, values = measure.read_wrdata(session.folder / name)
+    sim.run(f"{sweep}\nwrdata {name} v(out)")
+    freq, values = measure.read_wrdata(sim.folder / name)
     return freq, measure.gain_db(values)
 
 
-def reference_db(session):
+def reference_db(sim):
     """Spike-setting mid-band gain at 1 kHz at code 63, whose low cut-off is
     the lowest, so that the -3 dB level does not move with the code."""
-    session.set_band(0)
-    session.set_code(REFERENCE_CODE)
-    freq, gain = response(session, "ac dec 10 300 3k", "reference.txt")
+    sim.set_band(0)
+    sim.set_code(REFERENCE_CODE)
+    freq, gain = response(sim, "ac dec 10 300 3k", "reference.txt")
     return float(measure.value_at(freq, gain, REFERENCE_HZ))
 
 
-def check_inputs(session, code):
+def check_inputs(sim, code):
     """The preamp OTA inputs must sit at VCM, and at each other, before a
     code is measured: a failed operating point would pass as a bad curve."""
-    session.run("op")
-    vcm = session.value("v(xchan.vcm)")
-    inp = session.value("v(xchan.xpre.inp)")
-    inn = session.value("v(xchan.xpre.inn)")
+    sim.run("op")
+    vcm = sim.value("v(xchan.vcm)")
+    inp = sim.value("v(xchan.xpre.inp)")
+    inn = sim.value("v(xchan.xpre.inn)")
     if abs(inp - vcm) > INPUT_FROM_VCM or abs(inn - inp) > INPUT_SPLIT:
         raise SpiceError(f"code {code}: OTA inputs at {1e3 * (inn - vcm):+.1f} mV "
                          f"and {1e3 * (inp - vcm):+.1f} mV from VCM")
 
 
-def lowcut_at(session, code, ref_db, window=WINDOW, sweep=SWEEP):
+def lowcut_at(sim, code, ref_db, window=WINDOW, sweep=SWEEP):
     """Low cut-off of one code: Hz, or a Bound outside the window."""
-    session.set_code(code)
-    check_inputs(session, code)
-    freq, gain = response(session, sweep, f"ac_code{code:02d}.txt")
+    sim.set_code(code)
+    check_inputs(sim, code)
+    freq, gain = response(sim, sweep, f"ac_code{code:02d}.txt")
     return measure.lowcut_hz(freq, gain, ref_db, window)
 
 
@@ -67,19 +67,19 @@ def _order(value):
 # Searches
 # ----------------------------------------------------------------------------
 
-def sweep(session, ref_db, codes=CODES):
+def sweep(sim, ref_db, codes=CODES):
     """Every code, in order: the curve of the nominal corners."""
-    return [(code, lowcut_at(session, code, ref_db)) for code in codes]
+    return [(code, lowcut_at(sim, code, ref_db)) for code in codes]
 
 
-def bisect(session, ref_db, target_hz=TARGET_HZ):
+def bisect(sim, ref_db, target_hz=TARGET_HZ):
     """The bracket of the target and its two neighbours, found by halving
     the monotonic curve: about ten codes instead of 64."""
     known = {}
 
     def at(code):
         if code not in known:
-            known[code] = lowcut_at(session, code, ref_db)
+            known[code] = lowcut_at(sim, code, ref_db)
         return _order(known[code])
 
     low, high = CODES[0], CODES[-1]
@@ -107,11 +107,11 @@ def write_curve(path, points):
     path.write_text("\n".join(lines) + "\n")
 
 
-def trim(session, full=True):
+def trim(sim, full=True):
     """Trimmed code, the checked curve, and the reference gain."""
-    ref_db = reference_db(session)
-    points = sweep(session, ref_db) if full else bisect(session, ref_db)
-    write_curve(session.folder / "curve.txt", points)
+    ref_db = reference_db(sim)
+    points = sweep(sim, ref_db) if full else bisect(sim, ref_db)
+    write_curve(sim.folder / "curve.txt", points)
     codes = CODES if full else None
     points = check_curve(points, codes=codes)
     return pick_code(points), points, ref_db

@@ -17,5 +17,5 @@ is typed at its prompt as it stands. .noise and save then name a node that
 does not exist.
 
 **Fix.** Every command that lenbandtrim/spice.py and bench.py send names
-nodes in lower case, and the Session class says so. The noise bench at tt
+nodes in lower case, and the Simulator class says so. The noise bench at tt
 now reads 3.72 uV rms, and channel_tran reads 45.48 dB.

@@ -18,8 +18,13 @@ Tying the well to the far end moves the same junction to the driven end and
 brings the well leakage onto the OTA input; separate wells per device make
 the well leakage flow through the stack.
 
-**Fix.** None in this cut. The stack is as small at its far end as the
-contact rules allow. Ways out lie outside the block: a larger Cf with Cin
-scaled (at 400 fF the 1 Hz point needs 398 GOhm), or a specification that
-accepts the fast-corner reach. The vg table in doc/preamp.rst is the input
-for that choice.
+**Fix.** None in this cut; the 1 Hz reach at fast is listed as unmet. One
+way that keeps Cin and Cf as specified is to give the device at the far end
+a well of its own, tied to the far end. Each contacted junction then shunts
+only its own part of the stack, so the cap rises to about twice 625 GOhm
+(estimate, not simulated), at the cost of that small well's leakage, some
+tens of fA at 70 C, flowing through the stack into the OTA input. The stack
+is already as small at its far end as the contact rules allow. Other ways
+change the block: a larger Cf with Cin scaled (at 400 fF the 1 Hz point
+needs 398 GOhm). The vg table in doc/preamp.rst is the input for that
+choice.
