@@ -131,5 +131,7 @@ it. The last column says whether that test or run exists and was run.
        equal to the load, so the current out of each channel's VCOARSE pin
        is the same at every code (5.2 uA at typical). VCOARSE is to be set at
        the pin with every channel biased.
-     - trim_dac_block prints vcoarse_out_ua and its spread over the codes
-       (exists).
+     - trim_dac_block prints the current out of VCOARSE and its change over
+       the 64 codes; the project's own row vcoarse_current_change holds that
+       change to 10 nA at every corner (exists, run by CI; 0.04 nA to
+       0.12 nA).

@@ -40,11 +40,15 @@ end-point step.
 Figure                     slow      tt        fast
 =========================  ========  ========  ========
 Step (mV)                  10.51     9.75      8.88
-Span, code 0 to 63 (mV)    661.9     614.1     559.2
+Span, code 0 to 63 (mV)    662.0     614.2     559.2
 Largest DNL (LSB)          0.019     0.010     0.007
 Current out of VCOARSE     5.14 uA   5.19 uA   5.23 uA
-Its change over the codes  0.32 nA   0.14 nA   0.11 nA
+Its change over the codes  0.12 nA   0.06 nA   0.04 nA
 =========================  ========  ========  ========
+
+The change of the VCOARSE current over the codes is held by the project's
+own row vcoarse_current_change (at most 10 nA at every corner), which
+`signoff run` checks with this block run.
 
 With mismatch (20 fixed-seed samples at tt, `signoff sim ... trim_dac_block
 --corner tt --samples 20`, schematic) the step lies between 9.51 mV and

@@ -76,6 +76,17 @@ are listed in section 5.
 | Output offset from VCM, 3 sigma of 20 samples, before and after trim | 44.3 mV, 44.3 mV | printed | trim |
 | Low cut-off from 0 C to 70 C, trimmed at 37 C | 0.18 Hz to 10.3 Hz | 0.8 Hz to 3.2 Hz (stretch) | temperature |
 
+The main curves below come from the same run (schematic), drawn by
+`make plots` (tools/plots.py).
+
+![Gain against frequency at the trimmed code, both settings, three corners](doc/plots/gain.png)
+
+![Low cut-off against trim code at three corners](doc/plots/lowcut_vs_code.png)
+
+![Input-referred noise density at three corners](doc/plots/noise.png)
+
+![Low cut-off of each mismatch sample before and after trim](doc/plots/lowcut_spread.png)
+
 ## 4 Use
 
 The project needs the sign-off command `signoff` of this machine, ngspice 45
