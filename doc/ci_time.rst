@@ -23,11 +23,12 @@ measures about ten codes.
 2 CI run
 ========
 
-.ci/run was run once in a fresh clone with an empty HOME, on this machine
-(8 cores). It took 4 min 56 s of wall time and 32 min 48 s of CPU time in
-all: setup, 102 Python tests in 5.8 s, and `signoff run
-signoff/lenbandtrim.toml`, whose spec check took 268 s (every row at three
-corners, 20 mismatch samples at each of them for the trimmed low cut-off)
-and whose fault check took 14 s. The run ended SIGNOFF OPEN, with exit 0.
-This is well inside the 30 minutes that CI aims at. On a machine with two
-cores the CPU time alone would take about 17 minutes.
+.ci/run was run in a fresh clone with an empty HOME, on this machine
+(8 cores), as the last check of this version. It took 6 min 5 s of wall
+time and 41 min 26 s of CPU time in all: setup, 102 Python tests in about
+6 s, and `signoff run signoff/lenbandtrim.toml`, whose spec check took 336 s
+(every row at three corners, 20 mismatch samples at each corner for the
+trimmed low cut-off, and the DAC block run for the project's own row) and
+whose fault check took 16 s. The run ended SIGNOFF OPEN, with exit 0, well
+inside the 30 minutes that CI aims at. On a machine with two cores the CPU
+time alone would take about 21 minutes.
