@@ -5,14 +5,12 @@
 import math
 import sys
 
-import numpy as np
-
 from lenbandtrim import measure, tone
 from lenbandtrim.curve import TrimError
 from lenbandtrim.measure import Bound, MeasureError
 from lenbandtrim.spice import Corner, Simulator, SpiceError, bench_deck
-from lenbandtrim.trim import (NOMINAL_CODE, lowcut_at, reference_db, response,
-                              trim)
+from lenbandtrim.trim import (NOMINAL_CODE, input_levels, lowcut_at,
+                              reference_db, response, trim)
 
 WIDE_WINDOW = (1e-4, 1000.0)
 WIDE_SWEEP = "ac dec 10 5e-5 2k"
@@ -41,8 +39,7 @@ def sampled(corner):
 
 
 def offset_mv(sim):
-    """Output offset from VCM at the present code, from an operating point."""
-    sim.run("op")
+    """Output offset from VCM, from the operating point just run."""
     return 1e3 * (sim.value("v(out)") - sim.value("v(xchan.vcm)"))
 
 
@@ -78,11 +75,11 @@ def bench_trim(corner):
         if nominal is None or isinstance(nominal, Bound):
             nominal = wide_lowcut(sim, NOMINAL_CODE, ref_db)
         sim.set_code(NOMINAL_CODE)
-        offset_nominal = offset_mv(sim)
         inputs_nominal = operating_point(sim)
+        offset_nominal = offset_mv(sim)
         sim.set_code(code)
-        offset_trimmed = offset_mv(sim)
         inputs_trimmed = operating_point(sim)
+        offset_trimmed = offset_mv(sim)
 
     note(f"OTA inputs at code {NOMINAL_CODE}: {inputs_nominal}")
     note(f"OTA inputs at code {code}: {inputs_trimmed}")
@@ -99,12 +96,9 @@ def bench_trim(corner):
 
 
 def operating_point(sim):
-    """DC levels of the preamp OTA inputs and output against VCM (mV)."""
-    vcm = sim.value("v(xchan.vcm)")
-    levels = {}
-    for name in ("xchan.xpre.inn", "xchan.xpre.inp", "xchan.pre_out"):
-        levels[name] = f"{1e3 * (sim.value(f'v({name})') - vcm):+.2f} mV"
-    return ", ".join(f"{name} {level}" for name, level in levels.items())
+    """DC levels of the preamp OTA inputs and output against VCM, as text."""
+    return ", ".join(f"{name} {1e3 * level:+.2f} mV"
+                     for name, level in input_levels(sim).items())
 
 
 def bench_noise(corner):
@@ -115,7 +109,7 @@ def bench_noise(corner):
         gain_1k = 10 ** (measure.value_at(freq, gain, 1e3) / 20)
         # the spectral densities are the plot made just before the totals
         sim.run("noise v(out) vin dec 20 1 10k\nsetplot previous\n"
-                    "wrdata noise.txt onoise_spectrum")
+                "wrdata noise.txt onoise_spectrum")
         freq, density = measure.read_wrdata(sim.folder / "noise.txt",
                                             complex_values=False)
         output = measure.integrate_noise(freq, density, 1.0, 1e4)
@@ -156,7 +150,7 @@ def bench_channel_tran(corner):
         code, _, _ = trimmed(sim, corner)
         sim.set_code(code)
         sim.run("save out el_in\ntran 1u 6m 2m 1u\n"
-                    "wrdata tran.txt v(out) v(el_in)")
+                "wrdata tran.txt v(out) v(el_in)")
         time, (out, source) = measure.read_wrdata(
             sim.folder / "tran.txt", vectors=2, complex_values=False)
     amplitude_out = tone.amplitude(time, out, 1e3)

@@ -34,16 +34,22 @@ def reference_db(sim):
     return float(measure.value_at(freq, gain, REFERENCE_HZ))
 
 
+def input_levels(sim):
+    """Operating point of the preamp OTA inputs and output, in V from VCM."""
+    sim.run("op")
+    vcm = sim.value("v(xchan.vcm)")
+    return {name: sim.value(f"v({name})") - vcm
+            for name in ("xchan.xpre.inn", "xchan.xpre.inp", "xchan.pre_out")}
+
+
 def check_inputs(sim, code):
     """The preamp OTA inputs must sit at VCM, and at each other, before a
     code is measured: a failed operating point would pass as a bad curve."""
-    sim.run("op")
-    vcm = sim.value("v(xchan.vcm)")
-    inp = sim.value("v(xchan.xpre.inp)")
-    inn = sim.value("v(xchan.xpre.inn)")
-    if abs(inp - vcm) > INPUT_FROM_VCM or abs(inn - inp) > INPUT_SPLIT:
-        raise SpiceError(f"code {code}: OTA inputs at {1e3 * (inn - vcm):+.1f} mV "
-                         f"and {1e3 * (inp - vcm):+.1f} mV from VCM")
+    levels = input_levels(sim)
+    inn, inp = levels["xchan.xpre.inn"], levels["xchan.xpre.inp"]
+    if abs(inp) > INPUT_FROM_VCM or abs(inn - inp) > INPUT_SPLIT:
+        raise SpiceError(f"code {code}: OTA inputs at {1e3 * inn:+.1f} mV "
+                         f"and {1e3 * inp:+.1f} mV from VCM")
 
 
 def lowcut_at(sim, code, ref_db, window=WINDOW, sweep=SWEEP):
