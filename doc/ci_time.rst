@@ -24,11 +24,11 @@ measures about ten codes.
 ========
 
 .ci/run was run in a fresh clone with an empty HOME, on this machine
-(8 cores), as the last check of this version. It took 6 min 5 s of wall
-time and 41 min 26 s of CPU time in all: setup, 102 Python tests in about
-6 s, and `signoff run signoff/lenbandtrim.toml`, whose spec check took 336 s
+(8 cores), as the last check of this version. It took 4 min 36 s of wall
+time and 31 min 12 s of CPU time in all: setup, 102 Python tests in about
+6 s, and `signoff run signoff/lenbandtrim.toml`, whose spec check took 251 s
 (every row at three corners, 20 mismatch samples at each corner for the
 trimmed low cut-off, and the DAC block run for the project's own row) and
-whose fault check took 16 s. The run ended SIGNOFF OPEN, with exit 0, well
+whose fault check took 15 s. The run ended SIGNOFF OPEN, with exit 0, well
 inside the 30 minutes that CI aims at. On a machine with two cores the CPU
-time alone would take about 21 minutes.
+time alone would take about 16 minutes.
