@@ -23,5 +23,13 @@ xdac  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg ib_dac VDD VSS trim_dac
 
 * signal path
 xpre  IN REF vg vcm pre_out pre_out ib_pre VDD VSS preamp
+
+* n-well diodes of the pseudo-resistor wells inside the drawn preamp, which
+* its extraction does not give: the signal stack's main well on pre_out, the
+* reference stack's main well and both far-end wells on vcm
+dwell_in   VSS pre_out sky130_fd_pr__model__parasitic__diode_ps2nw area=70 pj=90
+dwell_ref  VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=70 pj=90
+dwell_far2 VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=20 pj=26
+dwell_far1 VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=20 pj=26
 xamp2 pre_out OUT OUT BAND vcm ib_amp2 VDD VSS amp2
 .ends channel

@@ -12,13 +12,13 @@
 *
 * Cin is 100 units of the Cf unit, so the ratio does not follow the MIM
 * corner. Every MIM capacitor has its top plate (c0) on the OTA input node
-* and its bottom plate (c1, metal 3) on the driven side. The kit's MIM model
-* has no bottom-plate capacitance, so 3 % of each capacitor is added to the
-* substrate on the bottom-plate net (estimate).
+* and its bottom plate (c1, metal 3) on the driven side.
 *
-* Each stack's well is tied to its driven end, fb or vcm, and carries the
-* kit's n-well diode there, so that the well leakage is drawn from a low
-* impedance and never flows through the stack.
+* Each stack's main well is tied to its driven end, fb or vcm, and the well
+* of its far-end device to vcm, so that no well leakage flows through the
+* stack. The n-well diodes of these wells sit at the level above, on fb and
+* vcm, because the layout extraction gives none; this cell is drawn, and its
+* wiring capacitance comes from the extraction.
 
 .include preamp_ota.spice
 .include pseudo_resistor.spice
@@ -73,14 +73,11 @@ xcin_ref_10 inp REF preamp_cap_row
 
 * signal side, driven end fb
 xcf_in   inn fb  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xpr_in   fb  inn vg fb pseudo_resistor
-* n-well diode of the stack: well 85 um2, 109 um perimeter (estimate)
-dwell_in VSS fb  sky130_fd_pr__model__parasitic__diode_ps2nw area=85 pj=109
+xpr_in   fb  inn vg fb vcm pseudo_resistor
 
 * reference side, driven end vcm
 xcf_ref   inp vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-xpr_ref   vcm inp vg vcm pseudo_resistor
-dwell_ref VSS vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=85 pj=109
+xpr_ref   vcm inp vg vcm vcm pseudo_resistor
 
 * ----------------------------------------------------------------------------
 * OTA
@@ -88,22 +85,4 @@ dwell_ref VSS vcm sky130_fd_pr__model__parasitic__diode_ps2nw area=85 pj=109
 
 xota inp inn out ib VDD VSS preamp_ota
 
-* ----------------------------------------------------------------------------
-* Bottom plates and wiring, estimates
-* ----------------------------------------------------------------------------
-
-* bottom plates, 3 % of 20 pF and of 200 fF
-cbp_in   IN  VSS 600f
-cbp_ref  REF VSS 600f
-cbp_fb   fb  VSS 6f
-cbp_vcm  vcm VSS 6f
-
-* input nodes: metal 4 over the Cin array and the pair gates
-cw_inn   inn VSS 100f
-cw_inp   inp VSS 100f
-
-* other nets
-cw_fb    fb  VSS 20f
-cw_vg    vg  VSS 20f
-cw_ib    ib  VSS 10f
 .ends preamp

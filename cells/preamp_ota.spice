@@ -130,16 +130,4 @@ xpcas_o     out      vbpc     pout_s  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=2 
 * beta = 1/106, phase margin above 85 deg at every corner
 xccomp out VSS sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 
-* ----------------------------------------------------------------------------
-* Wiring, estimates
-* ----------------------------------------------------------------------------
-
-cw_tail    tail    VSS 20f
-cw_drain_a drain_a VSS 15f
-cw_drain_b drain_b VSS 15f
-cw_pmir    pmir    VSS 10f
-cw_out     out     VSS 20f
-cw_vbn     vbn     VSS 10f
-cw_vbnc    vbnc    VSS 10f
-cw_vbpc    vbpc    VSS 10f
 .ends preamp_ota
