@@ -80,12 +80,21 @@ echo "amp2_idd_ua = $&idd_amp2"
 echo "vcm_idd_ua = $&idd_vcm"
 echo "vcm_v = $&vcm_level"
 
+* A failed meas keeps the vector it had, so each one starts from a sentinel
+* and the run stops where one is still there.
 ac dec 100 1 1meg
 let gain_db = db(v(OUT) / v(in))
+let gain_1k = -1e30
+let cut_spike = -1e30
+let gain_top = -1e30
 meas ac gain_1k find gain_db at=1k
 let limit = gain_1k - 3
 meas ac cut_spike when gain_db=$&limit fall=last
 meas ac gain_top max gain_db from=999 to=1meg
+if (gain_1k < -1e29) or (cut_spike < -1e29) or (gain_top < -1e29)
+  echo "a measure of the spike setting failed"
+  quit 1
+end
 let peaking = gain_top - gain_1k
 echo "amp2_gain_db = $&gain_1k"
 echo "amp2_highcut_spike_hz = $&cut_spike"
@@ -108,9 +117,19 @@ end
 
 ac dec 100 1 1meg
 let gain_db = db(v(OUT) / v(in))
+let gain_20 = -1e30
+let cut_lfp = -1e30
 meas ac gain_20 find gain_db at=20
+if gain_20 < -1e29
+  echo "measure gain_20 of the field-potential setting failed"
+  quit 1
+end
 let limit = gain_20 - 3
 meas ac cut_lfp when gain_db=$&limit fall=last
+if cut_lfp < -1e29
+  echo "measure cut_lfp of the field-potential setting failed"
+  quit 1
+end
 echo "amp2_highcut_lfp_hz = $&cut_lfp"
 
 * ------------------------------------------------------------------

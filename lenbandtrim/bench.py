@@ -5,10 +5,11 @@
 import math
 import sys
 
-from lenbandtrim import measure, tone
+from lenbandtrim import measure, settle, tone
 from lenbandtrim.curve import TrimError
 from lenbandtrim.measure import Bound, MeasureError
-from lenbandtrim.spice import Corner, Simulator, SpiceError, bench_deck
+from lenbandtrim.noise import REFERENCE_HZ, add_stack_noise, device_totals, split
+from lenbandtrim.spice import Corner, Simulator, SpiceError, bench_deck, read_conditions
 from lenbandtrim.trim import (NOMINAL_CODE, input_levels, lowcut_at,
                               reference_db, response, trim)
 
@@ -46,11 +47,13 @@ def offset_mv(sim):
 def trimmed(sim, corner, full=False):
     """The trim bench sweeps every code at the nominal corners; mismatch
     samples and the other benches bisect the monotonic curve."""
-    code, points, ref_db = trim(sim, full=full)
+    choice, points, ref_db = trim(sim, full=full)
     values = dict(points)
-    note(f"trimmed code {code}, low cut-off {values[code]:.4g} Hz, "
+    note(f"trimmed code {choice.code}, low cut-off {values[choice.code]:.4g} Hz, "
          f"reference gain {ref_db:.3f} dB")
-    return code, values, ref_db
+    if choice.outside:
+        note("1.6 Hz lies outside the channel's curve: the nearer end code is taken")
+    return choice.code, values, ref_db
 
 
 def wide_lowcut(sim, code, ref_db):
@@ -101,20 +104,54 @@ def operating_point(sim):
                      for name, level in input_levels(sim).items())
 
 
+def noise_at(sim, node, label):
+    """Input-referred noise from 1 Hz to 10 kHz at node, over the gain from
+    the electrode to node at 1 kHz, with the stacks' added thermal noise;
+    the split by device group goes out as notes."""
+    admittance = add_stack_noise(sim)
+    sim.run(f"ac dec 10 300 3k\nwrdata gain.txt v({node})")
+    freq, gain = measure.read_wrdata(sim.folder / "gain.txt")
+    gain_1k = 10 ** (measure.value_at(freq, measure.gain_db(gain), 1e3) / 20)
+
+    # the last argument of noise keeps every device's contribution; print
+    # all lists the integrated totals, and the densities are the plot made
+    # just before them
+    totals = device_totals(sim.run(f"noise v({node}) vin dec 20 1 10k 1\nprint all"))
+    sim.run("setplot previous\nwrdata noise.txt onoise_spectrum")
+    freq, density = measure.read_wrdata(sim.folder / "noise.txt", complex_values=False)
+    output = measure.integrate_noise(freq, density, 1.0, 1e4)
+    referred = 1e6 * output / gain_1k
+
+    for stack, values in admittance.items():
+        spread = ", ".join(f"{1e12 * value:.4g} pS at {hz:g} Hz" for hz, value in values.items())
+        note(f"{label}: stack {stack}, Re(Y) {spread}; added noise resistor "
+             f"{1e-9 / values[REFERENCE_HZ]:.4g} GOhm")
+    shares = split(totals)
+    note(f"{label}: output noise {1e6 * output:.3f} uV rms, gain {gain_1k:.2f} at 1 kHz")
+    note(f"{label}: noise power by group: " +
+         ", ".join(f"{group} {100 * share:.1f} %" for group, share in shares))
+    added = sum(share for group, share in shares if group.endswith("added thermal noise"))
+    note(f"{label}: without the stacks' added term {referred * math.sqrt(1 - added):.3f} uV rms, "
+         f"the term alone {referred * math.sqrt(added):.3f} uV rms")
+    return referred
+
+
 def bench_noise(corner):
-    with open_simulator(corner, "noise", noiseless_electrodes=True) as sim:
+    with open_simulator(corner, "noise", noiseless_electrodes=True, stack_noise=True) as sim:
         code, _, _ = trimmed(sim, corner)
         sim.set_code(code)
-        freq, gain = response(sim, "ac dec 10 300 3k", "gain.txt")
-        gain_1k = 10 ** (measure.value_at(freq, gain, 1e3) / 20)
-        # the spectral densities are the plot made just before the totals
-        sim.run("noise v(out) vin dec 20 1 10k\nsetplot previous\n"
-                "wrdata noise.txt onoise_spectrum")
-        freq, density = measure.read_wrdata(sim.folder / "noise.txt",
-                                            complex_values=False)
-        output = measure.integrate_noise(freq, density, 1.0, 1e4)
-    note(f"output noise {1e6 * output:.3f} uV rms, gain {gain_1k:.2f} at 1 kHz")
-    figure("noise_uvrms", 1e6 * output / gain_1k)
+        figure("noise_uvrms", noise_at(sim, "out", "channel"))
+
+
+def bench_preamp_noise(corner):
+    """The preamp alone at its output: the sign-off netlist holds only the
+    preamp, so the other blocks come from their schematics as its real gate
+    drive (trim DAC at the trimmed code), bias and load (amp2)."""
+    with open_simulator(corner, "preamp_noise", noiseless_electrodes=True, stack_noise=True,
+                        cells=("bias", "vcm", "trim_dac", "amp2")) as sim:
+        code, _, _ = trimmed(sim, corner)
+        sim.set_code(code)
+        figure("noise_uvrms", noise_at(sim, "xchan.pre_out", "preamp"))
 
 
 def bench_temperature(corner):
@@ -159,12 +196,69 @@ def bench_channel_tran(corner):
     figure("gain_1k_db", 20 * math.log10(amplitude_out / amplitude_in))
 
 
+SETTLE_BAND = 0.005
+SETTLE_AFTER_S = 1.0
+RAMP_S = 1e-3
+STEP_AT_S = 0.01
+DETECT_S = 1e-3
+INPUTS_FROM_VCM = "v(xchan.xpre.inn)-v(xchan.vcm) v(xchan.xpre.inp)-v(xchan.vcm)"
+
+
+def settle_run(corner, code, name, waves, transient, event):
+    """One transient of the settling procedure; the time for both OTA
+    inputs to stay within SETTLE_BAND of vcm after event."""
+    # From discharged nodes the channel passes through a region where every
+    # node sits at a few mV, and the default vntol of 1 uV forces
+    # nanosecond steps there; 10 uV is still 500 times finer than the band.
+    with open_simulator(corner, name, waves=waves) as sim:
+        sim.run(f"option vntol=1e-5\nsave xchan.xpre.inn xchan.xpre.inp xchan.vcm\n{transient}\n"
+                f"wrdata {name}.txt {INPUTS_FROM_VCM}")
+        time, deviations = measure.read_wrdata(sim.folder / f"{name}.txt", vectors=2,
+                                               complex_values=False)
+    return measure.settle_time(time, deviations, SETTLE_BAND, event)
+
+
+def bench_settle(corner):
+    """Power-up from a VDD ramp with every node discharged, and a step of
+    -100 mV and of +100 mV on IN, each followed by the settling procedure."""
+    with open_simulator(corner, "settle_trim") as sim:
+        code, _, _ = trimmed(sim, corner)
+    end = settle.HOLD_S + SETTLE_AFTER_S
+    ramp = f"pwl(0 0 {RAMP_S:g} {{value}})"
+    conditions = read_conditions()
+    powerup = {"vdd": ramp.format(value=corner.vdd),
+               "iib": ramp.format(value=f"{conditions['ibias']:.6g}"),
+               "vco": ramp.format(value=f"{conditions['vcoarse']:.6g}"),
+               **settle.pin_waves(code, corner.vdd)}
+    powerup_s = settle_run(corner, code, "settle_powerup", powerup,
+                           f"tran 1m {end:g} 0 10m uic", 0.0)
+
+    # A negative step drives the OTA output high, which turns the signal
+    # stack hard on, so it recovers in microseconds; a positive one drives
+    # the output low and is the slow direction.
+    start = STEP_AT_S + DETECT_S
+    overload_s = {}
+    for name, step in (("negative", -0.1), ("positive", 0.1)):
+        waves = {"vin": f"pwl(0 0 {STEP_AT_S:g} 0 {STEP_AT_S + 10e-6:g} {step:g})",
+                 **settle.pin_waves(code, corner.vdd, start=start, initial=code)}
+        overload_s[name] = settle_run(corner, code, f"settle_{name}", waves,
+                                      f"tran 1m {start + end:g} 0 10m", STEP_AT_S)
+
+    note(f"procedure: code {settle.HOLD_CODE} for {settle.HOLD_S:g} s, then code {code}; "
+         f"steps on IN at {STEP_AT_S:g} s, procedure {1e3 * DETECT_S:g} ms later")
+    figure("settle_powerup_s", powerup_s)
+    figure("settle_overload_s", overload_s["negative"])
+    figure("settle_overload_positive_s", overload_s["positive"])
+
+
 BENCHES = {
     "trim": bench_trim,
     "noise": bench_noise,
+    "preamp_noise": bench_preamp_noise,
     "temperature": bench_temperature,
     "channel_ac": bench_channel_ac,
     "channel_tran": bench_channel_tran,
+    "settle": bench_settle,
 }
 
 

@@ -4,6 +4,7 @@
 
 import math
 from pathlib import Path
+from typing import NamedTuple
 
 from lenbandtrim.measure import Bound
 
@@ -78,7 +79,10 @@ def _check_entries(points):
 # ----------------------------------------------------------------------------
 
 def check_curve(points, codes=None, target_hz=TARGET_HZ):
-    """The curve sorted by code, once it is complete, fresh, monotonic and brackets target_hz."""
+    """The curve sorted by code, once it is complete, fresh, monotonic and
+    brackets target_hz. A curve of every code that does not bracket
+    target_hz is valid too: the target then lies outside the channel's
+    curve, and choose() takes the nearer end."""
     points = list(points)
     if not points:
         raise TrimError("empty trim curve")
@@ -134,7 +138,7 @@ def check_curve(points, codes=None, target_hz=TARGET_HZ):
                                 f"{'falling' if falling else 'rising'} curve, expected "
                                 f"'{expected.value}'")
 
-    if _bracket(points, target_hz) is None:
+    if _bracket(points, target_hz) is None and measured_codes != list(CODES):
         raise TrimError(f"no two neighbouring measured codes bracket {target_hz:g} Hz "
                         f"(measured {min(values):g} Hz to {max(values):g} Hz)")
     return points
@@ -169,17 +173,37 @@ def _listing(codes):
 # Choice
 # ----------------------------------------------------------------------------
 
-def pick_code(points, target_hz=TARGET_HZ):
-    """The bracketing code nearest target_hz on a log scale; a tie picks the lower code."""
+class Choice(NamedTuple):
+    """The trimmed code, and whether target_hz lay outside the curve."""
+
+    code: int
+    outside: bool
+
+
+def choose(points, target_hz=TARGET_HZ):
+    """The bracketing code nearest target_hz on a log scale; a tie picks the
+    lower code. On a curve of every code that does not bracket target_hz,
+    the measured code nearest it on a log scale, which is an end of the
+    measured run, with outside set."""
     if not isinstance(target_hz, (int, float)) or not math.isfinite(target_hz) or target_hz <= 0:
         raise TrimError(f"target {target_hz!r} Hz is not a positive frequency")
     points = check_curve(points, target_hz=target_hz)
 
     i = _bracket(points, target_hz)
+    if i is None:
+        measured = [(code, value) for code, value in points if not isinstance(value, Bound)]
+        code, _ = min(measured, key=lambda point: (abs(math.log(point[1] / target_hz)), point[0]))
+        return Choice(code, True)
+
     (code_a, value_a), (code_b, value_b) = points[i], points[i + 1]
     distance_a = abs(math.log(value_a / target_hz))
     distance_b = abs(math.log(value_b / target_hz))
-    return code_a if distance_a <= distance_b else code_b
+    return Choice(code_a if distance_a <= distance_b else code_b, False)
+
+
+def pick_code(points, target_hz=TARGET_HZ):
+    """The code that choose() picks."""
+    return choose(points, target_hz).code
 
 
 def load_curve(path, codes=None, target_hz=TARGET_HZ):

@@ -209,3 +209,34 @@ def _power_at(freq, density, f):
     if s0 > 0 and s1 > 0:
         return float(s0 * (s1 / s0) ** (np.log(f / f0) / np.log(f1 / f0)))
     return float(s0 + (s1 - s0) * (f - f0) / (f1 - f0))
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def settle_time(time, deviations, band, event=0.0):
+    """Time from event until every deviation stays within +-band to the end
+    of the record: the last sample outside the band, or 0 when none is."""
+    time = np.asarray(time, dtype=float)
+    deviations = np.atleast_2d(np.asarray(deviations, dtype=float))
+    if time.ndim != 1 or deviations.shape[1] != time.size or time.size < 2:
+        raise MeasureError("settling: time and deviations do not match")
+    if not (np.isfinite(time).all() and np.isfinite(deviations).all()):
+        raise MeasureError("settling: NaN or inf in the record")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("settling: time is not increasing")
+    if not band > 0:
+        raise MeasureError(f"settling: band {band!r} is not positive")
+    after = time >= event
+    if not after.any():
+        raise MeasureError(f"settling: the record ends before the event at {event:g} s")
+
+    outside = (np.abs(deviations) > band).any(axis=0) & after
+    if outside[-1]:
+        worst = np.abs(deviations[:, -1]).max()
+        raise MeasureError(f"settling: still {1e3 * worst:.1f} mV from the target at the end "
+                           f"of the record ({time[-1]:g} s)")
+    if not outside.any():
+        return 0.0
+    return float(time[np.flatnonzero(outside)[-1]] - event)

@@ -10,7 +10,13 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "cells" / "channel.spice"
 CONDITIONS = ROOT / "benches" / "conditions.spice"
+STACK = ROOT / "cells" / "pseudo_resistor.spice"
 BITS = 6
+
+# the preamp's two pseudo-resistor stacks: driven end, far end (OTA input)
+STACKS = ("in", "ref")
+STACK_ENDS = {"in": ("xchan.pre_out", "xchan.xpre.inn"),
+              "ref": ("xchan.vcm", "xchan.xpre.inp")}
 
 
 class SpiceError(RuntimeError):
@@ -70,21 +76,37 @@ def channel_subcircuit():
                      if not line.lower().startswith(".include"))
 
 
-def bench_deck(corner, title, noiseless_electrodes=False, tone=False):
-    """The channel with the bench around it."""
+def bench_deck(corner, title, noiseless_electrodes=False, tone=False,
+               stack_noise=False, cells=(), waves=None):
+    """The channel with the bench around it. cells names the block files
+    to include beside the sign-off netlist, where that holds only some of
+    the blocks. waves replaces the value of a source (vdd, iib, vco, vin or
+    a pin's vtrimN and vband) by a time function for a transient."""
     conditions = read_conditions()
     noisy = " noisy=0" if noiseless_electrodes else ""
     stimulus = "sin(0 100u 1k)" if tone else ""
+    includes = "\n".join(f".include {ROOT / 'cells' / f'{cell}.spice'}" for cell in cells)
+    waves = dict(waves or {})
+    values = {"vdd": f"{corner.vdd}",
+              "iib": f"{conditions['ibias']:.6g}",
+              "vco": f"{conditions['vcoarse']:.6g}",
+              "vin": f"dc 0 ac 1 {stimulus}"}
+    unknown = set(waves) - set(values) - {pin_source(pin) for pin in PINS}
+    if unknown:
+        raise SpiceError(f"no source {', '.join(sorted(unknown))} in the bench")
+    values.update(waves)
     return f"""* {title}, corner {corner.name}
 .include {corner.header}
 .include {corner.netlist}
+{includes}
 {channel_subcircuit()}
+{stack_noise_elements() if stack_noise else ""}
 
 * supply
-vdd VDD 0 {corner.vdd}
+vdd VDD 0 {values['vdd']}
 
 * electrodes: 10 kOhm in series with 1 nF parallel 100 MOhm
-vin  el_in  0 dc 0 ac 1 {stimulus}
+vin  el_in  0 {values['vin']}
 cel_in  el_in  el_in_m  1n
 rel_in  el_in  el_in_m  100meg{noisy}
 rser_in el_in_m IN 10k{noisy}
@@ -94,13 +116,13 @@ rel_ref  el_ref  el_ref_m  100meg{noisy}
 rser_ref el_ref_m REF 10k{noisy}
 
 * bias current with its source resistance, coarse gate voltage
-iib 0 IBIAS {conditions['ibias']:.6g}
+iib 0 IBIAS {values['iib']}
 rib IBIAS 0 100meg
-vco vco_src 0 {conditions['vcoarse']:.6g}
+vco vco_src 0 {values['vco']}
 rco vco_src VCOARSE 100
 
 * digital pins through 1 kOhm
-{digital_pins()}
+{digital_pins(waves)}
 
 * digitiser load
 cout OUT 0 2.5p
@@ -111,11 +133,40 @@ xchan IN REF OUT IBIAS VCOARSE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BAND VDD 0
 """
 
 
-def digital_pins():
-    pins = [f"TRIM{bit}" for bit in reversed(range(BITS))] + ["BAND"]
-    return "\n".join(f"v{pin.lower()} {pin.lower()}_src 0 dc 0\n"
+def stack_noise_elements():
+    """The added thermal noise of both stacks, and the replica stacks that
+    give its value (lenbandtrim.noise). The noisy and the noiseless resistor
+    of a pair always cancel, so they change no admittance of the channel."""
+    lines = ["* pseudo-resistor thermal noise, added in the bench",
+             ".subckt stack_replica a b vg well farwell"]
+    body = STACK.read_text().split(".subckt pseudo_resistor", 1)[1]
+    body = body.split("\n", 1)[1].split(".ends", 1)[0]
+    lines += [line for line in body.splitlines() if line.strip() and not line.startswith("*")]
+    lines += [".ends stack_replica",
+              "vrep_g  rep_g  0 0.5",
+              "vrep_cm rep_cm 0 0.9"]
+    for stack in STACKS:
+        driven, far = STACK_ENDS[stack]
+        lines += [f"rnoise_{stack}  {driven} {far} 1e12",
+                  f"rcancel_{stack} {driven} {far} -1e12 noisy=0",
+                  f"vrep_{stack}_a rep_{stack}_a 0 0.9 ac 1",
+                  f"vrep_{stack}_b rep_{stack}_b 0 0.9",
+                  f"xrep_{stack} rep_{stack}_a rep_{stack}_b rep_g rep_{stack}_a rep_cm stack_replica"]
+    return "\n".join(lines)
+
+
+PINS = [f"TRIM{bit}" for bit in reversed(range(BITS))] + ["BAND"]
+
+
+def pin_source(pin):
+    return f"v{pin.lower()}"
+
+
+def digital_pins(waves=None):
+    waves = waves or {}
+    return "\n".join(f"{pin_source(pin)} {pin.lower()}_src 0 {waves.get(pin_source(pin), 'dc 0')}\n"
                      f"r{pin.lower()} {pin.lower()}_src {pin} 1k"
-                     for pin in pins)
+                     for pin in PINS)
 
 
 # ----------------------------------------------------------------------------

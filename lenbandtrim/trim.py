@@ -5,7 +5,7 @@
 import math
 
 from lenbandtrim import measure
-from lenbandtrim.curve import CODES, TARGET_HZ, TrimError, check_curve, pick_code
+from lenbandtrim.curve import CODES, TARGET_HZ, check_curve, choose
 from lenbandtrim.measure import Bound
 from lenbandtrim.spice import SpiceError
 
@@ -80,7 +80,9 @@ def sweep(sim, ref_db, codes=CODES):
 
 def bisect(sim, ref_db, target_hz=TARGET_HZ):
     """The bracket of the target and its two neighbours, found by halving
-    the monotonic curve: about ten codes instead of 64."""
+    the monotonic curve: about ten codes instead of 64. Where the end codes
+    do not bracket the target, every code is measured, so that the trim
+    works on a complete curve and takes its nearer end."""
     known = {}
 
     def at(code):
@@ -91,7 +93,8 @@ def bisect(sim, ref_db, target_hz=TARGET_HZ):
     low, high = CODES[0], CODES[-1]
     falling = at(low) > at(high)
     if (at(low) - target_hz) * (at(high) - target_hz) > 0:
-        raise TrimError(f"codes {low} and {high} do not bracket {target_hz} Hz")
+        return [(code, known[code]) if code in known else (code, lowcut_at(sim, code, ref_db))
+                for code in CODES]
     while high - low > 1:
         middle = (low + high) // 2
         if (at(middle) > target_hz) == falling:
@@ -114,10 +117,11 @@ def write_curve(path, points):
 
 
 def trim(sim, full=True):
-    """Trimmed code, the checked curve, and the reference gain."""
+    """The choice of code (curve.Choice), the checked curve, and the
+    reference gain."""
     ref_db = reference_db(sim)
     points = sweep(sim, ref_db) if full else bisect(sim, ref_db)
     write_curve(sim.folder / "curve.txt", points)
-    codes = CODES if full else None
+    codes = CODES if full or len(points) == len(CODES) else None
     points = check_curve(points, codes=codes)
-    return pick_code(points), points, ref_db
+    return choose(points), points, ref_db

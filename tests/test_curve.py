@@ -5,7 +5,7 @@
 import pytest
 
 from conftest import CASES
-from lenbandtrim.curve import TrimError, check_curve, load_curve, parse_curve, pick_code
+from lenbandtrim.curve import TrimError, check_curve, choose, load_curve, parse_curve, pick_code
 from lenbandtrim.measure import Bound
 
 
@@ -53,6 +53,37 @@ def test_full_curve(falling, nearest, code):
 ])
 def test_pick(case, code):
     assert pick_code(load_curve(CASES / f"{case}.txt")) == code
+
+
+# ----------------------------------------------------------------------------
+# Complete curves that do not bracket the target
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, code", [
+    ("curve_complete_falling_above", 63),
+    ("curve_complete_falling_below", 0),
+    ("curve_complete_rising_above", 0),
+    ("curve_complete_rising_below", 63),
+    ("curve_complete_bound_next_to_target", 40),
+])
+def test_complete_curve_without_bracket_takes_nearer_end(case, code):
+    points = load_curve(CASES / f"{case}.txt", codes=range(64))
+
+    assert choose(points) == (code, True)
+    assert pick_code(points) == code
+
+
+def test_bracketed_curve_is_not_outside():
+    points = check_curve(parse_curve(full_curve(37.3)), codes=range(64))
+
+    assert choose(points) == (37, False)
+
+
+def test_incomplete_curve_without_bracket_stays_an_error():
+    text = (CASES / "curve_complete_falling_above.txt").read_text()
+    lines = [line for line in text.splitlines() if not line.startswith("0 ")]
+    with pytest.raises(TrimError, match="bracket"):
+        pick_code(parse_curve("\n".join(lines)))
 
 
 def test_pick_other_target():

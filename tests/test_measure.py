@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from lenbandtrim.measure import (Bound, MeasureError, gain_db, highcut_hz, integrate_noise,
-                                 lowcut_hz, peaking_db, read_wrdata, value_at)
+                                 lowcut_hz, peaking_db, read_wrdata, settle_time, value_at)
 
 # 20 points a decade, 1 mHz to 1 MHz
 FREQ = np.logspace(-3, 6, 181)
@@ -243,3 +243,52 @@ def test_read_frequency_columns_disagree(tmp_path):
                     " 1.0e+01 1.0 0.0 2.0e+01 1.0 0.0\n")
     with pytest.raises(MeasureError, match="differs"):
         read_wrdata(path, vectors=2)
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def decay(start, tau, time):
+    return start * np.exp(-time / tau)
+
+
+def test_settle_time_of_a_known_decay():
+    time = np.linspace(0, 5, 50001)
+    # 100 mV with tau 0.5 s reaches 5 mV at 0.5 ln 20 = 1.4979 s
+    deviations = [decay(0.1, 0.5, time), decay(-0.02, 0.1, time)]
+    assert settle_time(time, deviations, 0.005) == pytest.approx(0.5 * np.log(20), abs=2e-4)
+
+
+def test_settle_time_takes_the_slower_input_in_either_order():
+    time = np.linspace(0, 5, 50001)
+    slow, fast = decay(0.1, 0.5, time), decay(0.1, 0.1, time)
+    for deviations in ([slow, fast], [fast, slow]):
+        assert settle_time(time, deviations, 0.005) == pytest.approx(1.4979, abs=2e-4)
+
+
+def test_settle_time_counts_from_the_event():
+    time = np.linspace(0, 5, 50001)
+    deviations = np.where(time < 1.0, 0.0, decay(-0.1, 0.5, time - 1.0))
+    assert settle_time(time, [deviations], 0.005, event=1.0) == pytest.approx(1.4979, abs=2e-4)
+
+
+def test_settle_time_zero_when_always_inside():
+    time = np.linspace(0, 1, 11)
+    assert settle_time(time, [np.full(11, 0.001)], 0.005) == 0.0
+
+
+def test_unsettled_record_fails():
+    time = np.linspace(0, 1, 101)
+    with pytest.raises(MeasureError, match="still"):
+        settle_time(time, [decay(0.1, 10.0, time)], 0.005)
+
+
+@pytest.mark.parametrize("time, deviations, message", [
+    ([0.0, 1.0], [[0.0, float("nan")]], "NaN"),
+    ([0.0, 0.0, 1.0], [[0.0, 0.0, 0.0]], "not increasing"),
+    ([0.0, 1.0], [[0.0, 0.0, 0.0]], "do not match"),
+])
+def test_garbled_settling_record_fails(time, deviations, message):
+    with pytest.raises(MeasureError, match=message):
+        settle_time(time, deviations, 0.005)
