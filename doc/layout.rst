@@ -3,9 +3,9 @@
    layout.rst    layout of the preamplifier core
    ----------------------------------------------------------------------------
 
-==============================
+===============================
 Layout of the preamplifier core
-==============================
+===============================
 
 The drawn core is the cell ``preamp`` of cells/preamp.spice: the two input
 capacitor arrays with their feedback units, the two pseudo-resistor stacks
@@ -26,6 +26,10 @@ calls its ``draw_preamp_ota``; without it the OTA's place stays free.
 .. image:: plots/preamp_layout.png
    :width: 100%
 
+The plot (``$PYTHON_EXE layout/plot.py``) shows the whole cell, 267.0 x
+364.1 um, drawn with the OTA part in the first cut of its drawing. Without
+the OTA part the cell is 249.5 x 225.6 um.
+
 1 Floorplan
 ===========
 
@@ -42,8 +46,9 @@ calls its ``draw_preamp_ota``; without it the OTA's place stays free.
    |  +---------------------+  |  |  +---------------------+     |
    |  inn bus (m4)             |  |             inp bus (m4)     |
    +--- p-tap ring (VSS) ------+  +------ p-tap ring (VSS) ------+
-               \___ inn (m3)            inp (m3) ___/
-                      +------[ preamp_ota ]------+
+   out (m4) <---------- \_ inn (m3)   inp (m3) _/ ---------> ib (m4)
+                      +------[ preamp_ota ]------+ VDD (right edge)
+                      VSS rail, m1 to the tap rings
 
 * The two halves, each an array with its stack and their wiring, are
   mirror images about x = 0: the signal side at the left, the reference side
@@ -54,11 +59,21 @@ calls its ``draw_preamp_ota``; without it the OTA's place stays free.
   pins on x = 0, so that the two input wires are mirror images too.
 * inn and inp leave the arrays' buses (metal 4) through via3, run down in
   metal 3 to one jog level, across, and down to the OTA's pins.
+* The OTA's pins are read from the loaded cell (findlabel and box), so the
+  top cell follows when the OTA changes: its bounding box sets its height
+  (top edge at y = -17 um), the midpoint of inn and inp sets its x, and the
+  edge its VSS pin lies on sets where the VSS strap leaves it.
+* out and ib leave the OTA's top edge in metal 3, and run in metal 4 in the
+  channel between the arrays and the OTA to the cell's left (out) and right
+  (ib) edges, where they are labelled, so that the level above reaches them.
+  VDD is labelled on the OTA's rail along its right edge. The OTA's VSS rail
+  is strapped in metal 1 around the OTA to the arrays' tap rings.
 * out and fb are separate ports: fb is the signal stack's driven end and the
   Cf bottom plate, out the OTA's output; they meet only at the level above.
 * Ports, all labelled on metal in the top cell: IN and REF (metal 4, on the
   buses), vg and vcm (metal 2 lines above the stacks), fb (metal 3 riser at
-  the signal side's outer end), out, ib and VDD (on the OTA's pins), VSS. The
+  the signal side's outer end), out and ib (metal 4, cell edges), VDD (metal
+  2, on the OTA's rail), VSS (metal 1, on the strap to the tap rings). The
   inner nets inn and inp are labelled on their buses.
 
 2 Capacitor arrays
@@ -102,8 +117,8 @@ Each stack is drawn by hand as cells/pseudo_resistor.spice describes it:
   the mid4 end contacted (0.29 um); the four gates on one poly comb;
 * this strip in its own n-well, tied to a (fb on the signal side, vcm on the
   reference side) by an n-tap beside a and an n-tap strip under the p+
-  strip with contacts every 13.5 um (latch-up rule LU.3, see
-  doc/failures/preamp_stack_tap_distance.rst);
+  strip with contacts every 13.5 um (latch-up rule LU.3; see the note
+  "Pseudo-resistor strip too far from its n-tap");
 * the strip breaks at mid4; device 5 sits 1.27 um away in an n-well of its
   own with its own n-tap, tied to vcm; both its diffusions are contacted at
   0.29 um; mid4 is joined across the break in metal 1;
@@ -139,21 +154,21 @@ schematic in build/scratch/: cells/preamp.spice without xota, with the
 ports IN REF vg vcm fb VSS, and a scratch copy of signoff/preamp.toml that
 points at it.
 
-=========================================================  ====================
-command                                                    result
-=========================================================  ====================
-``signoff extract build/scratch/preamp_caps.toml preamp``  match, wrote
-                                                           build/extracted/
-                                                           preamp.spice
-``signoff run build/scratch/preamp_caps.toml --only        drc PASS (KLayout
-drc,lvs``                                                  deck and Magic's
-                                                           full rules, zero
-                                                           errors); lvs PASS
-                                                           (netgen: circuits
-                                                           match uniquely);
-                                                           preamp.area_um2 =
-                                                           56263
-=========================================================  ====================
+================================================================  ===================
+command                                                           result
+================================================================  ===================
+``signoff extract build/scratch/preamp_caps.toml preamp``         match, wrote
+                                                                  build/extracted/
+                                                                  preamp.spice
+``signoff run build/scratch/preamp_caps.toml --only drc,lvs``     drc PASS (KLayout
+                                                                  deck and Magic's
+                                                                  full rules, zero
+                                                                  errors); lvs PASS
+                                                                  (netgen: circuits
+                                                                  match uniquely);
+                                                                  preamp.area_um2 =
+                                                                  56263
+================================================================  ===================
 
 Wiring capacitance of this extraction (Magic, parasitics "c", part alone):
 
@@ -187,4 +202,46 @@ remaining 13.4 fF on Cf, 6.7 % of it, the same on both sides.
 4.2 Whole cell
 --------------
 
-Not run yet: it needs the OTA cell (layout/preamp_ota_part.tcl).
+The OTA part (layout/preamp_ota_part.tcl, proc draw_preamp_ota) is drawn
+apart from this script. With the first cut of that part sourced through
+PREAMP_OTA_PART, build/layout/preamp.gds holds the whole cell, and the
+project's own configuration checks it against cells/preamp.spice:
+
+=====================================================  ========================
+command                                                result
+=====================================================  ========================
+``signoff extract signoff/preamp.toml preamp``         match, wrote
+                                                       build/extracted/
+                                                       preamp.spice (5 s)
+``signoff run signoff/preamp.toml --only drc,lvs``     drc PASS (KLayout deck
+                                                       and Magic's full rules,
+                                                       zero errors); lvs PASS
+                                                       (netgen: 86 devices and
+                                                       54 nets a side after
+                                                       merging, circuits match
+                                                       uniquely);
+                                                       preamp.area_um2 = 97201
+=====================================================  ========================
+
+The flat extraction holds 307 MIM units (306 of the arrays and the OTA's
+compensation capacitor), 10 pfet_01v8 of the stacks, 46 pfet_01v8_lvt and
+67 nfet_01v8 of the OTA.
+
+Wiring capacitance on the input and feedback nets in this extraction (Magic,
+parasitics "c", whole cell): the array figures of 4.1 are unchanged (IN -
+inn 1145 fF, fb - inn 24.8 fF, IN - fb 12.4 fF); further inn - VSS 107 fF,
+inp - VSS 107 fF, inn - inp 6.1 fF, inn - out 1.3 fF against inp - out
+0.1 fF (the out pin and its wire lie on the inn side of the OTA), inn to
+the OTA's tail 24.8 fF and to drain_a 17.6 fF, the same on inp, and out -
+VSS 91 fF.
+
+5 Open points
+=============
+
+* The whole-cell figures above used the first cut of the OTA part; they are
+  to be rerun when the OTA part is final.
+* The n-well diodes of cells/channel.spice (dwell_*) still hold the
+  estimates; the drawn values are in the table of section 3.
+* The wiring on the feedback node, 13.4 fF beside Cf's 201.5 fF, lowers the
+  gain by about 6 % (0.6 dB) against the schematic, the same on both sides
+  (estimate from the extracted capacitance, not simulated).

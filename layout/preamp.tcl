@@ -18,10 +18,15 @@
 #                      file exists (proc draw_preamp_ota); else its place below
 #                      the arrays stays free.
 #   preamp             the top cell: both halves mirrored about x = 0, the
-#                      OTA centred below, and every port labelled on metal.
+#                      OTA below with its inputs centred on x = 0, and every
+#                      port labelled on metal.
 #
-# No cell but preamp carries a label, so that the flat extraction takes its
-# net names from the top cell alone.
+# PREAMP_OTA_PART, if set in the environment, names the OTA part to source
+# instead of layout/preamp_ota_part.tcl.
+#
+# Of the cells drawn here only preamp carries labels, so that the flat
+# extraction takes its net names from the top cell (the OTA's own pin labels
+# bear the same names as the top cell's).
 #
 # Coordinates are in um on Magic's 5 nm grid.
 
@@ -373,7 +378,9 @@ proc draw_pr_stack {} {
 #   the stack's VSS tab to the array's tap ring in metal 1
 # Above the stacks: vg (metal 2) joins both gates, vcm (metal 2) joins both
 # far wells and the reference side's a end.
-# Under the arrays: the inn and inp buses go down in metal 3 to the OTA.
+# Under the arrays: the inn and inp buses go down in metal 3 to the OTA;
+# out and ib leave the OTA's top edge in metal 4 to the cell's left and
+# right edges (see place_ota).
 
 set gap 4.0
 # array cell extent in x: tap ring from -9.3 to 8 * 13 + 9.3
@@ -527,7 +534,7 @@ proc mlayer {magic_layer} {
 }
 
 proc place_ota {} {
-    global y_ota y_jog arr_x0 ncol px
+    global y_ota y_jog arr_x0 ncol px gap
     set bb [cell_bbox preamp_ota]
     foreach n {inn inp out ib VDD VSS} {set pin($n) [cell_label preamp_ota $n]}
     load preamp
@@ -545,7 +552,8 @@ proc place_ota {} {
         set top($n) [list [mlayer $l] [expr {$x1 + $ox}] [expr {$y1 + $oy}] [expr {$x2 + $ox}] [expr {$y2 + $oy}]]
     }
 
-    # inputs: mirror-image wires from the buses (array x = 88)
+    # inputs: mirror-image wires from the buses (array x = 88), 0.6 um in
+    # the channel, 0.4 um (the pins' width) over the last part
     foreach n {inn inp} s {1 -1} {
         lassign $top($n) l x1 y1 x2 y2
         set xp [expr {($x1 + $x2) / 2.0}]
@@ -554,50 +562,98 @@ proc place_ota {} {
         vstack $xb -7.6 3 4
         rect m3 [expr {$xb - 0.3}] $y_jog [expr {$xb + 0.3}] -7.6
         rect m3 [expr {min($xb, $xp) - 0.3}] [expr {$y_jog - 0.3}] [expr {max($xb, $xp) + 0.3}] [expr {$y_jog + 0.3}]
-        rect m3 [expr {$xp - 0.3}] $yp [expr {$xp + 0.3}] $y_jog
+        rect m3 [expr {$xp - 0.2}] $yp [expr {$xp + 0.2}] $y_jog
         if {$l eq "m2"} {
-            rect m2 [expr {$xp - 0.3}] [expr {$yp - 0.3}] [expr {$xp + 0.3}] [expr {$yp + 0.3}]
             via via2 $xp $yp 0.32
         } elseif {$l ne "m3"} {
             error "preamp.tcl: OTA pin $n on $l, not on metal 2 or 3"
         }
     }
 
-    # out, ib, VDD: labels on the OTA's pins
-    foreach n {out ib VDD} {
+    # out and ib: up from the pin in metal 3 to the channel over the OTA,
+    # then in metal 4 to the cell's left (out) and right (ib) edges, where
+    # they are labelled; VDD: labelled on the OTA's pin
+    set xedge [expr {max(-$arr_x0 + 9.3, abs([lindex $bb 0] + $ox), abs([lindex $bb 2] + $ox)) + 1.5}]
+    foreach n {out ib} s {-1 1} {
         lassign $top($n) l x1 y1 x2 y2
-        label_port $n $l [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
-    }
-
-    # VSS: metal 1 from the bottom of each tap ring, around the OTA's side,
-    # into the end of its VSS pin
-    lassign $top(VSS) l x1 y1 x2 y2
-    set yv [expr {($y1 + $y2) / 2.0}]
-    set xo [expr {max(abs([lindex $bb 0] + $ox), abs([lindex $bb 2] + $ox), abs($arr_x0) + 0.8) + 3.0}]
-    set xring [expr {abs($arr_x0) + 0.8}]
-    foreach s {1 -1} xe [list $x1 $x2] {
-        set xs [expr {-$s * $xo}]
-        rect m1 [expr {-$s * ($xring - 0.8)}] -11.8 [expr {$xs + $s * 0.5}] -11.0
-        rect m1 [expr {$xs - 0.5}] [expr {$yv - 0.5}] [expr {$xs + 0.5}] -11.0
-        if {$l eq "m1"} {
-            rect m1 $xs [expr {$yv - 0.5}] [expr {$xe + $s * 1.0}] [expr {$yv + 0.5}]
-        } else {
-            rect m1 $xs [expr {$yv - 0.5}] [expr {$xe - $s * 1.5}] [expr {$yv + 0.5}]
-            for {set m 1} {$m < [string index $l 1]} {incr m} {
-                via via$m [expr {$xe + $s * 0.5}] $yv 0.4
-            }
-            rect $l [expr {$xe - $s * 2.0}] [expr {$yv - 0.5}] [expr {$xe + $s * 1.0}] [expr {$yv + 0.5}]
+        set xp [expr {($x1 + $x2) / 2.0}]
+        set yp [expr {($y1 + $y2) / 2.0}]
+        set yw -16.0
+        rect m3 [expr {$xp - 0.2}] $yp [expr {$xp + 0.2}] $yw
+        if {$l eq "m2"} {
+            via via2 $xp $yp 0.32
+        } elseif {$l ne "m3"} {
+            error "preamp.tcl: OTA pin $n on $l, not on metal 2 or 3"
         }
+        vstack $xp $yw 3 4
+        rect m4 $xp [expr {$yw - 0.3}] [expr {$s * $xedge}] [expr {$yw + 0.3}]
+        label_port $n m4 [expr {$s * ($xedge - 0.3)}] $yw
     }
-    label_port VSS $l [expr {($x1 + $x2) / 2.0}] $yv
+    lassign $top(VDD) l x1 y1 x2 y2
+    label_pin VDD $l $x1 $y1 $x2 $y2
+
+    # VSS: the pin lies on a rail along one edge of the OTA. A strap on the
+    # pin's layer leaves that edge outwards, drops to metal 1 outside the
+    # OTA, and runs in metal 1 around the OTA to the bottom of the arrays'
+    # tap rings (y -11.8 to -11.0).
+    lassign $top(VSS) l x1 y1 x2 y2
+    set xv [expr {($x1 + $x2) / 2.0}]
+    set yv [expr {($y1 + $y2) / 2.0}]
+    set bx1 [expr {[lindex $bb 0] + $ox}]; set by1 [expr {[lindex $bb 1] + $oy}]
+    set bx2 [expr {[lindex $bb 2] + $ox}]; set by2 [expr {[lindex $bb 3] + $oy}]
+    set d [dict create left [expr {$xv - $bx1}] right [expr {$bx2 - $xv}] \
+              bottom [expr {$yv - $by1}] top [expr {$by2 - $yv}]]
+    set edge [lindex [lsort -real -stride 2 -index 1 $d] 0]
+    switch $edge {
+        left   {set px0 [expr {$bx1 - 3.0}]; set py0 $yv}
+        right  {set px0 [expr {$bx2 + 3.0}]; set py0 $yv}
+        bottom {set px0 $xv; set py0 [expr {$by1 - 3.0}]}
+        top    {set px0 $xv; set py0 [expr {$by2 + 1.0}]}
+    }
+    rect $l [expr {min($xv, $px0) - 0.5}] [expr {min($yv, $py0) - 0.5}] \
+            [expr {max($xv, $px0) + 0.5}] [expr {max($yv, $py0) + 0.5}]
+    set n [string index $l 1]
+    for {set m 1} {$m < $n} {incr m} {
+        rect m$m [expr {$px0 - 0.5}] [expr {$py0 - 0.5}] [expr {$px0 + 0.5}] [expr {$py0 + 0.5}]
+        via via$m $px0 $py0 0.4
+    }
+    # metal 1 around the OTA: below it to the side, up the side
+    set xring [expr {-$arr_x0 + 0.8}]
+    if {$edge eq "bottom"} {
+        set sgn [expr {$xv < 0 ? -1 : 1}]
+        set xs [expr {$sgn * (max(abs($bx1), abs($bx2)) + 3.0)}]
+        rect m1 [expr {min($px0, $xs) - 0.5}] [expr {$py0 - 0.5}] [expr {max($px0, $xs) + 0.5}] [expr {$py0 + 0.5}]
+        set px0 $xs
+    }
+    rect m1 [expr {$px0 - 0.5}] [expr {min($py0, -11.8)}] [expr {$px0 + 0.5}] -11.0
+    # along the tap rings' bottom edge, to the nearest ring
+    set xt [expr {$px0 < 0 ? -$xring + 1.0 : $xring - 1.0}]
+    if {abs($px0) < $gap} {set xt [expr {$px0 < 0 ? -$gap : $gap}]}
+    rect m1 [expr {min($px0, $xt) - 0.5}] -11.8 [expr {max($px0, $xt) + 0.5}] -11.0
+    label_port VSS m1 $px0 [expr {-11.4}]
 }
 
-set port_index 0
+# port numbers in the order of cells/preamp.spice
+set port_order {IN REF vg vcm out fb ib VDD VSS}
+proc port_index {name} {
+    global port_order
+    return [expr {[lsearch -exact $port_order $name] + 1}]
+}
 proc label_port {name layer x y} {
-    global port_index
-    incr port_index
+    set port_index [port_index $name]
     rect $layer [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make $port_index
+}
+# port label on a pin box of a subcell: a patch of the same box (at least
+# 0.1 um square) in the top cell carries it
+proc label_pin {name layer x1 y1 x2 y2} {
+    set port_index [port_index $name]
+    if {$x2 - $x1 < 0.1} {set x1 [expr {($x1 + $x2) / 2.0 - 0.05}]; set x2 [expr {$x1 + 0.1}]}
+    if {$y2 - $y1 < 0.1} {set y1 [expr {($y1 + $y2) / 2.0 - 0.05}]; set y2 [expr {$y1 + 0.1}]}
+    rect $layer $x1 $y1 $x2 $y2
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
     port make $port_index
 }
@@ -613,6 +669,8 @@ proc label_net {name layer x y} {
 
 set have_ota 0
 set ota_part [file join $script_dir preamp_ota_part.tcl]
+# PREAMP_OTA_PART names another copy of the OTA part, if set
+if {[info exists ::env(PREAMP_OTA_PART)]} {set ota_part $::env(PREAMP_OTA_PART)}
 if {[file exists $ota_part]} {
     source $ota_part
     draw_preamp_ota
