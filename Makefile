@@ -1,59 +1,83 @@
 # ----------------------------------------------------------------------------
-# Makefile    lenbandtrim benches, tests and sign-off
+# Makefile    lenbandtrim benches, layout, tests and sign-off
 # ----------------------------------------------------------------------------
 
-CONFIG   := signoff/lenbandtrim.toml
-CONFIGS  := $(wildcard signoff/*.toml)
-CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES  := supply preamp_loop amp2_loop trim channel_ac channel_tran noise temperature
-CORNER   ?= tt
-SEGMENTS ?= 20
+CONFIG    := signoff/lenbandtrim.toml
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES   := supply preamp_loop amp2_loop trim channel_ac channel_tran noise temperature settle
+CORNER    ?= tt
+SEGMENTS  ?= 20
 RESISTORS ?= r1,r2
+PDK_ROOT  ?= /opt/pdk
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON    ?= python3
 
-.PHONY: channel test pytest signoff cells segments plots $(addprefix bench-,$(BENCHES))
+.PHONY: channel test pytest signoff setup cells layout layout-plot segments plots crossings \
+        $(addprefix bench-,$(BENCHES))
 
 # ----------------------------------------------------------------------------
-# Main job: the whole channel at one corner
+# Main job: the whole channel at one corner, preamp extracted
 # ----------------------------------------------------------------------------
 
-channel: cells
+channel: setup cells layout
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-bench-%: cells
+bench-%: setup cells layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # amp2 with R1 and R2 in $(SEGMENTS) segments against cells/amp2.spice
-segments: cells
-	python3 tools/segment_variant.py --segments $(SEGMENTS) --resistors $(RESISTORS) --corner $(CORNER)
+segments: setup cells
+	$(PYTHON) tools/segment_variant.py --segments $(SEGMENTS) --resistors $(RESISTORS) --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the specification's ranges
+crossings: setup cells layout
+	$(PYTHON) tools/crossings.py
 
 # datasheet curves from the last signoff run
 plots:
-	python3 tools/plots.py
+	$(PYTHON) tools/plots.py
 
 # ----------------------------------------------------------------------------
-# Generated netlists
+# Set-up, generated netlists and the drawn core
 # ----------------------------------------------------------------------------
+
+setup: build/setup.stamp
+
+build/setup.stamp: tools/setup.sh requirements.txt
+	bash tools/setup.sh
+	@mkdir -p build && touch $@
 
 cells: cells/trim_dac.spice cells/vcm.spice
 
 cells/trim_dac.spice: tools/gen_trim_dac.py
-	python3 tools/gen_trim_dac.py > $@
+	$(PYTHON) tools/gen_trim_dac.py > $@
 
 cells/vcm.spice: tools/gen_vcm.py
-	python3 tools/gen_vcm.py > $@
+	$(PYTHON) tools/gen_vcm.py > $@
+
+layout: build/layout/preamp.gds
+
+build/layout/preamp.gds: layout/preamp.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/preamp.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -20 build/layout/magic.log; exit 1; }
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: pytest signoff
+test: setup pytest signoff
 
-pytest:
-	python3 -m pytest -q tests
+pytest: setup
+	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: setup cells layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -26,10 +26,11 @@ xpre  IN REF vg vcm pre_out pre_out ib_pre VDD VSS preamp
 
 * n-well diodes of the pseudo-resistor wells inside the drawn preamp, which
 * its extraction does not give: the signal stack's main well on pre_out, the
-* reference stack's main well and both far-end wells on vcm
-dwell_in   VSS pre_out sky130_fd_pr__model__parasitic__diode_ps2nw area=70 pj=90
-dwell_ref  VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=70 pj=90
-dwell_far2 VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=20 pj=26
-dwell_far1 VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=20 pj=26
+* reference stack's main well and both far-end wells on vcm. Areas and
+* perimeters are those of the drawn wells (layout/preamp.tcl).
+dwell_in   VSS pre_out sky130_fd_pr__model__parasitic__diode_ps2nw area=65.63 pj=87.78
+dwell_ref  VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=65.63 pj=87.78
+dwell_far1 VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=10.77 pj=25.26
+dwell_far2 VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=10.77 pj=25.26
 xamp2 pre_out OUT OUT BAND vcm ib_amp2 VDD VSS amp2
 .ends channel

@@ -8,7 +8,8 @@ import sys
 from lenbandtrim import measure, settle, tone
 from lenbandtrim.curve import TrimError
 from lenbandtrim.measure import Bound, MeasureError
-from lenbandtrim.noise import REFERENCE_HZ, add_stack_noise, device_totals, split
+from lenbandtrim.noise import (REFERENCE_HZ, add_stack_noise, device_totals, preamp_gates,
+                               split)
 from lenbandtrim.spice import Corner, Simulator, SpiceError, bench_deck, read_conditions
 from lenbandtrim.trim import (NOMINAL_CODE, input_levels, lowcut_at,
                               reference_db, response, trim)
@@ -126,7 +127,7 @@ def noise_at(sim, node, label):
         spread = ", ".join(f"{1e12 * value:.4g} pS at {hz:g} Hz" for hz, value in values.items())
         note(f"{label}: stack {stack}, Re(Y) {spread}; added noise resistor "
              f"{1e-9 / values[REFERENCE_HZ]:.4g} GOhm")
-    shares = split(totals)
+    shares = split(totals, preamp_gates(sim.corner.netlist.read_text()))
     note(f"{label}: output noise {1e6 * output:.3f} uV rms, gain {gain_1k:.2f} at 1 kHz")
     note(f"{label}: noise power by group: " +
          ", ".join(f"{group} {100 * share:.1f} %" for group, share in shares))

@@ -93,11 +93,51 @@ def device_totals(text):
     return {name: value for name, value in totals.items() if name not in parts}
 
 
-def split(totals):
-    """Noise power of each device group as a share of the sum, largest first."""
+# devices of the extracted preamp, which carry no instance names, by the net
+# on their gate
+GATE_GROUPS = {
+    "inn": "preamp input pair", "inp": "preamp input pair",
+    "xota_vbn": "preamp bleed sinks",
+    "xota_drain_a": "preamp NMOS mirrors and cascodes",
+    "xota_drain_b": "preamp NMOS mirrors and cascodes",
+    "xota_vbnc": "preamp NMOS mirrors and cascodes",
+    "xota_pmir": "preamp PMOS mirror", "xota_vbpc": "preamp PMOS mirror",
+    "vg": "pseudo-resistor stacks, kit model",
+}
+
+
+def preamp_gates(netlist_text):
+    """{instance: gate net} of the MOS devices of an extracted preamp
+    subcircuit (X<n> d g s b model), in lower case."""
+    gates = {}
+    inside = False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "preamp"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and len(words) >= 6 and words[0][0] in "xX" and "fet" in words[5]:
+            gates[words[0].lower()] = words[2].lower()
+    return gates
+
+
+def group_of(name, gates=None):
+    """The device group of one noise source."""
+    match = re.search(r"\.xpre\.(x\d+)\.", name)
+    if gates and match and match.group(1) in gates:
+        return GATE_GROUPS.get(gates[match.group(1)], "preamp, other devices")
+    return next((label for label, pattern in GROUPS if re.search(pattern, name)), "other")
+
+
+def split(totals, gates=None):
+    """Noise power of each device group as a share of the sum, largest
+    first. gates maps the extracted preamp's devices to their gate nets."""
     power = {}
     for name, value in totals.items():
-        group = next((label for label, pattern in GROUPS if re.search(pattern, name)), "other")
+        group = group_of(name, gates)
         power[group] = power.get(group, 0.0) + value ** 2
     whole = sum(power.values())
     if whole <= 0:

@@ -5,7 +5,7 @@
 import pytest
 
 from lenbandtrim.measure import MeasureError
-from lenbandtrim.noise import device_totals, split
+from lenbandtrim.noise import device_totals, preamp_gates, split
 
 PRINTED = """\
 inoise_total = 4.47e-06
@@ -67,3 +67,33 @@ def test_negative_value_fails():
 def test_no_device_entries_fails():
     with pytest.raises(MeasureError, match="no device entries"):
         device_totals("inoise_total = 4.47e-06\nonoise_total = 5.0e-04\n")
+
+
+EXTRACTED = """\
+.subckt preamp IN REF vg vcm out fb ib VDD VSS
+X0 xota_drain_b inp xota_tail xota_tail sky130_fd_pr__pfet_01v8_lvt w=25 l=2
+X2 xota_drain_b xota_vbn net_28 VSS sky130_fd_pr__nfet_01v8 w=2 l=20
+X18 xpr_in_mid3 vg xpr_in_mid2 fb sky130_fd_pr__pfet_01v8 w=0.42 l=10
+X50 xota_tail ib VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10
+X90 inn IN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+.ends preamp
+.subckt amp2_ota inn inp out ib VDD VSS
+X0 out inn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+.ends amp2_ota
+"""
+
+
+def test_extracted_devices_group_by_gate():
+    gates = preamp_gates(EXTRACTED)
+    assert gates == {"x0": "inp", "x2": "xota_vbn", "x18": "vg", "x50": "ib"}
+
+    totals = {"m.xchan.xpre.x0.msky130_fd_pr__pfet_01v8_lvt": 2.0,
+              "m.xchan.xpre.x2.msky130_fd_pr__nfet_01v8": 1.0,
+              "m.xchan.xpre.x50.msky130_fd_pr__pfet_01v8_lvt": 1.0,
+              "m.xchan.xamp2.xota.x0.msky130_fd_pr__nfet_01v8": 1.0}
+    assert dict(split(totals, gates)) == {
+        "preamp input pair": pytest.approx(4 / 7),
+        "preamp bleed sinks": pytest.approx(1 / 7),
+        "preamp, other devices": pytest.approx(1 / 7),
+        "amp2 and its resistors": pytest.approx(1 / 7),
+    }
