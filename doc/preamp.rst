@@ -120,44 +120,48 @@ and the PMOS mirror 0.34 V of headroom (preamp_loop, slow).
 5 Pseudo-resistor and gate voltage
 ==================================
 
-benches/pseudo_resistor.sp is a block run of one stack, its driven end at
-VDD/2 and its well tied there. It holds the far end 1 mV above and below
-and takes the small-signal resistance from the two currents, with vg swept
-from 0.2 V to 1.0 V, for the stack with its n-well diode and for the same
-stack without it. From R(vg) it prints the vg at which 1/(2 pi R Cf), with
-Cf = 200 fF, is 1 Hz, 1.6 Hz and 60 Hz. The table below is the coarse gate
-voltage placement input (schematic, pseudo_resistor at each corner, run with
-the corner header of signoff).
+benches/pseudo_resistor.sp is a block run of one stack wired as in the
+preamp: its driven end a at VDD/2 with the main well tied there, the
+far-end well on vcm, and the far end b held at VDD/2, as the OTA input is.
+a is moved 1 mV above and below b, and the transresistance is 2 mV over the
+difference of the two currents that leave b, with vg swept from 0.2 V to
+1.0 V. Current that the inner junctions shunt to vcm or to the well does not
+reach b, so it does not count, as in the preamp. The run does this for the
+stack with the n-well diodes of both wells and for the same stack without
+them, and prints the vg at which 1/(2 pi R Cf), with Cf = 200 fF, is 1 Hz,
+1.6 Hz and 60 Hz. The table below is the input of the VCOARSE placement
+(schematic, `signoff sim signoff/lenbandtrim.toml pseudo_resistor --corner
+CORNER`).
 
 =============  ===============  ===============  ===============
 Corner         vg for 1 Hz (V)  vg for 1.6 Hz    vg for 60 Hz
 =============  ===============  ===============  ===============
 slow           0.367            0.353            0.231
 tt             0.486            0.470            0.338
-fast           not reached      0.742            0.489
+fast           0.676            0.653            0.488
 =============  ===============  ===============  ===============
 
-The stack with and without the n-well diode gives the same vg to 0.1 mV at
-every corner, so the well tie keeps the well leakage out of the stack.
+The stack with and without the n-well diodes gives the same vg to 0.1 mV at
+every corner, so the well ties keep the well leakage out of the stack.
 
-At the fast corner the stack does not exceed 613 GOhm at any vg, against
-796 GOhm for 1 Hz. The limit is the zero-bias conductance of the contacted
-p+ diffusion at the far end, about 1.6 pS at 70 C in the kit's junction
-model, which lies across the whole stack because the well is tied to the
-driven end. The same stack with its junction areas set to zero reaches
-4 TOhm and gives 0.683 V for 1 Hz and 0.653 V for 1.6 Hz at fast (scratch
-run of the same deck). The 1 Hz reach of the tuning row is therefore out of
-reach at fast with this stack, and the span from 0.231 V (60 Hz at slow) to
-0.742 V (1.6 Hz at fast), 511 mV, exceeded the 466 mV that the DAC then
-spanned at fast. doc/failures/preamp_junction_floor.rst holds the case, and
-doc/trim_dac.rst the larger DAC step and the VCOARSE of 0.220 V that
-followed.
+With the far-end device in its own well on vcm, the contacted diffusion at
+b no longer lies across the stack, and the fast corner's cap near 613 GOhm
+is gone: 1 Hz is reached at fast at 0.676 V, against no vg at all in the
+first cut (doc/failures/preamp_junction_floor.rst). The junction at the
+inner node mid4 now shunts to an AC ground and raises the transresistance,
+as a T-network does. Its cost is a DC gain of 1 + R*Gj for the OTA offset,
+which section 7 and the trim bench's notes show. At slow the run loses the
+current difference in the solution's resolution above vg of about 0.62 V,
+where the transresistance passes 1.5 POhm.
 
-In the channel the low cut-off is a little below 1/(2 pi R Cf), because Cin
-and the input node capacitance reach the feedback node through the finite
-loop gain. With vg at the 1.6 Hz value of the table, the preamp's low
-cut-off reads 1.51 Hz (tt), 1.32 Hz (slow) and 1.72 Hz (fast) in the
-scratch noise runs of section 6.
+In the channel the low cut-off is not exactly 1/(2 pi R Cf) of the block
+run's DC transresistance: Cin and the input node capacitance reach the
+feedback node through the finite loop gain, and the stack's inner nodes
+carry junction capacitance, which the DC figure leaves out. At the vg of the 1.6 Hz
+column the trim curves of the channel read 1.30 Hz (slow), 1.48 Hz (tt) and
+1.72 Hz (fast), interpolated between codes (trim bench, schematic, section
+3 of "Trim DAC, VCOARSE and the trim window"). The channel reaches 1 Hz at
+fast at 0.679 V and 60 Hz at slow at 0.224 V.
 
 6 Noise
 =======
@@ -179,23 +183,66 @@ above 1 Hz with the low cut-off at 1.5 Hz, is about 1.6 uV at the input
 (estimate), which would raise the tt figure to about 4.1 uV. The .noise
 figure understates the pseudo-resistor noise for this reason.
 
-7 Well leakage at fast
-======================
+7 Offset and well leakage
+=========================
 
-The trim bench at fast was run once with the two n-well diodes and once
-with them removed from a copy of cells/preamp.spice (`signoff sim ... trim
---corner fast --samples 0`, schematic). The wells are tied to the driven
-end, so their leakage does not flow through the stacks, and the curve moves
-by less than a code.
+The trim bench prints the DC levels of the OTA inputs (inn, inp) and of
+pre_out against vcm, and the output offset of OUT, at codes 0, 32, 63 and
+the trimmed code (schematic, `signoff sim signoff/lenbandtrim.toml trim
+--corner CORNER --samples 0`, no mismatch). The table gives them in mV.
+
+=======  ======  ============  ============  ========  ========
+Corner   Code    inn           inp           pre_out   OUT
+=======  ======  ============  ============  ========  ========
+tt       0       +0.01         +0.00         +0.01     -0.02
+tt       30      +0.21         +0.20         +0.01     -0.02
+tt       32      +0.53         +0.52         +0.01     -0.02
+tt       63      +0.01         +0.00         +0.17     -0.35
+fast     0       +0.05         +0.00         +0.05     -0.14
+fast     32      +0.05         +0.00         +0.05     -0.14
+fast     58      +0.05         -0.00         +0.12     -0.28
+fast     63      +0.05         +0.00         +0.19     -0.42
+=======  ======  ============  ============  ========  ========
+
+The output offset grows with the code, as 1 + R*Gj does, from -0.14 mV to
+-0.42 mV at fast and from -0.02 mV to -0.35 mV at tt; at the trimmed code it
+is -0.02 mV (tt) and -0.28 mV (fast). The OTA inputs stay within 0.6 mV of
+vcm and within 0.05 mV of each other at every code of tt and fast, against
+the trim's check of 50 mV and 5 mV.
+
+With mismatch (20 fixed-seed samples, `signoff sim signoff/lenbandtrim.toml
+trim --corner CORNER --samples 20`, schematic) the output offset has a sigma
+of 15 mV at tt and at fast, before and after trim, and ranges from -22.8 mV
+to 36.2 mV (tt) and from -22.4 mV to 40.8 mV (fast, trimmed); most of it is
+amp2's own offset, which does not follow the code. The OTA's offset reaches
+pre_out with the stack's DC gain: over the samples whose pre_out at code 0
+is 0.2 mV or more from vcm, pre_out at code 63 is 10 to 33 times its value
+at code 0 at tt (largest -33.7 mV against -1.03 mV) and 3.2 to 4.7 times at
+fast, where the junctions are leakier.
+The OTA inputs stay within 2.4 mV of vcm and within 1.9 mV of each other at
+codes 0, 32, 63 and the trimmed code of every sample, and the trim's check
+passed at every measured code. At slow the check passes
+at codes 0 to 59 and stops the bench at code 60, where ngspice finds no
+operating point (doc/failures/slow_top_code_operating_point.rst). There the
+DC loop of the preamp is nearly open: in scratch decks at slow, pre_out sits
+13 mV below and above vcm at codes 58 and 59 while the OTA inputs stay
+within 0.1 mV of it.
+
+The trim bench at fast was run once with the four n-well diodes of
+cells/channel.spice and once with them removed from a scratch copy of the
+project in build/ (`signoff sim signoff/lenbandtrim.toml trim --corner fast
+--samples 0`, schematic). The main wells are tied to the driven ends and the
+far-end wells to vcm, so no well leakage flows through the stacks, and the
+curve moves by less than 0.1 %.
 
 ==========================  ===============  ===============
 Figure                      with diodes      without diodes
 ==========================  ===============  ===============
-Trimmed code                61               61
-Trimmed low cut-off         1.623 Hz         1.615 Hz
-Lowest low cut-off          1.553 Hz         1.546 Hz
-Code 32                     45.9 Hz          46.1 Hz
-OTA inputs from VCM         +0.05 mV         +0.05 mV
+Trimmed code                58               58
+Trimmed low cut-off         1.550 Hz         1.551 Hz
+Lowest low cut-off          0.698 Hz         0.699 Hz
+Code 32                     126.2 Hz         126.3 Hz
+OTA inputs from vcm         +0.05 mV         +0.05 mV
 ==========================  ===============  ===============
 
 8 Open items

@@ -6,7 +6,7 @@ import math
 import sys
 
 from lenbandtrim import measure, tone
-from lenbandtrim.curve import TrimError
+from lenbandtrim.curve import CODES, TrimError
 from lenbandtrim.measure import Bound, MeasureError
 from lenbandtrim.spice import Corner, Simulator, SpiceError, bench_deck
 from lenbandtrim.trim import (NOMINAL_CODE, input_levels, lowcut_at,
@@ -74,15 +74,17 @@ def bench_trim(corner):
         nominal = values.get(NOMINAL_CODE)
         if nominal is None or isinstance(nominal, Bound):
             nominal = wide_lowcut(sim, NOMINAL_CODE, ref_db)
-        sim.set_code(NOMINAL_CODE)
-        inputs_nominal = operating_point(sim)
-        offset_nominal = offset_mv(sim)
-        sim.set_code(code)
-        inputs_trimmed = operating_point(sim)
-        offset_trimmed = offset_mv(sim)
 
-    note(f"OTA inputs at code {NOMINAL_CODE}: {inputs_nominal}")
-    note(f"OTA inputs at code {code}: {inputs_trimmed}")
+        # the stack's junctions give the OTA offset a DC gain of 1 + R*Gj,
+        # so the levels are shown at both ends of the code range too
+        levels = {}
+        for level_code in sorted({CODES[0], NOMINAL_CODE, code, CODES[-1]}):
+            sim.set_code(level_code)
+            levels[level_code] = (operating_point(sim), offset_mv(sim))
+
+    for level_code, (inputs, offset) in levels.items():
+        note(f"code {level_code}: {inputs}, OUT {offset:+.2f} mV")
+    note(step_ratios(values, code))
     figure("lowcut_trimmed_hz", values[code])
     figure("lowcut_nominal_hz", nominal)
     if sampled(corner):
@@ -91,8 +93,25 @@ def bench_trim(corner):
     else:
         figure("lowcut_lowest_hz", min(measured))
         figure("lowcut_highest_hz", max(measured))
-    figure("offset_nominal_mv", offset_nominal)
-    figure("offset_trimmed_mv", offset_trimmed)
+    figure("offset_nominal_mv", levels[NOMINAL_CODE][1])
+    figure("offset_trimmed_mv", levels[code][1])
+
+
+def step_ratios(values, code):
+    """Low cut-off of each neighbour over that of the trimmed code: how far
+    the nearest code can lie from 1.6 Hz."""
+    parts = []
+    for neighbour in (code - 1, code + 1):
+        if neighbour not in CODES:
+            continue
+        value = values.get(neighbour)
+        if value is None:
+            parts.append(f"code {neighbour} not measured")
+        elif isinstance(value, Bound):
+            parts.append(f"code {neighbour} {value.value} the window")
+        else:
+            parts.append(f"code {neighbour} {value / values[code]:.3f}")
+    return f"step ratio at code {code}: " + ", ".join(parts)
 
 
 def operating_point(sim):

@@ -18,13 +18,17 @@ Tying the well to the far end moves the same junction to the driven end and
 brings the well leakage onto the OTA input; separate wells per device make
 the well leakage flow through the stack.
 
-**Fix.** None in this cut; the 1 Hz reach at fast is listed as unmet. One
-way that keeps Cin and Cf as specified is to give the device at the far end
-a well of its own, tied to the far end. Each contacted junction then shunts
-only its own part of the stack, so the cap rises to about twice 625 GOhm
-(estimate, not simulated), at the cost of that small well's leakage, some
-tens of fA at 70 C, flowing through the stack into the OTA input. The stack
-is already as small at its far end as the contact rules allow. Other ways
-change the block: a larger Cf with Cin scaled (at 400 fF the 1 Hz point
-needs 398 GOhm). The vg table in doc/preamp.rst is the input for that
-choice.
+**Fix.** The device at the far end now sits in an n-well of its own, tied
+to vcm, the DC level of the OTA input, with both its diffusions contacted
+(cells/pseudo_resistor.spice, ports well and farwell); its well diode sits
+on vcm in cells/channel.spice. The junction at the far end then runs to the
+input's own DC level and carries no feedback current, and the junction of
+the inner node shunts to an AC ground. The block run pseudo_resistor at
+fast (schematic) gives 1 Hz at vg = 0.676 V and 1.6 Hz at 0.653 V, with no
+cap below 1 POhm. With the DAC step back at 8.4 mV (tt) and VCOARSE at
+0.212 V the trim bench at fast (`signoff sim signoff/lenbandtrim.toml trim
+--corner fast --samples 0`, schematic) trims at code 58 to 1.550 Hz and
+reaches 0.698 Hz at code 63, so the 1 Hz reach at fast is met. The cost is
+a DC gain of 1 + R*Gj for the OTA offset, which leaves the preamp without a
+DC loop at the top codes of the slow corner
+(doc/failures/slow_top_code_operating_point.rst).

@@ -17,9 +17,15 @@ conductance at its far end (preamp_junction_floor.rst), so its 1.6 Hz point
 lies about 80 mV above the plan's estimate, and the window for one VCOARSE
 closed.
 
-**Fix.** The DAC load and dump resistors went from 102 kOhm to 119 kOhm,
-so the step is 9.7 mV at tt, 8.9 mV at fast (559 mV of span) and 10.5 mV at
-slow. VCOARSE is 0.220 V. The trim bench then trims at code 12 (slow), 25
-(tt) and 61 (fast), and code 0 reaches 66.7 Hz at slow. The fast corner
-keeps two codes of margin, and its lowest cut-off is 1.55 Hz, so the 1 Hz
-reach at fast stays unmet and is listed in signoff/pending.
+**Fix.** First the DAC load and dump resistors went from 102 kOhm to
+119 kOhm (9.7 mV a step at tt) and VCOARSE to 0.220 V, which trimmed every
+corner but left the 1 Hz reach at fast unmet (1.55 Hz). Once the far-end
+device had its own well on vcm (preamp_junction_floor.rst), the fast 1.6 Hz
+point of the stack fell to 0.653 V and the 1 Hz point to 0.676 V, so the
+resistors went back to 103 kOhm: 8.44 mV a step at tt, 7.68 mV at fast
+(484 mV of span) and 9.09 mV at slow (trim_dac_block, schematic). The window
+of VCOARSE is then 0.192 V to 0.231 V from the pseudo_resistor block runs,
+and VCOARSE sits in its middle at 0.212 V. The trim bench gives 81 Hz at
+code 0 at slow and 0.698 Hz at code 63 at fast, with the trimmed codes at
+15 (slow), 30 (tt) and 58 (fast). The top codes of the slow corner have no
+operating point in ngspice (slow_top_code_operating_point.rst).

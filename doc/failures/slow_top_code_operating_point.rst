@@ -1,0 +1,70 @@
+..
+   ----------------------------------------------------------------------------
+   slow_top_code_operating_point.rst    no operating point at the slow top codes
+   ----------------------------------------------------------------------------
+
+No operating point at the top codes of the slow corner
+======================================================
+
+**Seen.** The trim bench at slow (schematic, `signoff sim
+signoff/lenbandtrim.toml trim --corner slow --samples 0`) stops at code 60
+with "OTA inputs at -372.9 mV and -374.9 mV from VCM". Codes 0 to 59 pass
+the input-level check, and their .ac results give the slow curve (1.489 Hz
+at code 15). In scratch decks of the same channel at slow, each operating
+point solved afresh, vg set by VCOARSE at code 0:
+
+=============  ===================================================
+vg (V)         operating point
+=============  ===================================================
+0.70 to 0.76   found, OTA inputs within 0.1 mV of vcm
+0.77 to 0.79   not found: gmin and source stepping fail, the
+               transient fallback leaves vcm at 0.43 V
+0.80           found, pre_out 19 mV above vcm
+0.82 to 0.90   not found
+=============  ===================================================
+
+With mismatch (`signoff sim signoff/lenbandtrim.toml trim --corner slow
+--samples 20`), 14 of the 20 samples stop at code 63: 8 find no operating
+point, and 6 get a low cut-off above 1.6 Hz from its .ac. In the 6 that
+finish, pre_out lies 20 mV to 194 mV above vcm at code 63. Without
+mismatch, where the point is found above about 0.74 V, pre_out lies a few
+mV to 30 mV from vcm and moves with the solver's options, while the OTA
+inputs stay at vcm. With the first cut's DAC (10.5 mV a step at slow,
+VCOARSE 0.220 V) the same bench stops at code 52, vg 0.766 V (a copy of the
+project before this change).
+
+**Cause.** With the far-end device in its own well on vcm, the junction of
+the OTA input node runs to vcm, and ngspice puts gmin (1e-15 S) across it.
+The only DC path from pre_out to the OTA input is the channel of the stack.
+At slow with VSG below about 90 mV that channel conducts orders less than
+the junction (the pseudo_resistor block run loses the current difference in
+the solution's resolution above vg of about 0.62 V, past 1.5 POhm), so the
+input sits at vcm nearly whatever pre_out does, and the OTA offset reaches
+pre_out with a DC gain of 1 + R*Gj of about 100 (194 mV of pre_out against
+1.8 mV between the OTA inputs in one sample). The point then rests on
+currents well under 1 fA, and ngspice's gmin and source stepping lose it.
+itl1 of 2000, gmin of 1e-16 S, pivtol of 1e-21, rshunt of 1e18 Ohm or
+1e20 Ohm, the KLU solver and nodesets on the OTA nodes were each tried in
+the scratch decks (not kept); none found the point at every vg tried from
+0.76 V to 0.90 V.
+
+The DAC cannot stay clear of it. The 60 Hz reach at slow needs vg at or
+below 0.224 V at code 0, and the 1 Hz reach at fast needs vg at or above
+0.679 V at code 63 (trim curves of the channel). The res_high_po load makes
+the slow step 1.18 times the fast one, so code 63 at slow then lies at
+0.224 V + 1.18 x 0.455 V = 0.762 V or higher, on the boundary itself.
+
+**Fix.** None in this cut. Every bench that trims measures code 63, so its
+slow corner can stop there. VCOARSE stays at 0.212 V, the middle of the
+window of the two tuning reaches. Ways out, each outside the DAC's load and
+VCOARSE:
+
+- a unit current that tracks the load resistor inversely, or a PTAT unit
+  current (delta VBE over res_high_po), so that the step no longer grows
+  from fast to slow; a PTAT step also follows nUT, which holds the step
+  ratio the same at every temperature. This changes the bias block, which
+  has no self-biased loop now.
+- a DC path for the preamp that does not depend on the stack at the top
+  codes, which changes the drawn preamp.
+- solving each code's operating point by continuation from a code that
+  converges, which the trim's .ac cannot reuse as ngspice stands.
