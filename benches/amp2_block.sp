@@ -32,7 +32,7 @@ vdd_vcm   vdd_vcm  0        {vdd}
 * bias, the sinks for the preamp and the DAC returned to VDD
 iibias    VDD      IBIAS    {ibias}
 ribias    VDD      IBIAS    100meg
-xbias     IBIAS    VDD      ib_amp2  VDD    VDD 0 bias
+xbias     IBIAS    VDD      ib_amp2  VDD 0 bias
 xvcm      vcm      vdd_vcm  0        vcm
 
 * preamp output stand-in, noiseless

@@ -22,7 +22,7 @@ amp2 loop gain at the out/fb split, spike and field-potential settings
 vdd       VDD      0        {vdd}
 iibias    VDD      IBIAS    1u
 ribias    VDD      IBIAS    100meg
-xbias     IBIAS    VDD      ib_amp2  VDD    VDD 0 bias
+xbias     IBIAS    VDD      ib_amp2  VDD 0 bias
 xvcm      vcm      VDD      0        vcm
 
 * preamp output stand-in

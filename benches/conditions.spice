@@ -7,4 +7,4 @@
 * doc/trim_dac.rst).
 
 .param ibias   = 1u
-.param vcoarse = 0.212
+.param vcoarse = 0.150

@@ -64,9 +64,9 @@ rband band_src BAND 1k
 cout OUT 0 2.5p
 
 * blocks
-xbias IBIAS ib_pre ib_amp2 ib_dac VDD 0 bias
+xbias IBIAS ib_pre ib_amp2 VDD 0 bias
 xvcm  vcm VDD 0 vcm
-xdac  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg ib_dac VDD 0 trim_dac
+xdac  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg VDD 0 trim_dac
 xpre  IN REF vg vcm pre_out pre_fb ib_pre vdd_pre 0 preamp
 xamp2 pre_out OUT OUT BAND vcm ib_amp2 VDD 0 amp2
 

@@ -17,7 +17,7 @@ rib IBIAS 0 100meg
 vco vco_src 0 {vcoarse}
 rco vco_src VCOARSE 100
 
-* the other two sinks load the bias block as the preamp and amp2 do
+* the two sinks load the bias block as the preamp and amp2 do
 vpre  VDD ib_pre  0
 vamp2 VDD ib_amp2 0
 
@@ -34,8 +34,8 @@ rtrim3 trim3_src TRIM3 1k
 rtrim4 trim4_src TRIM4 1k
 rtrim5 trim5_src TRIM5 1k
 
-xbias IBIAS ib_pre ib_amp2 ib_dac VDD 0 bias
-xdac TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg ib_dac VDD 0 trim_dac
+xbias IBIAS ib_pre ib_amp2 VDD 0 bias
+xdac TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg VDD 0 trim_dac
 
 .control
 * vectors made before the first analysis live in the const plot, which

@@ -2,12 +2,13 @@
 * bias.spice    bias current distribution
 * ----------------------------------------------------------------------------
 * IBIAS (1 uA from the bench, 100 MOhm source) flows into one NMOS diode and is
-* copied 1:1 to three sinks, one for each block that builds its own PMOS and
-* cascode references. No loop, so no start-up circuit is needed. Supply
-* 1.7 V to 1.9 V; the sinks need 0.25 V at their drains. Draw from VDD: 3 uA.
+* copied 1:1 to two sinks, one for each amplifier, which builds its own PMOS
+* and cascode references. The trim DAC sets its own reference with a
+* resistor. No loop, so no start-up circuit is needed. Supply 1.7 V to
+* 1.9 V; the sinks need 0.25 V at their drains. Draw from VDD: 2 uA.
 * Devices xdiode and xsink_* match: one row, common dummies at both ends.
 
-.subckt bias IBIAS ib_pre ib_amp2 ib_dac VDD VSS
+.subckt bias IBIAS ib_pre ib_amp2 VDD VSS
 
 * reference diode, 1 uA: W/L 4/8 puts it in moderate inversion (VGS about
 * 0.62 V at tt), long for matching and output resistance
@@ -16,7 +17,6 @@ xdiode   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=
 * sinks, 1 uA each
 xsink_pre  ib_pre  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsink_amp2 ib_amp2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink_dac  ib_dac  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate line decoupling against the 100 MOhm source: 2 pF MIM
 xcdec IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -25,5 +25,4 @@ xcdec IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cw_ibias IBIAS VSS 20f
 cw_pre   ib_pre  VSS 30f
 cw_amp2  ib_amp2 VSS 30f
-cw_dac   ib_dac  VSS 30f
 .ends bias

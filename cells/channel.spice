@@ -17,9 +17,9 @@
 + BAND VDD VSS
 
 * bias and references
-xbias IBIAS ib_pre ib_amp2 ib_dac VDD VSS bias
+xbias IBIAS ib_pre ib_amp2 VDD VSS bias
 xvcm  vcm VDD VSS vcm
-xdac  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg ib_dac VDD VSS trim_dac
+xdac  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg VDD VSS trim_dac
 
 * signal path
 xpre  IN REF vg vcm pre_out pre_out ib_pre VDD VSS preamp
