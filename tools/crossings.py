@@ -15,7 +15,6 @@ rows. Every figure that a bench prints is recorded, failures too."""
 import argparse
 import concurrent.futures
 import datetime
-import os
 import pathlib
 import re
 import subprocess
