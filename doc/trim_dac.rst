@@ -11,28 +11,37 @@ Trim DAC, VCOARSE and the trim window
 ========
 
 The trim DAC (cells/trim_dac.spice, typed out by tools/gen_trim_dac.py) adds
-code x 8.4 mV to VCOARSE at tt and drives the gate line vg of both
-pseudo-resistor stacks. The 1 uA that the bias block sinks from ib flows
-through a diode of 12 unit cells, so each of the 63 unit cells of the DAC
-carries 83 nA, which follows IBIAS and not the process. A unit cell is two
-pfet_01v8 of W/L 1.5/20 in series (60 um2), in strong inversion with an
-overdrive of about 0.28 V, and every cell is its own instance, so that each
-draws its own mismatch. The cells of bit k are joined and steered by one
-pair of PMOS switches, into the 103 kOhm load from vg to VCOARSE when the
-bit is 1, or into an equal dump resistor to VCOARSE when it is 0. The bits
-are buffered by two inverters each on the block's supply. 10 pF of MIM on vg
-keeps the load's noise out of the stacks above 155 kHz.
+code x 8.0 mV to VCOARSE at tt and drives the gate line vg of both
+pseudo-resistor stacks. A diode of 12 unit cells carries the reference
+current (VDD - VSG)/Rref into Rref, 848 kOhm of res_high_po to VSS, 0.70 uA
+at tt, and each of the 63 unit cells copies a twelfth of it. A unit cell is
+two pfet_01v8 of W/L 1.5/20 in series (60 um2), and every cell is its own
+instance, so that each draws its own mismatch. The cells of bit k are joined
+and steered by one pair of PMOS switches, into the 138 kOhm load from vg to
+VCOARSE when the bit is 1, or into an equal dump resistor to VCOARSE when it
+is 0. The bits are buffered by two inverters each on the block's supply.
+10 pF of MIM on vg keeps the load's noise out of the stacks above 115 kHz.
 
 Because the unused current returns to VCOARSE through the dump resistor, the
-current out of the VCOARSE pin is 5.2 uA at every code. In a recorder with
-one coarse source for many channels, trimming one channel therefore does not
-move the gate voltage of the others.
+current out of the VCOARSE pin does not change with the code. In a recorder
+with one coarse source for many channels, trimming one channel therefore
+does not move the gate voltage of the others.
 
-The load sets the step. It follows the res_high_po corner and temperature,
-so the step is largest at the slow corner, where it also sets the step ratio
-of the low cut-off and so the trim window, and smallest at the fast corner,
-where the span must reach the 1 Hz point. 103 kOhm gives 9.09 mV at slow,
-which keeps the step ratio near 1.6 Hz at 1.35 or less there (section 3).
+The step is Rload/Rref x (VDD - VSG)/12. The resistor corner and its drift
+with temperature cancel in the ratio of two res_high_po resistors of one
+width, and VDD - VSG grows from the slow corner (1.7 V, high thresholds,
+0 C) to the fast one (1.9 V, low thresholds, 70 C). The step is therefore
+6.5 mV at slow and 9.8 mV at fast. The fast corner needs the wide span,
+because its 1 Hz point lies highest in vg, and the slow corner the fine
+step, because its step ratio sets the trim window. vg also rises with VDD,
+by about 0.35 V/V at the trimmed code, which takes up most of the 0.5 V/V by
+which vcm, the source of the stacks, moves with the supply.
+
+The first cut took the unit current from the bias block, so it followed
+IBIAS and the step followed the load resistor: 1.18 times larger at slow
+than at fast. Once the far-end junction was taken off the stacks, that
+spread put the slow corner's top codes at vg of 0.76 V and more, where the
+stacks no longer close the preamp's DC loop (section 4).
 
 2 Figures
 =========
@@ -45,11 +54,11 @@ end-point step.
 =========================  ========  ========  ========
 Figure                     slow      tt        fast
 =========================  ========  ========  ========
-Step (mV)                  9.09      8.44      7.68
-Span, code 0 to 63 (mV)    573.0     531.6     484.0
-Largest DNL (LSB)          0.019     0.010     0.007
-Current out of VCOARSE     5.14 uA   5.19 uA   5.23 uA
-Its change over the codes  0.09 nA   0.04 nA   0.03 nA
+Step (mV)                  6.46      8.02      9.76
+Span, code 0 to 63 (mV)    407.2     505.3     614.7
+Largest DNL (LSB)          0.010     0.008     0.007
+Current out of VCOARSE     2.73 uA   3.68 uA   4.96 uA
+Its change over the codes  0.018 nA  0.023 nA  0.042 nA
 =========================  ========  ========  ========
 
 The change of the VCOARSE current over the codes is held by the project's
@@ -58,79 +67,72 @@ own row vcoarse_current_change (at most 10 nA at every corner), which
 
 With mismatch (20 fixed-seed samples at tt, `signoff sim
 signoff/lenbandtrim.toml trim_dac_block --corner tt --samples 20`,
-schematic) the step lies between 8.23 mV and 8.62 mV (sigma 0.12 mV), the
-DNL at the carry from code 31 to 32 has a sigma of 0.054 LSB (3 sigma
-0.16 LSB, against the 0.15 LSB of the plan's budget), and the largest DNL of
-any sample is 0.116 LSB. The current out of VCOARSE has a sigma of 76 nA
-from sample to sample and changes by at most 0.32 nA over the codes of one
-sample.
+schematic) the step lies between 7.94 mV and 8.04 mV (sigma 0.027 mV), the
+DNL at the carry from code 31 to 32 has a sigma of 0.066 LSB (3 sigma
+0.20 LSB, against the 0.15 LSB of the plan's budget), and the largest DNL of
+any sample is 0.18 LSB. The lower unit current (58 nA instead of 83 nA)
+costs some of the units' matching. The trim window still holds, because the
+step ratio at the slow corner fell from 1.34 to 1.24: with a DNL of 0.2 LSB
+the nearest code lies within 1.6 Hz x 1.27^(+-0.7), 1.36 Hz to 1.89 Hz, at
+the largest step ratio of the three corners. The current out of VCOARSE
+changes by at most 0.21 nA over the codes of one sample.
 
 3 VCOARSE placement
 ===================
 
-VCOARSE is one value at every corner, 0.212 V, in benches/conditions.spice,
-which every bench and the trim procedure read. It sits in the middle of its
-window, which the pseudo_resistor block run (section 5 of "Preamplifier and
-pseudo-resistor stacks") and the DAC span give. Code 0 must reach 60 Hz at
-slow, which needs vg at or below 0.231 V there, and code 63 must reach 1 Hz
-at fast, which needs vg at or above 0.676 V, so with the fast span of
-484.0 mV VCOARSE must lie between 0.192 V and 0.231 V. The middle is
-0.212 V, which leaves about 20 mV to each end.
+VCOARSE is one value at every corner, 0.150 V, in benches/conditions.spice,
+which every bench and the trim procedure read. It sits near the middle of
+its window, which the pseudo_resistor block run (section 5 of "Preamplifier
+and pseudo-resistor stacks") and the DAC spans give. Code 0 must reach
+60 Hz at slow, which needs vg at or below 0.231 V there, and code 63 must
+reach 1 Hz at fast, which needs vg at or above 0.676 V, so with the fast
+span of 614.7 mV VCOARSE must lie between 0.061 V and 0.231 V. 0.150 V
+leaves 81 mV (12 slow codes) to the one end and 89 mV (9 fast codes) to the
+other. The slow corner's top code then lies at 0.557 V.
 
-In the channel the low cut-off departs from the stack's 1/(2 pi R Cf) by a
-few codes' worth (section 5 of "Preamplifier and pseudo-resistor stacks"),
-so the trim bench gives the margins that count. At slow, code 0 gives
-81 Hz, and at fast, code 63 gives 0.70 Hz. The same window taken from the
-trim curves runs from 0.195 V to 0.224 V.
-
-The trim bench (schematic, `signoff sim signoff/lenbandtrim.toml trim
---corner CORNER --samples 0`) gave the following. At slow the bench stops
-at code 60, whose operating point ngspice does not find (section 4), so the
-slow column comes from the .ac results that the same run wrote for codes 0
-to 59, read with the trim's own measurement in a scratch script.
+The trim bench (extracted preamp, other blocks schematic, `signoff sim
+signoff/lenbandtrim.toml trim --corner CORNER --samples 0`) gave the
+following.
 
 =======================  ===========  ===========  ===========
 Figure                   slow         tt           fast
 =======================  ===========  ===========  ===========
-Trimmed code             15           30           58
-Trimmed low cut-off      1.489 Hz     1.707 Hz     1.550 Hz
-Step ratio, code - 1     1.337        1.283        1.173
-Step ratio, code + 1     0.745        0.779        0.858
-Code 32                  < 0.01 Hz    1.037 Hz     126.2 Hz
-Highest, code 0          81.2 Hz      176.3 Hz     174.9 Hz
-Lowest measured          0.013 Hz     0.011 Hz     0.698 Hz
+Trimmed code             30           39           51
+Trimmed low cut-off      1.550 Hz     1.617 Hz     1.654 Hz
+Step ratio, code - 1     1.236        1.268        1.215
+Step ratio, code + 1     0.808        0.789        0.822
+Code 32                  1.018 Hz     8.14 Hz      100.5 Hz
+Highest, code 0          174.2 Hz     192.4 Hz     185.6 Hz
+Lowest, code 63          0.010 Hz     0.011 Hz     0.117 Hz
+Output offset, code 63   +0.15 mV     -0.04 mV     -1.29 mV
 =======================  ===========  ===========  ===========
 
 The step ratio is the low cut-off of each neighbour over that of the trimmed
-code, which the trim bench prints at every corner. With the far-end well the
-fast corner trims on the channel's resistance, and its step ratio, 1.17, is
-below the typical one. The fast corner run once at 75 C, outside CI
-(`signoff sim signoff/lenbandtrim.toml trim --corner fast --samples 0 --at
-temp=75`, schematic), trims at code 60 to 1.552 Hz with step ratios of
-1.176 and 0.853, and its lowest low cut-off is 0.949 Hz, so the trim still
-brackets 1.6 Hz 5 K above the corner.
+code, which the trim bench prints at every corner. The OTA inputs lie within
+0.4 mV of vcm at the four codes that the bench prints (0, 32, the trimmed
+code and 63), and the input-level check of the trim (50 mV from vcm, 5 mV
+between the inputs) passes at all 64 codes of the three runs.
 
 With mismatch (20 fixed-seed samples a corner, `signoff sim
-signoff/lenbandtrim.toml trim --corner CORNER --samples 20`, schematic, one
-corner at a time) the trimmed low cut-off lies between 1.449 Hz and
-1.784 Hz at tt (codes 29 to 31, step ratios 1.272 to 1.299) and between
-1.487 Hz and 1.726 Hz at fast (codes 56 to 59, step ratios 1.160 to 1.175).
-At slow 14 of the 20 samples stop at code 63, which a bisected sample
-measures first: 8 find no operating point there, and 6 get a low cut-off
-above 1.6 Hz from code 63's .ac, so that codes 0 and 63 do not bracket
-1.6 Hz. The 6 samples that finish trim at codes 14 and 15 to 1.503 Hz to
-1.846 Hz, with step ratios of 1.336 to 1.349. At code 63 their pre_out lies
-20 mV to 194 mV above vcm and OUT up to 379 mV below it, which is the
-stack's DC gain for the OTA offset at work (section 4).
+signoff/lenbandtrim.toml trim --corner CORNER --samples 20`, extracted
+preamp) the trimmed low cut-off lies between 1.453 Hz and 1.769 Hz at slow
+and between 1.490 Hz and 1.726 Hz at fast. The tt samples are in the
+sign-off run (doc/ci_time.rst and README.md). The output offset has a sigma
+of about 17 mV at slow and fast, before and after trim alike.
+
+The crossings of the ranges, the fast corner at 75 C among them, are in
+doc/crossings.rst.
 
 4 Top codes at the slow corner
 ==============================
 
-At slow the operating point of the channel is not found from vg of about
-0.76 V up (VSG of the stacks below about 90 mV), which is code 60 and above
-with VCOARSE at 0.212 V. ngspice's gmin and source stepping fail there, and
-its transient fallback returns vcm at 0.43 V, so the trim's input-level
-check stops the bench. doc/failures/slow_top_code_operating_point.rst holds
-the case. No VCOARSE and no step of this DAC avoid it while both tuning
-reaches hold, because the step spreads by 18 % from fast to slow with the
-load resistor.
+With the far-end device of each stack in its own well on vcm, the only DC
+path from the preamp's output to its inputs is the stacks' channel. Where
+that channel conducts less than the junction of the input node to vcm (and
+ngspice's gmin across it), the preamp has no DC loop left: its offset then
+sees a DC gain of 1 + R Gj that exceeds the OTA's own, and in the first
+DAC with its IBIAS-following step, no operating point was found at slow
+from vg of about 0.76 V up (doc/failures/slow_top_code_operating_point.rst).
+With the resistor reference of section 1 the slow corner's code 63 lies at
+0.557 V, where the trim bench finds the operating point with pre_out within
+0.1 mV of vcm.

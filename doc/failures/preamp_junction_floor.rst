@@ -25,10 +25,10 @@ on vcm in cells/channel.spice. The junction at the far end then runs to the
 input's own DC level and carries no feedback current, and the junction of
 the inner node shunts to an AC ground. The block run pseudo_resistor at
 fast (schematic) gives 1 Hz at vg = 0.676 V and 1.6 Hz at 0.653 V, with no
-cap below 1 POhm. With the DAC step back at 8.4 mV (tt) and VCOARSE at
-0.212 V the trim bench at fast (`signoff sim signoff/lenbandtrim.toml trim
---corner fast --samples 0`, schematic) trims at code 58 to 1.550 Hz and
-reaches 0.698 Hz at code 63, so the 1 Hz reach at fast is met. The cost is
-a DC gain of 1 + R*Gj for the OTA offset, which leaves the preamp without a
-DC loop at the top codes of the slow corner
-(doc/failures/slow_top_code_operating_point.rst).
+cap below 1 POhm. With the DAC of doc/trim_dac.rst (8.0 mV a step at tt,
+9.8 mV at fast) and VCOARSE at 0.150 V the trim bench at fast (`signoff sim
+signoff/lenbandtrim.toml trim --corner fast --samples 0`, extracted preamp)
+trims at code 51 to 1.654 Hz and reaches 0.117 Hz at code 63, so the 1 Hz
+reach at fast is met. The cost is a DC gain of 1 + R*Gj for the OTA offset,
+which left the preamp without a DC loop at the top codes of the slow corner
+with the first DAC (doc/failures/slow_top_code_operating_point.rst).

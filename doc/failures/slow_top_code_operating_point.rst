@@ -54,17 +54,12 @@ below 0.224 V at code 0, and the 1 Hz reach at fast needs vg at or above
 the slow step 1.18 times the fast one, so code 63 at slow then lies at
 0.224 V + 1.18 x 0.455 V = 0.762 V or higher, on the boundary itself.
 
-**Fix.** None in this cut. Every bench that trims measures code 63, so its
-slow corner can stop there. VCOARSE stays at 0.212 V, the middle of the
-window of the two tuning reaches. Ways out, each outside the DAC's load and
-VCOARSE:
-
-- a unit current that tracks the load resistor inversely, or a PTAT unit
-  current (delta VBE over res_high_po), so that the step no longer grows
-  from fast to slow; a PTAT step also follows nUT, which holds the step
-  ratio the same at every temperature. This changes the bias block, which
-  has no self-biased loop now.
-- a DC path for the preamp that does not depend on the stack at the top
-  codes, which changes the drawn preamp.
-- solving each code's operating point by continuation from a code that
-  converges, which the trim's .ac cannot reuse as ngspice stands.
+**Fix.** The DAC's unit current now comes from its own reference,
+(VDD - VSG)/Rref with Rref of res_high_po like the load, instead of from
+IBIAS. The resistor corner cancels in the step, and VDD - VSG makes the step
+grow from slow (6.5 mV) to fast (9.8 mV), so VCOARSE at 0.150 V serves both
+tuning reaches with 80 mV to spare and the slow corner's code 63 lies at
+0.557 V. The trim bench at slow then finds the operating point at every code
+(code 63: OTA inputs 0.01 mV and pre_out -0.05 mV from vcm), and all 20
+mismatch samples at slow trim (1.453 Hz to 1.769 Hz). doc/trim_dac.rst
+holds the figures.

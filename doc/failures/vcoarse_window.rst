@@ -27,5 +27,8 @@ resistors went back to 103 kOhm: 8.44 mV a step at tt, 7.68 mV at fast
 of VCOARSE is then 0.192 V to 0.231 V from the pseudo_resistor block runs,
 and VCOARSE sits in its middle at 0.212 V. The trim bench gives 81 Hz at
 code 0 at slow and 0.698 Hz at code 63 at fast, with the trimmed codes at
-15 (slow), 30 (tt) and 58 (fast). The top codes of the slow corner have no
-operating point in ngspice (slow_top_code_operating_point.rst).
+15 (slow), 30 (tt) and 58 (fast). The top codes of the slow corner then had
+no operating point in ngspice (slow_top_code_operating_point.rst), and the
+DAC took a resistor reference of its own, whose step grows from slow to
+fast. With VCOARSE at 0.150 V the window is 0.061 V to 0.231 V
+(doc/trim_dac.rst, section 3).
