@@ -67,10 +67,11 @@ it. The last column says whether that test or run exists and was run.
      - Tuning span and trim window budgeted at typical only leave a window
        of a few mV for the one VCOARSE.
      - serious
-     - Step 9.7 mV at typical (559 mV of span at fast), unit cells of
-       60 um2, VCOARSE (0.220 V) placed from pseudo_resistor block runs at
+     - Step 8.0 mV at typical from a resistor-referenced unit current (6.5 mV
+       slow, 9.8 mV fast, 615 mV of span at fast; finding S2), unit cells of
+       60 um2, VCOARSE (0.150 V) placed from pseudo_resistor block runs at
        slow and fast and checked with the trim bench. The 1 Hz reach at fast
-       is still unmet (pending), because junction leakage caps the stack.
+       is met since the far-end well of C1 (0.117 Hz at code 63).
      - trim lowcut_lowest_hz and lowcut_highest_hz at every corner (exist);
        lowcut_trimmed_mismatch (exists); trim_dac_block step and DNL, with
        mismatch, recorded in doc/trim_dac.rst.
@@ -87,11 +88,13 @@ it. The last column says whether that test or run exists and was run.
      - The n-well leakage of the pseudo-resistor wells at 70 C is in no
        netlist.
      - serious
-     - The kit's n-well diode at each pseudo-resistor well, the well tied to
-       the driven end so that its leakage does not flow through the stack.
-     - trim at fast with and without the diodes, recorded in doc/preamp.rst
-       (run: 1.623 Hz and 1.615 Hz at code 61); the trim bench checks the
-       OTA input levels at every code and prints them (exists).
+     - The kit's n-well diode at each pseudo-resistor well, each well tied
+       to a low-impedance net (the main well to the driven end, the far-end
+       well to vcm) so that its leakage does not flow through the stack. The
+       diodes sit in cells/channel.spice with the drawn well areas (C6).
+     - trim at fast with and without the diodes, recorded in doc/preamp.rst;
+       the trim bench checks the OTA input levels at every code and prints
+       them at codes 0, 32, 63 and the trimmed code (exists, run by CI).
    * - R8
      - About 4,450 code evaluations with a re-parse each take one to two
        hours.
@@ -104,9 +107,9 @@ it. The last column says whether that test or run exists and was run.
      - Flicker budget low for a 200 um2 lvt pair.
      - lesser
      - Input pair of 400 um2 or more per side, long NMOS mirror.
-     - Noise contributions by device group, recorded in doc/preamp.rst from
-       a scratch deck that was not kept (pair 53 %, bleed sinks 25 %,
-       mirrors 22 %); not yet a committed run.
+     - The noise and preamp_noise benches print the noise power by device
+       group as notes at every corner (exist, run by CI; doc/preamp.rst
+       section 6 quotes them).
    * - L2
      - Poly resistors may be silent in .noise.
      - lesser
@@ -118,9 +121,11 @@ it. The last column says whether that test or run exists and was run.
    * - L3
      - The input nodes recover from overload at about 12 mV/s.
      - lesser
-     - Benches start from a converged operating point; the datasheet is to
-       state the recovery time.
-     - Not run yet (pending with the datasheet).
+     - A settling procedure from the pins (code 0 for 2 s, then the trimmed
+       code), stated in the README (finding C4).
+     - The settle bench: power-up from a VDD ramp with discharged nodes and
+       steps of -100 mV and +100 mV on IN, at every corner (exists, run by
+       CI as the project's own rows settle_*).
    * - S1
      - VCOARSE sank a code-dependent DAC current, so that in a 64-channel
        recorder with one coarse source of 100 Ohm, trimming the other
@@ -135,3 +140,119 @@ it. The last column says whether that test or run exists and was run.
        the 64 codes; the project's own row vcoarse_current_change holds that
        change to 10 nA at every corner (exists, run by CI; 0.04 nA to
        0.12 nA).
+
+2 Review of the first cut
+=========================
+
+The landed first cut was read again as a design review, with four of its
+cases simulated in short block decks. The table below gives each finding,
+its fix and the test or run that shows it, and says whether that test or
+run exists and was run. S2 came up while C1 was repaired; it changed the
+trim DAC's reference, so it is listed here with the same columns. C8 is no
+circuit finding but a set-up fault of the project, listed for completeness.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - C1
+     - The contacted diffusion at the far end of each stack, in the well on
+       the driven end, lies across all five devices and caps the stack at
+       613 GOhm at fast, so the 1 Hz reach at fast reads 1.55 Hz.
+     - serious
+     - The far-end device in an n-well of its own on vcm, both diffusions
+       contacted (cells/pseudo_resistor.spice, drawn so in
+       layout/preamp.tcl). DAC step and VCOARSE placed again (S2).
+     - pseudo_resistor gives 1 Hz at fast at vg = 0.676 V, no cap (exists,
+       run); trim lowcut_lowest_hz at fast 0.117 Hz, met (exists, run by
+       CI); the offset rows and the input-level check at every code, with
+       the levels printed at codes 0, 32, 63 and the trimmed code (exist,
+       run by CI; doc/trim_dac.rst section 3).
+   * - C2
+     - The fast corner trims on the junction floor, with about 0.4 K to
+       spare before no code brackets 1.6 Hz.
+     - serious
+     - C1; the fast corner now trims at code 51 on the channel's own
+       resistance.
+     - The trim bench prints the local step ratio at the trimmed code at
+       every corner (exists, run by CI: 1.236, 1.268 and 1.215 at slow, tt
+       and fast); the fast corner at 75 C outside CI, in doc/crossings.rst
+       (run by make crossings).
+   * - C3
+     - The pseudo-resistors are nearly silent in .noise (the kit's
+       tnoimod = 1 and ngspice's 1 nS floor), so the noise figure leaves
+       out about 1.6 uV.
+     - serious
+     - Every noise bench adds each stack's 4kT Re(Y), Y from a replica stack
+       at the trimmed operating point, as a noisy resistor with a noiseless
+       negative twin (lenbandtrim/noise.py); the split by device group is
+       printed.
+     - noise (channel, extracted preamp) and preamp_noise (extracted core)
+       at every corner, with the split as notes (exist, run by CI): 4.13 uV
+       at tt, of which the stacks' term is 1.72 uV; tests/test_noise.py.
+   * - C4
+     - After power-up or a negative overload an input node returns at
+       about 2.5 mV/s: minutes.
+     - serious
+     - Settling procedure from the pins: code 0 for 2 s, then the trimmed
+       code (lenbandtrim/settle.py, README section 4).
+     - settle bench: VDD ramp with discharged nodes, then -100 mV and
+       +100 mV steps on IN, at every corner; the project's own rows
+       settle_powerup, settle_overload and settle_overload_positive (at
+       most 10 s) (exist, run by CI: 0.58 s, 1.32 s and 0.05 s for power-up
+       at tt, slow and fast).
+   * - C5
+     - A complete curve that does not bracket 1.6 Hz stops the trim.
+     - serious
+     - On a complete, valid curve with no bracket the trim takes the
+       measured code nearest 1.6 Hz on a log scale and reports that the
+       target lies outside the curve; a bisected trim whose end codes do
+       not bracket measures every code first.
+     - tests/test_curve.py, five complete curves without a bracket
+       (tests/cases/curve_complete_*.txt) and an incomplete one that stays
+       an error (exist, run by CI).
+   * - C6
+     - The n-well diodes in the preamp schematic fail any LVS.
+     - lesser
+     - The diodes sit in cells/channel.spice on pre_out and vcm, with the
+       drawn well areas (65.63 um2 and 10.77 um2).
+     - The drawn preamp's LVS match (exists, run by CI in signoff/preamp.toml);
+       trim at fast with the diodes and without them, unchanged (code 58,
+       1.550 Hz against 1.551 Hz, with the DAC of that time; doc/preamp.rst
+       section 7, run once).
+   * - C7
+     - amp2_block's figures keep an old value when a measure fails.
+     - lesser
+     - Every measure starts from a sentinel and the deck stops where one is
+       left.
+     - amp2_block run once with the field-potential measure pointed outside
+       the sweep: it stops with "measure gain_20 of the field-potential
+       setting failed" (run, scratch copy of the deck in build/).
+   * - C8
+     - The README needed a third command for set-up, and
+       benches/conditions.spice cited a note that did not exist.
+     - lesser
+     - make channel and make test set up first (build/setup.stamp); the
+       comment cites the trim DAC note by title and section.
+     - .ci/run calls make test alone (exists, run).
+   * - S2
+     - With the unit current following IBIAS, the DAC step follows the load
+       resistor and is 1.18 times larger at slow than at fast. Holding both
+       tuning reaches then puts the slow corner's code 63 at vg of 0.76 V or
+       more, where the stacks no longer close the preamp's DC loop: no
+       operating point from code 60 up, and 14 of 20 slow mismatch samples
+       fail the trim.
+     - serious
+     - The DAC's reference current is (VDD - VSG)/Rref with Rref of
+       res_high_po like the load: the resistor corner cancels, and the step
+       grows from slow (6.5 mV) to fast (9.8 mV). VCOARSE 0.150 V; the slow
+       top code lies at 0.557 V. The bias block loses its DAC sink.
+     - trim_dac_block at every corner (exists, run by CI for
+       vcoarse_current_change); trim at slow finds every operating point and
+       all 20 slow mismatch samples trim, 1.453 Hz to 1.769 Hz (exists, run
+       by CI); doc/failures/slow_top_code_operating_point.rst.

@@ -45,7 +45,7 @@ def configuration():
         header = re.match(r"\s*\[\[?(\w+)", line)
         if header:
             skipping = header.group(1) in ("spec", "fault")
-        if skipping or line.startswith("include"):
+        if skipping or re.match(r'include\s*=\s*"', line):
             continue
         kept.append(line)
 
@@ -71,7 +71,7 @@ def run(config, bench, corner):
     text = lines[0].split(":", 1)[1].strip() if lines else (result.stdout + result.stderr).strip()
     if result.returncode != 0 and lines:
         text += f" (signoff sim exit {result.returncode})"
-    return bench, corner, text, " ".join(command)
+    return bench, corner, text, bool(lines)
 
 
 def main():
@@ -102,11 +102,15 @@ def main():
                      f"{passives} ({about})")
     for bench, corner, text, _ in results:
         lines.append(f"{corner} {bench}: {text}")
+    failed = [f"{corner} {bench}" for bench, corner, _, printed in results if not printed]
     record = "\n".join(lines) + "\n"
     print(record, end="")
     path = ROOT / args.record
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(record)
+    if failed:
+        print(f"crossings: no figures from {', '.join(failed)}", file=sys.stderr)
+        return 1
     return 0
 
 
