@@ -15,16 +15,23 @@ The preamplifier is a capacitive-feedback stage with a gain of -100
 and REF drives the non-inverting input through a matched Cin. Each input has
 Cf = 200 fF with a pseudo-resistor stack across it, to fb on the signal side
 and to vcm on the reference side. Cin is 100 units of the Cf unit (9.85 x
-9.85 um of cap_mim_m3_1), arranged as ten rows of ten, so the ratio does not
-follow the MIM corner. Every MIM capacitor has its top plate on the OTA input
-node and its bottom plate on the driven side, and 3 % of each value is added
-from the bottom-plate net to the substrate as an estimate until extraction.
+9.85 um of cap_mim_m3_1), drawn around their Cf unit in one array with a
+ring of dummies (doc/layout.rst), so the ratio does not follow the MIM
+corner. Every MIM capacitor has its top plate on the OTA input node and its
+bottom plate on the driven side. The cell is drawn (layout/preamp.tcl), and
+every bench of the channel simulates its extraction, so the schematic
+carries no estimated wire or bottom-plate loads.
 
 Each stack (cells/pseudo_resistor.spice) is five pfet_01v8 of W/L 0.42/10 in
-series with all gates on vg, drawn as one diffusion strip in one n-well. The
-well is tied to the driven end of the stack (fb or vcm) and carries the kit's
-n-well diode there (85 um2, 109 um perimeter, estimate), so that the well
-leakage is drawn from a low impedance and does not flow through the stack.
+series with all gates on vg. Devices 1 to 4 form one diffusion strip in an
+n-well tied to the driven end of the stack (fb or vcm). The device at the
+far end, next to the OTA input, sits in an n-well of its own tied to vcm,
+with both its diffusions contacted, so that no junction of the
+high-impedance end lies across the stack. The kit's n-well diodes of these
+wells (65.63 um2 and 10.77 um2 as drawn) sit at the level above, in
+cells/channel.spice on pre_out and vcm, because the extraction gives none;
+each well's leakage is drawn from a low impedance and does not flow through
+the stack.
 
 The OTA (cells/preamp_ota.spice) is a PMOS-input current-mirror OTA with
 cascoded output branches. The pair is pfet_01v8_lvt, 5 uA a side, 400 um2 a
@@ -78,44 +85,41 @@ NMOS mirror outputs         4 x nfet_01v8, 2/20 um a side        6.2 uA a side
 PMOS mirror                 pfet_01v8_lvt, 24/4 um               6.2 uA
 Cascodes                    nfet_01v8 8/2 and 32/2, lvt 16/2     L = 2 um
 Bias branches               vbn, vbnc, vbpc and the ib diode     1 uA each
-Bottom plates               estimate, 3 % of the MIM value       600 fF, 6 fF
 ==========================  ===================================  ==============
 
-The preamp draws 26.7 uA at typical, 2.7 uA more than its budget of 24 uA.
-The channel total stays near 48 uA against the specification's 100 uA.
+The preamp draws 26.2 uA at typical (extracted, preamp_loop), 2.2 uA more
+than its budget of 24 uA.
 
 4 Performance
 =============
 
-Every figure below comes from the schematic. benches/preamp_loop.sp
-(preamp_loop) holds the preamp with the real bias, vcm and trim_dac blocks,
-the DAC at code 32, and amp2 on out, so that R1 loads the OTA. It breaks the
-loop between out and fb with a voltage and a current injection and combines
-the two runs into the return ratio T, which it writes to loop_preamp.txt.
-The post step ``python3 -m lenbandtrim.loop`` takes the phase margin and the
-crossover from that file. The deck also prints, as comment lines, the
-operating point, the OTA's loaded open-loop gain at 1 kHz and the
-closed-loop gain from IN to out. The runs are ``signoff sim
-signoff/lenbandtrim.toml preamp_loop --corner C``.
+Every figure below comes from the extracted preamp (capacitance only) with
+the other blocks as schematics. benches/preamp_loop.sp (preamp_loop) holds
+the preamp with the real bias, vcm and trim_dac blocks, the DAC at code 32,
+and amp2 on out, so that R1 loads the OTA. It breaks the loop between out
+and fb with a voltage and a current injection and combines the two runs
+into the return ratio T, which it writes to loop_preamp.txt. The post step
+``python3 -m lenbandtrim.loop`` takes the phase margin from that file. The
+deck also prints, as comment lines, the operating point, the OTA's loaded
+open-loop gain at 1 kHz and the closed-loop gain from IN to out. The runs
+are ``signoff sim signoff/lenbandtrim.toml preamp_loop --corner C``.
 
 ===============================  ========  ========  ========  ============
 Figure                           slow      tt        fast      Limit
 ===============================  ========  ========  ========  ============
-Phase margin (deg)               93.5      90.6      87.1      55 or more
-Crossover (kHz)                  236       245       258
-Loaded open-loop gain (dB)       70.4      69.3      67.8      66 at fast
-Loop gain at 1 kHz (dB)          30.1      28.9      27.3      26 or more
-Closed-loop gain, 1 kHz (dB)     39.72     39.68     39.57     about 40
-Closed-loop -3 dB (kHz)          316       355       376       45 or more
-Supply current (uA)              26.3      26.7      26.8      24 budget
-OTA inputs from vcm (mV)         -0.03     0.01      0.08
+Phase margin (deg)               93.6      90.8      87.6      55 or more
+Loaded open-loop gain (dB)       70.3      69.3      67.8      66 at fast
+Loop gain at 1 kHz (dB)          29.2      28.1      26.7      26 or more
+Closed-loop gain, 1 kHz (dB)     39.23     39.15     38.90     about 40
+Closed-loop -3 dB (kHz)          335       355       398       45 or more
+Supply current (uA)              25.4      26.2      26.8      24 budget
+OTA inputs from vcm (mV)         0.31      0.01      0.05
 ===============================  ========  ========  ========  ============
 
-The same bench at the crossings of the ranges gives 88.7 deg and a loaded
-gain of 67.0 dB at fast with VDD at 1.7 V (``--corner fast --at vdd=1.7``),
-and 93.6 deg and 70.6 dB at slow with VDD at 1.9 V (``--corner slow --at
-vdd=1.9``). At slow and 1.7 V the tail keeps 0.27 V, the NMOS mirror 0.41 V
-and the PMOS mirror 0.34 V of headroom (preamp_loop, slow).
+The closed-loop gain is about 0.5 dB below the schematic's (39.68 dB at tt
+in the first cut). The extraction puts 13.4 fF of wiring beside each Cf
+unit (doc/layout.rst, section 5), 6.7 % of Cf, which accounts for most of
+it.
 
 5 Pseudo-resistor and gate voltage
 ==================================
@@ -159,9 +163,10 @@ run's DC transresistance: Cin and the input node capacitance reach the
 feedback node through the finite loop gain, and the stack's inner nodes
 carry junction capacitance, which the DC figure leaves out. At the vg of the 1.6 Hz
 column the trim curves of the channel read 1.30 Hz (slow), 1.48 Hz (tt) and
-1.72 Hz (fast), interpolated between codes (trim bench, schematic, section
-3 of "Trim DAC, VCOARSE and the trim window"). The channel reaches 1 Hz at
-fast at 0.679 V and 60 Hz at slow at 0.224 V.
+1.72 Hz (fast), interpolated between codes (trim bench with the schematic
+preamp and the DAC of that time, before the extraction and the resistor
+reference of "Trim DAC, VCOARSE and the trim window"). The channel reached
+1 Hz at fast at 0.679 V and 60 Hz at slow at 0.224 V in those runs.
 
 6 Noise
 =======
@@ -188,50 +193,40 @@ figure understates the pseudo-resistor noise for this reason.
 
 The trim bench prints the DC levels of the OTA inputs (inn, inp) and of
 pre_out against vcm, and the output offset of OUT, at codes 0, 32, 63 and
-the trimmed code (schematic, `signoff sim signoff/lenbandtrim.toml trim
---corner CORNER --samples 0`, no mismatch). The table gives them in mV.
+the trimmed code (extracted preamp, `signoff sim signoff/lenbandtrim.toml
+trim --corner CORNER --samples 0`, no mismatch). The table gives them in mV.
 
 =======  ======  ============  ============  ========  ========
 Corner   Code    inn           inp           pre_out   OUT
 =======  ======  ============  ============  ========  ========
+slow     0       +0.00         +0.00         +0.00     +0.05
+slow     30      +0.15         +0.15         +0.00     +0.05
+slow     63      +0.01         +0.01         -0.05     +0.15
 tt       0       +0.01         +0.00         +0.01     -0.02
-tt       30      +0.21         +0.20         +0.01     -0.02
-tt       32      +0.53         +0.52         +0.01     -0.02
-tt       63      +0.01         +0.00         +0.17     -0.35
-fast     0       +0.05         +0.00         +0.05     -0.14
-fast     32      +0.05         +0.00         +0.05     -0.14
-fast     58      +0.05         -0.00         +0.12     -0.28
-fast     63      +0.05         +0.00         +0.19     -0.42
+tt       39      +0.17         +0.16         +0.01     -0.02
+tt       63      +0.01         -0.00         +0.02     -0.04
+fast     0       +0.05         -0.00         +0.05     -0.14
+fast     51      +0.05         +0.00         +0.11     -0.26
+fast     63      +0.05         +0.00         +0.63     -1.29
 =======  ======  ============  ============  ========  ========
 
-The output offset grows with the code, as 1 + R*Gj does, from -0.14 mV to
--0.42 mV at fast and from -0.02 mV to -0.35 mV at tt; at the trimmed code it
-is -0.02 mV (tt) and -0.28 mV (fast). The OTA inputs stay within 0.6 mV of
-vcm and within 0.05 mV of each other at every code of tt and fast, against
-the trim's check of 50 mV and 5 mV.
+The output offset grows with the code, as 1 + R*Gj does, most at fast,
+where the junctions are leakiest: from -0.14 mV at code 0 to -1.29 mV at
+code 63. The OTA inputs stay within 0.4 mV of vcm and within 0.05 mV of
+each other at these codes, against the trim's check of 50 mV and 5 mV,
+which passes at all 64 codes of each corner.
 
 With mismatch (20 fixed-seed samples, `signoff sim signoff/lenbandtrim.toml
-trim --corner CORNER --samples 20`, schematic) the output offset has a sigma
-of 15 mV at tt and at fast, before and after trim, and ranges from -22.8 mV
-to 36.2 mV (tt) and from -22.4 mV to 40.8 mV (fast, trimmed); most of it is
-amp2's own offset, which does not follow the code. The OTA's offset reaches
-pre_out with the stack's DC gain: over the samples whose pre_out at code 0
-is 0.2 mV or more from vcm, pre_out at code 63 is 10 to 33 times its value
-at code 0 at tt (largest -33.7 mV against -1.03 mV) and 3.2 to 4.7 times at
-fast, where the junctions are leakier.
-The OTA inputs stay within 2.4 mV of vcm and within 1.9 mV of each other at
-codes 0, 32, 63 and the trimmed code of every sample, and the trim's check
-passed at every measured code. At slow the check passes
-at codes 0 to 59 and stops the bench at code 60, where ngspice finds no
-operating point (doc/failures/slow_top_code_operating_point.rst). There the
-DC loop of the preamp is nearly open: in scratch decks at slow, pre_out sits
-13 mV below and above vcm at codes 58 and 59 while the OTA inputs stay
-within 0.1 mV of it.
+trim --corner CORNER --samples 20`, extracted preamp) the output offset has
+a sigma of about 17 mV at slow and at fast, before and after trim, from
+-38 mV to +22 mV; most of it is amp2's own offset, which does not follow
+the code. The tt samples are in the sign-off run (README.md).
 
 The trim bench at fast was run once with the four n-well diodes of
 cells/channel.spice and once with them removed from a scratch copy of the
 project in build/ (`signoff sim signoff/lenbandtrim.toml trim --corner fast
---samples 0`, schematic). The main wells are tied to the driven ends and the
+--samples 0`, schematic preamp, with the DAC of that time: 103 kOhm load,
+unit current from IBIAS, VCOARSE 0.212 V). The main wells are tied to the driven ends and the
 far-end wells to vcm, so no well leakage flows through the stacks, and the
 curve moves by less than 0.1 %.
 
