@@ -24,9 +24,8 @@ layout`` runs it):
 .. image:: plots/preamp_layout.png
    :width: 100%
 
-The plot (``$PYTHON_EXE layout/plot.py``) shows the whole cell, 267.0 x
-364.1 um, drawn with the OTA part in the first cut of its drawing. Without
-the OTA part the cell is 249.5 x 225.6 um.
+The plot (``$PYTHON_EXE layout/plot.py``, from build/layout/preamp.gds of
+``make layout``) shows the whole cell, 267.0 x 364.1 um (97 201 um2).
 
 1 Floorplan
 ===========
@@ -138,8 +137,7 @@ far well, reference    10.77       25.26          vcm
 =====================  ==========  =============  ===========================
 
 These are the values for the n-well diodes of the level above
-(cells/channel.spice, dwell_*), which still hold the estimates 70/90 and
-20/26.
+(cells/channel.spice, dwell_*), which carry them.
 
 4 OTA (cell preamp_ota)
 =======================
@@ -157,9 +155,8 @@ places ``preamp_ota`` as a subcell.
    :width: 100%
 
 Layout of preamp_ota (wells, diffusion, poly, local interconnect, metals 1
-to 4, MIM). Rendered with KLayout's Python module from the OTA cell alone, drawn
-apart while the OTA was developed; the render script was scratch and is not
-kept.
+to 4, MIM), drawn by ``$PYTHON_EXE layout/plot.py --cell preamp_ota --out
+doc/plots/preamp_ota_layout.png`` from build/layout/preamp.gds.
 
 4.1 Size and ports
 ------------------
@@ -360,46 +357,59 @@ remaining 13.4 fF on Cf, 6.7 % of it, the same on both sides.
 5.2 Whole cell
 --------------
 
-The OTA part (layout/preamp_ota_part.tcl, proc draw_preamp_ota) is drawn
-apart from this script. With the first cut of that part sourced through
-PREAMP_OTA_PART, build/layout/preamp.gds holds the whole cell, and the
-project's own configuration checks it against cells/preamp.spice:
+``make layout`` runs layout/preamp.tcl, which draws the OTA, the arrays,
+the stacks and the top cell into build/layout/ and writes
+build/layout/preamp.gds. ``signoff run signoff/preamp.toml`` checks it
+against cells/preamp.spice and simulates its extraction:
 
-=====================================================  ========================
-command                                                result
-=====================================================  ========================
-``signoff extract signoff/preamp.toml preamp``         match, wrote
-                                                       build/extracted/
-                                                       preamp.spice (5 s)
-``signoff run signoff/preamp.toml --only drc,lvs``     drc PASS (KLayout deck
-                                                       and Magic's full rules,
-                                                       zero errors); lvs PASS
-                                                       (netgen: 86 devices and
-                                                       54 nets a side after
-                                                       merging, circuits match
-                                                       uniquely);
-                                                       preamp.area_um2 = 97201
-=====================================================  ========================
+=========  ==================================================================
+check      result
+=========  ==================================================================
+drc        PASS: zero errors in the KLayout deck and in Magic's full rules
+           (density and antenna rules are not run)
+lvs        PASS: netgen, 86 devices and 54 nets a side after merging,
+           circuits match uniquely
+pex        PASS: capacitance only
+spec       PASS: preamp_noise.noise_uvrms 3.98 uV (slow), 4.17 uV (tt),
+           4.46 uV (fast), against 8 uV
+faults     PASS: the planted fault pair_drain_rows fails lvs
+=========  ==================================================================
 
-The flat extraction holds 307 MIM units (306 of the arrays and the OTA's
-compensation capacitor), 10 pfet_01v8 of the stacks, 46 pfet_01v8_lvt and
-67 nfet_01v8 of the OTA.
+The run ended SIGNOFF PASS (6 passed; lef, rebuilt and goals not
+applicable), in 57 s with four cores. The flat extraction holds 307 MIM
+units (306 of the arrays and the OTA's compensation capacitor), 10
+pfet_01v8 of the stacks, 46 pfet_01v8_lvt and 67 nfet_01v8 of the OTA.
 
 Wiring capacitance on the input and feedback nets in this extraction (Magic,
-parasitics "c", whole cell): the array figures of 4.1 are unchanged (IN -
+parasitics "c", whole cell): the array figures of 5.1 are unchanged (IN -
 inn 1145 fF, fb - inn 24.8 fF, IN - fb 12.4 fF); further inn - VSS 107 fF,
 inp - VSS 107 fF, inn - inp 6.1 fF, inn - out 1.3 fF against inp - out
 0.1 fF (the out pin and its wire lie on the inn side of the OTA), inn to
 the OTA's tail 24.8 fF and to drain_a 17.6 fF, the same on inp, and out -
-VSS 91 fF.
+VSS 91 fF. These figures were read from the extraction of the cell with the
+first cut of the OTA drawing; the final OTA changed no wire near the inputs,
+and they were not read again.
+
+5.3 Planted layout fault
+------------------------
+
+tests/faults/pair_drain_rows.patch is a deliberate test bug for the fault
+check of signoff/preamp.toml: in the OTA's pair group the drain lines of the
+lower row are not mirrored with the row, so the vertical straps join the
+lower row's b units to drain_a and its a units to drain_b. The fault check
+applies it to a copy, rebuilds the layout there (``make -B layout``) and
+requires lvs to fail, which it does.
 
 6 Open points
 =============
 
-* The whole-cell figures above used the first cut of the OTA part; they are
-  to be rerun when the OTA part is final.
-* The n-well diodes of cells/channel.spice (dwell_*) still hold the
-  estimates; the drawn values are in the table of section 3.
 * The wiring on the feedback node, 13.4 fF beside Cf's 201.5 fF, lowers the
-  gain by about 6 % (0.6 dB) against the schematic, the same on both sides
-  (estimate from the extracted capacitance, not simulated).
+  preamp's closed-loop gain by about 0.5 dB against the schematic, the same
+  on both sides (preamp_loop, doc/preamp.rst section 4).
+* Magic counts the metal 4 over metal 3 inside each MIM unit (section 5.1),
+  about 5.7 % on every unit. The gain ratio holds, but the extracted low
+  cut-off at a given code is a few percent below the silicon's; the trim
+  takes it out.
+* Out's wire lies on the inn side of the OTA (1.3 fF to inn against 0.1 fF
+  to inp).
+* About 85 x 75 um in the lower right corner of the OTA cell is empty.

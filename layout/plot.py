@@ -7,6 +7,7 @@ doc/plots/preamp_layout.png with the layers that show the floorplan:
 
     $PYTHON_EXE layout/plot.py [--gds build/layout/preamp.gds]
                                [--out doc/plots/preamp_layout.png]
+                               [--cell preamp]
 
 Needs the klayout module (klayout.db and klayout.lay, headless)."""
 
@@ -36,6 +37,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--gds", default=str(root / "build/layout/preamp.gds"))
     ap.add_argument("--out", default=str(root / "doc/plots/preamp_layout.png"))
+    ap.add_argument("--cell", default="preamp", help="preamp, or a subcell such as preamp_ota")
     ap.add_argument("--width", type=int, default=1000, help="pixels")
     args = ap.parse_args()
 
@@ -44,9 +46,9 @@ def main():
         raise SystemExit(f"plot.py: {gds} is missing; run layout/preamp.tcl first")
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell("preamp")
+    top = layout.cell(args.cell)
     if top is None:
-        raise SystemExit(f"plot.py: {gds} has no cell preamp")
+        raise SystemExit(f"plot.py: {gds} has no cell {args.cell}")
     box = top.dbbox()
 
     view = lay.LayoutView()
@@ -56,6 +58,7 @@ def main():
     view.set_config("text-color", "#000000")
     view.set_config("default-text-size", "4")
     view.load_layout(str(gds), True)
+    view.select_cell(top.cell_index(), 0)
     view.clear_layers()
     for number, datatype, name, colour, stipple in LAYERS:
         props = lay.LayerProperties()
