@@ -73,6 +73,12 @@ def spec_folder(tmp_path):
         "lowcut_trimmed_mismatch,tt sample 1,1.62,Hz,schematic\n"
         "lowcut_trimmed_mismatch,tt sample 2,1.55,Hz,schematic\n"
         'lowcut_untrimmed_spread,"tt, sigma/mean of 2 samples",0.12,Hz,schematic\n')
+
+    # the netlists that the run simulated, beside its spec folder
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    for name in ("preamp.spice", "amp2.schematic.spice", "bias.schematic.spice"):
+        (netlists / name).write_text("* netlist\n")
     return root
 
 
@@ -123,3 +129,15 @@ def test_values_without_samples(spec_folder, tmp_path, capsys):
 
     assert draw(spec_folder, tmp_path / "png", "--only", "lowcut_spread") == 1
     assert str(values) in capsys.readouterr().err
+
+
+def test_caption_names_extracted_and_schematic_blocks(spec_folder):
+    runs = plots.Runs([spec_folder])
+    assert runs.netlists() == "preamp extracted; amp2, bias schematic"
+
+
+def test_missing_netlists_fail(spec_folder, tmp_path, capsys):
+    for path in (tmp_path / "netlists").iterdir():
+        path.unlink()
+    assert draw(spec_folder, tmp_path / "plots") == 1
+    assert "missing netlists" in capsys.readouterr().err

@@ -20,7 +20,8 @@ trimmed low cut-off of every sample.
     noise           noise: noise.txt, gain.txt
     lowcut_spread   values.csv, trim/CORNER_sample_N/command.log
 
-All curves come from the schematic. A missing input is an error that names
+Each caption says which blocks the run simulated extracted and which as
+schematics (netlists/ of the run). A missing input is an error that names
 the file; the other plots are still drawn, and the exit status is 1."""
 
 import argparse
@@ -87,6 +88,22 @@ class Runs:
             if path.is_file():
                 return path
         raise PlotError(f"missing {' and '.join(map(str, candidates))}")
+
+    def netlists(self):
+        """Which blocks the run simulated extracted and which as schematics,
+        from the netlists/ folder beside the first spec folder."""
+        folder = self.specs[0].parent / "netlists"
+        names = sorted(path.name for path in folder.glob("*.spice"))
+        if not names:
+            raise PlotError(f"missing netlists in {folder}")
+        extracted = [name[:-len(".spice")] for name in names if ".schematic." not in name]
+        schematic = [name.split(".")[0] for name in names if ".schematic." in name]
+        parts = []
+        if extracted:
+            parts.append(f"{', '.join(extracted)} extracted")
+        if schematic:
+            parts.append(f"{', '.join(schematic)} schematic")
+        return "; ".join(parts)
 
     def values(self):
         """(path, rows) of every values.csv, in the order of the spec folders."""
@@ -176,8 +193,8 @@ def plain_log_ticks(axis):
         axis.set_minor_formatter(matplotlib.ticker.NullFormatter())
 
 
-def caption(title, bench, corners):
-    return f"{title}\nschematic, bench {bench}, {', '.join(corners)}"
+def caption(title, bench, corners, runs):
+    return f"{title}\n{runs.netlists()}\nbench {bench}, {', '.join(corners)}"
 
 
 def finish(fig, ax, out, name, ncol):
@@ -229,7 +246,7 @@ def plot_gain(runs, corners, out):
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("gain (dB)")
     ax.set_title(caption("Channel gain, electrode to OUT, trimmed code",
-                         "channel_ac", corners), fontsize=10)
+                         "channel_ac", corners, runs), fontsize=10)
     return finish(fig, ax, out, "gain", ncol=3)
 
 
@@ -281,7 +298,7 @@ def plot_lowcut_vs_code(runs, corners, out):
     ax.set_xlabel(f"trim code (TRIM5..TRIM0); {NOMINAL_CODE} untrimmed")
     ax.set_ylabel("low cut-off (Hz)")
     ax.set_title(caption("Low cut-off against trim code, spike setting",
-                         "trim", corners), fontsize=10)
+                         "trim", corners, runs), fontsize=10)
     return finish(fig, ax, out, "lowcut_vs_code", ncol=3)
 
 
@@ -310,7 +327,7 @@ def plot_noise(runs, corners, out):
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel(r"output noise / 1 kHz gain (nV/$\sqrt{\mathrm{Hz}}$)")
     ax.set_title(caption("Input-referred noise, trimmed code, spike setting, "
-                         "source resistors noiseless", "noise", corners), fontsize=10)
+                         "source resistors noiseless", "noise", corners, runs), fontsize=10)
     return finish(fig, ax, out, "noise", ncol=2)
 
 
@@ -386,7 +403,7 @@ def plot_lowcut_spread(runs, corners, out):
     ax.set_xlabel("corner, code, sigma/mean of the samples")
     counts = sorted({len(rows) for rows in samples.values()})
     ax.set_title(caption("Low cut-off of each mismatch sample before and after trim",
-                         "trim", [f"{'/'.join(map(str, counts))} samples a corner"]),
+                         "trim", [f"{'/'.join(map(str, counts))} samples a corner"], runs),
                  fontsize=10)
     return finish(fig, ax, out, "lowcut_spread", ncol=4)
 
