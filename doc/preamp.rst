@@ -171,22 +171,36 @@ reference of "Trim DAC, VCOARSE and the trim window"). The channel reached
 6 Noise
 =======
 
-The channel's noise bench (trimmed, spike setting, electrode resistors
-noiseless, output noise from 1 Hz to 10 kHz divided by the 1 kHz gain) gives
-3.57 uV, 3.72 uV and 3.97 uV rms at slow, tt and fast (`signoff run`,
-schematic). An earlier scratch deck of the preamp alone, with vg from a
-source, gave 3.66 uV, 3.78 uV and 3.99 uV; that deck was not kept. In that
-run the input pair gave 53 % of the noise power at tt, the bleed sinks 25 %,
-the NMOS mirrors 18 % and the PMOS mirror 4 %.
+The noise benches integrate the output noise from 1 Hz to 10 kHz at the
+trimmed code, spike setting, electrode resistors noiseless, and divide it by
+the gain at 1 kHz. The kit's BSIM4 gives the pseudo-resistors, which work
+at zero drain voltage, almost none of their thermal noise (tnoimod = 1 and
+a 1 nS floor on Id/Vds in ngspice's channel noise), so each bench adds each
+stack's 4kT Re(Y), with Y the transadmittance of a replica stack biased at
+the channel's operating point, taken at 1 Hz (lenbandtrim/noise.py; Re(Y)
+is 2.37 pS at 1 Hz and 10 Hz at tt and falls to 1.79 pS at 100 Hz, where
+the stacks' share of the input-referred noise is small).
 
-The pseudo-resistors give 0.2 %, because the kit's BSIM4 channel noise at
-zero drain voltage is about a hundredth of 4kT times the channel
-conductance: a single stack device at 100 GOhm shows 3.8 uV/sqrt(Hz)
-open-circuit in .noise against 41 uV/sqrt(Hz) for a resistor of the same
-value (scratch deck, not kept). The thermal noise of the two stacks, kT/Cf
-above 1 Hz with the low cut-off at 1.5 Hz, is about 1.6 uV at the input
-(estimate), which would raise the tt figure to about 4.1 uV. The .noise
-figure understates the pseudo-resistor noise for this reason.
+The channel (noise, `signoff run signoff/lenbandtrim.toml`, preamp
+extracted) and the preamp core alone at its output (preamp_noise,
+`signoff run signoff/preamp.toml`, extracted core with the real DAC at the
+trimmed code, bias and amp2 as its load) give the following, in uV rms.
+
+===========================================  ========  ========  ========
+Figure                                       slow      tt        fast
+===========================================  ========  ========  ========
+Channel, noise_uvrms                         3.92      4.13      4.44
+  without the stacks' added term             3.60      3.75      3.97
+  the stacks' added term alone               1.54      1.74      1.98
+Preamp core alone, preamp_noise              3.98      4.17      4.46
+Channel, every block schematic               3.88      4.07      4.39
+===========================================  ========  ========  ========
+
+The split of the channel's noise power at tt, which the bench prints, is:
+input pair 41.9 %, bleed sinks 19.7 %, stacks' added thermal noise 17.7 %,
+NMOS mirrors and cascodes 14.4 %, amp2 and its resistors 3.3 %, PMOS mirror
+2.9 %, the stacks' own model noise 0.2 %. The extracted core's devices carry
+no instance names, so the bench groups them by the net on their gate.
 
 7 Offset and well leakage
 =========================
@@ -243,11 +257,7 @@ OTA inputs from vcm         +0.05 mV         +0.05 mV
 8 Open items
 ============
 
-The items below are not closed in this cut.
-
-- The fast-corner floor of the stack (section 5) leaves the 1 Hz reach at
-  fast unmet, with 1.55 Hz as the best figure.
-- The supply current is 2.7 uA over the preamp's budget; the channel draws
-  45.7 uA at tt.
-- The pseudo-resistor noise is not simulated (section 6).
-- No layout has been made.
+- The preamp draws 26.2 uA at tt, 2.2 uA over its budget; the channel draws
+  43.5 uA at tt against the specification's 100 uA.
+- Gate leakage through the pseudo-resistors is not simulated (the kit's
+  models have gate tunnelling off).

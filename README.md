@@ -2,7 +2,7 @@
 
 lenbandtrim is one recording channel of a wearable multi-electrode neural
 recorder in SKY130 at 1.8 V. It amplifies local field potentials and spikes
-by about 45.5 dB. Its low cut-off is set by MOS pseudo-resistors across the
+by about 45 dB. Its low cut-off is set by MOS pseudo-resistors across the
 feedback capacitors of a capacitive-feedback preamplifier and is held near
 1.6 Hz in every channel by a 6-bit trim of the pseudo-resistor gate voltage.
 A second amplifier sets the high cut-off, about 14 kHz in the spike setting
@@ -10,7 +10,10 @@ and about 280 Hz in the field-potential setting. A production trim
 procedure, written in Python, finds the code of each channel at its corner.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices
-(cells/), simulated in ngspice as transistors. No block is drawn yet.
+(cells/). The preamplifier core (input and feedback capacitors, both
+pseudo-resistor stacks and the OTA) is drawn (layout/preamp.tcl), passes
+DRC and LVS, and every channel bench simulates its extraction; the other
+blocks are simulated as schematics.
 
 ## 1 Block diagram
 
@@ -18,11 +21,11 @@ Every block is a hand-written SPICE subcircuit on the kit's devices
                  VCOARSE ──┐      TRIM[5:0]
                            ▼         │
                       ┌─────────────────┐
-                      │ trim_dac        │ vg = VCOARSE + 9.7 mV × code
+                      │ trim_dac        │ vg = VCOARSE + 8.0 mV × code (tt)
                       └────────┬────────┘
                                │ vg
         ┌──────────────────────▼─────────────┐         ┌────────────────────────────┐
- IN  ──►│ preamp                             │ pre_out │ amp2                       │
+ IN  ──►│ preamp (drawn)                     │ pre_out │ amp2                       │
  REF ──►│ Cin 20 pF, Cf 200 fF, PR stacks,   ├────────►│ R1 10 MΩ, R2 20 MΩ,        ├──► OUT
         │ cascoded current-mirror OTA  −100  │         │ Cs, Clfp (BAND)    −2      │
         └───────▲────────────────────────▲───┘         └──────▲───────────────▲─────┘
@@ -30,6 +33,10 @@ Every block is a hand-written SPICE subcircuit on the kit's devices
  IBIAS ──► bias ┴────────────────────────┼────────────────────┘               │
  VDD   ──► vcm ──────────────────────────┴────────────────────────────────────┘
 ```
+
+The trim DAC sets its own unit current, (VDD − VSG)/Rref with Rref of
+res_high_po like its load, so its step is 6.5 mV at slow, 8.0 mV at tt and
+9.8 mV at fast (doc/trim_dac.rst).
 
 ## 2 Pins
 
@@ -42,7 +49,7 @@ The channel's pins are listed below (cells/channel.spice).
 | REF | analog input | reference electrode |
 | OUT | analog output | channel output around VDD/2, drives the digitiser (2.5 pF) |
 | IBIAS | current input | 1 µA into the chip at every corner |
-| VCOARSE | analog input | coarse gate voltage, 0.220 V at every corner; each channel returns 5.2 µA into it at every code |
+| VCOARSE | analog input | coarse gate voltage, 0.150 V at every corner; each channel returns 2.7 µA (slow) to 5.0 µA (fast) into it, the same at every code |
 | TRIM5 to TRIM0 | digital input | trim code, 0 to 63, MSB first |
 | BAND | digital input | 0 selects the spike setting, 1 the field-potential setting |
 
@@ -50,34 +57,52 @@ VCOARSE is set at the pin with every channel biased. The current out of the
 pin does not depend on the code, because the trim DAC steers its unused
 current into a dump resistor that also returns to VCOARSE.
 
-## 3 Results at typical
+## 3 Results
 
-The figures below are from `signoff run signoff/lenbandtrim.toml`, typical
-corner (tt, 1.8 V, 27 C), on the schematic. Each row names the bench that
-made it. Results at the slow and fast corners, and every row that is not met,
-are listed in section 5.
+The figures below are from `signoff run signoff/lenbandtrim.toml` (preamp
+extracted, capacitance only; bias, vcm, trim_dac and amp2 as schematics)
+and, beside them, from the same benches with every block as a schematic
+(`signoff sim signoff/lenbandtrim.toml BENCHES --corner tt,slow,fast
+--schematic --samples 0`). Each row names the bench that made it. The
+corners are slow (ss, 1.7 V, 0 C, resistors and capacitors high), tt (1.8 V,
+27 C) and fast (ff, 1.9 V, 70 C, resistors and capacitors low).
 
-| Figure | Value at tt | Limit | Bench |
-|---|---|---|---|
-| Mid-band gain at 1 kHz | 45.50 dB | 43 dB to 48 dB | channel_ac |
-| Gain of a 1 kHz, 100 µV tone, transient | 45.48 dB | 43 dB to 48 dB | channel_tran |
-| Input-referred noise, 1 Hz to 10 kHz, spike setting | 3.72 µV rms | 8 µV (stretch 5 µV) | noise |
-| Low cut-off after trim (code 25) | 1.79 Hz | 1.3 Hz to 2.0 Hz | trim |
-| Low cut-off after trim, 20 mismatch samples | 1.41 Hz to 1.84 Hz | 1.3 Hz to 2.0 Hz | trim |
-| Low cut-off before trim (code 32) | 0.249 Hz | printed | trim |
-| Spread before trim, sigma/mean, 20 samples | 0.146 | printed | trim |
-| Lowest low cut-off over the codes | 0.012 Hz | 1 Hz or lower | trim |
-| Highest low cut-off over the codes | 176 Hz | 60 Hz or higher | trim |
-| High cut-off, spike setting | 14.27 kHz | 10 kHz to 20 kHz | channel_ac |
-| High cut-off, field-potential setting | 284 Hz | 200 Hz to 400 Hz | channel_ac |
-| Supply current, code 63 | 45.7 µA | 100 µA | supply |
-| Preamplifier phase margin | 90.6 ° | 55 ° | preamp_loop |
-| Second-amplifier phase margin, worse setting | 82.2 ° | 55 ° | amp2_loop |
-| Output offset from VCM, 3 sigma of 20 samples, before and after trim | 44.3 mV, 44.3 mV | printed | trim |
-| Low cut-off from 0 C to 70 C, trimmed at 37 C | 0.18 Hz to 10.3 Hz | 0.8 Hz to 3.2 Hz (stretch) | temperature |
+| Figure | Bench | slow | tt | fast | Schematic slow / tt / fast | Limit |
+|---|---|---|---|---|---|---|
+| Mid-band gain at 1 kHz (dB) | channel_ac | 45.01 | 44.95 | 44.80 | 45.54 / 45.53 / 45.46 | 43 to 48 |
+| Gain of a 1 kHz, 100 µV tone, transient (dB) | channel_tran | 45.00 | 44.93 | 44.83 | 45.53 / 45.52 / 45.49 | 43 to 48 |
+| Input-referred noise, 1 Hz to 10 kHz, spike setting (µV rms) | noise | 3.92 | 4.13 | 4.44 | 3.88 / 4.07 / 4.39 | 8 (stretch 5 at tt) |
+| Noise of the preamp core alone (µV rms) | preamp_noise | 3.98 | 4.17 | 4.46 | not run | 8 |
+| Trimmed code | trim | 30 | 39 | 51 | 30 / 40 / 52 | |
+| Low cut-off after trim (Hz) | trim | 1.550 | 1.617 | 1.654 | 1.740 / 1.456 / 1.561 | 1.3 to 2.0 |
+| Low cut-off after trim, 20 mismatch samples (Hz) | trim | 1.453 to 1.769 | 1.463 to 1.800 | 1.490 to 1.726 | not run | 1.3 to 2.0 |
+| Low cut-off before trim, code 32 (Hz) | trim | 1.02 | 8.14 | 100.5 | 1.14 / 9.24 / 116.0 | printed |
+| Spread before trim, sigma/mean, 20 samples | trim | | 0.055 | | not run | printed |
+| Lowest low cut-off over the codes (Hz) | trim | 0.010 | 0.011 | 0.117 | 0.011 / 0.010 / 0.135 | 1 or lower |
+| Highest low cut-off over the codes (Hz) | trim | 174 | 192 | 186 | 193 / 183 / 175 | 60 or higher |
+| High cut-off, spike setting (kHz) | channel_ac | 11.97 | 14.25 | 17.30 | 11.97 / 14.25 / 17.35 | 10 to 20 |
+| High cut-off, field-potential setting (Hz) | channel_ac | 234 | 284 | 360 | 234 / 283 / 360 | 200 to 400 |
+| Supply current, code 63 (µA) | supply | | 43.5 | | 42.0 / 43.9 / 46.2 | 100 at tt |
+| Preamplifier phase margin (°) | preamp_loop | 93.6 | 90.8 | 87.6 | 93.9 / 90.8 / 87.3 | 55 |
+| Second-amplifier phase margin, worse setting (°) | amp2_loop | 84.4 | 82.2 | 78.6 | 84.4 / 82.2 / 78.6 | 55 |
+| Output offset from VCM, 3 sigma of 20 samples, before / after trim (mV) | trim | | 51.3 / 51.3 | | not run | printed |
+| Settling after power-up (s) | settle | 1.32 | 0.17 | 0.017 | 1.25 / 0.16 / 0.029 | 10 (own row) |
+| Settling after −100 mV / +100 mV on IN (ms) | settle | 0.04 / 12.5 | 0.03 / 2.3 | 0.05 / 2.0 | 0.04 / 12.1 at slow | 10 s (own row) |
+| Change of the VCOARSE current over the codes (nA) | trim_dac_block | 0.013 | 0.021 | 0.036 | same blocks | 10 (own row) |
+| Low cut-off from 0 C to 70 C, trimmed at 37 C (Hz) | temperature | 0.35 to 4.80 | 0.28 to 5.86 | 0.23 to 7.11 | 0.39 to 5.34 / 0.32 to 6.61 / 0.20 to 6.53 | 0.8 to 3.2 (stretch, missed) |
 
-The main curves below come from the same run (schematic), drawn by
-`make plots` (tools/plots.py).
+The noise includes the thermal noise of both pseudo-resistor stacks, which
+the bench adds (section 5); at tt it is 1.74 µV of the 4.13 µV. The
+extracted core's gain is about 0.55 dB below the schematic's, because the
+drawing puts 13.4 fF of wiring beside each 200 fF Cf unit (doc/layout.rst).
+The preamp's own configuration, `signoff run signoff/preamp.toml`, ends
+SIGNOFF PASS: DRC with zero errors in the KLayout deck and in Magic's full
+rules, an LVS match, the noise row at three corners and the planted layout
+fault caught.
+
+The main curves below come from the `signoff run` above (preamp extracted),
+drawn by `make plots` (tools/plots.py); the layout plots by
+`make layout-plot` (layout/plot.py).
 
 ![Gain against frequency at the trimmed code, both settings, three corners](doc/plots/gain.png)
 
@@ -87,75 +112,106 @@ The main curves below come from the same run (schematic), drawn by
 
 ![Low cut-off of each mismatch sample before and after trim](doc/plots/lowcut_spread.png)
 
+![Layout of the preamplifier core](doc/plots/preamp_layout.png)
+
 ## 4 Use
 
-The project needs the sign-off command `signoff` of this machine, ngspice 45
-and the sky130A kit under `$PDK_ROOT`. Set up, then run the whole channel at
-typical:
+The project needs the sign-off command `signoff` of this machine, ngspice 45,
+Magic and the sky130A kit under `$PDK_ROOT`. Two commands run everything;
+each sets up first (tools/setup.sh, once, through build/setup.stamp):
 
 ```
-bash tools/setup.sh
 make channel
+make test
 ```
 
-`make channel` runs every bench at the typical corner through `signoff sim`
-and prints each row. `make test` runs the Python tests and then
-`signoff run` on every configuration in signoff/, which is what CI runs
-(.ci/run). Only a run whose last line reads SIGNOFF PASS is signed off. While
-items stand in signoff/pending, the run ends SIGNOFF OPEN.
+`make channel` draws the preamp core, then runs every bench at the typical
+corner through `signoff sim` and prints each row. `make test` runs the
+Python tests and then `signoff run` on every configuration in signoff/,
+which is what CI runs (.ci/run). Only a run whose last line reads SIGNOFF
+PASS is signed off. While items stand in signoff/pending, the run of
+signoff/lenbandtrim.toml ends SIGNOFF OPEN.
 
 | Target | What it does |
 |---|---|
-| `make channel` | every bench at `CORNER` (default tt), schematic |
+| `make channel` | every bench at `CORNER` (default tt), preamp extracted |
 | `make bench-NAME` | one bench, e.g. `make bench-trim CORNER=fast` |
 | `make test` | pytest, then `signoff run` on each configuration |
+| `make layout` | the drawn preamp core, build/layout/preamp.gds |
+| `make crossings` | block benches and the trim at the crossings of the ranges (doc/crossings.rst) |
 | `make segments` | amp2 with R1 and R2 in 20 segments against the cell |
-| `make plots` | the datasheet curves in doc/plots/ from the last `signoff run` |
+| `make plots`, `make layout-plot` | the curves in doc/plots/ from the last `signoff run`, and the layout |
+
+### 4.1 Trim procedure
+
+The production trim (lenbandtrim/trim.py, lenbandtrim/curve.py) measures
+the low cut-off against code at the corner of use, spike setting, with the
+reference gain taken at 1 kHz at code 63. Codes whose low cut-off lies
+outside 0.01 Hz to 200 Hz are recorded as bounds. It picks, from two
+measured neighbours that bracket 1.6 Hz, the code nearest 1.6 Hz on a log
+scale. On a complete, valid curve that does not bracket 1.6 Hz it takes the
+measured code nearest 1.6 Hz and reports that the target lies outside the
+curve. A missing, garbled, stale or non-monotonic curve is an error.
+
+### 4.2 Settling procedure
+
+A pseudo-resistor stack passes only about UT/R once its ends are apart
+(51 fA at 500 GΩ), so after power-up, or after an overload that drives the
+preamp's output low, an OTA input would return to VCM at a few mV/s. The
+channel is therefore settled from its pins: hold TRIM at code 0 for 2 s,
+then apply the trimmed code. Code 0 puts each stack near 5 GΩ to 12 GΩ. With
+this procedure both OTA inputs are within 5 mV of VCM 1.32 s after a VDD
+ramp from discharged nodes at slow (0.17 s at tt, 0.017 s at fast), and
+within 12.5 ms of a +100 mV step on IN. A −100 mV step drives the preamp's
+output high, which turns the signal stack hard on, so the inputs recover in
+tens of microseconds (settle bench, lenbandtrim/settle.py).
 
 ## 5 Status
 
-The run ends SIGNOFF OPEN on the schematic. Every binding row is met at
-tt, slow and fast, and in every mismatch sample, except the ones below.
-signoff/pending lists them, with every part of the specification that is
-not built yet, and CI prints it.
+`signoff run signoff/lenbandtrim.toml` ends SIGNOFF OPEN: every binding row
+is met at slow, tt and fast, with the preamp extracted, and in every
+mismatch sample; the planted circuit fault is caught. The items below stand
+in signoff/pending, which CI prints, and `signoff run signoff/preamp.toml`
+ends SIGNOFF PASS.
 
 | Item | Status |
 |---|---|
-| lowcut_tuning_low at fast | unmet: the lowest low cut-off is 1.55 Hz against 1 Hz or lower, because junction leakage at the far end of each pseudo-resistor stack caps its resistance at 70 C |
 | model_agreement | the Verilog-A model and its bench are not built yet |
-| stretch rows | the temperature rows miss (0.11 Hz to 10.3 Hz over the corners); the noise stretch row is met |
-| not built | drawn and extracted preamp core, its analog configuration and layout fault, the Verilog-A model, the model circuit fault, the 64-channel spread on the model, the datasheet |
+| not built | the Verilog-A model, the circuit fault that moves a figure of the model, the 64-channel spread on the model, the datasheet |
+| stretch rows | the temperature rows miss (0.23 Hz to 7.1 Hz over the corners, trimmed at 37 C, against 0.8 Hz to 3.2 Hz); the noise stretch row is met (4.13 µV against 5 µV at tt) |
 
-The figures at the three corners are below (`signoff run`, schematic).
+The channel has no on-chip logic, so there is no RTL bench, OpenROAD flow or
+logic fault.
 
-| Row | slow | tt | fast |
-|---|---|---|---|
-| gain (dB) | 45.51 | 45.50 | 45.45 |
-| function, transient (dB) | 45.49 | 45.48 | 45.46 |
-| noise (µV rms) | 3.57 | 3.72 | 3.97 |
-| low cut-off after trim (Hz) | 1.60 | 1.79 | 1.62 |
-| after trim, 20 samples (Hz) | 1.34 to 1.80 | 1.41 to 1.84 | 1.58 to 1.62 |
-| lowest low cut-off (Hz) | 0.011 | 0.012 | 1.55 (unmet) |
-| highest low cut-off (Hz) | 66.7 | 176 | 173 |
-| high cut-off, spike (kHz) | 11.98 | 14.27 | 17.62 |
-| high cut-off, field potential (Hz) | 234 | 284 | 360 |
-| amp2 phase margin (°) | 84.4 | 82.2 | 78.6 |
-| preamp phase margin (°) | 93.5 | 90.6 | 87.3 |
+### 5.1 What is not simulated, and what the benches add
 
-The noise figure comes from .noise on the schematic. The kit's transistor
-model gives the pseudo-resistors, which work with no drain voltage, about a
-hundredth of their expected thermal noise, so the figure leaves out about
-1.6 µV (estimate) that both stacks add. The kit's models have gate
-tunnelling switched off, so gate leakage through the pseudo-resistors is not
-simulated either.
+- The kit's transistor model gives the pseudo-resistors, which work with no
+  drain voltage, almost none of their thermal noise (tnoimod = 1, and
+  ngspice's BSIM4 floors Id/Vds at 1 nS in the channel noise). Every noise
+  bench therefore adds each stack's thermal noise, 4kT times the real part
+  of its admittance: a replica stack in the bench, biased at the channel's
+  trimmed operating point (vg, both ends and both wells), gives Re(Y) at
+  1 Hz, and a noisy resistor of 1/Re(Y) with a noiseless resistor of
+  −1/Re(Y) in parallel goes across each stack, so the circuit's admittance
+  is unchanged (lenbandtrim/noise.py). The benches print the split of the
+  noise power by device group as notes.
+- The kit's models have gate tunnelling switched off, so gate leakage
+  through the pseudo-resistors is not simulated.
+- Magic's sky130 extraction gives no n-well diode, so the four pseudo-resistor
+  wells' diodes sit in cells/channel.spice with the drawn areas.
+- Magic counts the metal 4 over metal 3 inside each MIM unit, about 5.7 %
+  of every unit, Cin and Cf alike (doc/layout.rst).
 
 ## 6 Documents
 
 | Document | Contents |
 |---|---|
-| doc/design_review.rst | findings of the plan's review, with the test or run that shows each |
+| doc/design_review.rst | findings of the plan's review and of the first cut's review, with the test or run that shows each |
 | doc/preamp.rst | preamplifier, OTA and pseudo-resistor stacks |
+| doc/layout.rst | drawing of the preamp core, its checks and its planted fault |
 | doc/amp2.rst | second amplifier and VCM |
 | doc/trim_dac.rst | trim DAC, VCOARSE placement and trim window |
+| doc/crossings.rst | block benches at the crossings of the ranges |
 | doc/ci_time.rst | time of one code evaluation and of the CI run |
 | doc/failures/ | one note per design failure met, with cause and fix |
+| runs/ | recorded runs outside CI, with the command that made them |
