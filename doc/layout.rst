@@ -145,7 +145,7 @@ These are the values for the n-well diodes of the level above
 The OTA of cells/preamp_ota.spice (subcircuit ``preamp_ota`` with its long
 unit ``preamp_nlong``) is drawn by the procs of the OTA section of
 layout/preamp.tcl. ``draw_preamp_ota`` creates the cell
-``preamp_ota`` in the running Magic session and saves nothing. The kit's
+``preamp_ota`` in the running Magic process and saves nothing. The kit's
 device generators (``magic::gencell_makecell sky130::...``) draw the plain
 devices and the MIM; the long NMOS unit, the wires, wells, taps, rails and
 labels are painted by hand with box and paint. The top cell ``preamp``
