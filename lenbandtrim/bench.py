@@ -129,9 +129,8 @@ def noise_at(sim, node, label):
     the electrode to node at 1 kHz, with the stacks' added thermal noise;
     the split by device group goes out as notes."""
     admittance = add_stack_noise(sim)
-    sim.run(f"ac dec 10 300 3k\nwrdata gain.txt v({node})")
-    freq, gain = measure.read_wrdata(sim.folder / "gain.txt")
-    gain_1k = 10 ** (measure.value_at(freq, measure.gain_db(gain), 1e3) / 20)
+    freq, gain = response(sim, "ac dec 10 300 3k", "gain.txt", node)
+    gain_1k = 10 ** (measure.value_at(freq, gain, 1e3) / 20)
 
     # the last argument of noise keeps every device's contribution; print
     # all lists the integrated totals, and the densities are the plot made
@@ -224,7 +223,7 @@ DETECT_S = 1e-3
 INPUTS_FROM_VCM = "v(xchan.xpre.inn)-v(xchan.vcm) v(xchan.xpre.inp)-v(xchan.vcm)"
 
 
-def settle_run(corner, code, name, waves, transient, event):
+def settle_run(corner, name, waves, transient, event):
     """One transient of the settling procedure; the time for both OTA
     inputs to stay within SETTLE_BAND of vcm after event."""
     # From discharged nodes the channel passes through a region where every
@@ -250,7 +249,7 @@ def bench_settle(corner):
                "iib": ramp.format(value=f"{conditions['ibias']:.6g}"),
                "vco": ramp.format(value=f"{conditions['vcoarse']:.6g}"),
                **settle.pin_waves(code, corner.vdd)}
-    powerup_s = settle_run(corner, code, "settle_powerup", powerup,
+    powerup_s = settle_run(corner, "settle_powerup", powerup,
                            f"tran 1m {end:g} 0 10m uic", 0.0)
 
     # A negative step drives the OTA output high, which turns the signal
@@ -261,7 +260,7 @@ def bench_settle(corner):
     for name, step in (("negative", -0.1), ("positive", 0.1)):
         waves = {"vin": f"pwl(0 0 {STEP_AT_S:g} 0 {STEP_AT_S + 10e-6:g} {step:g})",
                  **settle.pin_waves(code, corner.vdd, start=start, initial=code)}
-        overload_s[name] = settle_run(corner, code, f"settle_{name}", waves,
+        overload_s[name] = settle_run(corner, f"settle_{name}", waves,
                                       f"tran 1m {start + end:g} 0 10m", STEP_AT_S)
 
     note(f"procedure: code {settle.HOLD_CODE} for {settle.HOLD_S:g} s, then code {code}; "

@@ -14,7 +14,7 @@ import math
 import re
 
 from lenbandtrim.measure import MeasureError
-from lenbandtrim.spice import STACKS
+from lenbandtrim.spice import STACK_ENDS, STACKS
 
 REFERENCE_HZ = 1.0
 SPREAD_HZ = (1.0, 10.0, 100.0)
@@ -38,24 +38,21 @@ def add_stack_noise(sim):
     """Set the added noise resistors of both stacks from the replicas at the
     present operating point. Returns {stack: {Hz: Re(Y) in S}}."""
     sim.run("op")
-    level = {name: sim.value(f"v({node})")
-             for name, node in (("out", "xchan.pre_out"), ("inn", "xchan.xpre.inn"),
-                                ("inp", "xchan.xpre.inp"), ("vcm", "xchan.vcm"),
-                                ("vg", "xchan.vg"))}
-    sim.run("\n".join([
-        f"alter vrep_g dc = {level['vg']:.9g}",
-        f"alter vrep_cm dc = {level['vcm']:.9g}",
-        f"alter vrep_in_a dc = {level['out']:.9g}",
-        f"alter vrep_in_b dc = {level['inn']:.9g}",
-        f"alter vrep_ref_a dc = {level['vcm']:.9g}",
-        f"alter vrep_ref_b dc = {level['inp']:.9g}",
-    ]))
+    level = {node: sim.value(f"v({node})")
+             for node in ("xchan.vg", "xchan.vcm", *(end for ends in STACK_ENDS.values() for end in ends))}
+    commands = [f"alter vrep_g dc = {level['xchan.vg']:.9g}",
+                f"alter vrep_cm dc = {level['xchan.vcm']:.9g}"]
+    for stack, (driven, far) in STACK_ENDS.items():
+        commands += [f"alter vrep_{stack}_a dc = {level[driven]:.9g}",
+                     f"alter vrep_{stack}_b dc = {level[far]:.9g}"]
+    sim.run("\n".join(commands))
+
     sim.run("ac dec 1 1 100")
     admittance = {}
     for stack in STACKS:
         admittance[stack] = {}
-        for hz in SPREAD_HZ:
-            real = sim.value(f"real(i(vrep_{stack}_b)[{SPREAD_HZ.index(hz)}])")
+        for index, hz in enumerate(SPREAD_HZ):
+            real = sim.value(f"real(i(vrep_{stack}_b)[{index}])")
             if not real > 0:
                 raise MeasureError(f"stack {stack}: Re(Y) {real!r} S at {hz:g} Hz is not positive")
             admittance[stack][hz] = real

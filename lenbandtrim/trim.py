@@ -18,9 +18,9 @@ INPUT_FROM_VCM = 0.050
 INPUT_SPLIT = 0.005
 
 
-def response(sim, sweep, name):
-    """Gain in dB from the electrode source to OUT over one .ac sweep."""
-    sim.run(f"{sweep}\nwrdata {name} v(out)")
+def response(sim, sweep, name, node="out"):
+    """Gain in dB from the electrode source to node (OUT) over one .ac sweep."""
+    sim.run(f"{sweep}\nwrdata {name} v({node})")
     freq, values = measure.read_wrdata(sim.folder / name)
     return freq, measure.gain_db(values)
 
