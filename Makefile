@@ -4,7 +4,7 @@
 
 CONFIG    := signoff/lenbandtrim.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES   := supply preamp_loop amp2_loop trim channel_ac channel_tran noise temperature settle
+BENCHES   := supply preamp_loop amp2_loop trim channel_ac channel_tran noise temperature settle model
 CORNER    ?= tt
 SEGMENTS  ?= 20
 RESISTORS ?= r1,r2
@@ -12,19 +12,19 @@ PDK_ROOT  ?= /opt/pdk
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON    ?= python3
 
-.PHONY: channel test pytest signoff setup cells layout layout-plot segments plots crossings \
+.PHONY: channel test pytest signoff setup cells layout model layout-plot segments plots crossings \
         $(addprefix bench-,$(BENCHES))
 
 # ----------------------------------------------------------------------------
 # Main job: the whole channel at one corner, preamp extracted
 # ----------------------------------------------------------------------------
 
-channel: setup cells layout
+channel: setup cells layout model
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-bench-%: setup cells layout
+bench-%: setup cells layout model
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 # amp2 with R1 and R2 in $(SEGMENTS) segments against cells/amp2.spice
@@ -32,7 +32,7 @@ segments: setup cells
 	$(PYTHON) tools/segment_variant.py --segments $(SEGMENTS) --resistors $(RESISTORS) --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the specification's ranges
-crossings: setup cells layout
+crossings: setup cells layout model
 	$(PYTHON) tools/crossings.py
 
 # datasheet curves from the last signoff run
@@ -65,6 +65,14 @@ build/layout/preamp.gds: layout/preamp.tcl
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; tail -20 build/layout/magic.log; exit 1; }
 
+# the low cut-off model, compiled from source; the .osdi is never committed
+model: build/models/lowcut.osdi
+
+build/models/lowcut.osdi: models/lowcut.va
+	@mkdir -p build/models
+	openvaf models/lowcut.va -o $@ > build/models/openvaf.log 2>&1 || { cat build/models/openvaf.log; exit 1; }
+	@test -s $@ || { echo "model: $@ was not written"; exit 1; }
+
 layout-plot: layout
 	$(PYTHON) layout/plot.py
 
@@ -74,10 +82,10 @@ layout-plot: layout
 
 test: setup pytest signoff
 
-pytest: setup
+pytest: setup model
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cells layout
+signoff: setup cells layout model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

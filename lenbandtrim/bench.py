@@ -5,17 +5,19 @@
 import math
 import sys
 
-from lenbandtrim import measure, settle, tone
+from lenbandtrim import measure, model, settle, tone
 from lenbandtrim.curve import CODES, TrimError
+from lenbandtrim.fit import FitError
 from lenbandtrim.measure import Bound, MeasureError
 from lenbandtrim.noise import (REFERENCE_HZ, add_stack_noise, device_totals, preamp_gates,
                                split)
 from lenbandtrim.spice import Corner, Simulator, SpiceError, bench_deck, read_conditions
 from lenbandtrim.trim import (NOMINAL_CODE, input_levels, lowcut_at,
-                              reference_db, response, trim)
+                              reference_db, response, trim, trim_source)
 
 WIDE_WINDOW = (1e-4, 1000.0)
 WIDE_SWEEP = "ac dec 10 5e-5 2k"
+MODEL_WIDE_SWEEP = "ac dec 20 5e-5 2k"
 TEMPERATURES = range(0, 71, 10)
 TRIM_TEMP = 37.0
 
@@ -270,6 +272,125 @@ def bench_settle(corner):
     figure("settle_overload_positive_s", overload_s["positive"])
 
 
+DECADE = 10.0
+
+
+def netlist_kind(corner):
+    """What the sign-off netlist holds for the preamp: its extraction or
+    its schematic."""
+    text = corner.netlist.read_text()
+    return "preamp extracted" if "extracted by Magic" in text else "every block a schematic"
+
+
+def decade_code(curve, code, step):
+    """The code nearest to code, going by step, whose low cut-off lies a
+    decade or more from code's; the end code where none does."""
+    other = code
+    while other + step in curve:
+        other += step
+        if abs(math.log10(curve[other] / curve[code])) >= math.log10(DECADE):
+            break
+    return other
+
+
+def bench_model(corner):
+    """Fits the model at the corner from the block runs, runs the compiled
+    model, and compares its low cut-off with the transistor channel's at
+    the trimmed code and at a code a decade or more away on either side."""
+    params, blocks, stack = model.block_parameters(corner)
+    model.save(corner.folder, params, blocks, stack)
+    preamp = blocks["preamp"]
+    steps = ", ".join(f"{1e3 * params[f'dv{bit}']:.3f}" for bit in range(6))
+    unit = params["dv0"]
+    lsb = ", ".join(f"{params[f'dv{bit}'] / unit:.3f}" for bit in range(6))
+    note(f"model, trim_dac block: bit steps {steps} mV (bits 0 to 5), {lsb} of bit 0; "
+         f"offset at code 0 {1e3 * params['voff']:.3f} mV; span drift {1e6 * params['tcdv']:.1f} ppm/K")
+    carry = (params["dv5"] - sum(params[f"dv{bit}"] for bit in range(5))) / unit - 1
+    note(f"model, trim_dac block: DNL at the 31 to 32 carry {carry:+.3f} LSB")
+    note(f"model, preamp netlist: MIM unit {1e15 * preamp['unit']:.2f} fF; Cin "
+         f"{preamp['cin_units']} units and wiring, {1e12 * preamp['cin']:.4f} pF; Cf "
+         f"{preamp['cf_units']} unit and wiring to fb {1e15 * preamp['cf_fb']:.2f} fF, "
+         f"OTA output to the input {1e15 * preamp['cf_out']:.2f} fF")
+    note(f"model, preamp block at code {model.BLOCK_CODE}: A {preamp['a']:.1f} "
+         f"({20 * math.log10(preamp['a']):.2f} dB) at {model.A_HZ:g} Hz, "
+         f"Cpar {1e12 * preamp['cpar']:.3f} pF; feedback in the circuit "
+         f"{1e15 * preamp['cf_circuit']:.2f} fF against Cf + Cint "
+         f"{1e15 * (params['cf'] + params['cint']):.2f} fF; vcm {params['vcm']:.4f} V")
+    note(f"model, pseudo_resistor block: Cint {1e15 * params['cint']:.3f} fF at "
+         f"vg {blocks['vg_code32']:.4f} V; law g0 {params['g0']:.4g} S, VT {params['vt0']:.4f} V, "
+         f"n {params['n']:.4f}, gj {params['gj0']:.4g} S/um2; TC xg {params['xg']:.3f}, "
+         f"kvt {1e3 * params['kvt']:.4f} mV/K, Ea {params['ea']:.3f} eV")
+    note("model, pseudo_resistor block: worst error of the law's 1/R, "
+         f"{model.FIT_HZ[0]:g} Hz to {model.FIT_HZ[1]:g} Hz of span: " +
+         ", ".join(f"{temp} C {100 * value:.2f} %"
+                   for temp, value in blocks["stack_fit_worst"].items()))
+    note(f"model: Ceff {1e15 * model.effective_capacitance(params):.2f} fF, of which "
+         f"(Cin + Cpar)/(1 + A) {1e15 * (params['cin'] + params['cpar']) / (1 + params['a']):.2f} fF")
+
+    with model.CompiledModel(corner, [params], "model_lowcut") as compiled:
+        compiled.set_temp(corner.temp)
+        curve = {code: compiled.lowcut(0, code, WIDE_WINDOW, MODEL_WIDE_SWEEP) for code in CODES}
+        poles = {code: compiled.pole(0, code) for code in CODES}
+        if any(isinstance(value, Bound) for value in curve.values()):
+            raise MeasureError("the model's low cut-off leaves the window "
+                               f"{WIDE_WINDOW[0]} Hz to {WIDE_WINDOW[1]} Hz")
+        (corner.folder / "model_curve.txt").write_text(
+            "# code  low cut-off of the compiled model behind the electrode, and its "
+            "pole (Hz)\n" +
+            "".join(f"{code:2d} {curve[code]:.6e} {poles[code]:.6e}\n" for code in CODES))
+
+        with open_simulator(corner, "model_channel") as sim:
+            code, values, ref_db = trimmed(sim, corner)
+            transistors = {code: values[code]}
+
+            def measured(other):
+                if other not in transistors:
+                    transistors[other] = wide_lowcut(sim, other, ref_db)
+                return transistors[other]
+
+            chosen = [code]
+            for step in (-1, 1):
+                other = decade_code(curve, code, step)
+                # the transistors decide: step on while they are less than
+                # a decade apart and codes are left
+                while (abs(math.log10(measured(other) / transistors[code])) < math.log10(DECADE)
+                       and other + step in curve):
+                    other += step
+                chosen.append(other)
+
+        # as the temperature bench: trimmed at 37 C, then 0 C to 70 C
+        compiled.set_temp(TRIM_TEMP)
+        temp_choice, _ = trim_source(model.ModelSource(compiled, 0))
+        temp_curve = []
+        for temp in TEMPERATURES:
+            compiled.set_temp(float(temp))
+            temp_curve.append((temp, compiled.lowcut(0, temp_choice.code, WIDE_WINDOW,
+                                                     MODEL_WIDE_SWEEP)))
+
+    kind = netlist_kind(corner)
+    errors = []
+    for other in sorted(chosen):
+        error = 100 * abs(curve[other] / transistors[other] - 1)
+        errors.append(error)
+        note(f"code {other}: model {curve[other]:.4g} Hz (its pole {poles[other]:.4g} Hz), "
+             f"transistors ({kind}) {transistors[other]:.4g} Hz, error {error:.2f} %")
+    ends = sorted(chosen)
+    for a, b in zip(ends, ends[1:]):
+        ratio = transistors[a] / transistors[b]
+        if abs(math.log10(ratio)) < math.log10(DECADE):
+            note(f"codes {a} and {b} lie only {ratio:.3g} apart on the transistors: "
+                 "the end of the code range")
+    note(f"model: trimmed at {TRIM_TEMP:g} C to code {temp_choice.code}, then 0 C to 70 C: " +
+         ", ".join(f"{temp} C {value:.4g} Hz" for temp, value in temp_curve))
+    (corner.folder / "model_temperature.txt").write_text(
+        f"# temperature (C)  low cut-off of the compiled model at code {temp_choice.code}, "
+        f"trimmed at {TRIM_TEMP:g} C (Hz)\n" +
+        "".join(f"{temp} {value:.6e}\n" for temp, value in temp_curve))
+    note(f"model: low cut-off over the codes {min(curve.values()):.4g} Hz to "
+         f"{max(curve.values()):.4g} Hz")
+    figure("error_pct", max(errors))
+
+
 BENCHES = {
     "trim": bench_trim,
     "noise": bench_noise,
@@ -278,6 +399,7 @@ BENCHES = {
     "channel_ac": bench_channel_ac,
     "channel_tran": bench_channel_tran,
     "settle": bench_settle,
+    "model": bench_model,
 }
 
 
@@ -292,7 +414,7 @@ def main(argv=None):
         note(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, "
              f"seed {corner.seed or 'none'}")
         BENCHES[argv[0]](corner)
-    except (SpiceError, MeasureError, TrimError, KeyError, OSError) as error:
+    except (SpiceError, MeasureError, TrimError, FitError, KeyError, OSError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -13,6 +13,10 @@ CONDITIONS = ROOT / "benches" / "conditions.spice"
 STACK = ROOT / "cells" / "pseudo_resistor.spice"
 BITS = 6
 
+# the electrode that every bench drives the channel through: 10 kOhm in
+# series with 1 nF || 100 MOhm
+ELECTRODE = {"series": 10e3, "c": 1e-9, "r": 100e6}
+
 # the preamp's two pseudo-resistor stacks: driven end, far end (OTA input)
 STACKS = ("in", "ref")
 STACK_ENDS = {"in": ("xchan.pre_out", "xchan.xpre.inn"),
@@ -107,13 +111,9 @@ vdd VDD 0 {values['vdd']}
 
 * electrodes: 10 kOhm in series with 1 nF parallel 100 MOhm
 vin  el_in  0 {values['vin']}
-cel_in  el_in  el_in_m  1n
-rel_in  el_in  el_in_m  100meg{noisy}
-rser_in el_in_m IN 10k{noisy}
+{electrode("in", "IN", noisy)}
 vref el_ref 0 dc 0
-cel_ref  el_ref  el_ref_m  1n
-rel_ref  el_ref  el_ref_m  100meg{noisy}
-rser_ref el_ref_m REF 10k{noisy}
+{electrode("ref", "REF", noisy)}
 
 * bias current with its source resistance, coarse gate voltage
 iib 0 IBIAS {values['iib']}
@@ -131,6 +131,13 @@ xchan IN REF OUT IBIAS VCOARSE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BAND VDD 0
 + channel
 .end
 """
+
+
+def electrode(name, pin, noisy=""):
+    """The electrode from el_NAME to the pin."""
+    return (f"cel_{name}  el_{name}  el_{name}_m {ELECTRODE['c']:.6g}\n"
+            f"rel_{name}  el_{name}  el_{name}_m {ELECTRODE['r']:.6g}{noisy}\n"
+            f"rser_{name} el_{name}_m {pin} {ELECTRODE['series']:.6g}{noisy}")
 
 
 def stack_noise_elements():
@@ -179,7 +186,7 @@ class Simulator:
     but not what is typed at its prompt, and .noise or save of an unknown
     node gives zeros or stops the run."""
 
-    def __init__(self, corner, deck, name):
+    def __init__(self, corner, deck, name, env=None):
         self.corner = corner
         self.folder = corner.folder
         self.deck = self.folder / f"{name}.sp"
@@ -189,7 +196,8 @@ class Simulator:
         self.process = subprocess.Popen(
             ["ngspice", "-p", str(self.deck)], cwd=self.folder,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT, text=True, bufsize=1)
+            stderr=subprocess.STDOUT, text=True, bufsize=1,
+            env=None if env is None else {**os.environ, **env})
         self.run("")
 
     def run(self, commands):

@@ -5,7 +5,7 @@
 import math
 
 from lenbandtrim import measure
-from lenbandtrim.curve import CODES, TARGET_HZ, check_curve, choose
+from lenbandtrim.curve import CODES, TARGET_HZ, TrimError, check_curve, choose, parse_curve
 from lenbandtrim.measure import Bound
 from lenbandtrim.spice import SpiceError
 
@@ -70,15 +70,49 @@ def _order(value):
 
 
 # ----------------------------------------------------------------------------
+# Sources of a curve: each answers one question, the low cut-off of a code
+# (Hz, or a Bound outside its window), so that the benches, the model spread
+# and a tester run the same procedure.
+# ----------------------------------------------------------------------------
+
+class ChannelSource:
+    """The transistor channel in ngspice, measured code by code."""
+
+    def __init__(self, sim, ref_db, window=WINDOW, sweep=SWEEP):
+        self.sim, self.ref_db, self.window, self.sweep = sim, ref_db, window, sweep
+
+    def lowcut(self, code):
+        return lowcut_at(self.sim, code, self.ref_db, self.window, self.sweep)
+
+
+class ListSource:
+    """A tester's list of measured codes, as (code, Hz or Bound) pairs or
+    in the text form of curve.parse_curve. Asking for a code that was not
+    measured is an error."""
+
+    def __init__(self, points):
+        self.values = dict(points)
+
+    @classmethod
+    def from_text(cls, text):
+        return cls(parse_curve(text))
+
+    def lowcut(self, code):
+        if code not in self.values:
+            raise TrimError(f"code {code} was not measured")
+        return self.values[code]
+
+
+# ----------------------------------------------------------------------------
 # Searches
 # ----------------------------------------------------------------------------
 
-def sweep(sim, ref_db, codes=CODES):
+def sweep(source, codes=CODES):
     """Every code, in order: the curve of the nominal corners."""
-    return [(code, lowcut_at(sim, code, ref_db)) for code in codes]
+    return [(code, source.lowcut(code)) for code in codes]
 
 
-def bisect(sim, ref_db, target_hz=TARGET_HZ):
+def bisect(source, target_hz=TARGET_HZ):
     """The bracket of the target and its two neighbours, found by halving
     the monotonic curve: about ten codes instead of 64. Where the end codes
     do not bracket the target, every code is measured, so that the trim
@@ -87,14 +121,15 @@ def bisect(sim, ref_db, target_hz=TARGET_HZ):
 
     def at(code):
         if code not in known:
-            known[code] = lowcut_at(sim, code, ref_db)
+            known[code] = source.lowcut(code)
         return _order(known[code])
 
     low, high = CODES[0], CODES[-1]
     falling = at(low) > at(high)
     if (at(low) - target_hz) * (at(high) - target_hz) > 0:
-        return [(code, known[code]) if code in known else (code, lowcut_at(sim, code, ref_db))
-                for code in CODES]
+        for code in CODES:
+            at(code)
+        return [(code, known[code]) for code in CODES]
     while high - low > 1:
         middle = (low + high) // 2
         if (at(middle) > target_hz) == falling:
@@ -116,12 +151,22 @@ def write_curve(path, points):
     path.write_text("\n".join(lines) + "\n")
 
 
-def trim(sim, full=True):
-    """The choice of code (curve.Choice), the checked curve, and the
-    reference gain."""
-    ref_db = reference_db(sim)
-    points = sweep(sim, ref_db) if full else bisect(sim, ref_db)
-    write_curve(sim.folder / "curve.txt", points)
+def trim_source(source, full=False, target_hz=TARGET_HZ, path=None):
+    """The production trim on any source of a curve: the choice of code
+    (curve.Choice) and the checked curve. full measures every code; else
+    the curve is bisected. path, if given, receives the curve as measured."""
+    points = sweep(source) if full else bisect(source, target_hz)
+    if path is not None:
+        write_curve(path, points)
     codes = CODES if full or len(points) == len(CODES) else None
-    points = check_curve(points, codes=codes)
-    return choose(points), points, ref_db
+    points = check_curve(points, codes=codes, target_hz=target_hz)
+    return choose(points, target_hz), points
+
+
+def trim(sim, full=True):
+    """The transistor channel's trim: the choice of code (curve.Choice), the
+    checked curve, and the reference gain."""
+    ref_db = reference_db(sim)
+    choice, points = trim_source(ChannelSource(sim, ref_db), full=full,
+                                 path=sim.folder / "curve.txt")
+    return choice, points, ref_db
