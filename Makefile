@@ -12,7 +12,8 @@ PDK_ROOT  ?= /opt/pdk
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON    ?= python3
 
-.PHONY: channel test pytest signoff setup cells layout model layout-plot segments plots crossings \
+.PHONY: channel test pytest signoff setup cells layout model spread layout-plot segments plots \
+        crossings \
         $(addprefix bench-,$(BENCHES))
 
 # ----------------------------------------------------------------------------
@@ -34,6 +35,11 @@ segments: setup cells
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: setup cells layout model
 	$(PYTHON) tools/crossings.py
+
+# 64 channels on the low cut-off model at three corners, trimmed; the record
+# goes to runs/spread.txt and runs/spread.csv
+spread: setup cells layout model
+	$(PYTHON) -m lenbandtrim.spread
 
 # datasheet curves from the last signoff run
 plots:

@@ -2,6 +2,7 @@
 # bench.py    command benches of the channel
 # ----------------------------------------------------------------------------
 
+import json
 import math
 import sys
 
@@ -17,7 +18,6 @@ from lenbandtrim.trim import (NOMINAL_CODE, input_levels, lowcut_at,
 
 WIDE_WINDOW = (1e-4, 1000.0)
 WIDE_SWEEP = "ac dec 10 5e-5 2k"
-MODEL_WIDE_SWEEP = "ac dec 20 5e-5 2k"
 TEMPERATURES = range(0, 71, 10)
 TRIM_TEMP = 37.0
 
@@ -293,10 +293,9 @@ def decade_code(curve, code, step):
     return other
 
 
-def bench_model(corner):
-    """Fits the model at the corner from the block runs, runs the compiled
-    model, and compares its low cut-off with the transistor channel's at
-    the trimmed code and at a code a decade or more away on either side."""
+def fit_model(corner):
+    """The model's parameters at the corner from its block runs, saved in
+    the run folder, with the block figures behind them as notes."""
     params, blocks, stack = model.block_parameters(corner)
     model.save(corner.folder, params, blocks, stack)
     preamp = blocks["preamp"]
@@ -326,10 +325,29 @@ def bench_model(corner):
                    for temp, value in blocks["stack_fit_worst"].items()))
     note(f"model: Ceff {1e15 * model.effective_capacitance(params):.2f} fF, of which "
          f"(Cin + Cpar)/(1 + A) {1e15 * (params['cin'] + params['cpar']) / (1 + params['a']):.2f} fF")
+    return params
+
+
+def bench_model_blocks(corner):
+    """The model's block runs and fit alone, for the mismatch spread that
+    the 64-channel run draws from (make spread). Its figures, the model's
+    pole at code 32 (from the Python law) and the fit's worst error at the
+    corner's temperature, no row reads."""
+    params = fit_model(corner)
+    worst = json.loads((corner.folder / "model_params.json").read_text())["blocks"]
+    figure("pole_nominal_hz", model.lowcut_hz(NOMINAL_CODE, corner.temp, params))
+    figure("law_error_pct", 100 * worst["stack_fit_worst"][str(corner.temp)])
+
+
+def bench_model(corner):
+    """Fits the model at the corner from the block runs, runs the compiled
+    model, and compares its low cut-off with the transistor channel's at
+    the trimmed code and at a code a decade or more away on either side."""
+    params = fit_model(corner)
 
     with model.CompiledModel(corner, [params], "model_lowcut") as compiled:
         compiled.set_temp(corner.temp)
-        curve = {code: compiled.lowcut(0, code, WIDE_WINDOW, MODEL_WIDE_SWEEP) for code in CODES}
+        curve = {code: compiled.lowcut(0, code, WIDE_WINDOW, model.WIDE_SWEEP) for code in CODES}
         poles = {code: compiled.pole(0, code) for code in CODES}
         if any(isinstance(value, Bound) for value in curve.values()):
             raise MeasureError("the model's low cut-off leaves the window "
@@ -365,7 +383,7 @@ def bench_model(corner):
         for temp in TEMPERATURES:
             compiled.set_temp(float(temp))
             temp_curve.append((temp, compiled.lowcut(0, temp_choice.code, WIDE_WINDOW,
-                                                     MODEL_WIDE_SWEEP)))
+                                                     model.WIDE_SWEEP)))
 
     kind = netlist_kind(corner)
     errors = []
@@ -400,6 +418,7 @@ BENCHES = {
     "channel_tran": bench_channel_tran,
     "settle": bench_settle,
     "model": bench_model,
+    "model_blocks": bench_model_blocks,
 }
 
 

@@ -55,6 +55,8 @@ BLOCK_CODE = 32
 REFERENCE_HZ = 1000.0
 LOWCUT_WINDOW = (0.01, 200.0)
 LOWCUT_SWEEP = "ac dec 20 0.005 2k"
+WIDE_WINDOW = (1e-4, 1000.0)
+WIDE_SWEEP = "ac dec 20 5e-5 2k"
 
 PARAMETERS = ("vcoarse", "voff", "dv0", "dv1", "dv2", "dv3", "dv4", "dv5", "tcdv",
               "vcm", "g0", "xg", "vt0", "kvt", "n", "gj0", "ea",

@@ -188,7 +188,7 @@ class Simulator:
 
     def __init__(self, corner, deck, name, env=None):
         self.corner = corner
-        self.folder = corner.folder
+        self.folder = pathlib.Path(corner.folder).resolve()
         self.deck = self.folder / f"{name}.sp"
         self.deck.write_text(deck)
         self.log = open(self.folder / f"{name}.log", "w")
