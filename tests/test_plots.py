@@ -13,7 +13,7 @@ spec = importlib.util.spec_from_file_location("plots", ROOT / "tools" / "plots.p
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
-NAMES = ("gain", "lowcut_vs_code", "noise", "lowcut_spread")
+NAMES = ("gain", "lowcut_vs_code", "noise", "lowcut_spread", "lowcut_temperature")
 
 
 def bandpass(freq, gain, low_hz, high_hz):
@@ -32,9 +32,52 @@ def curve_text():
     return "\n".join(lines) + "\n"
 
 
+def model_curve_text():
+    """The model's low cut-off falls by 1.25 a code, its pole is twice it."""
+    lines = ["# code  low cut-off of the compiled model behind the electrode, and its pole (Hz)"]
+    for code in range(64):
+        value = 1.7 * 1.25 ** (20 - code)
+        lines.append(f"{code:2d} {value:.6e} {2 * value:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+# transistors trimmed to code 20 at 37 C, the model to code 21: 0.5 Hz at 0 C
+# to 4.5 Hz at 70 C, and the model 1.1 times the transistors
+TEMPERATURE_LOWCUTS = {0: 0.5, 10: 0.7, 20: 1.0, 30: 1.4, 40: 1.9, 50: 2.6, 60: 3.4, 70: 4.5}
+
+
+def temperature_log_text(lowcuts=TEMPERATURE_LOWCUTS, code=20, low=None, high=None):
+    low = min(lowcuts.values()) if low is None else low
+    high = max(lowcuts.values()) if high is None else high
+    return ("# corner tt, 1.8 V, 27.0 C, seed none\n"
+            f"# trimmed code {code}, low cut-off 1.6 Hz, reference gain 45.500 dB\n" +
+            "".join(f"# {temp} C: low cut-off {value:.4g} Hz\n" for temp, value in lowcuts.items()) +
+            f"lowcut_min_hz = {low:.6g}\nlowcut_max_hz = {high:.6g}\n")
+
+
+def model_temperature_text(code=21, trim_temp=37):
+    return (f"# temperature (C)  low cut-off of the compiled model at code {code}, "
+            f"trimmed at {trim_temp} C (Hz)\n" +
+            "".join(f"{temp} {1.1 * value:.6e}\n" for temp, value in TEMPERATURE_LOWCUTS.items()))
+
+
+# tt: before 8, 10, 12 and 10 Hz (sigma/mean 16 %), after 1.5, 1.6 and 1.8 Hz
+# (9.4 %); channel 3 unserved, with a comma in its problem
+SPREAD_TEXT = (
+    "# written by lenbandtrim/spread.py (python3 -m lenbandtrim.spread), commit abc1234; "
+    "every figure from the model\n"
+    "corner,channel,before_hz,code,after_hz,problem\n"
+    "tt,0,8,38,1.5,\n"
+    "tt,1,10,39,1.6,\n"
+    "tt,2,12,40,1.8,\n"
+    "tt,3,10,-1,nan,trim failed: code 3, code 4 stale\n")
+
+
 @pytest.fixture
 def spec_folder(tmp_path):
-    """One corner and two mismatch samples, laid out as signoff leaves them."""
+    """One corner and two mismatch samples, laid out as signoff leaves them;
+    the model bench's files, and the 64-channel record on the model beside
+    the spec folder."""
     root = tmp_path / "spec"
     freq = np.logspace(-1, 5, 121)
 
@@ -74,6 +117,17 @@ def spec_folder(tmp_path):
         "lowcut_trimmed_mismatch,tt sample 2,1.55,Hz,schematic\n"
         'lowcut_untrimmed_spread,"tt, sigma/mean of 2 samples",0.12,Hz,schematic\n')
 
+    temperature = root / "temperature" / "tt"
+    temperature.mkdir(parents=True)
+    (temperature / "command.log").write_text(temperature_log_text())
+
+    model = root / "model" / "tt"
+    model.mkdir(parents=True)
+    (model / "model_curve.txt").write_text(model_curve_text())
+    (model / "model_temperature.txt").write_text(model_temperature_text())
+
+    (tmp_path / "spread.csv").write_text(SPREAD_TEXT)
+
     # the netlists that the run simulated, beside its spec folder
     netlists = tmp_path / "netlists"
     netlists.mkdir()
@@ -84,7 +138,37 @@ def spec_folder(tmp_path):
 
 def draw(spec_folder, out, *options):
     return plots.main(["--from", str(spec_folder), "--corners", "tt",
+                       "--spread", str(spec_folder.parent / "spread.csv"),
                        "--out", str(out), *options])
+
+
+@pytest.fixture
+def drawn(monkeypatch):
+    """What each plot put on its axes, taken just before the file is written:
+    {name: (title, legend labels, lines, x tick labels, top tick labels, patches)}."""
+    found = {}
+    finish = plots.finish
+
+    def record(fig, ax, out, name, ncol):
+        lines = [(line.get_label(), line.get_linestyle(), line.get_marker(),
+                  np.asarray(line.get_xdata(), float), np.asarray(line.get_ydata(), float))
+                 for line in ax.get_lines()]
+        top = [label.get_text() for child in ax.child_axes
+               for label in child.xaxis.get_ticklabels()]
+        found[name] = (ax.get_title(), ax.get_legend_handles_labels()[1], lines,
+                       [label.get_text() for label in ax.get_xticklabels()], top,
+                       list(ax.patches))
+        return finish(fig, ax, out, name, ncol)
+
+    monkeypatch.setattr(plots, "finish", record)
+    return found
+
+
+def line(lines, label):
+    """xdata and ydata of the one line of that label."""
+    matches = [(x, y, style) for name, style, _, x, y in lines if name == label]
+    assert len(matches) == 1, f"{label}: {len(matches)} lines"
+    return matches[0]
 
 
 def test_every_plot_written(spec_folder, tmp_path):
@@ -109,6 +193,8 @@ def test_only_one(spec_folder, tmp_path):
     ("lowcut_vs_code", "trim/tt/curve.txt"),
     ("noise", "noise/tt/noise.txt"),
     ("lowcut_spread", "trim/tt_sample_2/command.log"),
+    ("lowcut_temperature", "temperature/tt/command.log"),
+    ("lowcut_temperature", "model/tt/model_temperature.txt"),
 ])
 def test_missing_file_named(spec_folder, tmp_path, capsys, name, missing):
     (spec_folder / missing).unlink()
@@ -141,3 +227,347 @@ def test_missing_netlists_fail(spec_folder, tmp_path, capsys):
         path.unlink()
     assert draw(spec_folder, tmp_path / "plots") == 1
     assert "missing netlists" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# The compiled model on the trim curve
+# ----------------------------------------------------------------------------
+
+def test_model_curve_read(tmp_path):
+    path = tmp_path / "model_curve.txt"
+    path.write_text(model_curve_text())
+
+    curve = plots.read_model_curve(path)
+
+    assert sorted(curve) == list(range(64))
+    # the low cut-off, not the pole beside it
+    assert curve[20] == pytest.approx(1.7, rel=1e-6)
+    assert curve[0] == pytest.approx(1.7 * 1.25 ** 20, rel=1e-6)
+    assert curve[63] == pytest.approx(1.7 * 1.25 ** -43, rel=1e-6)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("12 ", "12 1.0e+00 "),               # four columns
+    ("12 ", "x12 "),                      # code not a number
+    ("63 ", "64 "),                       # code out of range
+    ("63 ", "62 "),                       # code twice, 63 missing
+    ("40 ", "#40 "),                      # code missing
+])
+def test_model_curve_garbled_code_fails(tmp_path, old, new):
+    lines = model_curve_text().splitlines()
+    index = next(i for i, text in enumerate(lines) if text.startswith(old))
+    lines[index] = new + lines[index][len(old):]
+    path = tmp_path / "model_curve.txt"
+    path.write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(plots.PlotError, match=str(path)):
+        plots.read_model_curve(path)
+
+
+@pytest.mark.parametrize("value", ["abc", "nan", "inf", "-1.2e+00", "0", "above"])
+def test_model_curve_garbled_value_fails(tmp_path, value):
+    lines = model_curve_text().splitlines()
+    fields = lines[31].split()
+    lines[31] = f"{fields[0]} {value} {fields[2]}"
+    path = tmp_path / "model_curve.txt"
+    path.write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(plots.PlotError, match=rf"{path}:32:"):
+        plots.read_model_curve(path)
+
+
+def test_model_curve_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plots.read_model_curve(tmp_path / "model_curve.txt")
+
+
+def test_model_curve_drawn_dashed(spec_folder, tmp_path, drawn):
+    assert draw(spec_folder, tmp_path / "png", "--only", "lowcut_vs_code") == 0
+
+    title, labels, lines, *_ = drawn["lowcut_vs_code"]
+    codes, values, style = line(lines, "tt, model")
+    assert style == "--"
+    assert list(codes) == list(range(64))
+    assert values == pytest.approx([1.7 * 1.25 ** (20 - code) for code in range(64)], rel=1e-6)
+    assert line(lines, "tt, transistors")[2] == "-"
+    assert "solid: transistors, preamp extracted; amp2, bias schematic" in title
+    assert "dashed: compiled Verilog-A model" in title
+    assert "transistors alone" not in title
+    assert "benches trim and model" in title
+
+
+def test_model_curve_missing_draws_transistors_alone(spec_folder, tmp_path, drawn):
+    (spec_folder / "model" / "tt" / "model_curve.txt").unlink()
+    out = tmp_path / "png"
+
+    assert draw(spec_folder, out, "--only", "lowcut_vs_code") == 0
+
+    title, labels, lines, *_ = drawn["lowcut_vs_code"]
+    assert (out / "lowcut_vs_code.png").is_file()
+    assert "tt, model" not in labels
+    assert all(style != "--" for _, style, *_ in lines)
+    assert "no model curve" in title and "transistors alone" in title
+    assert "dashed" not in title
+
+
+def test_model_curve_missing_at_one_corner_named(spec_folder, tmp_path, drawn):
+    slow = spec_folder / "trim" / "slow"
+    slow.mkdir()
+    (slow / "curve.txt").write_text((spec_folder / "trim" / "tt" / "curve.txt").read_text())
+    out = tmp_path / "png"
+    out.mkdir()
+
+    plots.plot_lowcut_vs_code(plots.Runs([spec_folder]), ["tt", "slow"], out)
+
+    title, labels, *_ = drawn["lowcut_vs_code"]
+    assert "tt, model" in labels and "slow, model" not in labels
+    assert "no model curve at slow: transistors alone there" in title
+
+
+def test_model_curve_garbled_fails_the_plot(spec_folder, tmp_path, capsys):
+    path = spec_folder / "model" / "tt" / "model_curve.txt"
+    path.write_text(path.read_text().replace("\n30 ", "\n30 x"))
+    out = tmp_path / "png"
+
+    assert draw(spec_folder, out) == 1
+    assert str(path) in capsys.readouterr().err
+    assert not (out / "lowcut_vs_code.png").exists()
+    assert all((out / f"{other}.png").exists() for other in NAMES if other != "lowcut_vs_code")
+
+
+# ----------------------------------------------------------------------------
+# Low cut-off against temperature
+# ----------------------------------------------------------------------------
+
+def test_temperature_log_read(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(temperature_log_text())
+
+    code, points, figures = plots.read_temperature_log(path)
+
+    assert code == 20
+    assert points == [(float(temp), value) for temp, value in TEMPERATURE_LOWCUTS.items()]
+    assert figures == (0.5, 4.5)
+
+
+def test_temperature_log_falling(tmp_path):
+    """Lowest and highest in the other order: the lowest at 70 C."""
+    falling = dict(zip(TEMPERATURE_LOWCUTS, reversed(TEMPERATURE_LOWCUTS.values())))
+    path = tmp_path / "command.log"
+    path.write_text(temperature_log_text(falling, code=7))
+
+    code, points, figures = plots.read_temperature_log(path)
+
+    assert code == 7
+    assert points[0] == (0.0, 4.5) and points[-1] == (70.0, 0.5)
+    assert figures == (0.5, 4.5)
+
+
+@pytest.mark.parametrize("text", [
+    temperature_log_text().replace("# 30 C: low cut-off 1.4 Hz", "# 30 C: low cut-off 1,4 Hz"),
+    temperature_log_text().replace("# 30 C: low cut-off 1.4 Hz", "# 30 C: low cut-off -1.4 Hz"),
+    temperature_log_text().replace("# 30 C: low cut-off 1.4 Hz", "# 30 C: low cut-off nan Hz"),
+    temperature_log_text().replace("# 30 C: low cut-off 1.4 Hz", "# 3O C: low cut-off 1.4 Hz"),
+    temperature_log_text().replace("# 30 C: low cut-off 1.4 Hz", "# 30 C: low cut-off 1.4"),
+    temperature_log_text().replace("# 30 C", "# 10 C"),
+    temperature_log_text().replace("# trimmed code 20", "# trimmed code x"),
+    temperature_log_text().replace("lowcut_min_hz = 0.5", "lowcut_min_hz = abc"),
+    temperature_log_text().replace("lowcut_max_hz = 4.5\n", ""),
+    # figures of another run, and min and max swapped
+    temperature_log_text(low=0.25),
+    temperature_log_text(low=4.5, high=0.5),
+    "".join(line + "\n" for line in temperature_log_text().splitlines() if " C: " not in line),
+], ids=["comma", "negative", "nan", "temperature", "no unit", "not rising", "code", "figure",
+        "no max", "other min", "swapped", "no temperatures"])
+def test_temperature_log_garbled_fails(tmp_path, text):
+    path = tmp_path / "command.log"
+    path.write_text(text)
+
+    with pytest.raises(plots.PlotError, match=str(path)):
+        plots.read_temperature_log(path)
+
+
+def test_model_temperature_read(tmp_path):
+    path = tmp_path / "model_temperature.txt"
+    path.write_text(model_temperature_text())
+
+    code, trim_temp, points = plots.read_model_temperature(path)
+
+    assert (code, trim_temp) == (21, 37.0)
+    assert [temp for temp, _ in points] == list(map(float, TEMPERATURE_LOWCUTS))
+    assert [value for _, value in points] == pytest.approx(
+        [1.1 * value for value in TEMPERATURE_LOWCUTS.values()], rel=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    model_temperature_text().replace("\n30 ", "\n30 x"),
+    model_temperature_text().replace("\n30 ", "\n30 1.0 "),
+    model_temperature_text().replace("\n30 ", "\n30 -"),
+    model_temperature_text().replace("\n30 ", "\nthirty "),
+    model_temperature_text().replace("\n30 ", "\n10 "),
+    model_temperature_text().replace("at code 21", "at code"),
+    model_temperature_text().replace("trimmed at 37 C", "trimmed"),
+], ids=["value", "columns", "negative", "temperature", "not rising", "no code", "no trim"])
+def test_model_temperature_garbled_fails(tmp_path, text):
+    path = tmp_path / "model_temperature.txt"
+    path.write_text(text)
+
+    with pytest.raises(plots.PlotError, match=str(path)):
+        plots.read_model_temperature(path)
+
+
+def test_temperature_window_from_the_limits():
+    """The project's configuration includes the limits file, which holds the
+    rows."""
+    assert plots.temperature_window(plots.Runs([])) == (0.8, 3.2)
+
+
+def test_temperature_window_through_include(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "a"\nfigure = "temperature.lowcut_max_hz"\nmax = 4.0\n'
+                      '[[spec]]\nname = "b"\nfigure = "temperature.lowcut_min_hz"\nmin = 0.5\n'
+                      '[[spec]]\nname = "c"\nfigure = "trim.lowcut_trimmed_hz"\nmin = 0.1\n'
+                      'max = 9.0\n')
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = "{limits}"\n')
+
+    assert plots.temperature_window(plots.Runs([], config)) == (0.5, 4.0)
+
+
+def test_temperature_window_missing_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "a"\nfigure = "temperature.lowcut_max_hz"\nmax = 4.0\n')
+
+    with pytest.raises(plots.PlotError, match=str(config)):
+        plots.temperature_window(plots.Runs([], config))
+
+
+def test_temperature_plot(spec_folder, tmp_path, drawn):
+    assert draw(spec_folder, tmp_path / "png", "--only", "lowcut_temperature") == 0
+
+    title, labels, lines, _, _, patches = drawn["lowcut_temperature"]
+    temps, values, style = line(lines, "tt, transistors, code 20: 0.5 Hz to 4.5 Hz")
+    assert style == "-"
+    assert list(temps) == list(TEMPERATURE_LOWCUTS)
+    assert list(values) == list(TEMPERATURE_LOWCUTS.values())
+    temps, values, style = line(lines, "tt, model, code 21")
+    assert style == "--"
+    assert values == pytest.approx([1.1 * v for v in TEMPERATURE_LOWCUTS.values()], rel=1e-6)
+    # the stretch window of the specification, shaded
+    (window,) = patches
+    assert (window.get_y(), window.get_y() + window.get_height()) == pytest.approx((0.8, 3.2))
+    assert "stretch limits, 0.8 Hz to 3.2 Hz" in labels
+    assert "trimmed at 37 C" in title
+    assert "solid: transistors, preamp extracted; amp2, bias schematic" in title
+    assert "dashed: compiled Verilog-A model" in title
+
+
+def test_temperature_plot_model_trimmed_elsewhere_fails(spec_folder, tmp_path, capsys):
+    path = spec_folder / "model" / "tt" / "model_temperature.txt"
+    path.write_text(model_temperature_text(trim_temp=27))
+
+    assert draw(spec_folder, tmp_path / "png", "--only", "lowcut_temperature") == 1
+    assert f"{path}: trimmed at 27 C" in capsys.readouterr().err
+
+
+def test_temperature_plot_garbled_fails(spec_folder, tmp_path, capsys):
+    path = spec_folder / "temperature" / "tt" / "command.log"
+    path.write_text(temperature_log_text().replace("1.4 Hz", "1.4 kHz"))
+    out = tmp_path / "png"
+
+    assert draw(spec_folder, out) == 1
+    assert str(path) in capsys.readouterr().err
+    assert not (out / "lowcut_temperature.png").exists()
+
+
+# ----------------------------------------------------------------------------
+# The 64-channel spread on the model
+# ----------------------------------------------------------------------------
+
+def test_spread_read(tmp_path):
+    path = tmp_path / "spread.csv"
+    path.write_text(SPREAD_TEXT + "slow,0,1.1,30,1.45,\nslow,1,nan,63,2.5,1.6 Hz outside the curve\n")
+
+    found = plots.read_spread(path)
+
+    assert list(found) == ["tt", "slow"]
+    assert found["tt"][:3] == [(0, 8.0, 38, 1.5, ""), (1, 10.0, 39, 1.6, ""),
+                               (2, 12.0, 40, 1.8, "")]
+    channel, before, code, after, problem = found["tt"][3]
+    assert (channel, before, code) == (3, 10.0, -1)
+    assert np.isnan(after)
+    assert problem == "trim failed: code 3, code 4 stale"
+    channel, before, code, after, problem = found["slow"][1]
+    assert np.isnan(before)
+    assert (code, after, problem) == (63, 2.5, "1.6 Hz outside the curve")
+
+
+@pytest.mark.parametrize("text", [
+    SPREAD_TEXT.replace("corner,channel,before_hz,code,after_hz,problem",
+                        "corner,channel,after_hz,code,before_hz,problem"),
+    SPREAD_TEXT.replace("tt,1,10,39,1.6,", "tt,1,10,39,1.6"),
+    SPREAD_TEXT.replace("tt,1,10,", "tt,1,1O,"),
+    SPREAD_TEXT.replace("tt,1,10,", "tt,1,-10,"),
+    SPREAD_TEXT.replace("tt,1,10,", "tt,1,inf,"),
+    SPREAD_TEXT.replace("tt,1,10,39,1.6,", "tt,1,10,39,,"),
+    SPREAD_TEXT.replace("tt,1,10,39,", "tt,1,10,64,"),
+    SPREAD_TEXT.replace("tt,1,10,39,", "tt,x,10,39,"),
+    SPREAD_TEXT.replace("tt,1,", "tt,0,"),
+    SPREAD_TEXT.replace("tt,1,10,39,1.6,", "tt,1,10,39,nan,trim failed"),
+    SPREAD_TEXT.replace("tt,3,10,-1,nan,trim failed: code 3, code 4 stale", "tt,3,10,-1,nan,"),
+    SPREAD_TEXT.replace("tt,3,10,-1,nan,", "tt,3,10,-1,1.6,"),
+    "".join(line + "\n" for line in SPREAD_TEXT.splitlines() if not line.startswith("tt")),
+    "".join(line + "\n" for line in SPREAD_TEXT.splitlines() if not line.startswith("corner")),
+], ids=["header", "columns", "letter", "negative", "inf", "empty", "code", "channel", "twice",
+        "nan with a code", "nan with no problem", "value with code -1", "no rows", "no header"])
+def test_spread_garbled_fails(tmp_path, text):
+    path = tmp_path / "spread.csv"
+    path.write_text(text)
+
+    with pytest.raises(plots.PlotError, match=str(path)):
+        plots.read_spread(path)
+
+
+def test_spread_missing_fails(spec_folder, tmp_path, capsys):
+    missing = tmp_path / "none" / "spread.csv"
+    out = tmp_path / "png"
+
+    assert plots.main(["--from", str(spec_folder), "--corners", "tt", "--spread", str(missing),
+                       "--out", str(out)]) == 1
+    assert f"missing {missing}" in capsys.readouterr().err
+    assert not (out / "lowcut_spread.png").exists()
+    assert all((out / f"{other}.png").exists() for other in NAMES if other != "lowcut_spread")
+
+
+def test_spread_plot(spec_folder, tmp_path, drawn):
+    assert draw(spec_folder, tmp_path / "png", "--only", "lowcut_spread") == 0
+
+    title, labels, lines, ticks, top, _ = drawn["lowcut_spread"]
+    # transistors: 2.6 and 3.1 Hz before (12 %), 1.62 and 1.55 Hz after (3.1 %);
+    # model: 16 % before, 9.4 % after of the three served, one unserved
+    assert ticks == ["before\n12 %", "after\n3.1 %", "before\n16 %", "after\n9.4 %\n1 unserved"]
+    assert top == ["tt transistors\n2 samples", "tt model\n4 channels"]
+    # every sample and every channel with a value, once; the unserved one's
+    # nan is no point
+    points = sorted(v for _, _, marker, _, y in lines if marker in ("o", "s", "x")
+                    for v in y if np.isfinite(v))
+    assert points == pytest.approx(sorted([2.6, 3.1, 1.62, 1.55, 8, 10, 12, 10, 1.5, 1.6, 1.8]))
+    assert "transistors: bench trim, preamp extracted; amp2, bias schematic" in title
+    assert f"model: {spec_folder.parent / 'spread.csv'}" in title
+    assert "model after trim" in labels and "transistors after trim" in labels
+
+
+def test_spread_plot_served_outside_the_curve(spec_folder, tmp_path, drawn):
+    """A channel with a value after trim but a problem is drawn apart and
+    counted."""
+    (spec_folder.parent / "spread.csv").write_text(
+        SPREAD_TEXT.replace("tt,3,10,-1,nan,trim failed: code 3, code 4 stale",
+                            "tt,3,nan,63,2.5,1.6 Hz outside the curve"))
+
+    assert draw(spec_folder, tmp_path / "png", "--only", "lowcut_spread") == 0
+
+    _, _, lines, ticks, _, _ = drawn["lowcut_spread"]
+    # before 8, 10 and 12 Hz, after 1.5, 1.6, 1.8 and 2.5 Hz
+    assert ticks[2:] == ["before\n20 %\n1 nan", "after\n24 %\n1 unserved"]
+    crosses = [y for _, _, marker, _, y in lines if marker == "x" and len(y)]
+    assert len(crosses) == 1 and list(crosses[0]) == [2.5]

@@ -9,20 +9,30 @@ run folders that `signoff run signoff/lenbandtrim.toml` leaves:
     python3 tools/plots.py --from build/signoff/lenbandtrim.sim.trim/spec \\
         --from build/signoff/lenbandtrim.sim.channel_ac/spec --corners tt
     python3 tools/plots.py --only gain
+    python3 tools/plots.py --from build/signoff/lenbandtrim.sim.temperature/spec \\
+        --from build/signoff/lenbandtrim.sim.model/spec --only lowcut_temperature
+    python3 tools/plots.py --only lowcut_spread --spread build/spread/record.csv
 
 Each bench's run is looked for in the --from spec folders in the order given
 (default build/signoff/lenbandtrim/spec), in spec/BENCH/CORNER/ and, for the
 mismatch samples, spec/BENCH/CORNER_sample_N/. spec/values.csv gives the
 trimmed low cut-off of every sample.
 
-    gain            channel_ac: ac_spike.txt, ac_lfp.txt, command.log
-    lowcut_vs_code  trim: curve.txt
-    noise           noise: noise.txt, gain.txt
-    lowcut_spread   values.csv, trim/CORNER_sample_N/command.log
+    gain                channel_ac: ac_spike.txt, ac_lfp.txt, command.log
+    lowcut_vs_code      trim: curve.txt; model: model_curve.txt where a
+                        corner has it
+    noise               noise: noise.txt, gain.txt
+    lowcut_spread       values.csv, trim/CORNER_sample_N/command.log, and
+                        the 64-channel record of `make spread` on the model
+                        (--spread, default runs/spread.csv)
+    lowcut_temperature  temperature: command.log; model: model_temperature.txt
 
 Each caption says which blocks the run simulated extracted and which as
-schematics (netlists/ of the run). A missing input is an error that names
-the file; the other plots are still drawn, and the exit status is 1."""
+schematics (netlists/ of the run), and which curves come from the compiled
+Verilog-A model. A missing input is an error that names the file, except a
+corner's model curve on lowcut_vs_code, which older runs lack: that plot
+then draws the transistors alone and says so. The other plots are still
+drawn, and the exit status is 1."""
 
 import argparse
 import csv
@@ -42,6 +52,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lenbandtrim import measure                              # noqa: E402
+from lenbandtrim.bench import TRIM_TEMP                      # noqa: E402
 from lenbandtrim.curve import CODES, TARGET_HZ, TrimError, parse_curve, pick_code  # noqa: E402
 from lenbandtrim.measure import Bound, MeasureError          # noqa: E402
 from lenbandtrim.trim import NOMINAL_CODE, WINDOW            # noqa: E402
@@ -49,9 +60,11 @@ from lenbandtrim.trim import NOMINAL_CODE, WINDOW            # noqa: E402
 SPEC = ROOT / "build" / "signoff" / "lenbandtrim" / "spec"
 CONFIG = ROOT / "signoff" / "lenbandtrim.toml"
 OUT = ROOT / "doc" / "plots"
+SPREAD = ROOT / "runs" / "spread.csv"
+SPREAD_HEADER = ["corner", "channel", "before_hz", "code", "after_hz", "problem"]
 CORNERS = ("tt", "slow", "fast")
 
-# 6.4 x 4 inch at 100 dpi: 640 x 400 pixels, 30 kB to 60 kB a plot
+# 6.4 x 4 inch at 100 dpi: 640 x 400 pixels, 30 kB to 75 kB a plot
 SIZE_IN = (6.4, 4.0)
 DPI = 100
 COLOURS = {"tt": "black", "slow": "tab:blue", "fast": "tab:red"}
@@ -77,17 +90,27 @@ def colour(corner):
 class Runs:
     """The spec folders of one or more sign-off runs, searched in order."""
 
-    def __init__(self, specs, config=CONFIG):
+    def __init__(self, specs, config=CONFIG, spread=SPREAD):
         self.specs = [pathlib.Path(spec) for spec in specs]
         self.config = pathlib.Path(config)
+        self.spread = pathlib.Path(spread)
+
+    def find(self, bench, folder, name):
+        """spec/BENCH/FOLDER/NAME from the first spec folder that has it, or
+        None."""
+        for spec in self.specs:
+            path = spec / bench / folder / name
+            if path.is_file():
+                return path
+        return None
 
     def file(self, bench, folder, name):
         """spec/BENCH/FOLDER/NAME from the first spec folder that has it."""
-        candidates = [spec / bench / folder / name for spec in self.specs]
-        for path in candidates:
-            if path.is_file():
-                return path
-        raise PlotError(f"missing {' and '.join(map(str, candidates))}")
+        path = self.find(bench, folder, name)
+        if path is None:
+            candidates = [spec / bench / folder / name for spec in self.specs]
+            raise PlotError(f"missing {' and '.join(map(str, candidates))}")
+        return path
 
     def netlists(self):
         """Which blocks the run simulated extracted and which as schematics,
@@ -158,7 +181,10 @@ def printed(path, name):
     match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text(), re.M)
     if not match:
         raise PlotError(f"{path}: no line '{name} = value'")
-    return float(match.group(1))
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise PlotError(f"{path}: {name} = {match.group(1)!r} is not a number") from None
 
 
 def read_curve(path):
@@ -172,6 +198,178 @@ def read_curve(path):
     match = re.search(r"window\s+([-+.\deE]+)\s*Hz\s+to\s+([-+.\deE]+)\s*Hz", text)
     window = (float(match.group(1)), float(match.group(2))) if match else WINDOW
     return points, window
+
+
+def positive(word):
+    """A finite positive number, or None."""
+    try:
+        value = float(word)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) and value > 0 else None
+
+
+def data_lines(path):
+    """(line number, line) of the lines that are neither blank nor comments."""
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if line.strip() and not line.lstrip().startswith("#"):
+            yield number, line
+
+
+def read_model_curve(path):
+    """{code: low cut-off in Hz} of the compiled model, from the model
+    bench's 'code lowcut_hz pole_hz' lines, every code once."""
+    curve = {}
+    for number, line in data_lines(path):
+        fields = line.split()
+        values = [positive(field) for field in fields[1:]]
+        if (len(fields) != 3 or not re.fullmatch(r"\d+", fields[0]) or None in values):
+            raise PlotError(f"{path}:{number}: expected 'code lowcut_hz pole_hz' with positive "
+                            f"frequencies, got {line.strip()!r}")
+        code = int(fields[0])
+        if code not in CODES or code in curve:
+            raise PlotError(f"{path}:{number}: code {code} "
+                            f"{'appears twice' if code in curve else 'outside 0..63'}")
+        curve[code] = values[0]
+    missing = [code for code in CODES if code not in curve]
+    if missing:
+        raise PlotError(f"{path}: {len(missing)} codes missing, first {missing[0]}")
+    return curve
+
+
+def check_temperatures(path, points):
+    temps = [temp for temp, _ in points]
+    if len(points) < 2:
+        raise PlotError(f"{path}: {len(points)} temperature lines, expected two or more")
+    if any(b <= a for a, b in zip(temps, temps[1:])):
+        raise PlotError(f"{path}: temperatures not rising: {', '.join(f'{t:g}' for t in temps)}")
+
+
+def read_temperature_log(path):
+    """The temperature bench's trimmed code, its '# T C: low cut-off X Hz'
+    notes as (T, Hz), and its printed lowcut_min_hz and lowcut_max_hz,
+    which must be the lowest and highest of the notes."""
+    code = trimmed_code(path)
+    points = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not re.match(r"#\s*\S+\s+C:", line):
+            continue
+        match = re.fullmatch(r"#\s*([-+]?\d+(?:\.\d*)?)\s+C:\s+low cut-off\s+(\S+)\s+Hz\s*", line)
+        value = positive(match.group(2)) if match else None
+        if value is None:
+            raise PlotError(f"{path}:{number}: expected '# T C: low cut-off X Hz' with a "
+                            f"positive X, got {line.strip()!r}")
+        points.append((float(match.group(1)), value))
+    check_temperatures(path, points)
+    figures = (printed(path, "lowcut_min_hz"), printed(path, "lowcut_max_hz"))
+    values = [value for _, value in points]
+    # the notes hold 4 digits, the figures 6
+    for name, figure, value in (("lowcut_min_hz", figures[0], min(values)),
+                                ("lowcut_max_hz", figures[1], max(values))):
+        if not math.isclose(figure, value, rel_tol=1e-3):
+            raise PlotError(f"{path}: {name} = {figure:g} is not the "
+                            f"{'lowest' if name == 'lowcut_min_hz' else 'highest'} "
+                            f"low cut-off of its temperature lines, {value:.4g} Hz")
+    return code, points, figures
+
+
+def read_model_temperature(path):
+    """The compiled model's code, the temperature it was trimmed at, and its
+    low cut-off at that code as (T, Hz), from model_temperature.txt."""
+    match = re.search(r"^#.*\bat code (\d+), trimmed at ([-+]?\d+(?:\.\d*)?) C\b",
+                      path.read_text(), re.M)
+    if not match:
+        raise PlotError(f"{path}: no header '# ... at code N, trimmed at T C'")
+    points = []
+    for number, line in data_lines(path):
+        fields = line.split()
+        value = positive(fields[1]) if len(fields) == 2 else None
+        try:
+            temp = float(fields[0])
+        except ValueError:
+            value = None
+        if value is None or not math.isfinite(temp):
+            raise PlotError(f"{path}:{number}: expected 'T lowcut_hz' with a positive "
+                            f"frequency, got {line.strip()!r}")
+        points.append((temp, value))
+    check_temperatures(path, points)
+    return int(match.group(1)), float(match.group(2)), points
+
+
+def read_spread(path):
+    """{corner: [(channel, before Hz, code, after Hz, problem)]} of the
+    64-channel record on the model. before and after are nan where the
+    record has no value; code is -1 where the trim failed. The problem is
+    the last column and may hold commas."""
+    if not path.is_file():
+        raise PlotError(f"missing {path}")
+    header, found, seen = False, {}, set()
+    for number, line in data_lines(path):
+        fields = next(csv.reader([line]))
+        if not header:
+            if [field.strip() for field in fields] != SPREAD_HEADER:
+                raise PlotError(f"{path}:{number}: header {line.strip()!r}, expected "
+                                f"{','.join(SPREAD_HEADER)!r}")
+            header = True
+            continue
+        row = spread_row(fields)
+        if isinstance(row, str):
+            raise PlotError(f"{path}:{number}: {row}: {line.strip()!r}")
+        corner = fields[0].strip()
+        if (corner, row[0]) in seen:
+            raise PlotError(f"{path}:{number}: channel {row[0]} of {corner} appears twice")
+        seen.add((corner, row[0]))
+        found.setdefault(corner, []).append(row)
+    if not found:
+        raise PlotError(f"{path}: no channel rows" + ("" if header else " and no header"))
+    return found
+
+
+def spread_row(fields):
+    """(channel, before, code, after, problem) of a row, or what is wrong."""
+    if len(fields) < len(SPREAD_HEADER):
+        return f"{len(fields)} columns, expected {len(SPREAD_HEADER)}"
+    corner, channel, before, code, after = (field.strip() for field in fields[:5])
+    problem = ",".join(fields[5:]).strip()
+    if not re.fullmatch(r"\w+", corner):
+        return f"corner {corner!r}"
+    if not re.fullmatch(r"\d+", channel):
+        return f"channel {channel!r} is not a channel number"
+    if not re.fullmatch(r"-1|\d+", code) or int(code) not in (-1, *CODES):
+        return f"code {code!r} is neither -1 nor 0..63"
+    values = []
+    for name, word in (("before_hz", before), ("after_hz", after)):
+        value = positive(word)
+        if value is None and word.lower() != "nan":
+            return f"{name} {word!r} is neither a positive frequency nor nan"
+        values.append(math.nan if value is None else value)
+    if math.isnan(values[1]) != (code == "-1"):
+        return "after_hz is nan where code is not -1, or the other way round"
+    if math.isnan(values[1]) and not problem:
+        return "no value after trim and no problem named"
+    return int(channel), values[0], int(code), values[1], problem
+
+
+def temperature_window(runs):
+    """The specification's lowest and highest low cut-off from 0 C to 70 C."""
+    rows = runs.spec_rows()
+    low = [float(row["min"]) for row in rows
+           if row.get("figure") == "temperature.lowcut_min_hz" and "min" in row]
+    high = [float(row["max"]) for row in rows
+            if row.get("figure") == "temperature.lowcut_max_hz" and "max" in row]
+    if not low or not high:
+        raise PlotError(f"{runs.config}: no [[spec]] rows of temperature.lowcut_min_hz with min "
+                        f"and temperature.lowcut_max_hz with max")
+    return low[0], high[0]
+
+
+def shown_path(path):
+    """A path relative to the project where it lies inside it."""
+    path = pathlib.Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
 
 
 def hz(f):
@@ -250,10 +448,24 @@ def plot_gain(runs, corners, out):
     return finish(fig, ax, out, "gain", ncol=3)
 
 
+def model_note(corners, models):
+    """The caption's line on the model curves of lowcut_vs_code."""
+    missing = [corner for corner in corners if models[corner] is None]
+    if len(missing) == len(corners):
+        return "no model curve (bench model, model_curve.txt): transistors alone"
+    note = "dashed: compiled Verilog-A model behind the electrode, bench model"
+    if missing:
+        note += f"; no model curve at {', '.join(missing)}: transistors alone there"
+    return note
+
+
 def plot_lowcut_vs_code(runs, corners, out):
-    """Low cut-off against trim code, bounds at the edges of the window."""
+    """Low cut-off against trim code, bounds at the edges of the window; the
+    compiled model's curve beside the transistors' where the model bench's
+    run holds one."""
     band = lowcut_band(runs)
     curves = []
+    models = {}
     for corner in corners:
         path = runs.file("trim", corner, "curve.txt")
         points, window = read_curve(path)
@@ -263,6 +475,9 @@ def plot_lowcut_vs_code(runs, corners, out):
             print(f"plots: {path}: {error}; no trimmed code marked", file=sys.stderr)
             code = None
         curves.append((corner, points, window, code))
+        # older runs have no model bench: not an error here
+        model_path = runs.find("model", corner, "model_curve.txt")
+        models[corner] = read_model_curve(model_path) if model_path else None
 
     fig, ax = figure()
     ax.axhspan(*band, color="tab:green", alpha=0.15,
@@ -273,7 +488,10 @@ def plot_lowcut_vs_code(runs, corners, out):
         measured = [(c, v) for c, v in points if not isinstance(v, Bound)]
         if measured:
             ax.semilogy(*zip(*measured), color=colour(corner), lw=1.2,
-                        marker=".", ms=4, label=corner)
+                        marker=".", ms=4, label=f"{corner}, transistors")
+        if models[corner] is not None:
+            ax.semilogy(list(models[corner]), list(models[corner].values()),
+                        color=colour(corner), lw=1.2, ls="--", label=f"{corner}, model")
         for bound, edge in ((Bound.BELOW, window[0]), (Bound.ABOVE, window[1])):
             codes = [c for c, v in points if v is bound]
             if codes:
@@ -290,6 +508,7 @@ def plot_lowcut_vs_code(runs, corners, out):
     shown = [TARGET_HZ / 10, TARGET_HZ * 10]
     shown += [v for _, points, _, _ in curves for _, v in points if not isinstance(v, Bound)]
     shown += [edge for _, _, window, _ in curves for edge in window]
+    shown += [v for curve in models.values() if curve for v in curve.values()]
     if any(code is not None for *_, code in curves):
         ax.plot([], [], ls="none", marker="*", ms=9, color="grey", label="trimmed code")
     ax.set_ylim(min(shown) / 2, max(shown) * 2)
@@ -297,8 +516,11 @@ def plot_lowcut_vs_code(runs, corners, out):
     ax.set_xlim(CODES[0] - 1, CODES[-1] + 1)
     ax.set_xlabel(f"trim code (TRIM5..TRIM0); {NOMINAL_CODE} untrimmed")
     ax.set_ylabel("low cut-off (Hz)")
-    ax.set_title(caption("Low cut-off against trim code, spike setting",
-                         "trim", corners, runs), fontsize=10)
+    benches = "benches trim and model" if any(models.values()) else "bench trim"
+    ax.set_title(f"Low cut-off against trim code, spike setting\n"
+                 f"solid: transistors, {runs.netlists()}\n"
+                 f"{model_note(corners, models)}\n"
+                 f"{benches}, {', '.join(corners)}", fontsize=9)
     return finish(fig, ax, out, "lowcut_vs_code", ncol=3)
 
 
@@ -329,6 +551,45 @@ def plot_noise(runs, corners, out):
     ax.set_title(caption("Input-referred noise, trimmed code, spike setting, "
                          "source resistors noiseless", "noise", corners, runs), fontsize=10)
     return finish(fig, ax, out, "noise", ncol=2)
+
+
+def plot_lowcut_temperature(runs, corners, out):
+    """Low cut-off from 0 C to 70 C at one code trimmed at 37 C: the
+    transistors of the temperature bench and the compiled model of the
+    model bench, against the specification's stretch window."""
+    window = temperature_window(runs)
+    curves = []
+    for corner in corners:
+        code, points, figures = read_temperature_log(runs.file("temperature", corner, "command.log"))
+        path = runs.file("model", corner, "model_temperature.txt")
+        model_code, model_trim, model_points = read_model_temperature(path)
+        if model_trim != TRIM_TEMP:
+            raise PlotError(f"{path}: trimmed at {model_trim:g} C, the temperature bench "
+                            f"at {TRIM_TEMP:g} C")
+        curves.append((corner, code, points, figures, model_code, model_points))
+
+    fig, ax = figure()
+    ax.axhspan(*window, color="tab:green", alpha=0.15,
+               label=f"stretch limits, {window[0]:g} Hz to {window[1]:g} Hz")
+    ax.axvline(TRIM_TEMP, color="grey", lw=0.8, ls=":", label=f"trimmed at {TRIM_TEMP:g} C")
+    shown = list(window)
+    for corner, code, points, (low, high), model_code, model_points in curves:
+        ax.semilogy(*zip(*points), color=colour(corner), lw=1.4, marker="o", ms=3.5,
+                    label=f"{corner}, transistors, code {code}: {low:.3g} Hz to {high:.3g} Hz")
+        ax.semilogy(*zip(*model_points), color=colour(corner), lw=1.2, ls="--",
+                    label=f"{corner}, model, code {model_code}")
+        shown += [v for _, v in points] + [v for _, v in model_points]
+    ax.set_ylim(min(shown) / 1.3, max(shown) * 1.3)
+    plain_log_ticks(ax.yaxis)
+    temps = [t for curve in curves for t, _ in curve[2] + curve[5]]
+    ax.set_xlim(min(temps) - 2, max(temps) + 2)
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("low cut-off (Hz)")
+    ax.set_title(f"Low cut-off against temperature, one code trimmed at {TRIM_TEMP:g} C\n"
+                 f"solid: transistors, {runs.netlists()}\n"
+                 f"dashed: compiled Verilog-A model behind the electrode, bench model\n"
+                 f"benches temperature and model, {', '.join(corners)}", fontsize=9)
+    return finish(fig, ax, out, "lowcut_temperature", ncol=2)
 
 
 def sample_lowcuts(runs):
@@ -368,44 +629,93 @@ def spread(values):
     return f"{100 * np.std(values, ddof=1) / np.mean(values):.2g} %"
 
 
+# before and after trim, on the x axis of the spread plot
+STEP = 1.2
+
+
 def plot_lowcut_spread(runs, corners, out):
-    """Low cut-off of every mismatch sample before and after trim."""
+    """Low cut-off before and after trim: every mismatch sample of the trim
+    bench on the transistors, and every channel of the 64-channel record on
+    the model, corner by corner."""
     band = lowcut_band(runs)
     samples = sample_lowcuts(runs)
+    channels = read_spread(runs.spread)
+
+    # (corner, source, before, after, after drawn as a problem, group label,
+    # tick labels)
+    groups = []
+    order = CORNERS + tuple(sorted(set(samples) | set(channels)))
+    for corner in sorted(set(samples) | set(channels), key=order.index):
+        if corner in samples:
+            rows = samples[corner]
+            before = np.array([b for _, b, _ in rows])
+            after = np.array([a for _, _, a in rows])
+            groups.append((corner, "transistors", before, after, np.zeros(len(rows), bool),
+                           f"{corner} transistors\n{len(rows)} samples",
+                           [f"before\n{spread(before)}", f"after\n{spread(after)}"]))
+        if corner in channels:
+            rows = channels[corner]
+            before = np.array([b for _, b, _, _, _ in rows])
+            after = np.array([a for _, _, _, a, _ in rows])
+            problem = np.array([bool(p) for *_, p in rows])
+            labels = [f"before\n{spread(before[np.isfinite(before)])}",
+                      f"after\n{spread(after[np.isfinite(after)])}"]
+            if not np.isfinite(before).all():
+                labels[0] += f"\n{np.sum(~np.isfinite(before))} nan"
+            if problem.any():
+                labels[1] += f"\n{problem.sum()} unserved"
+            groups.append((corner, "model", before, after, problem,
+                           f"{corner} model\n{len(rows)} channels", labels))
 
     fig, ax = figure()
     ax.axhspan(*band, color="tab:green", alpha=0.15,
                label=f"trimmed limits, {band[0]:g} Hz to {band[1]:g} Hz")
     ax.axhline(TARGET_HZ, color="tab:green", lw=1, label=f"target {TARGET_HZ:g} Hz")
-    ticks, labels, values = [], [], []
-    for i, (corner, rows) in enumerate(samples.items()):
-        before = np.array([b for _, b, _ in rows])
-        after = np.array([a for _, _, a in rows])
-        # fixed spread across the strip, by sample order
-        jitter = np.linspace(-0.3, 0.3, len(rows)) if len(rows) > 1 else np.zeros(1)
-        x = 3 * i
-        ax.semilogy(x + jitter, before, ls="none", marker="o", ms=4, mfc="none",
+    ticks, labels, centres, names, values = [], [], [], [], []
+    x, last = 0.0, None
+    for corner, source, before, after, problem, name, tick_labels in groups:
+        if last is not None and corner != last:
+            x += 0.6
+        last = corner
+        # fixed spread across the strip, by sample or channel order
+        jitter = np.linspace(-0.3, 0.3, len(before)) if len(before) > 1 else np.zeros(1)
+        marker = "o" if source == "transistors" else "s"
+        ms = 4 if source == "transistors" else 3
+        ax.semilogy(x + jitter, before, ls="none", marker=marker, ms=ms, mfc="none",
                     color=colour(corner))
-        ax.semilogy(x + 1 + jitter, after, ls="none", marker="o", ms=4, alpha=0.8,
+        ax.semilogy(x + STEP + jitter[~problem], after[~problem], ls="none", marker=marker,
+                    ms=ms, alpha=0.8, color=colour(corner))
+        ax.semilogy(x + STEP + jitter[problem], after[problem], ls="none", marker="x", ms=5,
                     color=colour(corner))
-        ticks += [x, x + 1]
-        labels += [f"{corner}\ncode {NOMINAL_CODE}\n{spread(before)}",
-                   f"{corner}\ntrimmed\n{spread(after)}"]
-        values += list(before) + list(after)
+        ticks += [x, x + STEP]
+        labels += tick_labels
+        centres.append(x + STEP / 2)
+        names.append(name)
+        values += [v for v in np.concatenate([before, after]) if np.isfinite(v)]
+        x += STEP + 1.1
     ax.plot([], [], ls="none", marker="o", mfc="none", color="grey",
-            label=f"before trim, code {NOMINAL_CODE}")
-    ax.plot([], [], ls="none", marker="o", color="grey", label="after trim")
-    ax.set_xticks(ticks, labels, fontsize=7)
-    ax.set_xlim(-0.8, 3 * len(samples) - 1.2)
+            label=f"transistors before trim, code {NOMINAL_CODE}")
+    ax.plot([], [], ls="none", marker="o", color="grey", label="transistors after trim")
+    ax.plot([], [], ls="none", marker="s", ms=3, mfc="none", color="grey",
+            label=f"model before trim, code {NOMINAL_CODE}")
+    ax.plot([], [], ls="none", marker="s", ms=3, color="grey", label="model after trim")
+    ax.plot([], [], ls="none", marker="x", ms=5, color="grey",
+            label="model, trim could not serve")
+    ax.set_xticks(ticks, labels, fontsize=6.5)
+    top = ax.secondary_xaxis("top")
+    top.set_xticks(centres, names, fontsize=7)
+    top.tick_params(length=0)
+    ax.set_xlim(-0.7, x - 0.4)
     ax.set_ylim(min(values + [band[0]]) / 1.5, max(values + [band[1]]) * 1.5)
     plain_log_ticks(ax.yaxis)
     ax.set_ylabel("low cut-off (Hz)")
-    ax.set_xlabel("corner, code, sigma/mean of the samples")
-    counts = sorted({len(rows) for rows in samples.values()})
-    ax.set_title(caption("Low cut-off of each mismatch sample before and after trim",
-                         "trim", [f"{'/'.join(map(str, counts))} samples a corner"], runs),
-                 fontsize=10)
-    return finish(fig, ax, out, "lowcut_spread", ncol=4)
+    ax.set_xlabel(f"before trim (code {NOMINAL_CODE}) and after, sigma/mean; "
+                  "nan: no value; unserved: the trim could not serve", fontsize=8)
+    ax.set_title(f"Low cut-off before and after trim, mismatch samples and model channels\n"
+                 f"transistors: bench trim, {runs.netlists()}\n"
+                 f"model: {shown_path(runs.spread)} (make spread), compiled Verilog-A model",
+                 fontsize=9)
+    return finish(fig, ax, out, "lowcut_spread", ncol=3)
 
 
 PLOTS = {
@@ -413,6 +723,7 @@ PLOTS = {
     "lowcut_vs_code": plot_lowcut_vs_code,
     "noise": plot_noise,
     "lowcut_spread": plot_lowcut_spread,
+    "lowcut_temperature": plot_lowcut_temperature,
 }
 
 
@@ -426,10 +737,13 @@ def main(argv=None):
                         help="corners of the gain, trim curve and noise plots (default tt,slow,fast)")
     parser.add_argument("--config", default=str(CONFIG),
                         help="sign-off configuration that holds the limits")
+    parser.add_argument("--spread", default=str(SPREAD),
+                        help=f"64-channel record on the model of the spread plot "
+                             f"(default {SPREAD.relative_to(ROOT)}, written by make spread)")
     parser.add_argument("--out", default=str(OUT), help="folder of the PNG files")
     args = parser.parse_args(argv)
 
-    runs = Runs(args.specs or [SPEC], args.config)
+    runs = Runs(args.specs or [SPEC], args.config, args.spread)
     corners = [corner for corner in args.corners.split(",") if corner]
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
