@@ -24,7 +24,9 @@ from lenbandtrim import measure
 from lenbandtrim.spice import (BITS, CHANNEL, ELECTRODE, STACK, Simulator, SpiceError,
                                digital_pins, electrode, read_conditions)
 
-BOLTZMANN_EV = 8.617333262e-5          # k/q, V/K
+# k/q in V/K, from the constants that OpenVAF gives the compiled model
+# (P_K / P_Q of its constants.vams), so that the Python law and the model agree
+BOLTZMANN_EV = 1.3806503e-23 / 1.602176462e-19
 KELVIN = 273.15
 
 # Temperatures of the block runs besides the corner's own: the ends and the
@@ -274,8 +276,8 @@ def netlist_capacitors(text, cell="preamp"):
     """The capacitors of a cell, its subcircuits flattened: the MIM units on
     the OTA's inverting input (inn) and every plain capacitor, each by the
     pair of cell-level nets that it joins (inner nets keep their
-    hierarchical names). A MIM on inn of another size than the unit is an
-    error."""
+    hierarchical names). m= counts as that many units. A MIM on inn of
+    another size than the unit, or without its size, is an error."""
     cells = _subcircuits(text)
     if cell not in cells:
         raise SpiceError(f"no subcircuit {cell} in the netlist")
@@ -301,11 +303,15 @@ def netlist_capacitors(text, cell="preamp"):
                     pair = frozenset((net(words[1]), net(words[2])))
                     if not pair & {"inn"}:
                         continue
-                    sizes = dict(w.lower().split("=") for w in words if "=" in w)
-                    if any(abs(float(sizes.get(k, "nan")) - v) > 1e-6 for k, v in MIM_UNIT.items()):
+                    sizes = dict(w.lower().split("=", 1) for w in words if "=" in w)
+                    if any(key not in sizes or abs(_number(sizes[key]) - value) > 1e-6
+                           for key, value in MIM_UNIT.items()):
                         raise SpiceError(f"{' '.join(words)}: a MIM capacitor on the OTA "
                                          "input that is not the unit")
-                    units[pair] = units.get(pair, 0) + 1
+                    count = _number(sizes.get("m", "1"))
+                    if count != int(count) or count < 1:
+                        raise SpiceError(f"{' '.join(words)}: m is not a whole number of units")
+                    units[pair] = units.get(pair, 0) + int(count)
                 elif target in cells:
                     walk(target, [net(w) for w in names[:-1]], f"{prefix}{words[0].lower()}.")
 

@@ -9,7 +9,9 @@ and each is trimmed by the production trim procedure (trim.trim_source)
 at its corner. The record goes to runs/spread.txt and runs/spread.csv."""
 
 import argparse
+import csv
 import datetime
+import io
 import json
 import math
 import pathlib
@@ -187,7 +189,9 @@ def main(argv=None):
                   f"{args.samples} mismatch samples a corner; {args.channels} channels drawn "
                   f"with seed {args.seed} + corner index; every figure is from the model",
                   ""]
-        table = ["corner,channel,before_hz,code,after_hz,problem"]
+        table = io.StringIO()
+        writer = csv.writer(table, lineterminator="\n")
+        writer.writerow(["corner", "channel", "before_hz", "code", "after_hz", "problem"])
         for position, name in enumerate(CORNERS):
             nominal = read_params(folders["nominal"] / name)
             samples = sorted(folders["samples"].glob(f"{name}_sample_*"))
@@ -215,8 +219,8 @@ def main(argv=None):
             for r in rows:
                 report.append(f"{r['channel']:7d}  {r['before_hz']:11.4g}  {r['code']:4d}  "
                               f"{r['after_hz']:10.4g}  {r['problem']}")
-                table.append(f"{name},{r['channel']},{r['before_hz']:.6g},{r['code']},"
-                             f"{r['after_hz']:.6g},{r['problem']}")
+                writer.writerow([name, r["channel"], f"{r['before_hz']:.6g}", r["code"],
+                                 f"{r['after_hz']:.6g}", r["problem"]])
             report.append("")
     except (SpiceError, MeasureError, TrimError, model.FitError, OSError) as error:
         print(f"spread: {error}", file=sys.stderr)
@@ -227,7 +231,7 @@ def main(argv=None):
     record.with_suffix(".txt").write_text("\n".join(report) + "\n")
     record.with_suffix(".csv").write_text(
         f"# written by lenbandtrim/spread.py ({command.strip()}), commit {commit()}; "
-        "every figure from the model\n" + "\n".join(table) + "\n")
+        "every figure from the model\n" + table.getvalue())
     print("\n".join(report))
     return 0
 

@@ -116,7 +116,8 @@ def bisect(source, target_hz=TARGET_HZ):
     """The bracket of the target and its two neighbours, found by halving
     the monotonic curve: about ten codes instead of 64. Where the end codes
     do not bracket the target, every code is measured, so that the trim
-    works on a complete curve and takes its nearer end."""
+    works on a complete curve and takes its nearer end, and so they are
+    where the halving ends on a step between a measured code and a bound."""
     known = {}
 
     def at(code):
@@ -136,6 +137,13 @@ def bisect(source, target_hz=TARGET_HZ):
             low = middle
         else:
             high = middle
+    # a bound on either side of the step only says that the target lies
+    # past the last measured code: the curve may not bracket it at all, so
+    # the trim needs the complete curve to take its nearer end
+    if isinstance(known[low], Bound) or isinstance(known[high], Bound):
+        for code in CODES:
+            at(code)
+        return [(code, known[code]) for code in CODES]
     run = range(max(low - 1, CODES[0]), min(high + 1, CODES[-1]) + 1)
     for code in run:
         at(code)

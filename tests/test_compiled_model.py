@@ -19,8 +19,6 @@ from lenbandtrim.spice import SpiceError
 
 OSDI = ROOT / "build" / "models" / "lowcut.osdi"
 
-# k/q of OpenVAF's constants.vams (P_K and P_Q of NIST 1998, its default)
-K_Q_OPENVAF = 1.3806503e-23 / 1.602176462e-19
 
 CODES = (0, 13, 31, 32, 47, 63)
 TEMPS = (0.0, 70.0)
@@ -78,11 +76,9 @@ def continuous_lowcut(pole_hz, p):
 # Pole and gate voltage against the Python law
 # ----------------------------------------------------------------------------
 
-@pytest.mark.xfail(strict=True, reason="model.py's BOLTZMANN_EV (8.617333262e-5 V/K, CODATA "
-                   "2018) is not the k/q of the compiled model (OpenVAF's P_K/P_Q, "
-                   "8.6173423e-5 V/K): UT differs by 1.05e-6 and the pole by up to 1.2e-5 "
-                   "at code 63")
 def test_pole_matches_the_python_law(tmp_path):
+    """The compiled model's pole is the Python law's at every code and at
+    temperatures where each temperature coefficient acts."""
     p = params()
     with compiled(tmp_path, [p]) as model_run:
         for temp in TEMPS:
@@ -92,26 +88,11 @@ def test_pole_matches_the_python_law(tmp_path):
                     model.lowcut_hz(code, temp, p), rel=1e-6), (temp, code)
 
 
-def test_pole_matches_the_python_law_with_the_compiled_constant(tmp_path, monkeypatch):
-    """The same comparison with the law's k/q set to the compiled model's:
-    every other term (gate voltage, drift, ladder, shunts, Ceff) agrees to
-    1e-7, at temperatures where each temperature coefficient acts."""
-    monkeypatch.setattr(model, "BOLTZMANN_EV", K_Q_OPENVAF)
-    p = params()
-    with compiled(tmp_path, [p]) as model_run:
-        for temp in TEMPS:
-            model_run.set_temp(temp)
-            for code in CODES:
-                assert model_run.pole(0, code) == pytest.approx(
-                    model.lowcut_hz(code, temp, p), rel=1e-7), (temp, code)
-
-
-def test_junction_shunts_of_mid4_in_both_orders(tmp_path, monkeypatch):
+def test_junction_shunts_of_mid4_in_both_orders(tmp_path):
     """mid4's areas to the main well and to the far-end well unequal, in
     both orders, where the junctions move the pole by 5 % to a factor 4:
     each channel is the law's, and more area to the main well gives the
     higher pole."""
-    monkeypatch.setattr(model, "BOLTZMANN_EV", K_Q_OPENVAF)
     channels = [params(aj_well4=0.05, aj_far4=0.3), params(aj_well4=0.3, aj_far4=0.05)]
     with compiled(tmp_path, channels) as model_run:
         for temp in (27.0, 70.0):
@@ -142,10 +123,9 @@ def test_gate_voltage_and_dnl(tmp_path):
                 8.0e-3 * (1 + 1.9e-3 * (temp - 27.0)), rel=1e-6)
 
 
-def test_each_channel_has_its_own_card(tmp_path, monkeypatch):
+def test_each_channel_has_its_own_card(tmp_path):
     """Two channels in one deck, Cf doubled on the second: each pole is its
     own card's."""
-    monkeypatch.setattr(model, "BOLTZMANN_EV", K_Q_OPENVAF)
     channels = [params(), params(cf=2 * MODEL_PARAMS["cf"])]
     with compiled(tmp_path, channels) as model_run:
         model_run.set_temp(27.0)

@@ -12,9 +12,9 @@ from conftest import MODEL_PARAMS as BASE
 from lenbandtrim import model
 from lenbandtrim.fit import FitError
 
-# k/q of CODATA 2018, V/K, written out here so that the law is checked
+# k/q, V/K, written out here so that the law is checked
 # against its own expression, not against the module's constant
-K_Q = 1.380649e-23 / 1.602176634e-19
+K_Q = 1.3806503e-23 / 1.602176462e-19   # P_K / P_Q of OpenVAF's constants.vams, as the model
 
 
 def params(**changes):

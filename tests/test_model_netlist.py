@@ -69,9 +69,6 @@ def test_mim_of_another_size_on_inn_fails():
         netlist_capacitors(case("netlist_odd_mim.spice"))
 
 
-@pytest.mark.xfail(strict=True, reason="model.netlist_capacitors reads a missing w or l as NaN "
-                   "and compares abs(NaN - 9.85) > 1e-6, which is False: a MIM on inn "
-                   "without its size passes as a unit")
 def test_mim_without_size_on_inn_fails():
     text = case("netlist_flat.spice").replace("X3 inn IN sky130_fd_pr__cap_mim_m3_1 l=9.85 w=9.85",
                                               "X3 inn IN sky130_fd_pr__cap_mim_m3_1 l=9.85")
@@ -80,8 +77,6 @@ def test_mim_without_size_on_inn_fails():
         netlist_capacitors(text)
 
 
-@pytest.mark.xfail(strict=True, reason="model.netlist_capacitors ignores m= on a MIM line: "
-                   "a unit with m=4 on inn is counted as one unit")
 def test_mim_multiplier_on_inn_counts_or_fails():
     """m=4 on a unit is four units; a parser that does not read m must
     refuse the line rather than count one."""

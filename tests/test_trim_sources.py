@@ -54,16 +54,8 @@ def geometric(nearest, falling, ratio=1.28, window=(0.01, 200.0)):
 # ListSource on the curve files
 # ----------------------------------------------------------------------------
 
-BISECT_NEXT_TO_BOUND = ("trim.bisect() halves across the step from a measured code (1.7 Hz) to "
-                        "a bound as if it bracketed 1.6 Hz, returns that step with its "
-                        "neighbours, and trim_source fails ('no two neighbouring measured codes "
-                        "bracket') where the full sweep takes the nearer code with outside set")
 
-
-@pytest.mark.parametrize("case, full", [(case, full) for case in COMPLETE for full in (True, False)
-                                        if (case, full) != (COMPLETE[-1], False)] + [
-    pytest.param(COMPLETE[-1], False, marks=pytest.mark.xfail(
-        strict=True, raises=TrimError, reason=BISECT_NEXT_TO_BOUND))])
+@pytest.mark.parametrize("case, full", [(case, full) for case in COMPLETE for full in (True, False)])
 def test_complete_files_trim_as_choose(case, full):
     text = (CASES / f"{case}.txt").read_text()
     expected = choose(load_curve(CASES / f"{case}.txt", codes=CODES))
@@ -171,7 +163,6 @@ def test_bisect_near_the_ends(values, code, top):
     assert len(counting.asked) <= 14
 
 
-@pytest.mark.xfail(strict=True, raises=TrimError, reason=BISECT_NEXT_TO_BOUND)
 @pytest.mark.parametrize("falling", [True, False])
 def test_bisect_target_next_to_a_bound(falling):
     """1.7 Hz at code 40, every higher code below the window (falling), or
