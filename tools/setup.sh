@@ -15,7 +15,7 @@ python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # Tools and kit that come with the machine, not from a registry
 missing=0
-for tool in ngspice magic signoff; do
+for tool in ngspice magic openvaf signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not on PATH" >&2
     missing=1
