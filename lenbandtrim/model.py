@@ -53,8 +53,9 @@ CAP_HZ = 10.0
 BLOCK_CODE = 32
 
 # The model's low cut-off is read as the trim reads the transistors': the
-# -3 dB point against the gain at 1 kHz, inside the trim window.
+# -3 dB point against the gain at 1 kHz at code 63, inside the trim window.
 REFERENCE_HZ = 1000.0
+REFERENCE_CODE = 63
 LOWCUT_WINDOW = (0.01, 200.0)
 LOWCUT_SWEEP = "ac dec 20 0.005 2k"
 WIDE_WINDOW = (1e-4, 1000.0)
@@ -567,6 +568,7 @@ class CompiledModel:
         self.vdd = corner.vdd
         self.codes = [None] * len(channels)
         self.temp = None
+        self.references = {}
         self.sim = Simulator(corner, model_deck(corner.vdd, channels), name, env=env)
 
     def set_temp(self, temp):
@@ -591,17 +593,29 @@ class CompiledModel:
         self.pole(index, code)
         return self.sim.value(f"v(vg_{index})")
 
+    def reference_db(self, index):
+        """The gain at 1 kHz at the reference code, whose low cut-off is
+        the lowest, as trim.reference_db takes it on the transistors; once
+        a channel and temperature."""
+        key = (index, self.temp)
+        if key not in self.references:
+            self.set_code(index, REFERENCE_CODE)
+            self.sim.run(f"ac lin 1 {REFERENCE_HZ} {REFERENCE_HZ}\n"
+                         f"let model_ref_db = db(v(out_{index}))")
+            self.references[key] = self.sim.value("model_ref_db")
+        return self.references[key]
+
     def lowcut(self, index, code, window=LOWCUT_WINDOW, sweep=LOWCUT_SWEEP):
         """The low cut-off of one channel at a code as the benches measure
         the transistors: the -3 dB point from IN (behind the electrode) to
-        OUT against the gain at 1 kHz, or a Bound outside window."""
+        OUT against the gain at 1 kHz at the reference code, or a Bound
+        outside window."""
+        ref_db = self.reference_db(index)
         self.set_code(index, code)
         name = f"model_ac_{index}.txt"
         self.sim.run(f"{sweep}\nwrdata {name} v(out_{index})")
         freq, values = measure.read_wrdata(self.sim.folder / name)
-        gain = measure.gain_db(values)
-        return measure.lowcut_hz(freq, gain, float(measure.value_at(freq, gain, REFERENCE_HZ)),
-                                 window)
+        return measure.lowcut_hz(freq, measure.gain_db(values), ref_db, window)
 
     def close(self):
         self.sim.close()

@@ -154,6 +154,32 @@ def test_response_is_the_stated_high_pass(tmp_path, electrode):
             assert np.max(np.abs(values - expected) / np.abs(expected)) < 1e-6, code
 
 
+def reference_db(pole, p):
+    """The stated response's gain at 1 kHz with the reference code's pole,
+    which the model's low cut-off is read against."""
+    freq = np.array([model.REFERENCE_HZ])
+    return float(measure.gain_db(high_pass(freq, pole, p))[0])
+
+
+def test_reference_is_the_gain_at_1khz_at_code_63(tmp_path):
+    """A code whose pole lies at a few hundred Hz: read against its own
+    1 kHz gain its -3 dB point would fall well below the pole; read against
+    code 63's it lies at the pole, as the transistors' trim reads it."""
+    p = params(rel=0.0, cel=0.0)
+    with compiled(tmp_path, [p]) as model_run:
+        model_run.set_temp(27.0)
+        code = next(c for c in range(64) if model_run.pole(0, c) < 600)
+        pole = model_run.pole(0, code)
+        found = model_run.lowcut(0, code, model.WIDE_WINDOW, model.WIDE_SWEEP)
+    # first-order high-pass read against its own gain r at 1 kHz:
+    # x^2 / (1 + x^2) = r^2 / 2 with x = f / pole
+    r2 = (1000.0 / pole) ** 2 / (1 + (1000.0 / pole) ** 2)
+    own = pole * math.sqrt(r2 / 2 / (1 - r2 / 2))
+    assert 200 < pole < 600
+    assert found == pytest.approx(pole, rel=0.02)
+    assert own < 0.9 * pole
+
+
 @pytest.mark.parametrize("code", [28, 34, 40, 46])
 def test_lowcut_without_electrode_is_the_pole(tmp_path, code):
     """With rel = cel = 0 the -3 dB point is the pole: exactly as the same
@@ -164,11 +190,11 @@ def test_lowcut_without_electrode_is_the_pole(tmp_path, code):
     with compiled(tmp_path, [p]) as model_run:
         model_run.set_temp(27.0)
         pole = model_run.pole(0, code)
+        reference = model_run.pole(0, model.REFERENCE_CODE)
         found = model_run.lowcut(0, code)
         freq, _ = measure.read_wrdata(tmp_path / "model_ac_0.txt")
     gain = measure.gain_db(high_pass(freq, pole, p))
-    same_sweep = measure.lowcut_hz(freq, gain, float(measure.value_at(freq, gain, 1000.0)),
-                                   model.LOWCUT_WINDOW)
+    same_sweep = measure.lowcut_hz(freq, gain, reference_db(reference, p), model.LOWCUT_WINDOW)
     assert not isinstance(found, Bound)
     assert 0.05 < pole < 50
     assert found == pytest.approx(same_sweep, rel=1e-6)
@@ -188,12 +214,13 @@ def test_lowcut_with_the_bench_electrode_moves_as_its_pole_and_zero(tmp_path, co
     with compiled(tmp_path, [bare, bench]) as model_run:
         model_run.set_temp(27.0)
         poles = [model_run.pole(index, code) for index in (0, 1)]
+        reference = model_run.pole(1, model.REFERENCE_CODE)
         found = [model_run.lowcut(index, code) for index in (0, 1)]
         freq, _ = measure.read_wrdata(tmp_path / "model_ac_1.txt")
     assert poles[0] == poles[1]
     pole = poles[1]
     gain = measure.gain_db(high_pass(freq, pole, bench))
-    same_sweep = measure.lowcut_hz(freq, gain, float(measure.value_at(freq, gain, 1000.0)),
+    same_sweep = measure.lowcut_hz(freq, gain, reference_db(reference, bench),
                                    model.LOWCUT_WINDOW)
     assert found[1] == pytest.approx(same_sweep, rel=1e-6)
 
