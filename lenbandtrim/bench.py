@@ -347,18 +347,21 @@ def bench_model(corner):
 
     with model.CompiledModel(corner, [params], "model_lowcut") as compiled:
         compiled.set_temp(corner.temp)
-        curve = {code: compiled.lowcut(0, code, WIDE_WINDOW, model.WIDE_SWEEP) for code in CODES}
+        read = {code: compiled.lowcut(0, code, WIDE_WINDOW, model.WIDE_SWEEP) for code in CODES}
         poles = {code: compiled.pole(0, code) for code in CODES}
-        if any(isinstance(value, Bound) for value in curve.values()):
-            raise MeasureError("the model's low cut-off leaves the window "
-                               f"{WIDE_WINDOW[0]} Hz to {WIDE_WINDOW[1]} Hz")
         (corner.folder / "model_curve.txt").write_text(
-            "# code  low cut-off of the compiled model behind the electrode, and its "
-            "pole (Hz)\n" +
-            "".join(f"{code:2d} {curve[code]:.6e} {poles[code]:.6e}\n" for code in CODES))
+            "# code  low cut-off of the compiled model behind the electrode, or a bound of "
+            f"the window {WIDE_WINDOW[0]:g} Hz to {WIDE_WINDOW[1]:g} Hz, and its pole (Hz)\n" +
+            "".join(f"{code:2d} {value.value if isinstance(value, Bound) else f'{value:.6e}'} "
+                    f"{poles[code]:.6e}\n" for code, value in read.items()))
+        # the codes inside the window, for the search of a decade either side
+        curve = {code: value for code, value in read.items() if not isinstance(value, Bound)}
 
         with open_simulator(corner, "model_channel") as sim:
             code, values, ref_db = trimmed(sim, corner)
+            if code not in curve:
+                raise MeasureError(f"the model's low cut-off at the trimmed code {code} lies "
+                                   f"outside {WIDE_WINDOW[0]:g} Hz to {WIDE_WINDOW[1]:g} Hz")
             transistors = {code: values[code]}
 
             def measured(other):
@@ -404,8 +407,11 @@ def bench_model(corner):
         f"# temperature (C)  low cut-off of the compiled model at code {temp_choice.code}, "
         f"trimmed at {TRIM_TEMP:g} C (Hz)\n" +
         "".join(f"{temp} {value:.6e}\n" for temp, value in temp_curve))
+    outside = sorted(set(CODES) - set(curve))
     note(f"model: low cut-off over the codes {min(curve.values()):.4g} Hz to "
-         f"{max(curve.values()):.4g} Hz")
+         f"{max(curve.values()):.4g} Hz" +
+         (f"; codes {outside[0]} to {outside[-1]} outside {WIDE_WINDOW[0]:g} Hz to "
+          f"{WIDE_WINDOW[1]:g} Hz" if outside else ""))
     figure("error_pct", max(errors))
 
 

@@ -264,7 +264,7 @@ def test_model_curve_garbled_code_fails(tmp_path, old, new):
         plots.read_model_curve(path)
 
 
-@pytest.mark.parametrize("value", ["abc", "nan", "inf", "-1.2e+00", "0", "above"])
+@pytest.mark.parametrize("value", ["abc", "nan", "inf", "-1.2e+00", "0", "Above", "bound"])
 def test_model_curve_garbled_value_fails(tmp_path, value):
     lines = model_curve_text().splitlines()
     fields = lines[31].split()
@@ -274,6 +274,21 @@ def test_model_curve_garbled_value_fails(tmp_path, value):
 
     with pytest.raises(plots.PlotError, match=rf"{path}:32:"):
         plots.read_model_curve(path)
+
+
+@pytest.mark.parametrize("word, bound", [("above", plots.Bound.ABOVE), ("below", plots.Bound.BELOW)])
+def test_model_curve_bound_of_the_window(tmp_path, word, bound):
+    """A code whose low cut-off leaves the bench's window reads as its
+    Bound; the pole column stays a number."""
+    lines = model_curve_text().splitlines()
+    fields = lines[31].split()
+    lines[31] = f"{fields[0]} {word} {fields[2]}"
+    path = tmp_path / "model_curve.txt"
+    path.write_text("\n".join(lines) + "\n")
+
+    curve = plots.read_model_curve(path)
+    assert curve[int(fields[0])] is bound
+    assert sum(isinstance(value, plots.Bound) for value in curve.values()) == 1
 
 
 def test_model_curve_missing_file_fails(tmp_path):

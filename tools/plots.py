@@ -217,12 +217,15 @@ def data_lines(path):
 
 
 def read_model_curve(path):
-    """{code: low cut-off in Hz} of the compiled model, from the model
-    bench's 'code lowcut_hz pole_hz' lines, every code once."""
+    """{code: low cut-off in Hz, or a Bound} of the compiled model, from the
+    model bench's 'code lowcut_hz pole_hz' lines, every code once; a low
+    cut-off outside the bench's window is the word 'above' or 'below'."""
     curve = {}
+    bounds = {bound.value: bound for bound in Bound}
     for number, line in data_lines(path):
         fields = line.split()
-        values = [positive(field) for field in fields[1:]]
+        values = [bounds.get(fields[1]) or positive(fields[1]) if len(fields) > 1 else None]
+        values += [positive(field) for field in fields[2:]]
         if (len(fields) != 3 or not re.fullmatch(r"\d+", fields[0]) or None in values):
             raise PlotError(f"{path}:{number}: expected 'code lowcut_hz pole_hz' with positive "
                             f"frequencies, got {line.strip()!r}")
@@ -490,8 +493,9 @@ def plot_lowcut_vs_code(runs, corners, out):
             ax.semilogy(*zip(*measured), color=colour(corner), lw=1.2,
                         marker=".", ms=4, label=f"{corner}, transistors")
         if models[corner] is not None:
-            ax.semilogy(list(models[corner]), list(models[corner].values()),
-                        color=colour(corner), lw=1.2, ls="--", label=f"{corner}, model")
+            inside = [(c, v) for c, v in models[corner].items() if not isinstance(v, Bound)]
+            ax.semilogy(*zip(*inside), color=colour(corner), lw=1.2, ls="--",
+                        label=f"{corner}, model")
         for bound, edge in ((Bound.BELOW, window[0]), (Bound.ABOVE, window[1])):
             codes = [c for c, v in points if v is bound]
             if codes:
