@@ -82,8 +82,12 @@ it. The last column says whether that test or run exists and was run.
      - Cascoded output branches; the model is to carry the finite-gain and
        internal-node terms.
      - channel_ac gain_1k_db at fast (exists); preamp_loop prints the
-       loaded gain as a note (exists); the model bench's error_pct is not
-       built yet (pending).
+       loaded gain as a note (exists); the model bench's error_pct, row
+       model_agreement: 1.52 % / 2.91 % / 2.63 % at slow / tt / fast
+       (``signoff sim signoff/lenbandtrim.toml model --corner
+       tt,slow,fast``, preamp extracted, doc/model.rst). The model carries
+       (Cin + Cpar)/(1 + A), 7.4 fF to 7.9 fF of Ceff's 204 fF to 261 fF, and
+       Cint, -4.6 fF to +0.5 fF.
    * - R7
      - The n-well leakage of the pseudo-resistor wells at 70 C is in no
        netlist.

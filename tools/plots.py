@@ -216,6 +216,12 @@ def data_lines(path):
             yield number, line
 
 
+def model_inside(curve, window):
+    """(code, Hz) of a model curve that lie inside window."""
+    return [(code, value) for code, value in curve.items()
+            if not isinstance(value, Bound) and window[0] <= value <= window[1]]
+
+
 def read_model_curve(path):
     """{code: low cut-off in Hz, or a Bound} of the compiled model, from the
     model bench's 'code lowcut_hz pole_hz' lines, every code once; a low
@@ -493,7 +499,8 @@ def plot_lowcut_vs_code(runs, corners, out):
             ax.semilogy(*zip(*measured), color=colour(corner), lw=1.2,
                         marker=".", ms=4, label=f"{corner}, transistors")
         if models[corner] is not None:
-            inside = [(c, v) for c, v in models[corner].items() if not isinstance(v, Bound)]
+            # the model inside the transistors' window, where both are read
+            inside = model_inside(models[corner], window)
             ax.semilogy(*zip(*inside), color=colour(corner), lw=1.2, ls="--",
                         label=f"{corner}, model")
         for bound, edge in ((Bound.BELOW, window[0]), (Bound.ABOVE, window[1])):
@@ -512,7 +519,8 @@ def plot_lowcut_vs_code(runs, corners, out):
     shown = [TARGET_HZ / 10, TARGET_HZ * 10]
     shown += [v for _, points, _, _ in curves for _, v in points if not isinstance(v, Bound)]
     shown += [edge for _, _, window, _ in curves for edge in window]
-    shown += [v for curve in models.values() if curve for v in curve.values()]
+    shown += [v for (_, _, window, _), corner in zip(curves, corners) if models[corner]
+              for _, v in model_inside(models[corner], window)]
     if any(code is not None for *_, code in curves):
         ax.plot([], [], ls="none", marker="*", ms=9, color="grey", label="trimmed code")
     ax.set_ylim(min(shown) / 2, max(shown) * 2)

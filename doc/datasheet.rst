@@ -1,0 +1,333 @@
+..
+   ----------------------------------------------------------------------------
+   datasheet.rst    lenbandtrim recording channel
+   ----------------------------------------------------------------------------
+
+==============================================================
+lenbandtrim: trimmed low-cut recording channel, SKY130, 1.8 V
+==============================================================
+
+1 Description
+=============
+
+lenbandtrim is one recording channel of a wearable multi-electrode neural
+recorder. It amplifies the difference between a recording electrode (IN)
+and a reference electrode (REF) by 45 dB, with a low cut-off of 1.6 Hz held
+in every channel by a 6-bit trim, and a high cut-off of 14 kHz for spikes or
+280 Hz for local field potentials (BAND). It runs from 1.7 V to 1.9 V over
+0 C to 70 C and draws 43.5 uA.
+
+- Capacitive-feedback preamplifier, gain -100 (Cin 20 pF, Cf 200 fF), with
+  MOS pseudo-resistor stacks across Cf; its core (capacitors, stacks, OTA)
+  is drawn, passes DRC and LVS, and is simulated from its extraction.
+- 6-bit current-steering trim DAC on the stacks' gate line: the low cut-off
+  spans 0.01 Hz to 190 Hz over the codes at every corner, a code moves it by
+  1.2 to 1.27 times.
+- Second amplifier, gain -2, sets the high cut-off; BAND switches the band.
+- Production trim procedure in Python (lenbandtrim/trim.py), the same code
+  for the transistor benches, the model and a tester's list of codes.
+- A behavioural Verilog-A model of the low cut-off against code and
+  temperature (models/lowcut.va), within 3 % of the transistors.
+
+No on-chip logic: the trim code and BAND are static pins.
+
+2 Pins
+======
+
+=================  ==============  ==============================================
+Pin                Type            Function
+=================  ==============  ==============================================
+VDD, VSS           supply          1.7 V to 1.9 V, 0 V
+IN                 analog input    recording electrode
+REF                analog input    reference electrode
+OUT                analog output   channel output about VDD/2; drives 2.5 pF
+IBIAS              current input   1 uA into the chip at every corner
+VCOARSE            analog input    coarse gate voltage, 0.150 V at every corner;
+                                   2.7 uA (slow) to 5.0 uA (fast) out of the pin,
+                                   the same at every code (0.036 nA change)
+TRIM5 to TRIM0     digital input   trim code 0 to 63, MSB first, VDD or VSS
+BAND               digital input   0: spike setting, 1: field-potential setting
+=================  ==============  ==============================================
+
+3 Block diagram
+===============
+
+::
+
+                 VCOARSE ──┐      TRIM[5:0]
+                           ▼         │
+                      ┌─────────────────┐
+                      │ trim_dac        │ vg = VCOARSE + 8.0 mV × code (tt)
+                      └────────┬────────┘
+                               │ vg
+        ┌──────────────────────▼─────────────┐         ┌────────────────────────────┐
+ IN  ──►│ preamp (drawn)                     │ pre_out │ amp2                       │
+ REF ──►│ Cin 20 pF, Cf 200 fF, PR stacks,   ├────────►│ R1 10 MΩ, R2 20 MΩ,        ├──► OUT
+        │ cascoded current-mirror OTA  −100  │         │ Cs, Clfp (BAND)    −2      │
+        └───────▲────────────────────────▲───┘         └──────▲───────────────▲─────┘
+                │ 1 µA                   │ vcm                │ 1 µA          │ vcm
+ IBIAS ──► bias ┴────────────────────────┼────────────────────┘               │
+ VDD   ──► vcm ──────────────────────────┴────────────────────────────────────┘
+
+Block notes: doc/preamp.rst, doc/trim_dac.rst, doc/amp2.rst, doc/layout.rst,
+doc/model.rst.
+
+4 Conditions and runs
+=====================
+
+Corners: **slow** ss, 1.7 V, 0 C, resistors and capacitors high; **tt**
+1.8 V, 27 C; **fast** ff, 1.9 V, 70 C, resistors and capacitors low. Every
+bench drives IN and REF through an electrode of 10 kOhm in series with
+1 nF || 100 MOhm, IBIAS through 100 MOhm, VCOARSE through 100 Ohm, the
+digital pins through 1 kOhm, and loads OUT with 2.5 pF. The whole channel
+is trimmed first at the corner and sample it runs at.
+
+The figures come from these runs; each row below names its run and its
+netlist: **extracted** (the preamp core from its Magic extraction,
+capacitance only, the other blocks as schematics), **schematic** or
+**model** (the compiled Verilog-A model).
+
+====  =====================================================================  ===========
+Run   Command                                                                Commit
+====  =====================================================================  ===========
+S1    ``signoff run signoff/lenbandtrim.toml`` (make signoff): SIGNOFF       37341f7
+      PASS, 19 of 19 rows, 2 of 2 planted faults
+S2    ``signoff run signoff/preamp.toml`` (make signoff): SIGNOFF PASS,      37341f7
+      DRC, LVS, extraction, noise of the core alone, layout fault
+M1    ``signoff sim signoff/lenbandtrim.toml model --corner                  6c5db7e
+      tt,slow,fast``: the model bench
+SP    ``make spread`` (runs/spread.txt): 64 channels on the model            6c5db7e
+====  =====================================================================  ===========
+
+The channel's circuits did not change between 37341f7 and 6c5db7e; the
+later commits touch the model, its benches, the plots and the documents.
+signoff labels every row of this configuration "on the schematic" (its
+kind is models), while the run's notes and its netlists/preamp.spice show
+that the preamp core is its extraction; the figures below say so.
+
+5 Electrical characteristics
+============================
+
+Minimum and maximum are over the three corners; typical is tt.
+
+=============================================  =======  =======  =======  ======  ===========  ======  ===========
+Characteristic                                 Min      Typ      Max      Unit    Limit        Run     Netlist
+=============================================  =======  =======  =======  ======  ===========  ======  ===========
+Mid-band gain at 1 kHz                         44.80    44.95    45.01    dB      43 to 48     S1      extracted
+                                               (fast)            (slow)
+Gain of a 100 uV, 1 kHz tone, transient        44.83    44.93    45.00    dB      43 to 48     S1      extracted
+Input-referred noise, 1 Hz to 10 kHz           3.92     4.13     4.44     uV rms  8            S1      extracted
+                                               (slow)            (fast)
+Noise of the preamp core alone                 3.98     4.17     4.46     uV rms  8            S2      extracted
+Low cut-off after trim                         1.550    1.617    1.654    Hz      1.3 to 2.0   S1      extracted
+Low cut-off after trim, 20 samples a corner    1.453             1.800    Hz      1.3 to 2.0   S1      extracted
+Low cut-off before trim, code 32               1.02     8.14     100.5    Hz      printed      S1      extracted
+                                               (slow)            (fast)
+Lowest low cut-off over the codes              0.0101   0.0108   0.117    Hz      1 or lower   S1      extracted
+Highest low cut-off over the codes             174      192      192      Hz      60 or more   S1      extracted
+                                               (slow)            (tt)
+High cut-off, spike setting                    11.97    14.25    17.30    kHz     10 to 20     S1      extracted
+High cut-off, field-potential setting          234      284      360      Hz      200 to 400   S1      extracted
+Supply current, code 63                                 43.5              uA      100 at tt    S1      extracted
+Preamplifier phase margin                      87.6     90.8     93.6     deg     55           S1      extracted
+Second-amplifier phase margin, worse setting   78.6     82.2     84.4     deg     55           S1      schematic
+Output offset from VCM, 20 samples at tt,               -1.0 ±            mV      printed      S1      extracted
+mean and 3 sigma, before and after trim                 50.3
+Trim DAC step (bit 0)                          6.47     8.02     9.76     mV                   M1      schematic
+Trim DAC worst DNL                             0.007    0.008    0.010    LSB     0.5 (own)    S1      schematic
+Change of the VCOARSE current over the codes   0.013    0.021    0.036    nA      10 (own)     S1      schematic
+Settling after power-up, settling procedure    0.017    0.167    1.32     s       10 (own)     S1      extracted
+Settling after a -100 mV step on IN            32       32       51       us      10 s (own)   S1      extracted
+Settling after a +100 mV step on IN            2.0      2.3      12.5     ms      10 s (own)   S1      extracted
+Model against transistors, worst of 3 codes    1.52     2.91     2.91     %       10           M1      model vs
+                                               (slow)            (tt)                                 extracted
+=============================================  =======  =======  =======  ======  ===========  ======  ===========
+
+The second amplifier's phase margin comes from amp2_loop, whose deck holds
+the blocks as schematics (benches/amp2_loop.sp); the preamp's from
+preamp_loop, with the preamp extracted. The DAC rows come from block decks
+without the preamp. The offset is the OTAs' (the trim moves the low cut-off,
+not the offset), so it is the same before and after trim.
+
+6 Trim procedure
+================
+
+The trim (lenbandtrim/trim.py and curve.py) runs at the corner of use, in
+the spike setting:
+
+1. Reference gain: the gain from the electrode to OUT at 1 kHz at code 63,
+   whose low cut-off is the lowest.
+2. The low cut-off of a code is the -3 dB point against that reference,
+   inside 0.01 Hz to 200 Hz; outside, the code is recorded as a bound.
+3. The monotonic curve is halved from the end codes to the two neighbouring
+   codes that bracket 1.6 Hz (about ten codes); where the ends do not
+   bracket it, or the halving ends against a bound, every code is measured.
+4. The curve is checked: complete between its ends, no repeated value (a
+   stale measure), bounds only at its ends, monotonic within 0.5 %.
+5. The code nearest 1.6 Hz on a log scale is taken. On a complete curve
+   that does not bracket 1.6 Hz, its nearer end is taken and the result
+   says that the target lies outside the curve. A missing, garbled, stale or
+   non-monotonic curve is an error.
+
+The procedure asks a source of a curve for one thing, the low cut-off of a
+code: ChannelSource (the transistor channel in ngspice), model.ModelSource
+(the compiled model), or ListSource (a tester's list of measured codes, in
+the text form "code value"). The benches, the 64-channel spread and a tester
+run the same code.
+
+Trimmed codes and low cut-offs (run S1, extracted; 20 mismatch samples a
+corner from the lowcut_trimmed_mismatch row):
+
+======  ============  ========  ===========  ==============  ===================
+Corner  Code 32 (Hz)  Trimmed   After (Hz)   Samples: codes  Samples: after (Hz)
+======  ============  ========  ===========  ==============  ===================
+slow    1.02          30        1.550        29, 30          1.453 to 1.769
+tt      8.14          39        1.617        39, 40          1.463 to 1.800
+fast    100.5         51        1.654        51, 52          1.490 to 1.726
+======  ============  ========  ===========  ==============  ===================
+
+Before trim the samples spread by 5.5 % (tt), 6.4 % (slow) and 5.3 %
+(fast), sigma over mean, and the corners by a factor of 100; after trim
+every sample lies within 1.45 Hz to 1.80 Hz. The step ratio at the trimmed
+code is 1.24 (slow), 1.27 (tt) and 1.22 (fast), so the nearest code lies
+within a factor 1.13 of 1.6 Hz. The output offset from VCM at the trimmed
+code is -0.02 mV (tt), +0.05 mV (slow) and -0.26 mV (fast) on the nominal
+circuits, and -1.0 mV with a 3 sigma of 50 mV over the 20 samples at tt,
+before and after trim alike.
+
+7 Settling procedure
+====================
+
+A stack passes only about UT/R once its ends are apart (51 fA at 500 GOhm),
+so after power-up or an overload the OTA inputs would return to VCM at a few
+mV/s. Settle the channel from its pins: hold TRIM at code 0 for 2 s, then
+apply the trimmed code. Code 0 puts each stack near 5 GOhm to 12 GOhm.
+Both OTA inputs are then within 5 mV of VCM 1.32 s after a VDD ramp from
+discharged nodes at slow (0.17 s at tt, 0.017 s at fast), 12.5 ms after a
++100 mV step on IN at slow, and 51 us after a -100 mV step (run S1, settle
+bench, extracted).
+
+8 The 64-channel spread on the model
+====================================
+
+``make spread`` on commit 6c5db7e (runs/spread.txt, runs/spread.csv;
+every figure from the model). The model bench's block runs alone
+(model_blocks) ran at each corner nominal and on 20 mismatch samples; the
+relative sigma over the samples of each bit's step, of the stack's 1/R at
+the gate voltage of the trimmed code and of the MIM unit set the spread from
+which 64 channels a corner are drawn (seed 64 + corner index). Each channel
+is an instance of the compiled model and is trimmed by the production trim
+procedure (bisected) at its corner; its low cut-off is read as the trim
+reads the transistors', behind the electrode.
+
+======  ===========================  ========================  =========  =================  ============
+Corner  Block spread (sigma)         Before trim, code 32      Codes      After trim         Outside 1.3
+                                     (Hz), sigma/mean          used       (Hz), sigma/mean   to 2.0 Hz
+======  ===========================  ========================  =========  =================  ============
+slow    stack 1/R 5.1 %, bit steps   0.846 to 1.155, 6.4 %     29, 30     1.444 to 1.778,    none
+        0.34 % to 0.97 %                                                  5.3 %
+tt      stack 1/R 4.7 %, bit steps   7.43 to 9.46, 5.8 %       39, 40     1.426 to 1.808,    none
+        0.32 % to 0.85 %                                                  6.1 %
+fast    stack 1/R 4.5 %, bit steps   92.8 to 113.3, 4.4 %      51, 52     1.448 to 1.766,    none
+        0.29 % to 0.74 %                                                  5.6 %
+======  ===========================  ========================  =========  =================  ============
+
+The trim served every channel, and none lies outside 1.3 Hz to 2.0 Hz after
+trim. The kit's MIM unit spreads by only 0.038 % over the samples, so Cf
+and Cin add almost nothing. The spread of the channels is smaller than one
+code's step (1.22 to 1.27 times), so the trim does not narrow it: it moves
+the whole population from 1 Hz (slow) or 100 Hz (fast) to 1.6 Hz, and each
+channel to the code nearest 1.6 Hz. The 20 transistor samples a corner of
+run S1 agree: sigma/mean before trim 5.5 % (tt), 6.4 % (slow), 5.3 % (fast),
+the same two codes a corner, and 1.45 Hz to 1.80 Hz after trim.
+
+9 Stretch rows
+==============
+
+=========================================  ========================  ==============  ===============
+Row                                        Measured (run S1)         Stretch limit   Status
+=========================================  ========================  ==============  ===============
+Input-referred noise at tt                 4.13 uV                   5 uV            met
+Low cut-off from 0 C to 70 C, one code     0.35 to 4.80 Hz (slow),   0.8 to 3.2 Hz   missed
+trimmed at 37 C                            0.28 to 5.86 Hz (tt),
+                                           0.23 to 7.11 Hz (fast)
+=========================================  ========================  ==============  ===============
+
+The low cut-off follows the stacks' subthreshold current, which doubles
+about every 16 K; one code held from 0 C to 70 C cannot stay within a factor
+of 2 of 1.6 Hz. The model gives the same curve from its own law (run M1,
+model: 0.36 to 4.90 Hz at slow, 0.30 to 5.99 Hz at tt, 0.24 to 7.21 Hz at
+fast), within 0.2 % to 5.7 % of the transistors' at the ends of the range. A recorder that spans the
+temperature range re-trims, or takes the code from a temperature table.
+
+10 The low cut-off model
+========================
+
+models/lowcut.va gives the low cut-off against code and temperature as
+f = 1/(2 pi R(VG, T) Ceff), with each bit's own DAC step, the stack's
+subthreshold law with its junction shunts, and Ceff = Cf + (Cin + Cpar)/(1 +
+A) + Cint, every parameter from block runs at the corner (doc/model.rst).
+Against the transistor channel (run M1, preamp extracted):
+
+======  =======================================  ===================================  ==========
+Corner  Codes (trimmed in the middle)            Model / transistors (Hz)             Worst
+======  =======================================  ===================================  ==========
+slow    18, 30, 41                               17.26/17.00, 1.556/1.550,            1.52 %
+                                                 0.1529/0.1513
+tt      28, 39, 49                               19.98/19.41, 1.649/1.617,            2.91 %
+                                                 0.1569/0.1537
+fast    40, 51, 62                               17.67/17.43, 1.697/1.654,            2.63 %
+                                                 0.1525/0.1504
+======  =======================================  ===================================  ==========
+
+11 Curves
+=========
+
+Drawn by ``make plots`` (tools/plots.py) from runs S1, M1 and SP, and by
+``make layout-plot`` (layout/plot.py) from the drawn core; each caption names
+its bench and netlists.
+
+.. image:: plots/gain.png
+   :alt: Gain against frequency at the trimmed code, both settings, three corners (S1, extracted)
+
+.. image:: plots/lowcut_vs_code.png
+   :alt: Low cut-off against trim code at three corners, transistors (S1, extracted) and model (M1)
+
+.. image:: plots/noise.png
+   :alt: Input-referred noise density at three corners (S1, extracted)
+
+.. image:: plots/lowcut_spread.png
+   :alt: Low cut-off before and after trim: 20 mismatch samples on the transistors (S1) and 64 channels on the model (SP)
+
+.. image:: plots/lowcut_temperature.png
+   :alt: Low cut-off against temperature with one code trimmed at 37 C, transistors (S1) and model (M1)
+
+.. image:: plots/preamp_layout.png
+   :alt: Layout of the preamplifier core
+
+12 What is not simulated
+========================
+
+- Gate leakage is off in the kit's models, so no gate current of the
+  pseudo-resistors or the OTA inputs is simulated.
+- The kit's transistor model gives the pseudo-resistors almost none of their
+  thermal noise (tnoimod = 1, and the channel noise floors Id/Vds at 1 nS);
+  every noise bench adds each stack's 4kT Re(Y) from a replica stack at the
+  trimmed operating point (lenbandtrim/noise.py). At tt it is 1.74 uV of the
+  4.13 uV.
+- Magic's extraction gives no n-well diode: the four pseudo-resistor wells'
+  diodes sit in cells/channel.spice with the drawn areas. It counts the
+  metal 4 over metal 3 inside each MIM unit, about 5.7 % of every unit.
+- Only the preamp core is drawn; bias, vcm, trim_dac and amp2 are simulated
+  as schematics with estimated wire loads.
+- ngspice has no periodic noise analysis; the channel has no clock, so none
+  is needed.
+- The model holds A, Cpar, Cin, Cf, Cint, VCM and the DAC offset at their
+  corner values over temperature (doc/model.rst, section 7).
+
+13 Open items
+=============
+
+signoff/pending is empty: no row of the specification is unmet or unbuilt,
+and no item stands as 'tool:'. The stretch rows of section 9 are printed and
+gate nothing; the temperature rows miss.

@@ -1,0 +1,248 @@
+..
+   ----------------------------------------------------------------------------
+   model.rst    Verilog-A model of the low cut-off, its fit and its agreement
+   ----------------------------------------------------------------------------
+
+==========================================
+Low cut-off model
+==========================================
+
+1 What it models
+================
+
+models/lowcut.va is a behavioural model of the channel's low cut-off
+against trim code and temperature, after the plan of the architecture,
+section 7. OpenVAF compiles it (``make model``, build/models/lowcut.osdi,
+never committed), and the sign-off configuration loads it into every ngspice
+run ([spice] osdi). It is continuous-time: ddt is its one operator, and a
+trim pin's bit weight is a logistic of the pin voltage about VDD/2, so no
+cross, timer, transition, idtmod or absdelay is used.
+
+::
+
+    f    = 1 / (2 pi R(VG, T) Ceff)
+    VG   = VCOARSE + VOFF + (1 + TCDV (T - TNOM)) sum_k b_k dV_k
+    R    = 1 / Y21 of the stack: five devices of conductance
+           g = g0 (T/TNOM)^xg ln^2(1 + exp((VCM - VG - VT)/(2 n UT))),
+           VT = vt0 - kvt (T - TNOM), in series, with the junction
+           conductance gj = gj0 exp(Ea/k (1/TNOM - 1/T)) per um2 of each
+           inner diffusion as a shunt: mid1 to mid3 to the main well (the
+           driven end), mid4 to the main well and to the far-end well (vcm)
+    Ceff = Cf + (Cin + Cpar) / (1 + A) + Cint
+
+Pins: TRIM5..TRIM0, VDD and VSS in; FC out, with V(FC) the low cut-off in
+Hz (the channel's own pole); VG out, the stacks' gate voltage; IN to OUT a
+first-order high-pass at f with a mid-band gain of 1, behind the pole and
+zero of the benches' electrode (REL || CEL in series with Cin) where REL and
+CEL are given. The model's low cut-off, as the benches and the spread read
+it, is the -3 dB point of IN to OUT against its gain at 1 kHz, the way the
+trim reads the transistors (doc/failures/model_electrode_doublet.rst).
+
+========  ==============================================  ===================
+Term      What                                            From
+========  ==============================================  ===================
+dV_k      each bit's own step, so that a DNL shows        trim_dac block
+VOFF      vg - VCOARSE at code 0 (the 100 Ohm source)     trim_dac block
+TCDV      drift of the span with temperature              trim_dac block
+g0, VT,   the stack's law at the corner's temperature     pseudo_resistor
+n, gj0                                                    block
+xg, kvt,  its temperature coefficients                    pseudo_resistor
+Ea                                                        block, 0/35/70 C
+VCM       the stacks' DC level                            preamp block
+Cin, Cf   MIM units on the OTA input, and wiring          preamp netlist
+Cpar      rest of the OTA input node                      preamp block
+A         OTA's loaded gain at 1 Hz                       preamp block
+Cint      the stack's feedthrough, Im(Y21)/omega at 1 Hz  pseudo_resistor
+          at the vg of code 32                            block
+REL, CEL  the benches' electrode                          lenbandtrim/spice.py
+========  ==============================================  ===================
+
+2 Block runs and fit
+====================
+
+The model bench (``python3 -m lenbandtrim.bench model``, cells bias, vcm,
+trim_dac, preamp and amp2 from $SIGNOFF_NETLIST, so the preamp is its
+extraction in the sign-off run) makes every parameter at the corner it runs
+at, in lenbandtrim/model.py:
+
+- **trim_dac**: bias and trim_dac loaded as in the channel; vg at code 0 and
+  at each bit alone, at the corner's temperature and at 0 C, 35 C and 70 C.
+  TCDV is the least-squares slope of the span's relative change.
+- **pseudo_resistor**: one stack as in the preamp (main well on the driven
+  end, far-end well on vcm, both ends at the corner's vcm), Y21 = I(b)/V(a)
+  at 1 Hz for vg from 0.10 V to 1.00 V in 10 mV steps, at the same
+  temperatures. The preamp's extraction is flat, so the stack comes from
+  its schematic, whose devices the layout matches (LVS). The law is fitted
+  in log(1/R) over the span from 0.01 Hz to 500 Hz at the corner's Cf: g0,
+  VT, n and gj0 at the corner's temperature, from nine starts of gj0
+  (doc/failures/model_stack_fit_start.rst), then xg, kvt and Ea from the
+  other temperatures with those held.
+- **preamp**: Cin and Cf are read from the netlist, MIM units times the unit
+  (a one-unit run at the corner) plus the plain capacitors from IN, from fb
+  and from the OTA output to the inverting input
+  (doc/failures/model_cin_from_electrode_current.rst). The preamp with its
+  real neighbours (bias, vcm, trim_dac at code 32, amp2 as load, the
+  electrodes) and the loop broken at out/fb by a 0 V source, driven once at
+  the break and once at IN, gives A = v(out)/(v(inp) - v(inn)) at 1 Hz and,
+  by KCL at the inverting input at 10 Hz, the feedback admittance in the
+  circuit and Ypar. The bench prints the feedback capacitance in the circuit
+  beside Cf + Cint as a check.
+
+The bench then runs the compiled model (one instance, the card that the fit
+wrote, model.spice in the run folder), trims the transistor channel (the
+production trim, bisected), picks on the model's curve the nearest code on
+either side of the trimmed one whose low cut-off lies a decade or more away,
+steps on while the transistors are less than a decade apart, and measures
+the transistors there over a wide window. error_pct is the worst of the
+three |f_model / f_transistors - 1|, for the row model_agreement (at most
+10 % at every corner). As notes it prints the block figures, the law's
+worst error, the model's curve over the 64 codes (model_curve.txt), and the
+model trimmed at 37 C and taken from 0 C to 70 C (model_temperature.txt).
+
+``python3 -m lenbandtrim.bench model_blocks`` runs the block runs and the
+fit alone; ``make spread`` runs it on mismatch samples (section 5).
+
+3 Agreement
+===========
+
+``signoff sim signoff/lenbandtrim.toml model --corner tt,slow,fast`` on
+commit 6c5db7e (preamp extracted; bias, vcm, trim_dac and amp2 as
+schematics). The transistor figure is the trim bench's -3 dB point; the
+model's is the same reading of the compiled model, and its pole is given
+beside it.
+
+======  =====  ============  ==========  ============  =========
+Corner  Code   Model (Hz)    Pole (Hz)   Transistors   Error
+                                         (Hz)
+======  =====  ============  ==========  ============  =========
+slow    18     17.26         17.20       17.00         1.52 %
+slow    30     1.556         1.588       1.550         0.34 %
+slow    41     0.1529        0.1594      0.1513        1.06 %
+tt      28     19.98         19.93       19.41         2.91 %
+tt      39     1.649         1.676       1.617         2.00 %
+tt      49     0.1569        0.1630      0.1537        2.07 %
+fast    40     17.67         17.63       17.43         1.39 %
+fast    51     1.697         1.720       1.654         2.63 %
+fast    62     0.1525        0.1575      0.1504        1.41 %
+======  =====  ============  ==========  ============  =========
+
+error_pct is 1.52 % (slow), 2.91 % (tt) and 2.63 % (fast), against 10 %.
+The trimmed codes (30, 39, 51) are the trim bench's. The parameters at each
+corner, as the bench printed them:
+
+==========================  ===========  ===========  ===========
+Parameter                   slow         tt           fast
+==========================  ===========  ===========  ===========
+dV0 (bit 0), mV             6.466        8.024        9.760
+dV5 / dV0                   31.977       31.982       31.984
+TCDV, ppm/K                 2437         1915         1518
+MIM unit, fF                227.26       200.00       174.63
+Cin, pF                     23.871       21.145       18.609
+Cf (unit and wiring), fF    253.38       226.12       200.76
+A at 1 Hz                   3314         2931         2456
+Cpar, pF                    0.697        0.715        0.749
+Cint at code 32, fF         +0.46        -2.40        -4.59
+Ceff, fF                    261.25       231.18       204.05
+VCM, V                      0.850        0.900        0.950
+VT, V / n                   0.656 / 1.28  0.608 / 1.28  0.534 / 1.27
+gj0, S/um2                  1.8e-15      9.8e-14      1.1e-11
+law's worst 1/R error at    3.47 %       2.21 %       1.08 %
+the corner's temperature
+==========================  ===========  ===========  ===========
+
+Cin and Cf hold the extraction's wiring and Magic's count of metal 4 over
+metal 3 inside each unit (doc/layout.rst); the feedback that KCL finds in
+the circuit at code 32 (249.94 fF, 221.66 fF, 200.85 fF) lies within 2.4 %
+of Cf + Cint. The law's temperature coefficients miss 1/R by up to 8.5 % to
+11.2 % at the far end of 0 C to 70 C from the corner's own temperature;
+the model's low cut-off from 0 C to 70 C with the code trimmed at 37 C
+(codes 37, 41 and 44 at slow, tt and fast, as the transistors'; 0.36 Hz to
+4.90 Hz slow, 0.30 Hz to 5.99 Hz tt, 0.24 Hz to 7.21 Hz fast) lies within
+0.2 % to 5.7 % of the temperature bench's transistors at its ends (0.35 Hz
+to 4.80 Hz, 0.28 Hz to 5.86 Hz, 0.23 Hz to 7.11 Hz, ``signoff run`` on
+37341f7), the most at 0 C at tt.
+
+4 Attempts
+==========
+
+The row was met from the first version, but with little margin at fast;
+each step is a failure note:
+
+1. Cin from the electrode current, Cf and Cpar by KCL: 3.29 % / 3.28 % /
+   8.38 % at tt / slow / fast (the first version's sim runs). Ceff came out
+   8 % high at fast (doc/failures/model_cin_from_electrode_current.rst).
+2. Cin and Cf from the netlist: 6.01 % / 5.78 % / 4.72 %. The model's bare
+   pole against the transistors' -3 dB point behind the electrode
+   (doc/failures/model_electrode_doublet.rst).
+3. The electrode's pole and zero in the model, and its low cut-off read as
+   the trim reads the transistors': the figures of section 3.
+
+5 The 64-channel spread
+=======================
+
+``make spread`` on commit 6c5db7e (runs/spread.txt, runs/spread.csv;
+every figure from the model). The model bench's block runs alone
+(model_blocks) ran at each corner nominal and on 20 mismatch samples; the
+relative sigma over the samples of each bit's step, of the stack's 1/R at
+the gate voltage of the trimmed code and of the MIM unit set the spread from
+which 64 channels a corner are drawn (seed 64 + corner index). Each channel
+is an instance of the compiled model and is trimmed by the production trim
+procedure (bisected) at its corner; its low cut-off is read as the trim
+reads the transistors', behind the electrode.
+
+======  ===========================  ========================  =========  =================  ============
+Corner  Block spread (sigma)         Before trim, code 32      Codes      After trim         Outside 1.3
+                                     (Hz), sigma/mean          used       (Hz), sigma/mean   to 2.0 Hz
+======  ===========================  ========================  =========  =================  ============
+slow    stack 1/R 5.1 %, bit steps   0.846 to 1.155, 6.4 %     29, 30     1.444 to 1.778,    none
+        0.34 % to 0.97 %                                                  5.3 %
+tt      stack 1/R 4.7 %, bit steps   7.43 to 9.46, 5.8 %       39, 40     1.426 to 1.808,    none
+        0.32 % to 0.85 %                                                  6.1 %
+fast    stack 1/R 4.5 %, bit steps   92.8 to 113.3, 4.4 %      51, 52     1.448 to 1.766,    none
+        0.29 % to 0.74 %                                                  5.6 %
+======  ===========================  ========================  =========  =================  ============
+
+The trim served every channel, and none lies outside 1.3 Hz to 2.0 Hz after
+trim. The kit's MIM unit spreads by only 0.038 % over the samples, so Cf
+and Cin add almost nothing. The spread of the channels is smaller than one
+code's step (1.22 to 1.27 times), so the trim does not narrow it: it moves
+the whole population from 1 Hz (slow) or 100 Hz (fast) to 1.6 Hz, and each
+channel to the code nearest 1.6 Hz. The 20 transistor samples a corner of
+``signoff run signoff/lenbandtrim.toml`` (commit 37341f7) agree: sigma/mean before trim 5.5 % (tt), 6.4 % (slow), 5.3 % (fast),
+the same two codes a corner, and 1.45 Hz to 1.80 Hz after trim.
+
+6 The planted DAC fault
+=======================
+
+tests/faults/dac_msb_31_units.patch gives the most significant bit group of
+the trim DAC 31 unit cells instead of 32 (the generator types each group's
+count by hand). The [[fault]] of signoff/lenbandtrim.toml regenerates
+cells/trim_dac.spice in the copy and runs the own row trim_dac_dnl (worst
+DNL at most 0.5 LSB) in the short trim_dac_block bench.
+
+On a patched copy outside the project, ``signoff sim
+signoff/lenbandtrim.toml trim_dac_block --corner tt`` printed
+dac_dnl_max_lsb = 1.008 (row missed; 0.008 without the fault), and
+``signoff sim signoff/lenbandtrim.toml model --corner tt`` (preamp
+extracted) printed the moved figure of the model: "bit steps 8.024,
+16.046, 32.089, 64.172, 128.329, 248.597 mV ... 30.982 of bit 0" and "DNL
+at the 31 to 32 carry -1.008 LSB", against 256.614 mV, 31.982 and -0.009
+LSB without it. The model still agreed with the transistors (3.00 %), since
+it reads the faulty DAC's steps; the fault is the DAC's, and the DNL row
+catches it.
+
+7 What the model leaves out
+===========================
+
+- A, Cpar, Cin, Cf and Cint are taken at the corner and held over
+  temperature; VCM and the DAC's offset too. Over 0 C to 70 C only the
+  stack's law and the DAC's span move.
+- Cint is taken at the vg of code 32; it is a few fF against Cf's 200 fF
+  and changes with the inversion level.
+- Only the signal-side stack is modelled; the reference side's pole acts on
+  REF, not on IN to OUT.
+- The supply is the corner's: the steps and VCM are those of its VDD.
+- The model has no noise, no offset, no high cut-off and no gain; its
+  mid-band gain is 1.
+- The law's temperature coefficients are fitted, not physical: xg near 7
+  takes up what the fixed slope factor n does not.

@@ -13,7 +13,15 @@ Every block is a hand-written SPICE subcircuit on the kit's devices
 (cells/). The preamplifier core (input and feedback capacitors, both
 pseudo-resistor stacks and the OTA) is drawn (layout/preamp.tcl), passes
 DRC and LVS, and every channel bench simulates its extraction; the other
-blocks are simulated as schematics.
+blocks are simulated as schematics. A Verilog-A model of the low cut-off
+against trim code and temperature (models/lowcut.va), fitted at each corner
+from block runs, agrees with the transistors within 3 %, and a 64-channel
+spread on it is recorded in runs/.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the
+electrical characteristics over the corners with the run behind each
+figure, the trim and settling procedures, the spread before and after trim
+and the curves.
 
 ## 1 Block diagram
 
@@ -59,8 +67,10 @@ current into a dump resistor that also returns to VCOARSE.
 
 ## 3 Results
 
-The figures below are from `signoff run signoff/lenbandtrim.toml` (preamp
-extracted, capacitance only; bias, vcm, trim_dac and amp2 as schematics)
+The figures below are from `signoff run signoff/lenbandtrim.toml` on commit
+37341f7 (preamp extracted, capacitance only; bias, vcm, trim_dac and amp2 as
+schematics; the model row from `signoff sim signoff/lenbandtrim.toml model
+--corner tt,slow,fast` on commit 6c5db7e)
 and, beside them, from the same benches with every block as a schematic
 (`signoff sim signoff/lenbandtrim.toml BENCHES --corner tt,slow,fast
 --schematic --samples 0`). Each row names the bench that made it. The
@@ -89,6 +99,8 @@ corners are slow (ss, 1.7 V, 0 C, resistors and capacitors high), tt (1.8 V,
 | Settling after power-up (s) | settle | 1.32 | 0.17 | 0.017 | 1.25 / 0.16 / 0.029 | 10 (own row) |
 | Settling after −100 mV / +100 mV on IN (ms) | settle | 0.04 / 12.5 | 0.03 / 2.3 | 0.05 / 2.0 | 0.04 / 12.1 at slow | 10 s (own row) |
 | Change of the VCOARSE current over the codes (nA) | trim_dac_block | 0.013 | 0.021 | 0.036 | same blocks | 10 (own row) |
+| Worst DNL of the trim DAC (LSB) | trim_dac_block | 0.010 | 0.008 | 0.007 | same blocks | 0.5 (own row) |
+| Model low cut-off against the transistors, worst of three codes (%) | model | 1.52 | 2.91 | 2.63 | not run | 10 |
 | Low cut-off from 0 C to 70 C, trimmed at 37 C (Hz) | temperature | 0.35 to 4.80 | 0.28 to 5.86 | 0.23 to 7.11 | 0.39 to 5.34 / 0.32 to 6.61 / 0.20 to 6.53 | 0.8 to 3.2 (stretch, missed) |
 
 The noise includes the thermal noise of both pseudo-resistor stacks, which
@@ -101,8 +113,11 @@ rules, an LVS match, the noise row at three corners and the planted layout
 fault caught.
 
 The main curves below come from the `signoff run` above (preamp extracted),
-drawn by `make plots` (tools/plots.py); the layout plots by
-`make layout-plot` (layout/plot.py).
+the model bench's run above and runs/spread.csv, drawn by `python3
+tools/plots.py --from build/datasheet_model/spec --from
+build/signoff/lenbandtrim/spec` (`make plots` draws from the last `signoff
+run` alone); the layout plots by `make layout-plot` (layout/plot.py). Each
+caption names its bench and which curves are the model's.
 
 ![Gain against frequency at the trimmed code, both settings, three corners](doc/plots/gain.png)
 
@@ -112,12 +127,15 @@ drawn by `make plots` (tools/plots.py); the layout plots by
 
 ![Low cut-off of each mismatch sample before and after trim](doc/plots/lowcut_spread.png)
 
+![Low cut-off against temperature with one code trimmed at 37 C, transistors and model](doc/plots/lowcut_temperature.png)
+
 ![Layout of the preamplifier core](doc/plots/preamp_layout.png)
 
 ## 4 Use
 
 The project needs the sign-off command `signoff` of this machine, ngspice 45,
-Magic and the sky130A kit under `$PDK_ROOT`. Two commands run everything;
+OpenVAF, Magic and the sky130A kit under `$PDK_ROOT`. Only a `signoff run`
+whose last line reads SIGNOFF PASS is signed off. Two commands run everything;
 each sets up first (tools/setup.sh, once, through build/setup.stamp):
 
 ```
@@ -138,9 +156,11 @@ signoff/lenbandtrim.toml ends SIGNOFF OPEN.
 | `make bench-NAME` | one bench, e.g. `make bench-trim CORNER=fast` |
 | `make test` | pytest, then `signoff run` on each configuration |
 | `make layout` | the drawn preamp core, build/layout/preamp.gds |
+| `make model` | the low cut-off model compiled by OpenVAF, build/models/lowcut.osdi |
+| `make spread` | 64 channels on the model at three corners, trimmed; the record in runs/spread.txt and runs/spread.csv |
 | `make crossings` | block benches and the trim at the crossings of the ranges (doc/crossings.rst) |
 | `make segments` | amp2 with R1 and R2 in 20 segments against the cell |
-| `make plots`, `make layout-plot` | the curves in doc/plots/ from the last `signoff run`, and the layout |
+| `make plots`, `make layout-plot` | the curves in doc/plots/ from the last `signoff run`, the model bench and runs/spread.csv, and the layout |
 
 ### 4.1 Trim procedure
 
@@ -168,16 +188,17 @@ tens of microseconds (settle bench, lenbandtrim/settle.py).
 
 ## 5 Status
 
-`signoff run signoff/lenbandtrim.toml` ends SIGNOFF OPEN: every binding row
+`signoff run signoff/lenbandtrim.toml` ends SIGNOFF PASS: every binding row
 is met at slow, tt and fast, with the preamp extracted, and in every
-mismatch sample; the planted circuit fault is caught. The items below stand
-in signoff/pending, which CI prints, and `signoff run signoff/preamp.toml`
-ends SIGNOFF PASS.
+mismatch sample; the model agrees with the transistors within 2.9 %; both
+planted circuit faults are caught (Clfp on one plate, and the trim DAC's
+most significant group one unit short, which the model bench shows as a
+bit-5 step of 31 units). `signoff run signoff/preamp.toml` ends SIGNOFF
+PASS with its planted layout fault caught. signoff/pending, which CI
+prints, is empty.
 
 | Item | Status |
 |---|---|
-| model_agreement | the Verilog-A model and its bench are not built yet |
-| not built | the Verilog-A model, the circuit fault that moves a figure of the model, the 64-channel spread on the model, the datasheet |
 | stretch rows | the temperature rows miss (0.23 Hz to 7.1 Hz over the corners, trimmed at 37 C, against 0.8 Hz to 3.2 Hz); the noise stretch row is met (4.13 µV against 5 µV at tt) |
 
 The channel has no on-chip logic, so there is no RTL bench, OpenROAD flow or
@@ -206,6 +227,8 @@ logic fault.
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | the channel's datasheet |
+| doc/model.rst | the low cut-off model: equations, block runs, fit, agreement, spread |
 | doc/design_review.rst | findings of the plan's review and of the first cut's review, with the test or run that shows each |
 | doc/preamp.rst | preamplifier, OTA and pseudo-resistor stacks |
 | doc/layout.rst | drawing of the preamp core, its checks and its planted fault |
