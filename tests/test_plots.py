@@ -302,8 +302,11 @@ def test_model_curve_drawn_dashed(spec_folder, tmp_path, drawn):
     title, labels, lines, *_ = drawn["lowcut_vs_code"]
     codes, values, style = line(lines, "tt, model")
     assert style == "--"
-    assert list(codes) == list(range(64))
-    assert values == pytest.approx([1.7 * 1.25 ** (20 - code) for code in range(64)], rel=1e-6)
+    # only the codes inside the transistors' window, 0.01 Hz to 200 Hz
+    inside = [code for code in range(64) if 0.01 <= 1.7 * 1.25 ** (20 - code) <= 200]
+    assert inside[-1] < 63
+    assert list(codes) == inside
+    assert values == pytest.approx([1.7 * 1.25 ** (20 - code) for code in inside], rel=1e-6)
     assert line(lines, "tt, transistors")[2] == "-"
     assert "solid: transistors, preamp extracted; amp2, bias schematic" in title
     assert "dashed: compiled Verilog-A model" in title
