@@ -5,8 +5,9 @@ lenbandtrim design review of the plan
 1 Findings
 ==========
 
-The plan was reviewed against the specification before design work, and a
-second reading of the plan added case S1. The table below gives each failing
+The plan's design review read it against the specification before design
+work (its findings R1 to R8, L1 to L3), and a second reading of the plan
+added case S1. The table below gives each failing
 case, its severity, the fix now in the design and the test or run that shows
 it. The last column says whether that test or run exists and was run.
 

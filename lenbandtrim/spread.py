@@ -179,12 +179,14 @@ def main(argv=None):
     out = pathlib.Path(args.out)
     command = "python3 -m lenbandtrim.spread " + " ".join(argv if argv is not None else sys.argv[1:])
     started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    # the commit that the run starts on, not the one checked out when it ends
+    ran_on = commit()
 
     try:
         folders = run_blocks(out / "blocks", args.samples, args.jobs)
         report = [f"# 64-channel spread on the low cut-off model (models/lowcut.va)",
                   f"# written by lenbandtrim/spread.py: {command.strip()} (make spread)",
-                  f"# commit {commit()}, started {started}",
+                  f"# commit {ran_on}, started {started}",
                   f"# block runs: signoff sim {CONFIG} model_blocks, nominal and "
                   f"{args.samples} mismatch samples a corner; {args.channels} channels drawn "
                   f"with seed {args.seed} + corner index; every figure is from the model",
@@ -230,7 +232,7 @@ def main(argv=None):
     record.parent.mkdir(parents=True, exist_ok=True)
     record.with_suffix(".txt").write_text("\n".join(report) + "\n")
     record.with_suffix(".csv").write_text(
-        f"# written by lenbandtrim/spread.py ({command.strip()}), commit {commit()}; "
+        f"# written by lenbandtrim/spread.py ({command.strip()}), commit {ran_on}; "
         "every figure from the model\n" + table.getvalue())
     print("\n".join(report))
     return 0
