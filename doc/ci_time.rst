@@ -27,14 +27,17 @@ and a power-up, about 80 s a corner.
 
 .ci/run was run in a fresh clone with an empty HOME and a copy of shared/
 beside it, on this machine (8 cores), as the last check of this version
-(`env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run`). It took
-8 min 17 s of wall time and 52 min of CPU time in all: setup, 126 Python
-tests in about 6 s, the layout, `signoff run signoff/lenbandtrim.toml`
-(spec check 412 s: every row at three corners with the preamp extracted,
-20 mismatch samples at each corner for the trimmed low cut-off, the DAC
-block run and the settle bench; fault check 24 s), and `signoff run
-signoff/preamp.toml` (drc 19 s, lvs 6 s, pex 6 s, the noise row at three
-corners 42 s, the layout fault 7 s). The first run ended SIGNOFF OPEN and
-the second SIGNOFF PASS, with exit 0, inside the 30 minutes that CI aims
-at. On a machine with two cores the CPU time alone would take about
-26 minutes, close to that aim.
+(`env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run`, commit
+135c035). It took 8 min 43 s of wall time: setup and the model's compile
+by OpenVAF, 359 Python tests in 19 s, the layout, `signoff run
+signoff/lenbandtrim.toml` (spec check 419 s: every row at three corners
+with the preamp extracted, 20 mismatch samples at each corner for the
+trimmed low cut-off, the DAC block run, the settle bench and the model
+bench; fault check 27 s for the two planted circuit faults), and `signoff
+run signoff/preamp.toml` (drc 20 s, lvs 7 s, pex 6 s, the noise row at
+three corners 43 s, the layout fault 7 s). Both runs ended SIGNOFF PASS,
+with exit 0, inside the 30 minutes that CI aims at. The CPU time was not
+measured in this run; the one before the model bench took 52 min of CPU
+time, and the model bench adds about 45 s of one thread a corner (its
+transistor trim and three block runs), so a machine with two cores would
+take about 27 minutes, close to that aim.
