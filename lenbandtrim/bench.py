@@ -385,8 +385,11 @@ def bench_model(corner):
         temp_curve = []
         for temp in TEMPERATURES:
             compiled.set_temp(float(temp))
-            temp_curve.append((temp, compiled.lowcut(0, temp_choice.code, WIDE_WINDOW,
-                                                     model.WIDE_SWEEP)))
+            value = compiled.lowcut(0, temp_choice.code, WIDE_WINDOW, model.WIDE_SWEEP)
+            if isinstance(value, Bound):
+                raise MeasureError(f"the model at code {temp_choice.code} and {temp} C lies "
+                                   f"{value.value} {WIDE_WINDOW[0]:g} Hz to {WIDE_WINDOW[1]:g} Hz")
+            temp_curve.append((temp, value))
 
     kind = netlist_kind(corner)
     errors = []
