@@ -95,7 +95,7 @@ S1    ``signoff run signoff/lenbandtrim.toml`` (make signoff): SIGNOFF       373
 S2    ``signoff run signoff/preamp.toml`` (make signoff): SIGNOFF PASS,      37341f7
       DRC, LVS, extraction, noise of the core alone, layout fault
 M1    ``signoff sim signoff/lenbandtrim.toml model --corner                  6c5db7e
-      tt,slow,fast``: the model bench
+      tt,slow,fast --out build/datasheet_model``: the model bench
 SP    ``make spread`` (runs/spread.txt): 64 channels on the model            d5a5b0e
 ====  =====================================================================  ===========
 
@@ -283,9 +283,11 @@ fast    40, 51, 62                               17.67/17.43, 1.697/1.654,      
 11 Curves
 =========
 
-Drawn by ``make plots`` (tools/plots.py) from runs S1, M1 and SP, and by
-``make layout-plot`` (layout/plot.py) from the drawn core; each caption names
-its bench and netlists.
+Drawn by ``python3 tools/plots.py --from build/datasheet_model/spec --from
+build/signoff/lenbandtrim/spec`` from runs M1 (its --out folder), S1 and SP
+(runs/spread.csv), and by ``make layout-plot`` (layout/plot.py) from the
+drawn core; each caption names its bench and netlists, and which curves are
+the model's.
 
 .. image:: plots/gain.png
    :alt: Gain against frequency at the trimmed code, both settings, three corners (S1, extracted)
