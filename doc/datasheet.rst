@@ -139,8 +139,8 @@ Change of the VCOARSE current over the codes   0.013    0.021    0.036    nA    
 Settling after power-up, settling procedure    0.017    0.167    1.32     s       10 (own)     S1      extracted
 Settling after a -100 mV step on IN            32       32       51       us      10 s (own)   S1      extracted
 Settling after a +100 mV step on IN            2.0      2.3      12.5     ms      10 s (own)   S1      extracted
-Model against transistors, worst of 3 codes    1.52     2.91     2.91     %       10           M1      model vs
-                                               (slow)            (tt)                                 extracted
+Model against transistors, worst of 3 codes    1.52     2.91     2.91     %       10           M1      model
+                                               (slow)            (tt)                                  vs extracted
 =============================================  =======  =======  =======  ======  ===========  ======  ===========
 
 The second amplifier's phase margin comes from amp2_loop, whose deck holds

@@ -94,7 +94,7 @@ production trim, bisected), picks on the model's curve the nearest code on
 either side of the trimmed one whose low cut-off lies a decade or more away,
 steps on while the transistors are less than a decade apart, and measures
 the transistors there over a wide window. error_pct is the worst of the
-three |f_model / f_transistors - 1|, for the row model_agreement (at most
+three ``|f_model / f_transistors - 1|``, for the row model_agreement (at most
 10 % at every corner). As notes it prints the block figures, the law's
 worst error, the model's curve over the 64 codes (model_curve.txt), and the
 model trimmed at 37 C and taken from 0 C to 70 C (model_temperature.txt).
@@ -144,7 +144,8 @@ Cpar, pF                    0.697        0.715        0.749
 Cint at code 32, fF         +0.46        -2.40        -4.59
 Ceff, fF                    261.25       231.18       204.05
 VCM, V                      0.850        0.900        0.950
-VT, V / n                   0.656 / 1.28  0.608 / 1.28  0.534 / 1.27
+VT, V                       0.656        0.608        0.534
+n                           1.28         1.28         1.27
 gj0, S/um2                  1.8e-15      9.8e-14      1.1e-11
 law's worst 1/R error at    3.47 %       2.21 %       1.08 %
 the corner's temperature
