@@ -19,7 +19,8 @@ a volt, so the current through Cin is small, and the extraction's 12.4 fF
 from IN straight to fb carries a current of the same order; the electrode
 current read Cin 1.8 % high, and the solve at the inverting input scaled Cf
 and Cpar with it. A third unknown (the OTA output's own coupling to the
-input) changed nothing, since the error was in the known term.
+input), tried in a probe deck outside the project, changed nothing, since
+the error was in the known term.
 
 **Fix.** Cin and Cf are read from the netlist: the MIM units on the
 inverting input (a one-unit block run gives the unit at the corner) and
