@@ -22,7 +22,7 @@ import numpy as np
 from lenbandtrim.fit import FitError, least_squares
 from lenbandtrim import measure
 from lenbandtrim.spice import (BITS, CHANNEL, ELECTRODE, STACK, Simulator, SpiceError,
-                               digital_pins, electrode, read_conditions)
+                               digital_pins, electrode, read_conditions, spice_number)
 
 # k/q in V/K, from the constants that OpenVAF gives the compiled model
 # (P_K / P_Q of its constants.vams), so that the Python law and the model agree
@@ -296,7 +296,7 @@ def netlist_capacitors(text, cell="preamp"):
             kind = words[0][0].lower()
             if kind == "c":
                 pair = frozenset((net(words[1]), net(words[2])))
-                plain[pair] = plain.get(pair, 0.0) + _number(words[3])
+                plain[pair] = plain.get(pair, 0.0) + spice_number(words[3])
             elif kind == "x":
                 names = [w for w in words[1:] if "=" not in w]
                 target = names[-1].lower() if names else None
@@ -305,11 +305,11 @@ def netlist_capacitors(text, cell="preamp"):
                     if not pair & {"inn"}:
                         continue
                     sizes = dict(w.lower().split("=", 1) for w in words if "=" in w)
-                    if any(key not in sizes or abs(_number(sizes[key]) - value) > 1e-6
+                    if any(key not in sizes or abs(spice_number(sizes[key]) - value) > 1e-6
                            for key, value in MIM_UNIT.items()):
                         raise SpiceError(f"{' '.join(words)}: a MIM capacitor on the OTA "
                                          "input that is not the unit")
-                    count = _number(sizes.get("m", "1"))
+                    count = spice_number(sizes.get("m", "1"))
                     if count != int(count) or count < 1:
                         raise SpiceError(f"{' '.join(words)}: m is not a whole number of units")
                     units[pair] = units.get(pair, 0) + int(count)
@@ -318,14 +318,6 @@ def netlist_capacitors(text, cell="preamp"):
 
     walk(cell, cells[cell][0], "")
     return units, plain
-
-
-def _number(word):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    word = word.lower()
-    if word[-1] in scale:
-        return float(word[:-1]) * scale[word[-1]]
-    return float(word)
 
 
 def mim_unit_capacitance(corner):

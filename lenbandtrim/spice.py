@@ -31,19 +31,32 @@ class SpiceError(RuntimeError):
 # Conditions
 # ----------------------------------------------------------------------------
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+         "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(word):
+    """A SPICE number with its scale suffix (2p, 1u, 1meg, 2.6e-13). Any
+    other trailing letter is an error, not a silent factor of 1."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?",
+                         word.strip().lower())
+    if not match:
+        raise ValueError(f"{word!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
+
+
 def read_conditions(path=CONDITIONS):
     """The .param lines of the shared conditions file, as numbers."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-             "k": 1e3, "meg": 1e6, "g": 1e9}
     values = {}
     for line in pathlib.Path(path).read_text().splitlines():
-        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*([-+.\deE]+)([a-z]*)\s*$",
-                         line, re.I)
-        if match:
-            name, number, suffix = match.groups()
-            values[name.lower()] = float(number) * scale.get(suffix.lower(), 1)
-        elif re.match(r"\s*\.param", line, re.I):
-            raise SpiceError(f"{path}: cannot read '{line.strip()}'")
+        match = re.match(r"\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", line, re.I)
+        try:
+            if not match:
+                raise ValueError
+            values[match.group(1).lower()] = spice_number(match.group(2))
+        except ValueError:
+            if re.match(r"\s*\.param", line, re.I):
+                raise SpiceError(f"{path}: cannot read '{line.strip()}'") from None
     for name in ("ibias", "vcoarse"):
         if name not in values:
             raise SpiceError(f"{path}: no .param {name}")

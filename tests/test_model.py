@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from conftest import MODEL_PARAMS as BASE
-from lenbandtrim import model
+from lenbandtrim import model, spice
 from lenbandtrim.fit import FitError
 
 # k/q, V/K, written out here so that the law is checked
@@ -413,7 +413,7 @@ def test_solve_preamp_needs_both_capacitances():
 
 
 # ----------------------------------------------------------------------------
-# _number
+# spice_number (lenbandtrim/spice.py), which reads the netlist's capacitors
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("word, value", [
@@ -421,10 +421,10 @@ def test_solve_preamp_needs_both_capacitances():
     ("5m", 5e-3), ("2.6377e-13", 2.6377e-13), ("7", 7.0),
 ])
 def test_number(word, value):
-    assert model._number(word) == pytest.approx(value, rel=1e-12)
+    assert spice.spice_number(word) == pytest.approx(value, rel=1e-12)
 
 
 @pytest.mark.parametrize("word", ["abc", "1.5x", "f", "1.5fF"])
 def test_garbled_number_fails(word):
     with pytest.raises(ValueError):
-        model._number(word)
+        spice.spice_number(word)
