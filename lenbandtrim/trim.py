@@ -125,12 +125,15 @@ def bisect(source, target_hz=TARGET_HZ):
             known[code] = source.lowcut(code)
         return _order(known[code])
 
+    def measured(codes):
+        for code in codes:
+            at(code)
+        return [(code, known[code]) for code in codes]
+
     low, high = CODES[0], CODES[-1]
     falling = at(low) > at(high)
     if (at(low) - target_hz) * (at(high) - target_hz) > 0:
-        for code in CODES:
-            at(code)
-        return [(code, known[code]) for code in CODES]
+        return measured(CODES)
     while high - low > 1:
         middle = (low + high) // 2
         if (at(middle) > target_hz) == falling:
@@ -141,13 +144,8 @@ def bisect(source, target_hz=TARGET_HZ):
     # past the last measured code: the curve may not bracket it at all, so
     # the trim needs the complete curve to take its nearer end
     if isinstance(known[low], Bound) or isinstance(known[high], Bound):
-        for code in CODES:
-            at(code)
-        return [(code, known[code]) for code in CODES]
-    run = range(max(low - 1, CODES[0]), min(high + 1, CODES[-1]) + 1)
-    for code in run:
-        at(code)
-    return [(code, known[code]) for code in run]
+        return measured(CODES)
+    return measured(range(max(low - 1, CODES[0]), min(high + 1, CODES[-1]) + 1))
 
 
 def write_curve(path, points):
