@@ -502,7 +502,8 @@ def block_parameters(corner):
     missing = set(PARAMETERS) - set(params)
     if missing:
         raise FitError(f"parameters not set: {', '.join(sorted(missing))}")
-    blocks = {"preamp": preamp, "preamp_offsets_v": offsets, "vg_code32": vg32,
+    blocks = {"vdd": corner.vdd, "preamp": preamp, "preamp_offsets_v": offsets,
+              "vg_code32": vg32,
               "dac": {str(temp): value for temp, value in dac.items()},
               "stack_fit_worst": {str(temp): value for temp, value in worst.items()}}
     return {key: params[key] for key in PARAMETERS}, blocks, stack

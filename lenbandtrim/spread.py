@@ -22,9 +22,9 @@ import types
 import numpy as np
 
 from lenbandtrim import model
-from lenbandtrim.curve import TrimError
+from lenbandtrim.curve import CODES, TrimError
 from lenbandtrim.measure import Bound, MeasureError
-from lenbandtrim.spice import ROOT, SpiceError
+from lenbandtrim.spice import BITS, ROOT, SpiceError
 from lenbandtrim.trim import NOMINAL_CODE, trim_source
 
 CONFIG = "signoff/lenbandtrim.toml"
@@ -68,8 +68,7 @@ def block_spread(nominal, samples):
     stack's 1/R at the gate voltage of the nominal trimmed code, the MIM
     unit, the OTA's gain and Cpar."""
     p0, b0 = nominal
-    codes = range(64)
-    code = min(codes, key=lambda c: abs(math.log(model.lowcut_hz(c, p0["tnom"], p0) / TARGET_HZ)))
+    code = min(CODES, key=lambda c: abs(math.log(model.lowcut_hz(c, p0["tnom"], p0) / TARGET_HZ)))
     vg = model.gate_voltage(code, p0["tnom"], p0)
     g0 = float(model.transadmittance(vg, p0["tnom"], p0))
 
@@ -77,7 +76,7 @@ def block_spread(nominal, samples):
         return float(np.std(values, ddof=1)) if len(values) > 1 else 0.0
 
     spread = {f"dv{bit}": sigma([p[f"dv{bit}"] / p0[f"dv{bit}"] - 1 for p, _ in samples])
-              for bit in range(6)}
+              for bit in range(BITS)}
     spread["stack_log_g"] = sigma([math.log(float(model.transadmittance(vg, p["tnom"], p)) / g0)
                                    for p, _ in samples])
     spread["mim_unit"] = sigma([b["preamp"]["unit"] / b0["preamp"]["unit"] - 1
@@ -95,7 +94,7 @@ def draw_channels(nominal, spread, count, seed):
     channels = []
     for _ in range(count):
         p = dict(nominal)
-        for bit in range(6):
+        for bit in range(BITS):
             p[f"dv{bit}"] = nominal[f"dv{bit}"] * (1 + spread[f"dv{bit}"] * rng.standard_normal())
         p["g0"] = nominal["g0"] * math.exp(spread["stack_log_g"] * rng.standard_normal())
         p["cf"] = nominal["cf"] * (1 + spread["mim_unit"] * rng.standard_normal())
@@ -119,15 +118,17 @@ def trim_channels(corner_name, vdd, channels, folder):
     (init / ".spiceinit").write_text(f"set num_threads=1\nosdi '{OSDI}'\n")
     corner = types.SimpleNamespace(name=corner_name, vdd=vdd, folder=folder)
     rows = []
-    with model.CompiledModel(corner, channels, "spread", env={"SPICE_USERINIT_DIR": str(init)}) \
-            as compiled:
-        compiled.set_temp(channels[0]["tnom"])
-        for index in range(len(channels)):
+    # one ngspice process a channel: an .ac of a deck of all 64 would solve
+    # every channel for each code that one channel's trim asks for
+    for index, channel in enumerate(channels):
+        with model.CompiledModel(corner, [channel], f"spread_{index:02d}",
+                                 env={"SPICE_USERINIT_DIR": str(init)}) as compiled:
+            compiled.set_temp(channel["tnom"])
             row = {"channel": index}
-            before = compiled.lowcut(index, NOMINAL_CODE, model.WIDE_WINDOW, model.WIDE_SWEEP)
+            before = compiled.lowcut(0, NOMINAL_CODE, model.WIDE_WINDOW, model.WIDE_SWEEP)
             row["before_hz"] = before if not isinstance(before, Bound) else math.nan
             try:
-                choice, points = trim_source(model.ModelSource(compiled, index))
+                choice, points = trim_source(model.ModelSource(compiled, 0))
                 after = dict(points)[choice.code]
                 row.update(code=choice.code, after_hz=after,
                            problem="1.6 Hz outside the curve" if choice.outside else "")
@@ -202,8 +203,9 @@ def main(argv=None):
             sampled = [read_params(folder) for folder in samples]
             spread, code, vg = block_spread(nominal, sampled)
             channels = draw_channels(nominal[0], spread, args.channels, args.seed + position)
-            vdd = {"tt": 1.8, "slow": 1.7, "fast": 1.9}[name]
-            rows = trim_channels(name, vdd, channels, out / "trim" / name)
+            if "vdd" not in nominal[1]:
+                raise model.FitError(f"{name}: the block run gives no supply voltage")
+            rows = trim_channels(name, nominal[1]["vdd"], channels, out / "trim" / name)
             s = summary(rows)
             report += [f"== {name}: {nominal[0]['tnom']:g} C",
                        "block spread (relative sigma over the samples): " +
