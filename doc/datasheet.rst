@@ -96,10 +96,10 @@ S2    ``signoff run signoff/preamp.toml`` (make signoff): SIGNOFF PASS,      373
       DRC, LVS, extraction, noise of the core alone, layout fault
 M1    ``signoff sim signoff/lenbandtrim.toml model --corner                  6c5db7e
       tt,slow,fast --out build/datasheet_model``: the model bench
-SP    ``make spread`` (runs/spread.txt): 64 channels on the model            d5a5b0e
+SP    ``make spread`` (runs/spread.txt): 64 channels on the model            194cfa7
 ====  =====================================================================  ===========
 
-The channel's circuits did not change between 37341f7 and d5a5b0e; the
+The channel's circuits did not change between 37341f7 and 194cfa7; the
 later commits touch the model, its benches, the plots and the documents.
 signoff labels every row of this configuration "on the schematic" (its
 kind is models), while the run's notes and its netlists/preamp.spice show
@@ -210,7 +210,7 @@ bench, extracted).
 8 The 64-channel spread on the model
 ====================================
 
-``make spread`` on commit d5a5b0e (runs/spread.txt, runs/spread.csv;
+``make spread`` on commit 194cfa7 (runs/spread.txt, runs/spread.csv;
 every figure from the model). The model bench's block runs alone
 (model_blocks) ran at each corner nominal and on 20 mismatch samples; the
 relative sigma over the samples of each bit's step, of the stack's 1/R at

@@ -181,7 +181,7 @@ each step is a failure note:
 5 The 64-channel spread
 =======================
 
-``make spread`` on commit d5a5b0e (runs/spread.txt, runs/spread.csv;
+``make spread`` on commit 194cfa7 (runs/spread.txt, runs/spread.csv;
 every figure from the model). The model bench's block runs alone
 (model_blocks) ran at each corner nominal and on 20 mismatch samples; the
 relative sigma over the samples of each bit's step, of the stack's 1/R at
