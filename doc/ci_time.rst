@@ -28,14 +28,14 @@ and a power-up, about 80 s a corner.
 .ci/run was run in a fresh clone with an empty HOME and a copy of shared/
 beside it, on this machine (8 cores), as the last check of this version
 (`env -i HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run`, commit
-135c035). It took 8 min 43 s of wall time: setup and the model's compile
-by OpenVAF, 359 Python tests in 19 s, the layout, `signoff run
-signoff/lenbandtrim.toml` (spec check 419 s: every row at three corners
+66c4d75). It took 8 min 33 s of wall time: setup and the model's compile
+by OpenVAF, 359 Python tests in 18 s, the layout, `signoff run
+signoff/lenbandtrim.toml` (spec check 408 s: every row at three corners
 with the preamp extracted, 20 mismatch samples at each corner for the
 trimmed low cut-off, the DAC block run, the settle bench and the model
 bench; fault check 27 s for the two planted circuit faults), and `signoff
-run signoff/preamp.toml` (drc 20 s, lvs 7 s, pex 6 s, the noise row at
-three corners 43 s, the layout fault 7 s). Both runs ended SIGNOFF PASS,
+run signoff/preamp.toml` (drc 25 s, lvs 7 s, pex 6 s, the noise row at
+three corners 46 s, the layout fault 6 s). Both runs ended SIGNOFF PASS,
 with exit 0, inside the 30 minutes that CI aims at. The CPU time was not
 measured in this run; the one before the model bench took 52 min of CPU
 time, and the model bench adds about 45 s of one thread a corner (its
