@@ -9,6 +9,9 @@ CORNER    ?= tt
 SEGMENTS  ?= 20
 RESISTORS ?= r1,r2
 PDK_ROOT  ?= /opt/pdk
+# sky130A.magicrc reads PDK_ROOT from the environment and otherwise falls
+# back to a path under HOME, so the default must reach Magic and signoff
+export PDK_ROOT
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON    ?= python3
 
