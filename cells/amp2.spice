@@ -48,26 +48,29 @@ xr2_seg7  r2_7     r2_8     VSS sky130_fd_pr__res_high_po_0p35 l=2009
 xr2_seg8  r2_8     r2_9     VSS sky130_fd_pr__res_high_po_0p35 l=2009
 xr2_seg9  r2_9     fb       VSS sky130_fd_pr__res_high_po_0p35 l=2009
 
-* Cs, 0.67 pF for 14 kHz with the line of R2: bottom plate on fb, the
-* low-impedance side
-xcs       sum  fb   sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2
+* Cs, 0.686 pF for 14 kHz with the line of R2, sized so that the spike
+* cut-off's crossings sit 4 % inside 10 kHz to 20 kHz: bottom plate on fb,
+* the low-impedance side
+xcs       sum  fb   sky130_fd_pr__cap_mim_m3_1 w=18.35 l=18.35
 
-* Clfp, 15 x 1.82 pF = 27.3 pF: bottom plate on the output side
-xclfp_00  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_01  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_02  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_03  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_04  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_05  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_06  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_07  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_08  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_09  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_10  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_11  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_12  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_13  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xclfp_14  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Clfp, 15 x 1.868 pF = 28.0 pF, sized so that the field cut-off's
+* crossings sit 3.4 % inside 200 Hz to 400 Hz: bottom plate on the output
+* side
+xclfp_00  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_01  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_02  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_03  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_04  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_05  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_06  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_07  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_08  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_09  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_10  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_11  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_12  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_13  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+xclfp_14  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
 
 * series gates, on in the field-potential setting: 4 kOhm at slow, so the
 * pole with the 0.8 pF bottom plate stays above 40 MHz; lvt PMOS because
@@ -92,7 +95,7 @@ xinv2_p   band_p band_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 
 * bottom plates, estimate: 3 % of the MIM value (the kit's met3 area and
 * fringe figures give about 1 %, the rest is routing)
-cbp_clfp  clfp_bot VSS 0.82p
+cbp_clfp  clfp_bot VSS 0.84p
 cbp_cs    fb       VSS 30f
 
 * wiring estimates
