@@ -21,6 +21,9 @@ lenbandtrim amp2 block run, closed loop in both settings
 * with its loop, so amp2 sees a noise gain of 3, its worst.
 * Each setting is checked first: vcm within 20 mV of VDD/2, the summing node
 * and OUT within 20 mV of vcm, and the switch drive band_p at its rail.
+* The channel's mode (GDRIVE) does not reach amp2, which holds no gate_ref
+* or trim_dac, so both configurations run this deck alike; the few nA that
+* gate_ref's replica draws from vcm in the held mode are left out.
 
 .include conditions.spice
 

@@ -17,6 +17,9 @@ amp2 loop gain at the out/fb split, spike and field-potential settings
 * loop_spike.txt (BAND = 0) and loop_lfp.txt (BAND = 1) in the run folder.
 * Each file is written only after the operating point has been checked:
 * the summing node within 20 mV of vcm and vcm within 20 mV of VDD/2.
+* The channel's mode (GDRIVE) does not reach amp2, which holds no gate_ref
+* or trim_dac, so both configurations run this deck alike; the few nA that
+* gate_ref's replica draws from vcm in the held mode are left out.
 
 * supply and bias, the sinks for the preamp and the DAC returned to VDD
 vdd       VDD      0        {vdd}

@@ -2,10 +2,12 @@ lenbandtrim preamp loop gain at the out/fb split
 * ----------------------------------------------------------------------------
 * preamp_loop.sp    preamp loop gain by double injection
 * ----------------------------------------------------------------------------
-* The preamp with its real neighbours: bias, vcm, trim_dac at code 32 and
-* amp2, whose input resistor R1 loads the OTA output. Electrodes 10 kOhm +
-* (1 nF || 100 MOhm) on IN and REF, IBIAS 1 uA || 100 MOhm, VCOARSE through
-* 100 Ohm, pins through 1 kOhm, 2.5 pF on OUT, spike setting.
+* The preamp with its real neighbours: bias, vcm, gate_ref, trim_dac at
+* code 32 and amp2, whose input resistor R1 loads the OTA output.
+* Electrodes 10 kOhm + (1 nF || 100 MOhm) on IN and REF, IBIAS 1 uA ||
+* 100 MOhm, VCOARSE through 100 Ohm in the specification's mode and open in
+* the held mode (.param gdrive of the configuration), pins through 1 kOhm,
+* 2.5 pF on OUT, spike setting.
 *
 * The loop is broken between the OTA output (pre_out, with R1 on it) and the
 * feedback network (pre_fb) by vprobe, with iprobe injecting at the break.
@@ -19,6 +21,7 @@ lenbandtrim preamp loop gain at the out/fb split
 .include ../cells/bias.spice
 .include ../cells/vcm.spice
 .include ../cells/trim_dac.spice
+.include ../cells/gate_ref.spice
 .include ../cells/preamp.spice
 .include ../cells/amp2.spice
 .include conditions.spice
@@ -38,11 +41,17 @@ cel_ref  el_ref  el_ref_m 1n
 rel_ref  el_ref  el_ref_m 100meg
 rser_ref el_ref_m REF     10k
 
-* bias current and coarse gate voltage
+* bias current
 iib 0 IBIAS {ibias}
 rib IBIAS 0 100meg
+
+* coarse gate voltage. In the specification's mode (gdrive = 0) it comes
+* from 0.150 V through 100 Ohm. In the held mode (gdrive = 1) gate_ref drives
+* the node and the pin is a monitor left open: a 100 Ohm source would fight
+* gate_ref's buffer, so the same source then sits behind 1 POhm (the gmin
+* of 1e-15 S that every junction carries) and passes under 1 fA.
 vco vco_src 0 {vcoarse}
-rco vco_src VCOARSE 100
+rco vco_src VCOARSE {100 + gdrive * 1e15}
 
 * trim code 32 (mid code), spike setting
 vtrim5 trim5_src 0 {vdd}
@@ -60,13 +69,20 @@ rtrim0 trim0_src TRIM0 1k
 vband band_src 0 0
 rband band_src BAND 1k
 
+* mode pin, GDRIVE = gdrive x {vdd} through 1 kOhm, from .param gdrive of the
+* configuration's [spice] include (benches/gdrive_spec.spice or
+* benches/gdrive_held.spice)
+vgdrive gdrive_src 0 {gdrive * vdd}
+rgdrive gdrive_src GDRIVE 1k
+
 * digitiser load
 cout OUT 0 2.5p
 
 * blocks
 xbias IBIAS ib_pre ib_amp2 VDD 0 bias
 xvcm  vcm VDD 0 vcm
-xdac  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg VDD 0 trim_dac
+xgref GDRIVE vcm VCOARSE dac_ref VDD 0 gate_ref
+xdac  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GDRIVE VCOARSE vg dac_ref VDD 0 trim_dac
 xpre  IN REF vg vcm pre_out pre_fb ib_pre vdd_pre 0 preamp
 xamp2 pre_out OUT OUT BAND vcm ib_amp2 VDD 0 amp2
 
@@ -84,7 +100,10 @@ let dc_inp_mv = (v(xpre.inp) - v(vcm)) * 1e3
 let dc_out_mv = (v(pre_out) - v(vcm)) * 1e3
 let dc_vcm = v(vcm)
 let dc_vg = v(vg)
+let dc_vco = v(VCOARSE)
+let dc_gdrive = v(GDRIVE)
 let idd_pre_ua = i(vdd_pre) * 1e6
+echo "# GDRIVE $&dc_gdrive V, VCOARSE $&dc_vco V"
 echo "# vcm $&dc_vcm V, vg $&dc_vg V, preamp supply $&idd_pre_ua uA"
 echo "# OTA inputs from vcm: inn $&dc_inn_mv mV, inp $&dc_inp_mv mV; out $&dc_out_mv mV"
 let hr_tail = v(xpre.xota.tail)

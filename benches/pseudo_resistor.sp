@@ -12,7 +12,9 @@ lenbandtrim pseudo-resistor block run
 * but without the n-well diodes, shows that the well leakage does not reach
 * the stack. From R(vg) the run prints the vg at which
 * 1/(2 pi R Cf) with Cf = 200 fF is 1 Hz, 1.6 Hz and 60 Hz. Models,
-* temperature and vdd come from the corner header.
+* temperature and vdd come from the corner header. The stack's law does not
+* depend on the channel's mode (GDRIVE), which only sets where vg comes
+* from, so both configurations run this deck alike.
 
 .include ../cells/pseudo_resistor.spice
 

@@ -12,7 +12,8 @@ from lenbandtrim.fit import FitError
 from lenbandtrim.measure import Bound, MeasureError
 from lenbandtrim.noise import (REFERENCE_HZ, add_stack_noise, device_totals, preamp_gates,
                                split)
-from lenbandtrim.spice import Corner, Simulator, SpiceError, bench_deck, read_conditions
+from lenbandtrim.spice import (Corner, Simulator, SpiceError, bench_deck, mode_name,
+                               mode_ramp, read_conditions)
 from lenbandtrim.trim import (NOMINAL_CODE, input_levels, lowcut_at,
                               reference_db, response, trim, trim_source)
 
@@ -169,7 +170,7 @@ def bench_preamp_noise(corner):
     preamp, so the other blocks come from their schematics as its real gate
     drive (trim DAC at the trimmed code), bias and load (amp2)."""
     with open_simulator(corner, "preamp_noise", noiseless_electrodes=True, stack_noise=True,
-                        cells=("bias", "vcm", "trim_dac", "amp2")) as sim:
+                        cells=("bias", "vcm", "trim_dac", "gate_ref", "amp2")) as sim:
         code, _, _ = trimmed(sim, corner)
         sim.set_code(code)
         figure("noise_uvrms", noise_at(sim, "xchan.pre_out", "preamp"))
@@ -185,8 +186,59 @@ def bench_temperature(corner):
             ref_db = reference_db(sim)
             lowcuts.append(wide_lowcut(sim, code, ref_db))
             note(f"{temp} C: low cut-off {lowcuts[-1]:.4g} Hz")
+    write_points(corner.folder / "temperature_curve.txt",
+                 f"temperature (C)  low cut-off at code {code}, trimmed at {TRIM_TEMP:g} C, "
+                 f"{corner.vdd:g} V, {mode_name(corner.held)} (Hz)",
+                 zip(TEMPERATURES, lowcuts))
     figure("lowcut_min_hz", min(lowcuts))
     figure("lowcut_max_hz", max(lowcuts))
+
+
+def write_points(path, heading, points):
+    """A curve for the datasheet's plot: a '#' heading, then 'x value' rows."""
+    path.write_text(f"# {heading}\n" + "".join(f"{x:g} {value:.6e}\n" for x, value in points))
+
+
+# fL against the supply at the code trimmed at the corner's own supply
+SUPPLIES = (1.70, 1.75, 1.80, 1.85, 1.90)
+SUPPLY_FIGURES = {1.70: "lowcut_1v7_hz", 1.90: "lowcut_1v9_hz"}
+
+
+def bench_supply_hold(corner):
+    """Trimmed at the corner's supply, then the low cut-off at that code
+    from 1.70 V to 1.90 V, each against the reference gain taken again at
+    its own supply (as the temperature bench takes it at each temperature)."""
+    with open_simulator(corner, "supply_hold") as sim:
+        code, _, _ = trimmed(sim, corner)
+        lowcuts = {}
+        for vdd in SUPPLIES:
+            sim.set_supply(vdd)
+            ref_db = reference_db(sim)
+            lowcuts[vdd] = wide_lowcut(sim, code, ref_db)
+            note(f"{vdd:.2f} V: low cut-off {lowcuts[vdd]:.4g} Hz, reference gain {ref_db:.3f} dB")
+    write_points(corner.folder / "supply_curve.txt",
+                 f"VDD (V)  low cut-off at code {code}, trimmed at {corner.vdd:g} V, "
+                 f"{corner.temp:g} C, {mode_name(corner.held)} (Hz)",
+                 lowcuts.items())
+    for vdd, name in SUPPLY_FIGURES.items():
+        figure(name, lowcuts[vdd])
+
+
+TEST_TEMP = 27.0
+BODY_TEMP = 37.0
+
+
+def bench_test_to_body(corner):
+    """Trimmed at a 27 C test, then the low cut-off at 37 C on the body,
+    against the reference gain taken again at 37 C."""
+    with open_simulator(corner, "test_to_body") as sim:
+        sim.set_temp(TEST_TEMP)
+        code, values, _ = trimmed(sim, corner)
+        sim.set_temp(BODY_TEMP)
+        ref_db = reference_db(sim)
+        body = wide_lowcut(sim, code, ref_db)
+    note(f"code {code}: {values[code]:.4g} Hz at {TEST_TEMP:g} C, {body:.4g} Hz at {BODY_TEMP:g} C")
+    figure("lowcut_37c_hz", body)
 
 
 def bench_channel_ac(corner):
@@ -249,7 +301,7 @@ def bench_settle(corner):
     conditions = read_conditions()
     powerup = {"vdd": ramp.format(value=corner.vdd),
                "iib": ramp.format(value=f"{conditions['ibias']:.6g}"),
-               "vco": ramp.format(value=f"{conditions['vcoarse']:.6g}"),
+               **mode_ramp(corner, ramp),
                **settle.pin_waves(code, corner.vdd)}
     powerup_s = settle_run(corner, "settle_powerup", powerup,
                            f"tran 1m {end:g} 0 10m uic", 0.0)
@@ -428,22 +480,27 @@ BENCHES = {
     "settle": bench_settle,
     "model": bench_model,
     "model_blocks": bench_model_blocks,
+    "supply_hold": bench_supply_hold,
+    "test_to_body": bench_test_to_body,
 }
+
+HELD_FLAG = "--held"
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m lenbandtrim.bench {{{','.join(BENCHES)}}}",
+    names = [word for word in argv if word != HELD_FLAG]
+    if len(names) != 1 or names[0] not in BENCHES or argv.count(HELD_FLAG) > 1:
+        print(f"usage: python3 -m lenbandtrim.bench {{{','.join(BENCHES)}}} [{HELD_FLAG}]",
               file=sys.stderr)
         return 2
     try:
-        corner = Corner()
+        corner = Corner(held=HELD_FLAG in argv)
         note(f"corner {corner.name}, {corner.vdd} V, {corner.temp} C, "
-             f"seed {corner.seed or 'none'}")
-        BENCHES[argv[0]](corner)
+             f"seed {corner.seed or 'none'}, {mode_name(corner.held)}")
+        BENCHES[names[0]](corner)
     except (SpiceError, MeasureError, TrimError, FitError, KeyError, OSError) as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
+        print(f"{names[0]}: {error}", file=sys.stderr)
         return 1
     return 0
 

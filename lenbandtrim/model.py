@@ -122,17 +122,25 @@ def model_card(p, name="lowcut_fit"):
 # ----------------------------------------------------------------------------
 
 def _supplies(corner, conditions):
+    """Supply, bias and pins; the VCOARSE source in the specification's
+    mode only, since in the held mode gate_ref drives that node."""
+    coarse = ("" if corner.held else
+              f"vco vco_src 0 {conditions['vcoarse']:.6g}\nrco vco_src VCOARSE 100\n")
     return f"""vdd VDD 0 {corner.vdd}
 iib 0 IBIAS {conditions['ibias']:.6g}
 rib IBIAS 0 100meg
-vco vco_src 0 {conditions['vcoarse']:.6g}
-rco vco_src VCOARSE 100
-{digital_pins()}"""
+{coarse}{digital_pins(corner)}"""
+
+
+# the held gate drive beside the DAC, as in cells/channel.spice; off, with
+# its outputs high-impedance, in the specification's mode
+GATE_REF = "xgref GDRIVE vcm VCOARSE dac_ref VDD 0 gate_ref"
+DAC = "xdac TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GDRIVE VCOARSE vg dac_ref VDD 0 trim_dac"
 
 
 def dac_deck(corner):
-    """bias and trim_dac from the sign-off netlist, loaded as in the channel
-    (trim_dac_block.sp)."""
+    """bias, vcm, gate_ref and trim_dac from the sign-off netlist, loaded as
+    in the channel (trim_dac_block.sp)."""
     conditions = read_conditions()
     return f"""* lenbandtrim model: trim_dac block, corner {corner.name}
 .include {corner.header}
@@ -141,7 +149,9 @@ def dac_deck(corner):
 vpre  VDD ib_pre  0
 vamp2 VDD ib_amp2 0
 xbias IBIAS ib_pre ib_amp2 VDD 0 bias
-xdac TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg VDD 0 trim_dac
+xvcm  vcm VDD 0 vcm
+{GATE_REF}
+{DAC}
 .end
 """
 
@@ -180,7 +190,7 @@ def _well_diodes(driven):
 
 def preamp_deck(corner):
     """The preamp from the sign-off netlist with its real neighbours (bias,
-    vcm, trim_dac at code 32, amp2 as its load), the loop broken between
+    vcm, gate_ref, trim_dac at code 32, amp2 as its load), the loop broken between
     the OTA output and the feedback network by vprobe, as in preamp_loop.sp."""
     conditions = read_conditions()
     return f"""* lenbandtrim model: preamp block, corner {corner.name}
@@ -194,7 +204,8 @@ vref el_ref 0 dc 0
 cout OUT 0 2.5p
 xbias IBIAS ib_pre ib_amp2 VDD 0 bias
 xvcm  vcm VDD 0 vcm
-xdac  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg VDD 0 trim_dac
+{GATE_REF}
+{DAC}
 xpre  IN REF vg vcm pre_out pre_fb ib_pre VDD 0 preamp
 {_well_diodes("pre_fb")}
 xamp2 pre_out OUT OUT BAND vcm ib_amp2 VDD 0 amp2

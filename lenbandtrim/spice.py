@@ -64,10 +64,12 @@ def read_conditions(path=CONDITIONS):
 
 
 class Corner:
-    """The corner that signoff, or the caller, asks for."""
+    """The corner that signoff, or the caller, asks for, and the channel's
+    mode: held False is the specification's (GDRIVE = 0, VCOARSE from the
+    bench), True the held mode (GDRIVE = 1, VCOARSE left open)."""
 
     def __init__(self, name=None, vdd=None, temp=None, header=None,
-                 netlist=None, folder=None):
+                 netlist=None, folder=None, held=False):
         env = os.environ
         self.name = name or env.get("SIGNOFF_CORNER", "tt")
         self.vdd = float(vdd if vdd is not None else env["SIGNOFF_VDD"])
@@ -76,9 +78,43 @@ class Corner:
         self.netlist = pathlib.Path(netlist or env["SIGNOFF_NETLIST"])
         self.folder = pathlib.Path(folder or env["SIGNOFF_DIR"])
         self.seed = env.get("SIGNOFF_SEED", "")
+        self.held = bool(held)
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SpiceError(f"missing {path}")
+        configured = header_mode(self.header)
+        if configured is not None and configured != self.held:
+            raise SpiceError(f"{self.header} sets gdrive = {int(configured)} for the plain "
+                             f"decks, but the bench runs the {mode_name(self.held)}")
+
+
+def mode_name(held):
+    return "held mode (GDRIVE = 1)" if held else "specification's mode (GDRIVE = 0)"
+
+
+def header_mode(header):
+    """The mode that the configuration gives its plain decks: the .param
+    gdrive of a file that the header includes (benches/gdrive_spec.spice or
+    benches/gdrive_held.spice), True for 1, False for 0, None where no
+    included file sets it. Another value, or two files that disagree, is an
+    error."""
+    found = set()
+    for line in pathlib.Path(header).read_text().splitlines():
+        match = re.match(r'\s*\.include\s+"?([^"\s]+)"?\s*$', line, re.I)
+        if not match or "gdrive" not in pathlib.Path(match.group(1)).name:
+            continue
+        path = pathlib.Path(match.group(1))
+        if not path.is_file():
+            raise SpiceError(f"{header}: included {path} is missing")
+        for text in path.read_text().splitlines():
+            param = re.match(r"\s*\.param\s+gdrive\s*=\s*(\S+)\s*$", text, re.I)
+            if param:
+                if param.group(1) not in ("0", "1"):
+                    raise SpiceError(f"{path}: gdrive is {param.group(1)}, not 0 or 1")
+                found.add(param.group(1) == "1")
+    if len(found) > 1:
+        raise SpiceError(f"{header}: the included files set gdrive both to 0 and to 1")
+    return found.pop() if found else None
 
 
 # ----------------------------------------------------------------------------
@@ -95,10 +131,12 @@ def channel_subcircuit():
 
 def bench_deck(corner, title, noiseless_electrodes=False, tone=False,
                stack_noise=False, cells=(), waves=None):
-    """The channel with the bench around it. cells names the block files
-    to include beside the sign-off netlist, where that holds only some of
-    the blocks. waves replaces the value of a source (vdd, iib, vco, vin or
-    a pin's vtrimN and vband) by a time function for a transient."""
+    """The channel with the bench around it, in the corner's mode. cells
+    names the block files to include beside the sign-off netlist, where that
+    holds only some of the blocks. waves replaces the value of a source
+    (vdd, iib, vco, vin or a pin's vtrimN, vband and vgdrive) by a time
+    function for a transient. In the held mode VCOARSE is an output left
+    open, so the bench has no source vco and a wave for it is an error."""
     conditions = read_conditions()
     noisy = " noisy=0" if noiseless_electrodes else ""
     stimulus = "sin(0 100u 1k)" if tone else ""
@@ -106,13 +144,23 @@ def bench_deck(corner, title, noiseless_electrodes=False, tone=False,
     waves = dict(waves or {})
     values = {"vdd": f"{corner.vdd}",
               "iib": f"{conditions['ibias']:.6g}",
-              "vco": f"{conditions['vcoarse']:.6g}",
               "vin": f"dc 0 ac 1 {stimulus}"}
+    if not corner.held:
+        values["vco"] = f"{conditions['vcoarse']:.6g}"
+    elif "vco" in waves:
+        raise SpiceError("the held mode leaves VCOARSE open: the bench has no source vco")
     unknown = set(waves) - set(values) - {pin_source(pin) for pin in PINS}
     if unknown:
         raise SpiceError(f"no source {', '.join(sorted(unknown))} in the bench")
     values.update(waves)
-    return f"""* {title}, corner {corner.name}
+    if corner.held:
+        coarse = ("* coarse gate voltage: the held mode drives it inside (gate_ref),\n"
+                  "* and the VCOARSE pin, a monitor, is left open")
+    else:
+        coarse = ("* coarse gate voltage\n"
+                  f"vco vco_src 0 {values['vco']}\n"
+                  "rco vco_src VCOARSE 100")
+    return f"""* {title}, corner {corner.name}, {mode_name(corner.held)}
 .include {corner.header}
 .include {corner.netlist}
 {includes}
@@ -128,22 +176,30 @@ vin  el_in  0 {values['vin']}
 vref el_ref 0 dc 0
 {electrode("ref", "REF", noisy)}
 
-* bias current with its source resistance, coarse gate voltage
+* bias current with its source resistance
 iib 0 IBIAS {values['iib']}
 rib IBIAS 0 100meg
-vco vco_src 0 {values['vco']}
-rco vco_src VCOARSE 100
+{coarse}
 
 * digital pins through 1 kOhm
-{digital_pins(waves)}
+{digital_pins(corner, waves)}
 
 * digitiser load
 cout OUT 0 2.5p
 
-xchan IN REF OUT IBIAS VCOARSE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BAND VDD 0
+xchan IN REF OUT IBIAS VCOARSE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BAND GDRIVE VDD 0
 + channel
 .end
 """
+
+
+def mode_ramp(corner, ramp):
+    """Power-up waves of the mode's own sources, with ramp a pwl text with
+    {value} in it: the coarse voltage in the specification's mode, the
+    GDRIVE pin, which follows VDD, in the held mode."""
+    if corner.held:
+        return {pin_source("GDRIVE"): ramp.format(value=corner.vdd)}
+    return {"vco": ramp.format(value=f"{read_conditions()['vcoarse']:.6g}")}
 
 
 def electrode(name, pin, noisy=""):
@@ -175,16 +231,24 @@ def stack_noise_elements():
     return "\n".join(lines)
 
 
-PINS = [f"TRIM{bit}" for bit in reversed(range(BITS))] + ["BAND"]
+PINS = [f"TRIM{bit}" for bit in reversed(range(BITS))] + ["BAND", "GDRIVE"]
 
 
 def pin_source(pin):
     return f"v{pin.lower()}"
 
 
-def digital_pins(waves=None):
+def pin_levels(corner):
+    """The DC level of each digital pin's source when no wave is given:
+    every pin at 0 V, but GDRIVE at VDD in the held mode."""
+    return {pin: corner.vdd if pin == "GDRIVE" and corner.held else 0.0 for pin in PINS}
+
+
+def digital_pins(corner, waves=None):
     waves = waves or {}
-    return "\n".join(f"{pin_source(pin)} {pin.lower()}_src 0 {waves.get(pin_source(pin), 'dc 0')}\n"
+    levels = pin_levels(corner)
+    return "\n".join(f"{pin_source(pin)} {pin.lower()}_src 0 "
+                     f"{waves.get(pin_source(pin), f'dc {levels[pin]:g}')}\n"
                      f"r{pin.lower()} {pin.lower()}_src {pin} 1k"
                      for pin in PINS)
 
@@ -201,6 +265,10 @@ class Simulator:
 
     def __init__(self, corner, deck, name, env=None):
         self.corner = corner
+        # the pins' high level, which set_supply moves with VDD
+        self.vdd = corner.vdd
+        self.code = None
+        self.band = 0
         self.folder = pathlib.Path(corner.folder).resolve()
         self.deck = self.folder / f"{name}.sp"
         self.deck.write_text(deck)
@@ -250,12 +318,26 @@ class Simulator:
     def set_code(self, code):
         commands = []
         for bit in range(BITS):
-            level = self.corner.vdd if code >> bit & 1 else 0.0
+            level = self.vdd if code >> bit & 1 else 0.0
             commands.append(f"alter vtrim{bit} dc = {level}")
         self.run("\n".join(commands))
+        self.code = code
 
     def set_band(self, band):
-        self.run(f"alter vband dc = {self.corner.vdd if band else 0.0}")
+        self.run(f"alter vband dc = {self.vdd if band else 0.0}")
+        self.band = band
+
+    def set_supply(self, vdd):
+        """VDD, and every digital pin that is high, at a new supply; the
+        code and setting stay. Only for a deck of bench_deck, whose vdd
+        source is a DC value."""
+        self.run(f"alter vdd dc = {vdd}")
+        self.vdd = vdd
+        if self.code is not None:
+            self.set_code(self.code)
+        self.set_band(self.band)
+        if self.corner.held:
+            self.run(f"alter {pin_source('GDRIVE')} dc = {vdd}")
 
     def set_temp(self, temp):
         self.run(f"option temp={temp}")

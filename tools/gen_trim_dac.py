@@ -53,7 +53,7 @@ HEAD = """\
 * groups are interleaved about the array centre. Rref and the load and dump
 * resistors are segments of one width, placed together.
 
-.subckt trim_dac TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg VDD VSS
+.subckt trim_dac TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GDRIVE VCOARSE vg ref VDD VSS
 """
 
 
@@ -75,11 +75,15 @@ def main():
     lines.append("")
     lines.append(f"* Rref, {REFERENCE_SEGMENTS} x {REFERENCE_SEGMENT_L} um of res_high_po 0.35 um, "
                  "848 kOhm: 0.70 uA at tt with VDD - VSG about 0.6 V")
-    nodes = ["ref"] + [f"rref_{index}" for index in range(1, REFERENCE_SEGMENTS)] + ["VSS"]
+    nodes = ["ref"] + [f"rref_{index}" for index in range(1, REFERENCE_SEGMENTS)] + ["rref_bot"]
     for index in range(REFERENCE_SEGMENTS):
         lines.append(f"xrref_{index} {nodes[index]} {nodes[index + 1]} VSS "
                      f"sky130_fd_pr__res_high_po_0p35 l={REFERENCE_SEGMENT_L}")
 
+    lines.append("* STAND-IN: Rref off in the held mode")
+    lines.append("xrref_sw rref_bot gdrive_n VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58")
+    lines.append(f"xinvg_n gdrive_n GDRIVE VSS VSS {INV_N}")
+    lines.append(f"xinvg_p gdrive_n GDRIVE VDD VDD {INV_P}")
     for bit in range(6):
         lines.append("")
         lines.append(f"* bit {bit}: {2 ** bit} unit cells, "

@@ -1,0 +1,1 @@
+../build/standin/gate_ref.spice
