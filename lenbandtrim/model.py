@@ -4,10 +4,18 @@
 """The Verilog-A model models/lowcut.va gives the low cut-off as
 
     f    = 1 / (2 pi R(VG, T) Ceff)
-    VG   = VCOARSE + VOFF + (1 + TCDV (T - TNOM)) sum_k b_k dV_k
+    VG   = VC(T) + VOFF + (1 + TCDV (T - TNOM)) sum_k b_k dV_k
+    VC   = VCOARSE                            specification's mode (HELD = 0)
+    VC   = VCM - VSG_rep(IREP T/TNOM)         held mode (HELD = 1)
     R    = transresistance of five EKV devices in series, with the junction
            conductances of the inner diffusions as shunts
     Ceff = Cf + (Cin + Cpar) / (1 + A) + Cint
+
+In the held mode the coarse voltage is the gate of a diode-connected
+replica of the stack device on VCM, carrying a PTAT current: VSG_rep is the
+stack's own law solved for a device current IREP T/TNOM in weak inversion
+(I = UT g). gate_ref's PTAT offset below the replica is n UT ln k, a
+factor k on that current, so IREP holds it too.
 
 This module runs the three block simulations that give its parameters at a
 corner (trim_dac, pseudo_resistor, preamp), fits the stack's law, and writes
@@ -61,7 +69,7 @@ LOWCUT_SWEEP = "ac dec 20 0.005 2k"
 WIDE_WINDOW = (1e-4, 1000.0)
 WIDE_SWEEP = "ac dec 20 5e-5 2k"
 
-PARAMETERS = ("vcoarse", "voff", "dv0", "dv1", "dv2", "dv3", "dv4", "dv5", "tcdv",
+PARAMETERS = ("held", "vcoarse", "irep", "voff", "dv0", "dv1", "dv2", "dv3", "dv4", "dv5", "tcdv",
               "vcm", "g0", "xg", "vt0", "kvt", "n", "gj0", "ea",
               "aj_inner", "aj_well4", "aj_far4",
               "cf", "cin", "cpar", "a", "cint", "rel", "cel", "tnom")
@@ -72,19 +80,50 @@ PARAMETERS = ("vcoarse", "voff", "dv0", "dv1", "dv2", "dv3", "dv4", "dv5", "tcdv
 # ----------------------------------------------------------------------------
 
 def gate_voltage(code, temp_c, p):
-    """VG of a code: VCOARSE + VOFF + (1 + TCDV dT) sum_k b_k dV_k."""
+    """VG of a code: VC + VOFF + (1 + TCDV dT) sum_k b_k dV_k."""
     drift = 1 + p["tcdv"] * (temp_c - p["tnom"])
     steps = sum(p[f"dv{bit}"] for bit in range(BITS) if code >> bit & 1)
-    return p["vcoarse"] + p["voff"] + drift * steps
+    return coarse_voltage(temp_c, p) + p["voff"] + drift * steps
+
+
+def _device(temp_c, p):
+    """UT, g0 and VT of one stack device at a temperature."""
+    tk, tn = temp_c + KELVIN, p["tnom"] + KELVIN
+    return (BOLTZMANN_EV * tk, p["g0"] * (tk / tn) ** p["xg"],
+            p["vt0"] - p["kvt"] * (tk - tn))
+
+
+def replica_vsg(current, temp_c, p):
+    """VSG of one stack device carrying current in weak inversion, I = UT g,
+    from the law g = g0 ln^2(1 + exp((VSG - VT)/(2 n UT)))."""
+    ut, g0, vt = _device(temp_c, p)
+    root = math.sqrt(current / (ut * g0))
+    return vt + 2 * p["n"] * ut * math.log(math.expm1(root))
+
+
+def coarse_voltage(temp_c, p):
+    """VC: the VCOARSE pin's source in the specification's mode; in the held
+    mode VCM less the replica's VSG at the PTAT current IREP T/TNOM."""
+    if not p["held"]:
+        return p["vcoarse"]
+    ratio = (temp_c + KELVIN) / (p["tnom"] + KELVIN)
+    return p["vcm"] - replica_vsg(p["irep"] * ratio, temp_c, p)
+
+
+def replica_current(vc, temp_c, p):
+    """IREP: the replica current at TNOM for which the held mode's VC at
+    temp_c is vc, the inverse of coarse_voltage."""
+    ut, g0, vt = _device(temp_c, p)
+    x = (p["vcm"] - vc - vt) / (2 * p["n"] * ut)
+    ratio = (temp_c + KELVIN) / (p["tnom"] + KELVIN)
+    return ut * g0 * float(np.logaddexp(0.0, x)) ** 2 / ratio
 
 
 def transadmittance(vg, temp_c, p):
     """1/R of the stack: the five-device ladder with its junction shunts."""
     tk, tn = temp_c + KELVIN, p["tnom"] + KELVIN
-    ut = BOLTZMANN_EV * tk
+    ut, g0, vt = _device(temp_c, p)
     vg = np.asarray(vg, dtype=float)
-    g0 = p["g0"] * (tk / tn) ** p["xg"]
-    vt = p["vt0"] - p["kvt"] * (tk - tn)
     x = (p["vcm"] - vg - vt) / (2 * p["n"] * ut)
     g1 = g0 * np.logaddexp(0.0, x) ** 2
     gj = p["gj0"] * math.exp(p["ea"] / BOLTZMANN_EV * (1 / tn - 1 / tk))

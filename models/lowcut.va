@@ -5,14 +5,20 @@
 // the architecture, section 7:
 //
 //   f       = 1 / (2 pi R(VG, T) Ceff)
-//   VG      = VCOARSE + VOFF + (1 + TCDV (T - TNOM)) sum_k b_k dV_k
+//   VG      = VC(T) + VOFF + (1 + TCDV (T - TNOM)) sum_k b_k dV_k
+//   VC      = VCOARSE in the specification's mode (HELD = 0), and in the
+//             held mode (HELD = 1) VCM - VSG_rep, the gate of a replica of
+//             the stack device on VCM carrying the PTAT current IREP T/TNOM,
+//             with VSG_rep from the device's own law in weak inversion
+//             (I = UT g); gate_ref's PTAT offset below the replica is a
+//             factor on that current, so IREP holds it too
 //   R       = the transresistance of the five-device pseudo-resistor stack,
 //             each device on the subthreshold (EKV) law, with the junction
 //             conductances of its inner diffusions as shunts
 //   Ceff    = Cf + (Cin + Cpar) / (1 + A) + Cint
 //
 // Every parameter comes from block simulations at one corner (trim_dac,
-// pseudo_resistor, preamp); the model bench (lenbandtrim/model.py) fits them
+// pseudo_resistor, preamp, and gate_ref in the held mode); the model bench (lenbandtrim/model.py) fits them
 // and writes the .model card. The defaults below are round numbers near the
 // typical corner, for a first look only.
 //
@@ -39,8 +45,12 @@ module lowcut(TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS, IN, OUT, FC, V
     electrical TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS, IN, OUT, FC, VG;
     electrical el, lp;
 
-    // trim DAC: coarse gate voltage, offset at code 0, the step of each bit
+    // coarse gate voltage: the pin's source, or the held mode's replica
+    parameter integer held = 0;         // 1: the held mode
     parameter real vcoarse = 0.150;     // V, at the VCOARSE pin's source
+    parameter real irep    = 5.0e-12;   // A, replica current a device at TNOM
+
+    // trim DAC: offset at code 0, the step of each bit
     parameter real voff    = 0.0;       // V, vg - VCOARSE at code 0
     parameter real dv0     = 8.0e-3;    // V, bit 0 (1 unit)
     parameter real dv1     = 16.0e-3;   // V, bit 1 (2 units)
@@ -80,7 +90,7 @@ module lowcut(TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS, IN, OUT, FC, V
 
     parameter real wbit = 10e-3;        // V, width of a pin's logistic
 
-    real tk, tn, ut, dt, half, b0, b1, b2, b3, b4, b5, vgate, vsg;
+    real tk, tn, ut, dt, half, b0, b1, b2, b3, b4, b5, vc, vgate, vsg;
     real g0t, vtt, x, g1, gjt, ga_in, ga4, gc4;
     real al, be, ga, de, ytrans, r, ceff, f, tau;
 
@@ -98,13 +108,19 @@ module lowcut(TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS, IN, OUT, FC, V
         b3 = 1 / (1 + exp((half - V(TRIM3, VSS)) / wbit));
         b4 = 1 / (1 + exp((half - V(TRIM4, VSS)) / wbit));
         b5 = 1 / (1 + exp((half - V(TRIM5, VSS)) / wbit));
-        vgate = vcoarse + voff + (1 + tcdv * dt) *
-                (b0 * dv0 + b1 * dv1 + b2 * dv2 + b3 * dv3 + b4 * dv4 + b5 * dv5);
-        vsg = vcm - vgate;
-
         // one device: g = g0 (T/TNOM)^xg ln^2(1 + exp((VSG - VT)/(2 n UT)))
         g0t = g0 * pow(tk / tn, xg);
         vtt = vt0 - kvt * dt;
+
+        // coarse voltage; the replica's VSG solves IREP T/TNOM = UT g
+        if (held)
+            vc = vcm - vtt - 2 * n * ut * ln(exp(sqrt(irep * tk / tn / (ut * g0t))) - 1);
+        else
+            vc = vcoarse;
+
+        vgate = vc + voff + (1 + tcdv * dt) *
+                (b0 * dv0 + b1 * dv1 + b2 * dv2 + b3 * dv3 + b4 * dv4 + b5 * dv5);
+        vsg = vcm - vgate;
         x = (vsg - vtt) / (2 * n * ut);
         g1 = g0t * pow(ln(1 + exp(x)), 2);
 

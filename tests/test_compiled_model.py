@@ -123,6 +123,24 @@ def test_gate_voltage_and_dnl(tmp_path):
                 8.0e-3 * (1 + 1.9e-3 * (temp - 27.0)), rel=1e-6)
 
 
+def test_held_mode_gate_voltage_and_pole(tmp_path):
+    """The held mode's replica-referenced VG and its pole, at two replica
+    currents, are the Python law's at every code and temperature; the pin's
+    value plays no part."""
+    channels = [params(held=1, irep=3e-12, vcoarse=5.0), params(held=1, irep=12e-12)]
+    with compiled(tmp_path, channels) as model_run:
+        for temp in (0.0, 37.0, 70.0):
+            model_run.set_temp(temp)
+            for index, p in enumerate(channels):
+                for code in CODES:
+                    assert model_run.gate_voltage(index, code) == pytest.approx(
+                        model.gate_voltage(code, temp, p), abs=1e-9), (temp, index, code)
+                    assert model_run.pole(index, code) == pytest.approx(
+                        model.lowcut_hz(code, temp, p), rel=1e-6), (temp, index, code)
+            # four times the current: VC lower by about n UT ln 4
+            assert model_run.gate_voltage(1, 0) < model_run.gate_voltage(0, 0) - 0.03
+
+
 def test_each_channel_has_its_own_card(tmp_path):
     """Two channels in one deck, Cf doubled on the second: each pole is its
     own card's."""

@@ -209,6 +209,68 @@ def test_tcdv_moves_the_steps_not_vcoarse(temp, factor):
 
 
 # ----------------------------------------------------------------------------
+# The held mode's coarse voltage
+# ----------------------------------------------------------------------------
+
+HELD = {"held": 1, "irep": 4.0e-12, "vcoarse": 9.9}
+
+
+def held(**changes):
+    return params(**{**HELD, **changes})
+
+
+@pytest.mark.parametrize("temp", [0.0, 27.0, 37.0, 70.0])
+def test_held_replica_device_carries_its_ptat_current(temp):
+    """At VG = VC a stack device sits at the replica's VSG, so its
+    conductance, the EKV expression written out, is IREP T/TNOM over UT."""
+    p = held()
+    vc = model.coarse_voltage(temp, p)
+    ut = K_Q * (temp + 273.15)
+    ptat = p["irep"] * (temp + 273.15) / (p["tnom"] + 273.15)
+    assert ekv_device(vc, temp, p) == pytest.approx(ptat / ut, rel=1e-9)
+
+
+def test_held_mode_ignores_the_pin_and_follows_vcm():
+    """The pin's value plays no part in the held mode; VC moves one for one
+    with VCM, and lies 50 mV to 1 V below it for these parameters."""
+    p = held()
+    vc = model.coarse_voltage(27.0, p)
+    assert model.coarse_voltage(27.0, held(vcoarse=0.0)) == vc
+    moved = held(vcm=p["vcm"] + 0.1)
+    assert model.coarse_voltage(27.0, moved) == pytest.approx(vc + 0.1, abs=1e-12)
+    assert 0.05 < p["vcm"] - vc < 1.0
+    assert model.coarse_voltage(27.0, params()) == BASE["vcoarse"]
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_held_replica_current_moves_vc_by_n_ut_ln(factor):
+    """In weak inversion a factor on IREP moves VC by -n UT ln(factor), in
+    both directions."""
+    low = held(irep=1e-18)
+    moved = held(irep=1e-18 * factor)
+    ut = K_Q * (27.0 + 273.15)
+    shift = model.coarse_voltage(27.0, moved) - model.coarse_voltage(27.0, low)
+    assert shift == pytest.approx(-BASE["n"] * ut * math.log(factor), rel=1e-3)
+
+
+@pytest.mark.parametrize("temp", [0.0, 27.0, 70.0])
+@pytest.mark.parametrize("vc", [0.15, 0.30])
+def test_held_replica_current_inverts_coarse_voltage(temp, vc):
+    p = held()
+    current = model.replica_current(vc, temp, p)
+    assert model.coarse_voltage(temp, held(irep=current)) == pytest.approx(vc, abs=1e-9)
+
+
+def test_held_steps_on_the_replica():
+    """VG of a code in the held mode is VC + VOFF + its steps."""
+    p = binary(8e-3, **HELD)
+    for code in (0, 1, 32, 63):
+        assert model.gate_voltage(code, 37.0, p) == pytest.approx(
+            model.coarse_voltage(37.0, p) + p["voff"] + code * 8e-3 * (1 + p["tcdv"] * 10.0),
+            abs=1e-12)
+
+
+# ----------------------------------------------------------------------------
 # effective_capacitance and lowcut_hz
 # ----------------------------------------------------------------------------
 
