@@ -4,10 +4,18 @@
 """The Verilog-A model models/lowcut.va gives the low cut-off as
 
     f    = 1 / (2 pi R(VG, T) Ceff)
-    VG   = VCOARSE + VOFF + (1 + TCDV (T - TNOM)) sum_k b_k dV_k
+    VG   = VC(T) + VOFF + (1 + TCDV (T - TNOM)) sum_k b_k dV_k
+    VC   = VCOARSE                            specification's mode (HELD = 0)
+    VC   = VCM - VSG_rep(IREP T/TNOM)         held mode (HELD = 1)
     R    = transresistance of five EKV devices in series, with the junction
            conductances of the inner diffusions as shunts
     Ceff = Cf + (Cin + Cpar) / (1 + A) + Cint
+
+In the held mode the coarse voltage is the gate of a diode-connected
+replica of the stack device on VCM, carrying a PTAT current: VSG_rep is the
+stack's own law solved for a device current IREP T/TNOM in weak inversion
+(I = UT g). gate_ref's PTAT offset below the replica is n UT ln k, a
+factor k on that current, so IREP holds it too.
 
 This module runs the three block simulations that give its parameters at a
 corner (trim_dac, pseudo_resistor, preamp), fits the stack's law, and writes
@@ -61,7 +69,7 @@ LOWCUT_SWEEP = "ac dec 20 0.005 2k"
 WIDE_WINDOW = (1e-4, 1000.0)
 WIDE_SWEEP = "ac dec 20 5e-5 2k"
 
-PARAMETERS = ("vcoarse", "voff", "dv0", "dv1", "dv2", "dv3", "dv4", "dv5", "tcdv",
+PARAMETERS = ("held", "vcoarse", "irep", "voff", "dv0", "dv1", "dv2", "dv3", "dv4", "dv5", "tcdv",
               "vcm", "g0", "xg", "vt0", "kvt", "n", "gj0", "ea",
               "aj_inner", "aj_well4", "aj_far4",
               "cf", "cin", "cpar", "a", "cint", "rel", "cel", "tnom")
@@ -72,19 +80,50 @@ PARAMETERS = ("vcoarse", "voff", "dv0", "dv1", "dv2", "dv3", "dv4", "dv5", "tcdv
 # ----------------------------------------------------------------------------
 
 def gate_voltage(code, temp_c, p):
-    """VG of a code: VCOARSE + VOFF + (1 + TCDV dT) sum_k b_k dV_k."""
+    """VG of a code: VC + VOFF + (1 + TCDV dT) sum_k b_k dV_k."""
     drift = 1 + p["tcdv"] * (temp_c - p["tnom"])
     steps = sum(p[f"dv{bit}"] for bit in range(BITS) if code >> bit & 1)
-    return p["vcoarse"] + p["voff"] + drift * steps
+    return coarse_voltage(temp_c, p) + p["voff"] + drift * steps
+
+
+def _device(temp_c, p):
+    """UT, g0 and VT of one stack device at a temperature."""
+    tk, tn = temp_c + KELVIN, p["tnom"] + KELVIN
+    return (BOLTZMANN_EV * tk, p["g0"] * (tk / tn) ** p["xg"],
+            p["vt0"] - p["kvt"] * (tk - tn))
+
+
+def replica_vsg(current, temp_c, p):
+    """VSG of one stack device carrying current in weak inversion, I = UT g,
+    from the law g = g0 ln^2(1 + exp((VSG - VT)/(2 n UT)))."""
+    ut, g0, vt = _device(temp_c, p)
+    root = math.sqrt(current / (ut * g0))
+    return vt + 2 * p["n"] * ut * math.log(math.expm1(root))
+
+
+def coarse_voltage(temp_c, p):
+    """VC: the VCOARSE pin's source in the specification's mode; in the held
+    mode VCM less the replica's VSG at the PTAT current IREP T/TNOM."""
+    if not p["held"]:
+        return p["vcoarse"]
+    ratio = (temp_c + KELVIN) / (p["tnom"] + KELVIN)
+    return p["vcm"] - replica_vsg(p["irep"] * ratio, temp_c, p)
+
+
+def replica_current(vc, temp_c, p):
+    """IREP: the replica current at TNOM for which the held mode's VC at
+    temp_c is vc, the inverse of coarse_voltage."""
+    ut, g0, vt = _device(temp_c, p)
+    x = (p["vcm"] - vc - vt) / (2 * p["n"] * ut)
+    ratio = (temp_c + KELVIN) / (p["tnom"] + KELVIN)
+    return ut * g0 * float(np.logaddexp(0.0, x)) ** 2 / ratio
 
 
 def transadmittance(vg, temp_c, p):
     """1/R of the stack: the five-device ladder with its junction shunts."""
     tk, tn = temp_c + KELVIN, p["tnom"] + KELVIN
-    ut = BOLTZMANN_EV * tk
+    ut, g0, vt = _device(temp_c, p)
     vg = np.asarray(vg, dtype=float)
-    g0 = p["g0"] * (tk / tn) ** p["xg"]
-    vt = p["vt0"] - p["kvt"] * (tk - tn)
     x = (p["vcm"] - vg - vt) / (2 * p["n"] * ut)
     g1 = g0 * np.logaddexp(0.0, x) ** 2
     gj = p["gj0"] * math.exp(p["ea"] / BOLTZMANN_EV * (1 / tn - 1 / tk))
@@ -122,17 +161,25 @@ def model_card(p, name="lowcut_fit"):
 # ----------------------------------------------------------------------------
 
 def _supplies(corner, conditions):
+    """Supply, bias and pins; the VCOARSE source in the specification's
+    mode only, since in the held mode gate_ref drives that node."""
+    coarse = ("" if corner.held else
+              f"vco vco_src 0 {conditions['vcoarse']:.6g}\nrco vco_src VCOARSE 100\n")
     return f"""vdd VDD 0 {corner.vdd}
 iib 0 IBIAS {conditions['ibias']:.6g}
 rib IBIAS 0 100meg
-vco vco_src 0 {conditions['vcoarse']:.6g}
-rco vco_src VCOARSE 100
-{digital_pins()}"""
+{coarse}{digital_pins(corner)}"""
+
+
+# the held gate drive beside the DAC, as in cells/channel.spice; off, with
+# its outputs high-impedance, in the specification's mode
+GATE_REF = "xgref GDRIVE vcm VCOARSE dac_ref VDD 0 gate_ref"
+DAC = "xdac TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GDRIVE VCOARSE vg dac_ref VDD 0 trim_dac"
 
 
 def dac_deck(corner):
-    """bias and trim_dac from the sign-off netlist, loaded as in the channel
-    (trim_dac_block.sp)."""
+    """bias, vcm, gate_ref and trim_dac from the sign-off netlist, loaded as
+    in the channel (trim_dac_block.sp)."""
     conditions = read_conditions()
     return f"""* lenbandtrim model: trim_dac block, corner {corner.name}
 .include {corner.header}
@@ -141,7 +188,9 @@ def dac_deck(corner):
 vpre  VDD ib_pre  0
 vamp2 VDD ib_amp2 0
 xbias IBIAS ib_pre ib_amp2 VDD 0 bias
-xdac TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg VDD 0 trim_dac
+xvcm  vcm VDD 0 vcm
+{GATE_REF}
+{DAC}
 .end
 """
 
@@ -180,7 +229,7 @@ def _well_diodes(driven):
 
 def preamp_deck(corner):
     """The preamp from the sign-off netlist with its real neighbours (bias,
-    vcm, trim_dac at code 32, amp2 as its load), the loop broken between
+    vcm, gate_ref, trim_dac at code 32, amp2 as its load), the loop broken between
     the OTA output and the feedback network by vprobe, as in preamp_loop.sp."""
     conditions = read_conditions()
     return f"""* lenbandtrim model: preamp block, corner {corner.name}
@@ -194,7 +243,8 @@ vref el_ref 0 dc 0
 cout OUT 0 2.5p
 xbias IBIAS ib_pre ib_amp2 VDD 0 bias
 xvcm  vcm VDD 0 vcm
-xdac  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VCOARSE vg VDD 0 trim_dac
+{GATE_REF}
+{DAC}
 xpre  IN REF vg vcm pre_out pre_fb ib_pre VDD 0 preamp
 {_well_diodes("pre_fb")}
 xamp2 pre_out OUT OUT BAND vcm ib_amp2 VDD 0 amp2
