@@ -6,6 +6,8 @@ import json
 import math
 import sys
 
+import numpy as np
+
 from lenbandtrim import measure, model, settle, tone
 from lenbandtrim.curve import CODES, TrimError
 from lenbandtrim.fit import FitError
@@ -14,7 +16,7 @@ from lenbandtrim.noise import (REFERENCE_HZ, add_stack_noise, device_totals, pre
                                split)
 from lenbandtrim.spice import (Corner, Simulator, SpiceError, bench_deck, mode_name,
                                mode_ramp, read_conditions)
-from lenbandtrim.trim import (NOMINAL_CODE, input_levels, lowcut_at,
+from lenbandtrim.trim import (NOMINAL_CODE, check_inputs, input_levels, lowcut_at,
                               reference_db, response, trim, trim_source)
 
 WIDE_WINDOW = (1e-4, 1000.0)
@@ -270,32 +272,100 @@ def bench_channel_tran(corner):
 
 
 SETTLE_BAND = 0.005
-SETTLE_AFTER_S = 1.0
+SETTLE_AFTER_S = 2.0
 RAMP_S = 1e-3
 STEP_AT_S = 0.01
 DETECT_S = 1e-3
-INPUTS_FROM_VCM = "v(xchan.xpre.inn)-v(xchan.vcm) v(xchan.xpre.inp)-v(xchan.vcm)"
+STEP_V = {"negative": -0.1, "positive": 0.1}
+# the nodes that a settling run records, in this order, as real vectors
+SETTLE_NODES = ("xchan.pre_out", "out", "xchan.vcm", "xchan.xpre.inn", "xchan.xpre.inp")
+SETTLED = ("xchan.pre_out", "out")
+WAVES_FILE = "settle_powerup_waves.txt"
 
 
-def settle_run(corner, name, waves, transient, event):
-    """One transient of the settling procedure; the time for both OTA
-    inputs to stay within SETTLE_BAND of vcm after event."""
+def final_levels(sim, code, vin):
+    """The final values that a settling run must reach: the operating point
+    of the plain bench at the trimmed code, with the electrode source at the
+    level where the run leaves it, checked as the trim checks each code.
+    The sources of the plain bench stand at the levels that the run's waves
+    end at (VDD, IBIAS, VCOARSE or GDRIVE), so the operating point is the
+    state that the run tends to."""
+    sim.set_code(code)
+    sim.run(f"alter vin dc = {vin:g}")
+    check_inputs(sim, code)
+    levels = {node: sim.value(f"v({node})") for node in SETTLED}
+    sim.run("alter vin dc = 0")
+    return levels
+
+
+def settle_run(corner, name, waves, transient, event, switch, finals):
+    """One transient of the settling procedure. Returns the time from event
+    until pre_out and OUT stay within SETTLE_BAND of their final values, no
+    sooner than the switch to the trimmed code, with the record (time and
+    the SETTLE_NODES, in V)."""
     # From discharged nodes the channel passes through a region where every
     # node sits at a few mV, and the default vntol of 1 uV forces
     # nanosecond steps there; 10 uV is still 500 times finer than the band.
     with open_simulator(corner, name, waves=waves) as sim:
-        sim.run(f"option vntol=1e-5\nsave xchan.xpre.inn xchan.xpre.inp xchan.vcm\n{transient}\n"
-                f"wrdata {name}.txt {INPUTS_FROM_VCM}")
-        time, deviations = measure.read_wrdata(sim.folder / f"{name}.txt", vectors=2,
-                                               complex_values=False)
-    return measure.settle_time(time, deviations, SETTLE_BAND, event)
+        sim.run(f"option vntol=1e-5\nsave {' '.join(SETTLE_NODES)}\n{transient}\n"
+                f"wrdata {name}.txt {' '.join(f'v({node})' for node in SETTLE_NODES)}")
+        time, values = measure.read_wrdata(sim.folder / f"{name}.txt", vectors=len(SETTLE_NODES),
+                                           complex_values=False)
+    record = dict(zip(SETTLE_NODES, values))
+    deviations = [record[node] - finals[node] for node in SETTLED]
+    settled = measure.settle_time(time, deviations, SETTLE_BAND, event, earliest=switch)
+
+    # the former criterion, both OTA inputs within the band of vcm, and the
+    # end of the record against the final values, as notes
+    inputs = [record[node] - record["xchan.vcm"] for node in ("xchan.xpre.inn", "xchan.xpre.inp")]
+    inputs_s = measure.settle_time(time, inputs, SETTLE_BAND, event)
+    before_s = measure.settle_time(time, deviations, SETTLE_BAND, event)
+    labels = (("pre_out", 0), ("OUT", 1))
+    after = time >= switch
+    kicks = ", ".join(f"{label} {1e3 * np.abs(deviations[k][after]).max():.3f} mV"
+                      for label, k in labels)
+    ends = ", ".join(f"{label} {1e3 * deviations[k][-1]:+.3f} mV" for label, k in labels)
+    note(f"{name}: pre_out and OUT within {1e3 * SETTLE_BAND:g} mV of their final values "
+         f"{settled:.4g} s after the event, the switch to the trimmed code standing "
+         f"{switch - event:.4g} s after it; without the switch as the earliest time, "
+         f"{before_s:.4g} s; largest deviation after the switch: {kicks}; OTA inputs "
+         f"within {1e3 * SETTLE_BAND:g} mV of vcm after {inputs_s:.4g} s (the former "
+         f"criterion); at the end of the record ({time[-1]:g} s) {ends} from the final values")
+    return settled, time, record
+
+
+def write_waves(path, corner, code, switch, finals, time, record):
+    """The power-up record for the datasheet's plot: '# key = value' lines,
+    then 'time pre_out OUT vcm' rows in s and V."""
+    heading = [f"# power-up from a VDD ramp with discharged nodes, settling procedure, "
+               f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, "
+               f"{mode_name(corner.held)}",
+               f"# corner = {corner.name}",
+               f"# code = {code}",
+               f"# switch_s = {switch:.9g}",
+               f"# final_pre_out_v = {finals['xchan.pre_out']:.9g}",
+               f"# final_out_v = {finals['out']:.9g}",
+               f"# band_v = {SETTLE_BAND:g}",
+               "# time (s)  pre_out (V)  OUT (V)  vcm (V)"]
+    rows = zip(time, record["xchan.pre_out"], record["out"], record["xchan.vcm"])
+    path.write_text("\n".join(heading) + "\n" +
+                    "".join(f"{t:.9e} {a:.9e} {b:.9e} {c:.9e}\n" for t, a, b, c in rows))
 
 
 def bench_settle(corner):
     """Power-up from a VDD ramp with every node discharged, and a step of
-    -100 mV and of +100 mV on IN, each followed by the settling procedure."""
+    -100 mV and of +100 mV on IN, each followed by the settling procedure.
+    Each run settles when pre_out and OUT stay within 5 mV of their final
+    values, the operating point at the trimmed code, after the switch to
+    that code; the time counts from the ramp or the step."""
     with open_simulator(corner, "settle_trim") as sim:
         code, _, _ = trimmed(sim, corner)
+        finals = {name: final_levels(sim, code, vin)
+                  for name, vin in (("powerup", 0.0), *STEP_V.items())}
+    for name, levels in finals.items():
+        note(f"final values, {name} (operating point at code {code}): "
+             f"pre_out {levels['xchan.pre_out']:.5f} V, OUT {levels['out']:.5f} V")
+
     end = settle.HOLD_S + SETTLE_AFTER_S
     ramp = f"pwl(0 0 {RAMP_S:g} {{value}})"
     conditions = read_conditions()
@@ -303,25 +373,65 @@ def bench_settle(corner):
                "iib": ramp.format(value=f"{conditions['ibias']:.6g}"),
                **mode_ramp(corner, ramp),
                **settle.pin_waves(code, corner.vdd)}
-    powerup_s = settle_run(corner, "settle_powerup", powerup,
-                           f"tran 1m {end:g} 0 10m uic", 0.0)
+    switch = settle.switch_s(0.0)
+    powerup_s, time, record = settle_run(corner, "settle_powerup", powerup,
+                                         f"tran 1m {end:g} 0 10m uic", 0.0, switch,
+                                         finals["powerup"])
+    write_waves(corner.folder / WAVES_FILE, corner, code, switch, finals["powerup"], time, record)
 
     # A negative step drives the OTA output high, which turns the signal
     # stack hard on, so it recovers in microseconds; a positive one drives
     # the output low and is the slow direction.
     start = STEP_AT_S + DETECT_S
     overload_s = {}
-    for name, step in (("negative", -0.1), ("positive", 0.1)):
+    for name, step in STEP_V.items():
         waves = {"vin": f"pwl(0 0 {STEP_AT_S:g} 0 {STEP_AT_S + 10e-6:g} {step:g})",
                  **settle.pin_waves(code, corner.vdd, start=start, initial=code)}
-        overload_s[name] = settle_run(corner, f"settle_{name}", waves,
-                                      f"tran 1m {start + end:g} 0 10m", STEP_AT_S)
+        overload_s[name], _, _ = settle_run(corner, f"settle_{name}", waves,
+                                            f"tran 1m {start + end:g} 0 10m", STEP_AT_S,
+                                            settle.switch_s(start), finals[name])
 
     note(f"procedure: code {settle.HOLD_CODE} for {settle.HOLD_S:g} s, then code {code}; "
          f"steps on IN at {STEP_AT_S:g} s, procedure {1e3 * DETECT_S:g} ms later")
     figure("settle_powerup_s", powerup_s)
     figure("settle_overload_s", overload_s["negative"])
     figure("settle_overload_positive_s", overload_s["positive"])
+
+
+PSRR_SWEEP = "ac dec 20 1 10k"
+PSRR_HZ = {"10hz": 10.0, "1khz": 1e3}
+
+
+def bench_psrr(corner):
+    """Supply rejection at the trimmed code, spike setting: the transfer
+    from VDD to OUT, and to OUT - vcm, which a digitiser referenced to the
+    channel's own mid-supply sees, in dB (negative is rejection). The same
+    ngspice process trims with 1 V ac on the electrode, then moves the ac
+    source to VDD. In the specification's mode VCOARSE stays on its
+    ground-referenced bench source, as on the other benches; in the held
+    mode it is left open."""
+    with open_simulator(corner, "psrr") as sim:
+        code, _, _ = trimmed(sim, corner)
+        sim.set_code(code)
+        freq, signal = response(sim, PSRR_SWEEP, "psrr_signal.txt")
+        sim.run("alter vin acmag = 0\nalter vdd acmag = 1")
+        sim.run(f"{PSRR_SWEEP}\n"
+                "wrdata psrr.txt v(out) v(out)-v(xchan.vcm) v(out)-0.5*v(vdd)")
+        supply_freq, values = measure.read_wrdata(sim.folder / "psrr.txt", vectors=3)
+    if not np.array_equal(freq, supply_freq):
+        raise MeasureError("psrr: the supply sweep's frequencies differ from the signal sweep's")
+    to_out, to_diff, to_half = (measure.gain_db(value) for value in values)
+    for label, hz in PSRR_HZ.items():
+        gain = measure.value_at(freq, signal, hz)
+        out = measure.value_at(freq, to_out, hz)
+        diff = measure.value_at(freq, to_diff, hz)
+        half = measure.value_at(freq, to_half, hz)
+        note(f"{hz:g} Hz: electrode to OUT {gain:.2f} dB; VDD to OUT {out:.2f} dB, to OUT - vcm "
+             f"{diff:.2f} dB ({diff - gain:.1f} dB referred to the input, "
+             f"{1e6 * 10 ** ((diff - gain) / 20) * 0.01:.3g} uV at the input for 10 mV on VDD), "
+             f"to OUT - VDD/2 {half:.2f} dB")
+        figure(f"psrr_out_{label}_db", out)
+        figure(f"psrr_diff_{label}_db", diff)
 
 
 DECADE = 10.0
@@ -478,6 +588,7 @@ BENCHES = {
     "channel_ac": bench_channel_ac,
     "channel_tran": bench_channel_tran,
     "settle": bench_settle,
+    "psrr": bench_psrr,
     "model": bench_model,
     "model_blocks": bench_model_blocks,
     "supply_hold": bench_supply_hold,

@@ -215,9 +215,12 @@ def _power_at(freq, density, f):
 # Settling
 # ----------------------------------------------------------------------------
 
-def settle_time(time, deviations, band, event=0.0):
+def settle_time(time, deviations, band, event=0.0, earliest=None):
     """Time from event until every deviation stays within +-band to the end
-    of the record: the last sample outside the band, or 0 when none is."""
+    of the record: the last sample outside the band, or 0 when none is.
+    With earliest (a time at or after event, such as the switch to the
+    trimmed code), the record counts as settled no sooner than earliest, so
+    the result is at least earliest - event."""
     time = np.asarray(time, dtype=float)
     deviations = np.atleast_2d(np.asarray(deviations, dtype=float))
     if time.ndim != 1 or deviations.shape[1] != time.size or time.size < 2:
@@ -231,12 +234,20 @@ def settle_time(time, deviations, band, event=0.0):
     after = time >= event
     if not after.any():
         raise MeasureError(f"settling: the record ends before the event at {event:g} s")
+    if earliest is not None:
+        if not earliest >= event:
+            raise MeasureError(f"settling: the earliest settled time {earliest!r} s lies "
+                               f"before the event at {event:g} s")
+        if earliest >= time[-1]:
+            raise MeasureError(f"settling: the record ends at {time[-1]:g} s, not after "
+                               f"the earliest settled time {earliest:g} s")
 
     outside = (np.abs(deviations) > band).any(axis=0) & after
     if outside[-1]:
         worst = np.abs(deviations[:, -1]).max()
         raise MeasureError(f"settling: still {1e3 * worst:.1f} mV from the target at the end "
                            f"of the record ({time[-1]:g} s)")
-    if not outside.any():
-        return 0.0
-    return float(time[np.flatnonzero(outside)[-1]] - event)
+    settled = float(time[np.flatnonzero(outside)[-1]] - event) if outside.any() else 0.0
+    if earliest is not None:
+        settled = max(settled, float(earliest - event))
+    return settled

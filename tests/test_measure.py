@@ -284,6 +284,36 @@ def test_unsettled_record_fails():
         settle_time(time, [decay(0.1, 10.0, time)], 0.005)
 
 
+def test_settle_time_no_sooner_than_the_switch():
+    # outputs inside the band from 0.3 s, but the trimmed code stands on the
+    # pins only from 2 s: the channel counts as settled at the switch
+    time = np.linspace(0, 4, 40001)
+    deviations = [decay(0.1, 0.1, time), decay(-0.05, 0.1, time)]
+    assert settle_time(time, deviations, 0.005) == pytest.approx(0.1 * np.log(20), abs=2e-4)
+    assert settle_time(time, deviations, 0.005, earliest=2.0) == pytest.approx(2.0)
+
+
+def test_settle_time_after_the_switch_counts_the_kick():
+    # the switch at 2 s kicks OUT by 20 mV, which decays with 0.2 s: settled
+    # 0.2 ln 4 after the switch, counted from the event at 0.5 s
+    time = np.linspace(0, 5, 50001)
+    kick = np.where(time < 2.0, 0.0, decay(0.02, 0.2, time - 2.0))
+    settled = settle_time(time, [kick, np.zeros_like(time)], 0.005, event=0.5, earliest=2.0)
+    assert settled == pytest.approx(1.5 + 0.2 * np.log(4), abs=2e-4)
+
+
+def test_settle_time_earliest_before_the_event_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError, match="before the event"):
+        settle_time(time, [np.zeros(11)], 0.005, event=0.5, earliest=0.2)
+
+
+def test_settle_time_record_ending_at_the_switch_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError, match="not after"):
+        settle_time(time, [np.zeros(11)], 0.005, earliest=1.0)
+
+
 @pytest.mark.parametrize("time, deviations, message", [
     ([0.0, 1.0], [[0.0, float("nan")]], "NaN"),
     ([0.0, 0.0, 1.0], [[0.0, 0.0, 0.0]], "not increasing"),

@@ -13,7 +13,8 @@ spec = importlib.util.spec_from_file_location("plots", ROOT / "tools" / "plots.p
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
-NAMES = ("gain", "lowcut_vs_code", "noise", "lowcut_spread", "lowcut_temperature")
+NAMES = ("gain", "lowcut_vs_code", "noise", "lowcut_spread", "lowcut_temperature",
+         "settle_powerup")
 
 
 def bandpass(freq, gain, low_hz, high_hz):
@@ -59,6 +60,25 @@ def model_temperature_text(code=21, trim_temp=37):
     return (f"# temperature (C)  low cut-off of the compiled model at code {code}, "
             f"trimmed at {trim_temp} C (Hz)\n" +
             "".join(f"{temp} {1.1 * value:.6e}\n" for temp, value in TEMPERATURE_LOWCUTS.items()))
+
+
+def settle_waves_text(corner="slow", switch=2.0, keys=None):
+    """Power-up record: vcm rises in 1 ms, pre_out and OUT start 0.3 V off
+    and decay with 0.2 s to 0.85 V and 0.851 V; the switch at 2 s kicks OUT
+    by 20 mV, which decays with 0.1 s."""
+    values = {"corner": corner, "code": "30", "switch_s": f"{switch}",
+              "final_pre_out_v": "0.85", "final_out_v": "0.851", "band_v": "0.005"}
+    values.update(keys or {})
+    time = np.linspace(0, 4, 401)
+    vcm = 0.85 * np.minimum(time / 1e-3, 1)
+    pre_out = 0.85 + 0.3 * np.exp(-time / 0.2)
+    out = 0.851 - 0.3 * np.exp(-time / 0.2) + np.where(time < switch, 0, 0.02 * np.exp(-(time - switch) / 0.1))
+    heading = ["# power-up from a VDD ramp with discharged nodes, settling procedure, corner "
+               f"{corner}, 1.7 V, 0 C, specification's mode (GDRIVE = 0)"]
+    heading += [f"# {key} = {value}" for key, value in values.items() if value is not None]
+    heading.append("# time (s)  pre_out (V)  OUT (V)  vcm (V)")
+    return "\n".join(heading) + "\n" + "".join(
+        f"{t:.6e} {a:.6e} {b:.6e} {c:.6e}\n" for t, a, b, c in zip(time, pre_out, out, vcm))
 
 
 # tt: before 8, 10, 12 and 10 Hz (sigma/mean 16 %), after 1.5, 1.6 and 1.8 Hz
@@ -125,6 +145,13 @@ def spec_folder(tmp_path):
     model.mkdir(parents=True)
     (model / "model_curve.txt").write_text(model_curve_text())
     (model / "model_temperature.txt").write_text(model_temperature_text())
+
+    settle = root / "settle" / "slow"
+    settle.mkdir(parents=True)
+    (settle / "settle_powerup_waves.txt").write_text(settle_waves_text())
+    (settle / "command.log").write_text(
+        "# corner slow, 1.7 V, 0.0 C, seed none, specification's mode (GDRIVE = 0)\n"
+        "settle_powerup_s = 2.14\nsettle_overload_s = 2.01\nsettle_overload_positive_s = 2.02\n")
 
     (tmp_path / "spread.csv").write_text(SPREAD_TEXT)
 
@@ -195,6 +222,8 @@ def test_only_one(spec_folder, tmp_path):
     ("lowcut_spread", "trim/tt_sample_2/command.log"),
     ("lowcut_temperature", "temperature/tt/command.log"),
     ("lowcut_temperature", "model/tt/model_temperature.txt"),
+    ("settle_powerup", "settle/slow/settle_powerup_waves.txt"),
+    ("settle_powerup", "settle/slow/command.log"),
 ])
 def test_missing_file_named(spec_folder, tmp_path, capsys, name, missing):
     (spec_folder / missing).unlink()
@@ -589,3 +618,62 @@ def test_spread_plot_served_outside_the_curve(spec_folder, tmp_path, drawn):
     assert ticks[2:] == ["before\n20 %\n1 nan", "after\n24 %\n1 unserved"]
     crosses = [y for _, _, marker, _, y in lines if marker == "x" and len(y)]
     assert len(crosses) == 1 and list(crosses[0]) == [2.5]
+
+
+# ----------------------------------------------------------------------------
+# Power-up with the settling procedure
+# ----------------------------------------------------------------------------
+
+def test_settle_waves_read(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(settle_waves_text())
+    what, keys, (time, pre_out, out, vcm) = plots.read_settle_waves(path)
+    assert what.startswith("power-up from a VDD ramp")
+    assert keys == {"corner": "slow", "code": 30, "switch_s": 2.0, "final_pre_out_v": 0.85,
+                    "final_out_v": 0.851, "band_v": 0.005}
+    assert time.size == 401 and vcm[-1] == pytest.approx(0.85)
+
+
+@pytest.mark.parametrize("keys, message", [
+    ({"final_out_v": None}, "final_out_v"),
+    ({"code": "thirty"}, "thirty"),
+    ({"switch_s": "9"}, "outside the record"),
+])
+def test_settle_waves_garbled_heading_fails(tmp_path, keys, message):
+    path = tmp_path / "waves.txt"
+    path.write_text(settle_waves_text(keys=keys))
+    with pytest.raises(plots.PlotError, match=message):
+        plots.read_settle_waves(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("\n1.000000e-02 ", "\n1.000000e-02 nan ", "expected 'time pre_out OUT vcm'"),
+    ("\n1.000000e-02 ", "\n0.000000e+00 ", "not increasing"),
+    ("# power-up", "# power up", "first line"),
+])
+def test_settle_waves_garbled_fails(tmp_path, old, new, message):
+    path = tmp_path / "waves.txt"
+    text = settle_waves_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(plots.PlotError, match=message):
+        plots.read_settle_waves(path)
+
+
+def test_settle_plot(spec_folder, tmp_path, drawn):
+    assert draw(spec_folder, tmp_path / "png", "--only", "settle_powerup") == 0
+    title, labels, lines, *_ = drawn["settle_powerup"]
+    assert "settle, slow" in title and "preamp extracted" in title
+    assert "operating point at code 30" in title
+    assert labels[:3] == ["pre_out", "OUT", "vcm"]
+    assert "code 0 until 2 s, then code 30" in labels
+    assert any(label.startswith("settled, 2.14 s") for label in labels)
+    x, y, _ = line(lines, "OUT")
+    assert x[-1] == pytest.approx(4.0) and y[-1] == pytest.approx(0.851, abs=1e-4)
+
+
+def test_settle_plot_other_corner_fails(spec_folder, tmp_path, capsys):
+    path = spec_folder / "settle" / "slow" / "settle_powerup_waves.txt"
+    path.write_text(settle_waves_text(keys={"corner": "tt"}))
+    assert draw(spec_folder, tmp_path / "png", "--only", "settle_powerup") == 1
+    assert "corner tt, not slow" in capsys.readouterr().err

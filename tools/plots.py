@@ -12,6 +12,8 @@ run folders that `signoff run signoff/lenbandtrim.toml` leaves:
     python3 tools/plots.py --from build/signoff/lenbandtrim.sim.temperature/spec \\
         --from build/signoff/lenbandtrim.sim.model/spec --only lowcut_temperature
     python3 tools/plots.py --only lowcut_spread --spread build/spread/record.csv
+    python3 tools/plots.py --from build/signoff/lenbandtrim.sim.settle/spec \\
+        --only settle_powerup
 
 Each bench's run is looked for in the --from spec folders in the order given
 (default build/signoff/lenbandtrim/spec), in spec/BENCH/CORNER/ and, for the
@@ -26,6 +28,8 @@ trimmed low cut-off of every sample.
                         the 64-channel record of `make spread` on the model
                         (--spread, default runs/spread.csv)
     lowcut_temperature  temperature: command.log; model: model_temperature.txt
+    settle_powerup      settle: settle_powerup_waves.txt, command.log, at one
+                        corner (--settle-corner, default slow)
 
 Each caption says which blocks the run simulated extracted and which as
 schematics (netlists/ of the run), and which curves come from the compiled
@@ -52,7 +56,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lenbandtrim import measure                              # noqa: E402
-from lenbandtrim.bench import TRIM_TEMP                      # noqa: E402
+from lenbandtrim.bench import TRIM_TEMP, WAVES_FILE          # noqa: E402
 from lenbandtrim.curve import CODES, TARGET_HZ, TrimError, parse_curve, pick_code  # noqa: E402
 from lenbandtrim.measure import Bound, MeasureError          # noqa: E402
 from lenbandtrim.trim import NOMINAL_CODE, WINDOW            # noqa: E402
@@ -63,6 +67,7 @@ OUT = ROOT / "doc" / "plots"
 SPREAD = ROOT / "runs" / "spread.csv"
 SPREAD_HEADER = ["corner", "channel", "before_hz", "code", "after_hz", "problem"]
 CORNERS = ("tt", "slow", "fast")
+SETTLE_CORNER = "slow"
 
 # 6.4 x 4 inch at 100 dpi: 640 x 400 pixels, 30 kB to 75 kB a plot
 SIZE_IN = (6.4, 4.0)
@@ -90,10 +95,11 @@ def colour(corner):
 class Runs:
     """The spec folders of one or more sign-off runs, searched in order."""
 
-    def __init__(self, specs, config=CONFIG, spread=SPREAD):
+    def __init__(self, specs, config=CONFIG, spread=SPREAD, settle_corner=SETTLE_CORNER):
         self.specs = [pathlib.Path(spec) for spec in specs]
         self.config = pathlib.Path(config)
         self.spread = pathlib.Path(spread)
+        self.settle_corner = settle_corner
 
     def find(self, bench, folder, name):
         """spec/BENCH/FOLDER/NAME from the first spec folder that has it, or
@@ -244,6 +250,51 @@ def read_model_curve(path):
     if missing:
         raise PlotError(f"{path}: {len(missing)} codes missing, first {missing[0]}")
     return curve
+
+
+WAVES_KEYS = ("corner", "code", "switch_s", "final_pre_out_v", "final_out_v", "band_v")
+
+
+def read_settle_waves(path):
+    """The settle bench's power-up record: its first heading line (what was
+    run), its '# key = value' lines (WAVES_KEYS), and the columns time,
+    pre_out, OUT and vcm as arrays."""
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# power-up"):
+        raise PlotError(f"{path}: no heading '# power-up ...' on its first line")
+    keys = {}
+    for line in lines:
+        match = re.fullmatch(r"#\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            keys[match.group(1)] = match.group(2)
+    missing = [key for key in WAVES_KEYS if key not in keys]
+    if missing:
+        raise PlotError(f"{path}: no '# {missing[0]} = value' line")
+    try:
+        values = {key: (keys[key] if key == "corner" else
+                        int(keys[key]) if key == "code" else float(keys[key]))
+                  for key in WAVES_KEYS}
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    rows = []
+    for number, line in data_lines(path):
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            row = []
+        if len(row) != 4 or not all(map(math.isfinite, row)):
+            raise PlotError(f"{path}:{number}: expected 'time pre_out OUT vcm', "
+                            f"got {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise PlotError(f"{path}: {len(rows)} data rows, expected two or more")
+    data = np.array(rows).T
+    if np.any(np.diff(data[0]) <= 0):
+        raise PlotError(f"{path}: time not increasing")
+    if not data[0][0] <= values["switch_s"] < data[0][-1]:
+        raise PlotError(f"{path}: the switch at {values['switch_s']:g} s lies outside the record")
+    return lines[0].lstrip("# ").strip(), values, data
 
 
 def check_temperatures(path, points):
@@ -730,12 +781,51 @@ def plot_lowcut_spread(runs, corners, out):
     return finish(fig, ax, out, "lowcut_spread", ncol=3)
 
 
+def plot_settle_powerup(runs, corners, out):
+    """Power-up from a VDD ramp with discharged nodes, with the settling
+    procedure, at one corner: pre_out, OUT and vcm against time, and below
+    pre_out and OUT from their final values with the 5 mV band."""
+    corner = runs.settle_corner
+    path = runs.file("settle", corner, WAVES_FILE)
+    what, keys, (time, pre_out, out_v, vcm) = read_settle_waves(path)
+    if keys["corner"] != corner:
+        raise PlotError(f"{path}: corner {keys['corner']}, not {corner}")
+    settled = printed(runs.file("settle", corner, "command.log"), "settle_powerup_s")
+
+    fig, (ax, low) = plt.subplots(2, 1, figsize=(SIZE_IN[0], 5.2), sharex=True,
+                                  layout="constrained", height_ratios=(3, 2))
+    ax.plot(time, pre_out, color="tab:blue", lw=1.3, label="pre_out")
+    ax.plot(time, out_v, color="black", lw=1.3, label="OUT")
+    ax.plot(time, vcm, color="tab:orange", lw=1.0, ls="--", label="vcm")
+    for axis in (ax, low):
+        axis.axvline(keys["switch_s"], color="grey", lw=0.8, ls=":")
+        axis.axvline(settled, color="tab:green", lw=1.0, ls="-.")
+    ax.plot([], [], color="grey", lw=0.8, ls=":",
+            label=f"code 0 until {keys['switch_s']:.3g} s, then code {keys['code']}")
+    ax.plot([], [], color="tab:green", lw=1.0, ls="-.",
+            label=f"settled, {settled:.3g} s: within {1e3 * keys['band_v']:g} mV of the final values")
+    ax.set_ylabel("V")
+    band = 1e3 * keys["band_v"]
+    low.axhspan(-band, band, color="tab:green", alpha=0.15)
+    low.plot(time, 1e3 * (pre_out - keys["final_pre_out_v"]), color="tab:blue", lw=1.3)
+    low.plot(time, 1e3 * (out_v - keys["final_out_v"]), color="black", lw=1.3)
+    low.set_ylim(-5 * band, 5 * band)
+    low.set_ylabel("from final (mV)")
+    low.set_xlabel("time (s)")
+    low.set_xlim(time[0], time[-1])
+    low.grid(True, alpha=0.4)
+    ax.set_title(f"{what}\nfinal values: operating point at code {keys['code']}; "
+                 f"{runs.netlists()}\nbench settle, {corner}", fontsize=8)
+    return finish(fig, ax, out, "settle_powerup", ncol=3)
+
+
 PLOTS = {
     "gain": plot_gain,
     "lowcut_vs_code": plot_lowcut_vs_code,
     "noise": plot_noise,
     "lowcut_spread": plot_lowcut_spread,
     "lowcut_temperature": plot_lowcut_temperature,
+    "settle_powerup": plot_settle_powerup,
 }
 
 
@@ -752,10 +842,12 @@ def main(argv=None):
     parser.add_argument("--spread", default=str(SPREAD),
                         help=f"64-channel record on the model of the spread plot "
                              f"(default {SPREAD.relative_to(ROOT)}, written by make spread)")
+    parser.add_argument("--settle-corner", default=SETTLE_CORNER,
+                        help=f"corner of the power-up plot (default {SETTLE_CORNER})")
     parser.add_argument("--out", default=str(OUT), help="folder of the PNG files")
     args = parser.parse_args(argv)
 
-    runs = Runs(args.specs or [SPEC], args.config, args.spread)
+    runs = Runs(args.specs or [SPEC], args.config, args.spread, args.settle_corner)
     corners = [corner for corner in args.corners.split(",") if corner]
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
