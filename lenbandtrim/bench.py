@@ -279,7 +279,11 @@ DETECT_S = 1e-3
 STEP_V = {"negative": -0.1, "positive": 0.1}
 # the nodes that a settling run records, in this order, as real vectors
 SETTLE_NODES = ("xchan.pre_out", "out", "xchan.vcm", "xchan.xpre.inn", "xchan.xpre.inp")
-SETTLED = ("xchan.pre_out", "out")
+# pre_out and OUT, and both OTA inputs: while the inputs still climb after
+# power-up, the matched stacks carry equal currents and hold pre_out at vcm,
+# so the outputs alone can read as settled (doc/failures/settle_outputs_alone.rst)
+SETTLED = ("xchan.pre_out", "out", "xchan.xpre.inn", "xchan.xpre.inp")
+SETTLED_LABELS = ("pre_out", "OUT", "inn", "inp")
 WAVES_FILE = "settle_powerup_waves.txt"
 
 
@@ -300,9 +304,9 @@ def final_levels(sim, code, vin):
 
 def settle_run(corner, name, waves, transient, event, switch, finals):
     """One transient of the settling procedure. Returns the time from event
-    until pre_out and OUT stay within SETTLE_BAND of their final values, no
-    sooner than the switch to the trimmed code, with the record (time and
-    the SETTLE_NODES, in V)."""
+    until pre_out, OUT and both OTA inputs stay within SETTLE_BAND of their
+    final values, no sooner than the switch to the trimmed code, with the
+    record (time and the SETTLE_NODES, in V)."""
     # From discharged nodes the channel passes through a region where every
     # node sits at a few mV, and the default vntol of 1 uV forces
     # nanosecond steps there; 10 uV is still 500 times finer than the band.
@@ -315,28 +319,31 @@ def settle_run(corner, name, waves, transient, event, switch, finals):
     deviations = [record[node] - finals[node] for node in SETTLED]
     settled = measure.settle_time(time, deviations, SETTLE_BAND, event, earliest=switch)
 
-    # the former criterion, both OTA inputs within the band of vcm, and the
-    # end of the record against the final values, as notes
-    inputs = [record[node] - record["xchan.vcm"] for node in ("xchan.xpre.inn", "xchan.xpre.inp")]
-    inputs_s = measure.settle_time(time, inputs, SETTLE_BAND, event)
-    before_s = measure.settle_time(time, deviations, SETTLE_BAND, event)
-    labels = (("pre_out", 0), ("OUT", 1))
+    # the parts of the criterion alone, the former one (both OTA inputs
+    # within the band of vcm), and the record after the switch and at its
+    # end against the final values, as notes
+    outputs_s = measure.settle_time(time, deviations[:2], SETTLE_BAND, event)
+    inputs_s = measure.settle_time(time, deviations[2:], SETTLE_BAND, event)
+    former = [record[node] - record["xchan.vcm"] for node in ("xchan.xpre.inn", "xchan.xpre.inp")]
+    former_s = measure.settle_time(time, former, SETTLE_BAND, event)
     after = time >= switch
-    kicks = ", ".join(f"{label} {1e3 * np.abs(deviations[k][after]).max():.3f} mV"
-                      for label, k in labels)
-    ends = ", ".join(f"{label} {1e3 * deviations[k][-1]:+.3f} mV" for label, k in labels)
-    note(f"{name}: pre_out and OUT within {1e3 * SETTLE_BAND:g} mV of their final values "
-         f"{settled:.4g} s after the event, the switch to the trimmed code standing "
-         f"{switch - event:.4g} s after it; without the switch as the earliest time, "
-         f"{before_s:.4g} s; largest deviation after the switch: {kicks}; OTA inputs "
-         f"within {1e3 * SETTLE_BAND:g} mV of vcm after {inputs_s:.4g} s (the former "
-         f"criterion); at the end of the record ({time[-1]:g} s) {ends} from the final values")
+    kicks = ", ".join(f"{label} {1e3 * np.abs(deviation[after]).max():.3f} mV"
+                      for label, deviation in zip(SETTLED_LABELS, deviations))
+    ends = ", ".join(f"{label} {1e3 * deviation[-1]:+.3f} mV"
+                     for label, deviation in zip(SETTLED_LABELS, deviations))
+    note(f"{name}: pre_out, OUT, inn and inp within {1e3 * SETTLE_BAND:g} mV of their final "
+         f"values {settled:.4g} s after the event, the switch to the trimmed code standing "
+         f"{switch - event:.4g} s after it; without the switch as the earliest time, pre_out "
+         f"and OUT alone {outputs_s:.4g} s, the inputs alone {inputs_s:.4g} s, the inputs "
+         f"within {1e3 * SETTLE_BAND:g} mV of vcm (the former criterion) {former_s:.4g} s")
+    note(f"{name}: largest deviation from the final values after the switch: {kicks}; at "
+         f"the end of the record ({time[-1]:g} s): {ends}")
     return settled, time, record
 
 
 def write_waves(path, corner, code, switch, finals, time, record):
     """The power-up record for the datasheet's plot: '# key = value' lines,
-    then 'time pre_out OUT vcm' rows in s and V."""
+    then 'time pre_out OUT vcm inp' rows in s and V."""
     heading = [f"# power-up from a VDD ramp with discharged nodes, settling procedure, "
                f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, "
                f"{mode_name(corner.held)}",
@@ -345,26 +352,29 @@ def write_waves(path, corner, code, switch, finals, time, record):
                f"# switch_s = {switch:.9g}",
                f"# final_pre_out_v = {finals['xchan.pre_out']:.9g}",
                f"# final_out_v = {finals['out']:.9g}",
+               f"# final_inp_v = {finals['xchan.xpre.inp']:.9g}",
                f"# band_v = {SETTLE_BAND:g}",
-               "# time (s)  pre_out (V)  OUT (V)  vcm (V)"]
-    rows = zip(time, record["xchan.pre_out"], record["out"], record["xchan.vcm"])
+               "# time (s)  pre_out (V)  OUT (V)  vcm (V)  inp (V)"]
+    rows = zip(time, *(record[node] for node in
+                       ("xchan.pre_out", "out", "xchan.vcm", "xchan.xpre.inp")))
     path.write_text("\n".join(heading) + "\n" +
-                    "".join(f"{t:.9e} {a:.9e} {b:.9e} {c:.9e}\n" for t, a, b, c in rows))
+                    "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
 
 
 def bench_settle(corner):
     """Power-up from a VDD ramp with every node discharged, and a step of
     -100 mV and of +100 mV on IN, each followed by the settling procedure.
-    Each run settles when pre_out and OUT stay within 5 mV of their final
-    values, the operating point at the trimmed code, after the switch to
-    that code; the time counts from the ramp or the step."""
+    Each run settles when pre_out, OUT and both OTA inputs stay within 5 mV
+    of their final values, the operating point at the trimmed code, after
+    the switch to that code; the time counts from the ramp or the step."""
     with open_simulator(corner, "settle_trim") as sim:
         code, _, _ = trimmed(sim, corner)
         finals = {name: final_levels(sim, code, vin)
                   for name, vin in (("powerup", 0.0), *STEP_V.items())}
     for name, levels in finals.items():
-        note(f"final values, {name} (operating point at code {code}): "
-             f"pre_out {levels['xchan.pre_out']:.5f} V, OUT {levels['out']:.5f} V")
+        note(f"final values, {name} (operating point at code {code}): " +
+             ", ".join(f"{label} {levels[node]:.5f} V"
+                       for label, node in zip(SETTLED_LABELS, SETTLED)))
 
     end = settle.HOLD_S + SETTLE_AFTER_S
     ramp = f"pwl(0 0 {RAMP_S:g} {{value}})"

@@ -64,21 +64,25 @@ def model_temperature_text(code=21, trim_temp=37):
 
 def settle_waves_text(corner="slow", switch=2.0, keys=None):
     """Power-up record: vcm rises in 1 ms, pre_out and OUT start 0.3 V off
-    and decay with 0.2 s to 0.85 V and 0.851 V; the switch at 2 s kicks OUT
-    by 20 mV, which decays with 0.1 s."""
+    and decay with 0.2 s to 0.85 V and 0.851 V, inp climbs from 0.05 V to
+    0.8501 V with 0.3 s; the switch at 2 s kicks OUT by 20 mV, which decays
+    with 0.1 s."""
     values = {"corner": corner, "code": "30", "switch_s": f"{switch}",
-              "final_pre_out_v": "0.85", "final_out_v": "0.851", "band_v": "0.005"}
+              "final_pre_out_v": "0.85", "final_out_v": "0.851", "final_inp_v": "0.8501",
+              "band_v": "0.005"}
     values.update(keys or {})
     time = np.linspace(0, 4, 401)
     vcm = 0.85 * np.minimum(time / 1e-3, 1)
     pre_out = 0.85 + 0.3 * np.exp(-time / 0.2)
     out = 0.851 - 0.3 * np.exp(-time / 0.2) + np.where(time < switch, 0, 0.02 * np.exp(-(time - switch) / 0.1))
+    inp = 0.8501 - 0.8001 * np.exp(-time / 0.3)
     heading = ["# power-up from a VDD ramp with discharged nodes, settling procedure, corner "
                f"{corner}, 1.7 V, 0 C, specification's mode (GDRIVE = 0)"]
     heading += [f"# {key} = {value}" for key, value in values.items() if value is not None]
-    heading.append("# time (s)  pre_out (V)  OUT (V)  vcm (V)")
+    heading.append("# time (s)  pre_out (V)  OUT (V)  vcm (V)  inp (V)")
     return "\n".join(heading) + "\n" + "".join(
-        f"{t:.6e} {a:.6e} {b:.6e} {c:.6e}\n" for t, a, b, c in zip(time, pre_out, out, vcm))
+        f"{t:.6e} {a:.6e} {b:.6e} {c:.6e} {d:.6e}\n"
+        for t, a, b, c, d in zip(time, pre_out, out, vcm, inp))
 
 
 # tt: before 8, 10, 12 and 10 Hz (sigma/mean 16 %), after 1.5, 1.6 and 1.8 Hz
@@ -627,15 +631,17 @@ def test_spread_plot_served_outside_the_curve(spec_folder, tmp_path, drawn):
 def test_settle_waves_read(tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text(settle_waves_text())
-    what, keys, (time, pre_out, out, vcm) = plots.read_settle_waves(path)
+    what, keys, (time, pre_out, out, vcm, inp) = plots.read_settle_waves(path)
     assert what.startswith("power-up from a VDD ramp")
     assert keys == {"corner": "slow", "code": 30, "switch_s": 2.0, "final_pre_out_v": 0.85,
-                    "final_out_v": 0.851, "band_v": 0.005}
+                    "final_out_v": 0.851, "final_inp_v": 0.8501, "band_v": 0.005}
     assert time.size == 401 and vcm[-1] == pytest.approx(0.85)
+    assert inp[0] == pytest.approx(0.05)
 
 
 @pytest.mark.parametrize("keys, message", [
     ({"final_out_v": None}, "final_out_v"),
+    ({"final_inp_v": None}, "final_inp_v"),
     ({"code": "thirty"}, "thirty"),
     ({"switch_s": "9"}, "outside the record"),
 ])
@@ -647,7 +653,7 @@ def test_settle_waves_garbled_heading_fails(tmp_path, keys, message):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("\n1.000000e-02 ", "\n1.000000e-02 nan ", "expected 'time pre_out OUT vcm'"),
+    ("\n1.000000e-02 ", "\n1.000000e-02 nan ", "expected 'time pre_out OUT vcm inp'"),
     ("\n1.000000e-02 ", "\n0.000000e+00 ", "not increasing"),
     ("# power-up", "# power up", "first line"),
 ])
@@ -665,7 +671,7 @@ def test_settle_plot(spec_folder, tmp_path, drawn):
     title, labels, lines, *_ = drawn["settle_powerup"]
     assert "settle, slow" in title and "preamp extracted" in title
     assert "operating point at code 30" in title
-    assert labels[:3] == ["pre_out", "OUT", "vcm"]
+    assert labels[:4] == ["pre_out", "OUT", "vcm", "inp (OTA input)"]
     assert "code 0 until 2 s, then code 30" in labels
     assert any(label.startswith("settled, 2.14 s") for label in labels)
     x, y, _ = line(lines, "OUT")

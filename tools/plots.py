@@ -252,13 +252,14 @@ def read_model_curve(path):
     return curve
 
 
-WAVES_KEYS = ("corner", "code", "switch_s", "final_pre_out_v", "final_out_v", "band_v")
+WAVES_KEYS = ("corner", "code", "switch_s", "final_pre_out_v", "final_out_v", "final_inp_v",
+              "band_v")
 
 
 def read_settle_waves(path):
     """The settle bench's power-up record: its first heading line (what was
     run), its '# key = value' lines (WAVES_KEYS), and the columns time,
-    pre_out, OUT and vcm as arrays."""
+    pre_out, OUT, vcm and inp (an OTA input) as arrays."""
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("# power-up"):
         raise PlotError(f"{path}: no heading '# power-up ...' on its first line")
@@ -283,8 +284,8 @@ def read_settle_waves(path):
             row = [float(field) for field in fields]
         except ValueError:
             row = []
-        if len(row) != 4 or not all(map(math.isfinite, row)):
-            raise PlotError(f"{path}:{number}: expected 'time pre_out OUT vcm', "
+        if len(row) != 5 or not all(map(math.isfinite, row)):
+            raise PlotError(f"{path}:{number}: expected 'time pre_out OUT vcm inp', "
                             f"got {line.strip()!r}")
         rows.append(row)
     if len(rows) < 2:
@@ -783,11 +784,12 @@ def plot_lowcut_spread(runs, corners, out):
 
 def plot_settle_powerup(runs, corners, out):
     """Power-up from a VDD ramp with discharged nodes, with the settling
-    procedure, at one corner: pre_out, OUT and vcm against time, and below
-    pre_out and OUT from their final values with the 5 mV band."""
+    procedure, at one corner: pre_out, OUT, vcm and an OTA input against
+    time, and below their distance from the final values with the 5 mV
+    band."""
     corner = runs.settle_corner
     path = runs.file("settle", corner, WAVES_FILE)
-    what, keys, (time, pre_out, out_v, vcm) = read_settle_waves(path)
+    what, keys, (time, pre_out, out_v, vcm, inp) = read_settle_waves(path)
     if keys["corner"] != corner:
         raise PlotError(f"{path}: corner {keys['corner']}, not {corner}")
     settled = printed(runs.file("settle", corner, "command.log"), "settle_powerup_s")
@@ -797,6 +799,7 @@ def plot_settle_powerup(runs, corners, out):
     ax.plot(time, pre_out, color="tab:blue", lw=1.3, label="pre_out")
     ax.plot(time, out_v, color="black", lw=1.3, label="OUT")
     ax.plot(time, vcm, color="tab:orange", lw=1.0, ls="--", label="vcm")
+    ax.plot(time, inp, color="tab:purple", lw=1.0, label="inp (OTA input)")
     for axis in (ax, low):
         axis.axvline(keys["switch_s"], color="grey", lw=0.8, ls=":")
         axis.axvline(settled, color="tab:green", lw=1.0, ls="-.")
@@ -809,6 +812,7 @@ def plot_settle_powerup(runs, corners, out):
     low.axhspan(-band, band, color="tab:green", alpha=0.15)
     low.plot(time, 1e3 * (pre_out - keys["final_pre_out_v"]), color="tab:blue", lw=1.3)
     low.plot(time, 1e3 * (out_v - keys["final_out_v"]), color="black", lw=1.3)
+    low.plot(time, 1e3 * (inp - keys["final_inp_v"]), color="tab:purple", lw=1.0)
     low.set_ylim(-5 * band, 5 * band)
     low.set_ylabel("from final (mV)")
     low.set_xlabel("time (s)")
