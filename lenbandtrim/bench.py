@@ -343,7 +343,8 @@ def settle_run(corner, name, waves, transient, event, switch, finals):
 
 def write_waves(path, corner, code, switch, finals, time, record):
     """The power-up record for the datasheet's plot: '# key = value' lines,
-    then 'time pre_out OUT vcm inp' rows in s and V."""
+    then 'time pre_out OUT vcm inp' rows in s and V. Time keeps 16 digits:
+    the steps of the pins' 10 ns edges at 2 s differ in the ninth."""
     heading = [f"# power-up from a VDD ramp with discharged nodes, settling procedure, "
                f"corner {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, "
                f"{mode_name(corner.held)}",
@@ -358,7 +359,8 @@ def write_waves(path, corner, code, switch, finals, time, record):
     rows = zip(time, *(record[node] for node in
                        ("xchan.pre_out", "out", "xchan.vcm", "xchan.xpre.inp")))
     path.write_text("\n".join(heading) + "\n" +
-                    "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
+                    "".join(f"{row[0]:.15e} " + " ".join(f"{value:.9e}" for value in row[1:]) +
+                            "\n" for row in rows))
 
 
 def bench_settle(corner):
