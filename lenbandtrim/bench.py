@@ -310,8 +310,10 @@ def settle_run(corner, name, waves, transient, event, switch, finals):
     # From discharged nodes the channel passes through a region where every
     # node sits at a few mV, and the default vntol of 1 uV forces
     # nanosecond steps there; 10 uV is still 500 times finer than the band.
+    # Gear integration: with steps of 10 ms the trapezoidal rule left OUT
+    # ringing by +-4.8 mV from step to step (doc/failures/settle_trap_ringing.rst).
     with open_simulator(corner, name, waves=waves) as sim:
-        sim.run(f"option vntol=1e-5\nsave {' '.join(SETTLE_NODES)}\n{transient}\n"
+        sim.run(f"option vntol=1e-5 method=gear\nsave {' '.join(SETTLE_NODES)}\n{transient}\n"
                 f"wrdata {name}.txt {' '.join(f'v({node})' for node in SETTLE_NODES)}")
         time, values = measure.read_wrdata(sim.folder / f"{name}.txt", vectors=len(SETTLE_NODES),
                                            complex_values=False)

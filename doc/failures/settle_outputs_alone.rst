@@ -12,7 +12,7 @@ D4), the power-up run at slow (``signoff sim signoff/lenbandtrim.toml
 settle --corner slow --samples 0``, commit c8db462, preamp extracted) read
 both outputs inside the band 5.5 ms after the VDD ramp. Both OTA inputs
 were then still at 55 mV and climbed to vcm (0.85 V) only after 1.32 s:
-120 mV at 0.11 s, 366 mV at 0.51 s, 691 mV at 1.01 s. The row passed at
+118 mV at 0.11 s, 365 mV at 0.51 s, 691 mV at 1.01 s. The row passed at
 2 s only because the figure is counted from the switch to the trimmed code
 at the earliest, and the inputs reached vcm during the 2 s at code 0.
 
