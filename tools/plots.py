@@ -818,8 +818,11 @@ def plot_settle_powerup(runs, corners, out):
     low.set_xlabel("time (s)")
     low.set_xlim(time[0], time[-1])
     low.grid(True, alpha=0.4)
-    ax.set_title(f"{what}\nfinal values: operating point at code {keys['code']}; "
-                 f"{runs.netlists()}\nbench settle, {corner}", fontsize=8)
+    # the record's heading on two lines, before and after its corner
+    head, _, tail = what.partition(", corner ")
+    what = f"{head[:1].upper()}{head[1:]}\ncorner {tail}" if tail else what
+    ax.set_title(f"{what}\n{runs.netlists()}\nbench settle, {corner}; final values: the "
+                 f"operating point at code {keys['code']}", fontsize=8)
     return finish(fig, ax, out, "settle_powerup", ncol=3)
 
 
