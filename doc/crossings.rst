@@ -17,10 +17,13 @@ three benches at a time). It writes a configuration of its own,
 build/crossings/crossings.toml, with the blocks, benches and [spice]
 settings of signoff/lenbandtrim.toml and the crossings below as its corners,
 and records every figure, failures too, in runs/crossings.txt. The run
-quoted here is ``python3 tools/crossings.py --jobs 3`` on commit 81be997
-(its only uncommitted change was to doc/preamp.rst), with the preamp
-extracted and the other blocks as schematics. The trim runs every code
-(``--samples 0``).
+quoted here is ``python3 tools/crossings.py --jobs 2`` on commit e1a82ba,
+after amp2's Cs and Clfp were enlarged to centre its high cut-offs (the
+design review of the drawn core, finding D3), with the preamp extracted and
+the other blocks as schematics. The trim runs every code (``--samples 0``).
+The run before it, ``python3 tools/crossings.py --jobs 3`` on commit
+81be997 (its only uncommitted change was to doc/preamp.rst), is the
+"before" of section 3; it is in the history of runs/crossings.txt.
 
 The crossings are listed below.
 
@@ -38,8 +41,8 @@ fast_75c               ff       1.9 V   75 C   low                   the fast co
 =========
 
 Every bench worked at every crossing, and no row was missed. The table
-gives the figures that bear on the rows; runs/crossings.txt holds all that
-each bench printed.
+gives the figures that bear on the rows, from the run on commit e1a82ba;
+runs/crossings.txt holds all that each bench printed.
 
 ===========================  =========  ==========  ==========  ==========  ==========
 Figure                       slow_cold  fast_hot,   ss,         ff,         fast_75c
@@ -56,34 +59,64 @@ Lowest low cut-off (Hz)      0.010      0.309       0.011       0.044       0.14
 Highest low cut-off (Hz)     174        192         194         171         177
 Output offset, trimmed (mV)  +0.05      -0.24       +0.05       -0.24       -0.39
 Preamp phase margin (deg)    93.6       89.0        89.4        91.7        87.5
-amp2 phase margin (deg)      84.4       78.4        78.0        85.0        78.5
+amp2 phase margin (deg)      84.4       78.4        77.9        85.0        78.5
 amp2 gain (dB)               5.99       6.00        6.01        5.98        6.00
-amp2 high cut-off, spike     12.02 kHz  17.37 kHz   19.57 kHz   10.65 kHz   17.32 kHz
-amp2 high cut-off, field     235 Hz     358 Hz      397 Hz      213 Hz      357 Hz
+amp2 high cut-off, spike     11.78 kHz  17.04 kHz   19.19 kHz   10.44 kHz   16.99 kHz
+amp2 high cut-off, field     229 Hz     349 Hz      387 Hz      207 Hz      348 Hz
+VCOARSE pin current (uA)     2.73       3.83        3.45        3.89        4.98
 ===========================  =========  ==========  ==========  ==========  ==========
 
 The trim window holds at every crossing: VCOARSE (0.150 V) and the DAC step
 leave the 1.6 Hz point inside the codes, the lowest low cut-off stays below
 1 Hz and the highest above 60 Hz. The DAC step follows VDD - VSG and not
 the resistor corner, so it is smallest with slow transistors at 1.7 V and
-largest with fast transistors at 1.9 V, whatever the passives do.
+largest with fast transistors at 1.9 V, whatever the passives do. The step
+ratio above is that of code - 1 over the trimmed code, as the trim bench
+prints it.
 
-The fast corner at 75 C (finding C2) trims at code 53 to 1.454 Hz, with a
-local step ratio of 1.222 and 0.814, as at 70 C, and its lowest low cut-off
-is 0.148 Hz, so the trim sits on the channel's resistance 5 K above the
-range.
+The fast corner at 75 C (finding C2 of the review of the first cut) trims
+at code 53 to 1.454 Hz, with a local step ratio of 1.222 and 0.814, as at
+70 C, and its lowest low cut-off is 0.148 Hz, so the trim sits on the
+channel's resistance 5 K above the range.
 
-3 Margins under 5 %
-===================
+3 amp2's high cut-offs, before and after centring
+=================================================
 
-The passives crossings bring amp2's high cut-offs near their limits, because
-R2 and its capacitors move together. Slow transistors with low passives give
-19.57 kHz and 397 Hz, 2.2 % and 0.8 % under the upper limits of 20 kHz and
-400 Hz, and fast transistors with high passives give 10.65 kHz and 213 Hz,
-6.5 % and 6.3 % over the lower limits. These are block figures of amp2 alone
-(amp2_block); no row is missed at any crossing. The plan's fallback for a
-spread under 5 % to a limit (R2 as a T-network, section 3.3 of the
-architecture) has not been taken, because the sign-off corners, where
-resistors and capacitors move in the same direction as the transistors, keep
-11.98 kHz to 17.62 kHz and 234 Hz to 360 Hz. The case is recorded here for
-the datasheet.
+The passives crossings bring amp2's high cut-offs nearest their limits,
+because R2 and its capacitors move together. In the run on 81be997 the
+crossings spanned 10.65 kHz to 19.57 kHz and 213 Hz to 397 Hz, 2.2 % and
+0.8 % under the upper limits, with geometric centres of 14.44 kHz and
+290.8 Hz against the windows' 14.14 kHz and 282.8 Hz (finding D3). Cs went
+from 0.67 pF (18.2 um square) to 0.686 pF (18.35 um square) and the 15
+Clfp units from 30 um to 30.4 um square (27.3 pF to 28.0 pF), in
+cells/amp2.spice on commit e1a82ba.
+
+=======================  ===============  ==============  =======  =============  ============
+amp2 block figure        Before, 81be997  After, e1a82ba  Change   Limit          Margin after
+=======================  ===============  ==============  =======  =============  ============
+Spike, ss_passives_low   19.57 kHz        19.19 kHz       -1.96 %  20 kHz max     4.1 %
+Spike, ff_passives_high  10.65 kHz        10.44 kHz       -1.96 %  10 kHz min     4.4 %
+Field, ss_passives_low   396.9 Hz         386.6 Hz        -2.58 %  400 Hz max     3.3 %
+Field, ff_passives_high  212.5 Hz         207.2 Hz        -2.53 %  200 Hz min     3.6 %
+Spike, slow_cold         12.02 kHz        11.78 kHz       -2.00 %  10 to 20 kHz   17.8 %
+Field, slow_cold         235.5 Hz         229.5 Hz        -2.54 %  200 to 400 Hz  14.7 %
+Spike, fast_75c          17.32 kHz        16.99 kHz       -1.92 %  10 to 20 kHz   15.1 %
+Field, fast_75c          356.8 Hz         347.6 Hz        -2.58 %  200 to 400 Hz  13.1 %
+=======================  ===============  ==============  =======  =============  ============
+
+The margin is the distance to the nearer limit as a fraction of that limit.
+Both passives crossings now lie 3.3 % or more inside each limit, against the
+3 % that finding D3 asks: the tightest is the field-potential setting at
+ss_passives_low, 386.6 Hz against 400 Hz (the ratio 400/386.6 is 1.035).
+The geometric centres of the crossings are now 14.15 kHz and 283.0 Hz,
+against 14.14 kHz and 282.8 Hz. Everything else in the run is unchanged
+within 0.1 %: the trim, the DAC, the preamp's phase margin, and amp2's gain
+(5.98 dB to 6.01 dB) and phase margin (77.9 degrees to 85.0 degrees, at
+most 0.09 degrees lower). These are block figures of amp2 alone
+(amp2_block); the sign-off corners' channel figures move with them and
+come from the next sign-off run. The plan's fallback for a spread under 5 %
+to a limit (R2 as a T-network, section 3.3 of the architecture) has not
+been taken: the passives crossings, where resistors and capacitors move
+against the transistors, are the only places under 5 %. amp2 is still a
+schematic; its drawn wiring (about 40 fF on fb, 6 % of Cs, by the review's
+estimate) is larger than this margin and is to be checked when it is drawn.

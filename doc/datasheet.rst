@@ -97,10 +97,23 @@ S2    ``signoff run signoff/preamp.toml`` (make signoff): SIGNOFF PASS,      373
 M1    ``signoff sim signoff/lenbandtrim.toml model --corner                  6c5db7e
       tt,slow,fast --out build/datasheet_model``: the model bench
 SP    ``make spread`` (runs/spread.txt): 64 channels on the model            194cfa7
+V1    ``signoff sim signoff/lenbandtrim.toml trim_dac_block --corner C       206fb1d
+      --out build/rep_dac_C`` for C = tt, slow, fast: the DAC block
+P1    ``signoff sim signoff/lenbandtrim.toml psrr --corner tt --samples 0    34ab1d9
+      --out build/rep_psrr_tt``: supply rejection
+T1    ``signoff sim signoff/lenbandtrim.toml settle --corner tt --samples    c195c28
+      0 --out build/rep_settle_tt``: settling
+T2    the same at ``--corner slow --out build/rep_settle_slow``              c195c28
 ====  =====================================================================  ===========
 
 The channel's circuits did not change between 37341f7 and 194cfa7; the
 later commits touch the model, its benches, the plots and the documents.
+Runs V1, P1, T1 and T2 come after amp2's Cs and Clfp were enlarged
+(e1a82ba) and the held mode's channel side was added, and run the
+specification's mode (GDRIVE = 0) with the gate_ref cell, which is not yet
+in the project, replaced by an empty subcircuit: the cell is off in this
+mode, but its loading of the VCOARSE and dac_ref nodes is not in these
+figures. No held-mode figure is given for the same reason.
 signoff labels every row of this configuration "on the schematic" (its
 kind is models), while the run's notes and its netlists/preamp.spice show
 that the preamp core is its extraction; the figures below say so.
@@ -136,18 +149,90 @@ mean and 3 sigma, before and after trim                 50.3
 Trim DAC step (bit 0)                          6.47     8.02     9.76     mV                   M1      schematic
 Trim DAC worst DNL                             0.007    0.008    0.010    LSB     0.5 (own)    S1      schematic
 Change of the VCOARSE current over the codes   0.013    0.021    0.036    nA      10 (own)     S1      schematic
-Settling after power-up, settling procedure    0.017    0.167    1.32     s       10 (own)     S1      extracted
-Settling after a -100 mV step on IN            32       32       51       us      10 s (own)   S1      extracted
-Settling after a +100 mV step on IN            2.0      2.3      12.5     ms      10 s (own)   S1      extracted
+Settling after power-up, settling procedure             2.000    2.000    s       10 (own)     T1, T2  extracted
+                                                                 (slow)
+Settling after a -100 mV step on IN                     2.001    2.001    s       10 (own)     T1, T2  extracted
+Settling after a +100 mV step on IN                     2.001    2.001    s       10 (own)     T1, T2  extracted
 Model against transistors, worst of 3 codes    1.52     2.91     2.91     %       10           M1      model
                                                (slow)            (tt)                                  vs extracted
 =============================================  =======  =======  =======  ======  ===========  ======  ===========
+
+The settling rows are the time from the VDD ramp or the step on IN until
+pre_out, OUT and both OTA inputs stay within 5 mV of their final values,
+no sooner than the switch to the trimmed code (section 7); they were run at
+tt and slow only (runs T1 and T2).
 
 The second amplifier's phase margin comes from amp2_loop, whose deck holds
 the blocks as schematics (benches/amp2_loop.sp); the preamp's from
 preamp_loop, with the preamp extracted. The DAC rows come from block decks
 without the preamp. The offset is the OTAs' (the trim moves the low cut-off,
 not the offset), so it is the same before and after trim.
+
+5.1 Supply rejection and the VCOARSE pin
+----------------------------------------
+
+**Supply rejection.** Run P1, ``signoff sim signoff/lenbandtrim.toml psrr
+--corner tt --samples 0`` (preamp extracted, the other blocks as
+schematics), in the specification's mode only: the held mode's run waits
+for its gate_ref cell, so no held-mode figure is given yet. The bench trims,
+then moves the 1 V ac source from the electrode to VDD at the trimmed code
+(39), spike setting, with VCOARSE on its ground-referenced bench source
+(0.150 V through 100 Ohm). Transfer from VDD, in dB (negative is
+rejection), and the input-referred level of 10 mV of ripple over the
+electrode-to-OUT gain (44.92 dB at 10 Hz, 44.94 dB at 1 kHz):
+
+===========  =======================  =========  =========  =================================
+From VDD to  Digitiser referenced to  10 Hz      1 kHz      At the input, 10 mV on VDD
+===========  =======================  =========  =========  =================================
+OUT          ground                   -6.03 dB   -5.99 dB   28.3 uV (10 Hz), 28.4 uV (1 kHz)
+OUT - vcm    the channel's vcm        -62.73 dB  -29.51 dB  0.041 uV (10 Hz), 1.89 uV (1 kHz)
+OUT - VDD/2  half the channel's VDD   -63.00 dB  -47.92 dB  0.040 uV (10 Hz), 0.23 uV (1 kHz)
+===========  =======================  =========  =========  =================================
+
+The first two rows are the figures psrr_out_*_db and psrr_diff_*_db of the
+rows supply_transfer_*, which print with no limit (the specification gives
+none); the third is a note of the same run. OUT sits at vcm, which the vcm
+block holds at half the supply, so a digitiser referenced to ground reads
+half of any ripple on VDD as signal: 28 uV at the input for each 10 mV,
+seven times the channel's input noise (4.13 uV rms at tt). **Reference the
+digitiser to the channel's own mid-supply**, half of the VDD and VSS that
+the channel itself sees (vcm has no pin, so in practice a divider or the
+digitiser's own mid-rail from the same supply pins); the ripple then
+cancels to 0.04 uV at 10 Hz and about 0.2 uV to 1.9 uV at 1 kHz at the
+input for 10 mV, the lower figure against an exact half of VDD, the higher
+against vcm, which follows VDD/2 less closely at 1 kHz than OUT does.
+
+**VCOARSE, the specification's mode.** Each channel returns a current out of
+its VCOARSE pin into the common coarse source, the same at every code (row
+vcoarse_current_change), but set by the DAC's unit current, (VDD -
+VSG)/Rref. Runs V1, ``signoff sim signoff/lenbandtrim.toml trim_dac_block
+--corner C`` for C = tt, slow and fast (schematic), on commit 206fb1d:
+
+======  ===============  ================  =========  ================  ===============  ================
+Corner  One channel      64 channels       DAC step   Half a code       Largest source   Through 100 Ohm
+======  ===============  ================  =========  ================  ===============  ================
+slow    2.728 uA         174.6 uA          6.462 mV   3.231 mV          18.5 Ohm         17.5 mV, 2.7 codes
+tt      3.681 uA         235.6 uA          8.020 mV   4.010 mV          17.0 Ohm         23.6 mV, 2.9 codes
+fast    4.957 uA         317.3 uA          9.756 mV   4.878 mV          15.4 Ohm         31.7 mV, 3.3 codes
+======  ===============  ================  =========  ================  ===============  ================
+
+The largest source resistance is half a code over the current of 64
+channels, for example at slow 3.231 mV / 174.6 uA = 18.5 Ohm. Taken with the
+smallest step (slow, 6.462 mV, half of it 3.231 mV) and the largest current
+(fast, 317.3 uA), the bound is 3.231 mV / 317.3 uA = **10.2 Ohm**, which
+holds at every corner: the coarse source, with its wiring to all 64 pins,
+must stay at 10 Ohm or less for the drop it causes to remain within half a
+code. The current follows VDD: at ff, 70 C, a channel returns 3.83 uA at
+1.7 V and 4.96 uA at 1.9 V (runs/crossings.txt, fast_hot_low_supply, and
+run V1 at fast), so 64 channels change by 72 uA, 0.73 mV through 10.2 Ohm.
+The benches hold one channel at 100 Ohm, where its own current drops 0.27 mV
+to 0.50 mV.
+
+**VCOARSE, the held mode.** gate_ref drives each channel's coarse node from
+a replica of the stack device on vcm (the architecture, section 9.1); the
+VCOARSE pin is then that channel's own node, a monitor, and is left open.
+No current flows out of it and no common source is needed, so no source
+resistance applies.
 
 6 Trim procedure
 ================
@@ -202,10 +287,53 @@ A stack passes only about UT/R once its ends are apart (51 fA at 500 GOhm),
 so after power-up or an overload the OTA inputs would return to VCM at a few
 mV/s. Settle the channel from its pins: hold TRIM at code 0 for 2 s, then
 apply the trimmed code. Code 0 puts each stack near 5 GOhm to 12 GOhm.
-Both OTA inputs are then within 5 mV of VCM 1.32 s after a VDD ramp from
-discharged nodes at slow (0.17 s at tt, 0.017 s at fast), 12.5 ms after a
-+100 mV step on IN at slow, and 51 us after a -100 mV step (run S1, settle
-bench, extracted).
+
+The channel counts as settled when pre_out, OUT and both OTA inputs stay
+within 5 mV of their final values, no sooner than the switch to the trimmed
+code; the time counts from the start of the VDD ramp or from the step on
+IN. The final values are the operating point of the channel at the trimmed
+code with the bench's sources at their final levels, solved in the same
+run. The outputs alone are not enough: after power-up the two matched
+stacks hold pre_out at vcm while both inputs still climb from near ground
+(doc/failures/settle_outputs_alone.rst); the inputs alone, the former
+criterion, say nothing of pre_out's level or of a residual that drifts OUT
+(the design review of the drawn core, finding D4).
+
+.. list-table:: Settling, runs T1 (tt, code 39) and T2 (slow, code 30), extracted
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - tt
+     - slow
+   * - Settled after power-up (row settle_powerup)
+     - 2.000 s
+     - 2.000 s
+   * - Settled after -100 mV / +100 mV on IN (rows settle_overload and
+       settle_overload_positive; the procedure starts 1 ms after the step)
+     - 2.001 s / 2.001 s
+     - 2.001 s / 2.001 s
+   * - After power-up, outputs alone within 5 mV of their final values
+     - 26 ms
+     - 5.6 ms
+   * - After power-up, inputs alone within 5 mV of their final values
+     - 0.166 s
+     - 1.32 s
+   * - Largest deviation after the switch, pre_out / OUT / inputs
+     - 1.33 / 0.18 / 0.15 mV
+     - 0.66 / 0.11 / 0.15 mV
+   * - At the end of the record (4 s) from the final values, pre_out / OUT /
+       inputs
+     - +0.000 / -0.001 / -0.004 mV
+     - -0.000 / +0.000 / -0.077 mV
+
+Every settling time equals the switch: at tt and slow the inputs reach
+their final values during the 2 s at code 0, and the switch to the trimmed
+code moves no node by more than 1.4 mV. The end of each record agrees with
+the operating point to 0.08 mV, the inputs still approaching it with
+R (Cin + Cf) at the trimmed code. The runs are in the specification's mode;
+the held mode runs the same bench (``settle --held``), not run yet. The
+curve of the power-up at slow is in section 11 (settle_powerup.png).
 
 8 The 64-channel spread on the model
 ====================================
@@ -285,8 +413,9 @@ fast    40, 51, 62                               17.67/17.43, 1.697/1.654,      
 
 Drawn by ``python3 tools/plots.py --from build/datasheet_model/spec --from
 build/signoff/lenbandtrim/spec`` from runs M1 (its --out folder), S1 and SP
-(runs/spread.csv), and by ``make layout-plot`` (layout/plot.py) from the
-drawn core; each caption names its bench and netlists, and which curves are
+(runs/spread.csv), by ``python3 tools/plots.py --from
+build/rep_settle_slow/spec --only settle_powerup`` from run T2, and by
+``make layout-plot`` (layout/plot.py) from the drawn core; each caption names its bench and netlists, and which curves are
 the model's.
 
 .. image:: plots/gain.png
@@ -303,6 +432,9 @@ the model's.
 
 .. image:: plots/lowcut_temperature.png
    :alt: Low cut-off against temperature with one code trimmed at 37 C, transistors (S1) and model (M1)
+
+.. image:: plots/settle_powerup.png
+   :alt: Power-up from a VDD ramp with the settling procedure at slow: pre_out, OUT, vcm and an OTA input, and their distance from the final values (T2, extracted)
 
 .. image:: plots/preamp_layout.png
    :alt: Layout of the preamplifier core

@@ -261,3 +261,108 @@ circuit finding but a set-up fault of the project, listed for completeness.
        vcoarse_current_change); trim at slow finds every operating point and
        all 20 slow mismatch samples trim, 1.453 Hz to 1.769 Hz (exists, run
        by CI); doc/failures/slow_top_code_operating_point.rst.
+
+3 Review of the drawn core and the model
+========================================
+
+The landed channel (the preamp drawn and extracted, the model, the spread,
+the datasheet) was read again as a design review, with the whole channel
+simulated in short decks at a fixed trimmed code while the supply or the
+temperature moved (D1, D2); D3 to D5 came from arithmetic on recorded runs
+and from reading. The table below gives each finding, its fix and the test
+or run that shows it, and says whether that test or run exists and was run.
+The held mode's rows need the gate_ref cell, which is not yet in the
+project, so none of them has been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - D1
+     - The trimmed low cut-off follows the supply: at tt, code 39, it runs
+       from 1.51 Hz at 1.70 V to 2.19 Hz at 1.90 V, and at slow a part
+       trimmed at 1.70 V leaves 2.0 Hz after +50 mV. The stacks' source
+       sits at vcm, which moves 0.5 V/V with VDD, while the gate voltage is
+       a ground-referenced VCOARSE plus a step that follows VDD - VSG.
+     - serious
+     - The held mode (GDRIVE = 1, the architecture, section 9.1): a replica
+       of the stack device on vcm, carrying a PTAT current, sets the coarse
+       voltage, and the DAC's unit current comes from the same PTAT
+       reference. The specification's mode keeps its VCOARSE pin.
+     - The held mode's rows lowcut_supply_hold_1v7 and
+       lowcut_supply_hold_1v9 (1.3 Hz to 2.0 Hz at every corner, bench
+       supply_hold --held, signoff/lenbandtrim_held.toml): exist; not run
+       yet. The same figures with no limit in the specification's mode
+       (signoff/lenbandtrim.toml): exist; no run of them is recorded
+       yet.
+   * - D2
+     - The trim holds only at the temperature it was done at: at tt,
+       code 39, the low cut-off runs from 0.50 Hz at 0 C to 9.83 Hz at
+       70 C, and a channel trimmed to 1.6 Hz at a 27 C test reads about
+       2.4 Hz at 37 C on the body.
+     - serious
+     - The same held gate drive: with the replica's current and the DAC
+       step both PTAT, the thermal voltage and the threshold cancel in the
+       stack's subthreshold law, leaving the resistor's temperature
+       coefficient and the slope-factor ratio.
+     - The temperature stretch rows lowcut_temperature_low and
+       lowcut_temperature_high at every corner in the held mode (bench
+       temperature --held), and the held mode's row lowcut_test_to_body at
+       tt (bench test_to_body --held): exist; not run yet.
+   * - D3
+     - amp2's high cut-offs were not centred in their windows: the
+       crossings spanned 10.65 kHz to 19.57 kHz and 213 Hz to 397 Hz,
+       2.2 % and 0.8 % under the upper limits.
+     - lesser
+     - Cs from 0.67 pF to 0.686 pF and Clfp from 27.3 pF to 28.0 pF
+       (cells/amp2.spice).
+     - ``make crossings`` (tools/crossings.py --jobs 2): exists; run on
+       commit e1a82ba, both passives crossings 3.3 % or more inside each
+       limit (19.19 kHz, 10.44 kHz, 386.6 Hz, 207.2 Hz), recorded with the
+       run before it in doc/crossings.rst, section 3.
+   * - D4
+     - The settling rows asked only that both OTA inputs come within 5 mV
+       of vcm; with about 67 dB of OTA gain that still allows pre_out at a
+       rail, and a residual on an input at the trimmed code decays with
+       R (Cin + Cf), about 10 s, as a drift of OUT.
+     - lesser
+     - The settle bench judges pre_out, OUT and both OTA inputs within
+       5 mV of their final values, the operating point of the plain bench
+       at the trimmed code (with the electrode source where the run leaves
+       it), no sooner than the switch to the trimmed code; the time counts
+       from the ramp or the step. The inputs stay in the criterion because
+       the matched stacks hold pre_out at vcm while both inputs still climb
+       (doc/failures/settle_outputs_alone.rst), and the transients run by
+       Gear (doc/failures/settle_trap_ringing.rst). The limits (10 s) are
+       unchanged. The bench writes the power-up record, and the datasheet
+       shows it at slow (section 7, section 11).
+     - Rows settle_powerup, settle_overload and settle_overload_positive
+       with that criterion (bench settle, both configurations): exist; run
+       in the specification's mode at tt and slow on commit c195c28
+       (``signoff sim signoff/lenbandtrim.toml settle --corner tt --samples
+       0``, and at slow): 2.000 s, 2.001 s and 2.001 s at both, every node
+       within 1.4 mV of its final value after the switch. The held mode
+       (settle --held): not run yet. tests/test_measure.py (the switch as
+       the earliest settled time) and tests/test_plots.py (the power-up
+       record and plot): exist, run.
+   * - D5
+     - Supply rejection and the VCOARSE pin at 64 channels were not
+       stated: OUT sits at VDD/2, and 64 channels return 0.17 mA to
+       0.32 mA into VCOARSE, several codes through 100 Ohm.
+     - lesser
+     - The datasheet, section 5.1, states both supply rejections, that the
+       digitiser is to be referenced to the channel's own mid-supply, the
+       current of 64 channels at three corners and the largest coarse
+       source resistance that holds the drop within half a code (10.2 Ohm
+       over the corners), and that the held mode leaves VCOARSE open.
+     - Bench psrr (rows supply_transfer_*, printed with no limit, both
+       configurations): exists; run in the specification's mode at tt
+       (-6.03 dB and -62.73 dB at 10 Hz, -5.99 dB and -29.51 dB at 1 kHz,
+       to OUT and to OUT - vcm); the held mode (psrr --held) not run yet.
+       trim_dac_block's vcoarse_out_ua: exists; run at tt, slow and fast
+       on commit 206fb1d.
