@@ -683,3 +683,25 @@ def test_settle_plot_other_corner_fails(spec_folder, tmp_path, capsys):
     path.write_text(settle_waves_text(keys={"corner": "tt"}))
     assert draw(spec_folder, tmp_path / "png", "--only", "settle_powerup") == 1
     assert "corner tt, not slow" in capsys.readouterr().err
+
+
+def test_settle_bench_record_read_back(tmp_path):
+    """The settle bench's writer and the plot's reader agree, and time
+    steps 1 ns apart near 2 s stay in order."""
+    import types
+    from lenbandtrim import bench
+    time = np.concatenate([np.linspace(0, 2, 201), 2 + np.array([1e-9, 2e-9, 5e-9]),
+                           np.linspace(2.01, 4, 200)])
+    record = {node: np.full(time.size, level) for node, level in
+              zip(bench.SETTLE_NODES, (0.85, 0.851, 0.85, 0.8502, 0.8501))}
+    corner = types.SimpleNamespace(name="slow", vdd=1.7, temp=0.0, held=False)
+    finals = {"xchan.pre_out": 0.85, "out": 0.851, "xchan.xpre.inn": 0.8502,
+              "xchan.xpre.inp": 0.8501}
+    path = tmp_path / bench.WAVES_FILE
+    bench.write_waves(path, corner, 30, 2.00000001, finals, time, record)
+    what, keys, (read_time, pre_out, out, vcm, inp) = plots.read_settle_waves(path)
+    assert "specification's mode" in what
+    assert keys["code"] == 30 and keys["switch_s"] == pytest.approx(2.00000001, abs=1e-12)
+    assert keys["final_inp_v"] == pytest.approx(0.8501)
+    assert np.allclose(read_time, time, rtol=1e-14, atol=0) and np.all(np.diff(read_time) > 0)
+    assert out[0] == pytest.approx(0.851) and inp[-1] == pytest.approx(0.8501)
