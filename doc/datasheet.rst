@@ -104,16 +104,21 @@ P1    ``signoff sim signoff/lenbandtrim.toml psrr --corner tt --samples 0    34a
 T1    ``signoff sim signoff/lenbandtrim.toml settle --corner tt --samples    c195c28
       0 --out build/rep_settle_tt``: settling
 T2    the same at ``--corner slow --out build/rep_settle_slow``              c195c28
+T3    the same at ``--corner fast --out build/rep_settle_fast``              d98fd23
+P2    run P1 at ``--corner slow --out build/rep_psrr_slow``                  d98fd23
+P3    run P1 at ``--corner fast --out build/rep_psrr_fast``                  3365a4a
 ====  =====================================================================  ===========
 
 The channel's circuits did not change between 37341f7 and 194cfa7; the
 later commits touch the model, its benches, the plots and the documents.
-Runs V1, P1, T1 and T2 come after amp2's Cs and Clfp were enlarged
+Runs V1, P1 to P3 and T1 to T3 come after amp2's Cs and Clfp were enlarged
 (e1a82ba) and the held mode's channel side was added, and run the
 specification's mode (GDRIVE = 0) with the gate_ref cell, which is not yet
 in the project, replaced by an empty subcircuit: the cell is off in this
 mode, but its loading of the VCOARSE and dac_ref nodes is not in these
-figures. No held-mode figure is given for the same reason.
+figures. No held-mode figure is given for the same reason. The psrr and
+settle benches did not change between the commits of runs P1 to P3 and
+T1 to T3 (c195c28 onwards for settle, c8db462 onwards for psrr).
 signoff labels every row of this configuration "on the schematic" (its
 kind is models), while the run's notes and its netlists/preamp.spice show
 that the preamp core is its extraction; the figures below say so.
@@ -149,18 +154,17 @@ mean and 3 sigma, before and after trim                 50.3
 Trim DAC step (bit 0)                          6.47     8.02     9.76     mV                   M1      schematic
 Trim DAC worst DNL                             0.007    0.008    0.010    LSB     0.5 (own)    S1      schematic
 Change of the VCOARSE current over the codes   0.013    0.021    0.036    nA      10 (own)     S1      schematic
-Settling after power-up, settling procedure             2.000    2.000    s       10 (own)     T1, T2  extracted
-                                                                 (slow)
-Settling after a -100 mV step on IN                     2.001    2.001    s       10 (own)     T1, T2  extracted
-Settling after a +100 mV step on IN                     2.001    2.001    s       10 (own)     T1, T2  extracted
+Settling after power-up, settling procedure    2.000    2.000    2.000    s       10 (own)     T1-T3   extracted
+Settling after a -100 mV step on IN            2.001    2.001    2.001    s       10 (own)     T1-T3   extracted
+Settling after a +100 mV step on IN            2.001    2.001    2.001    s       10 (own)     T1-T3   extracted
 Model against transistors, worst of 3 codes    1.52     2.91     2.91     %       10           M1      model
                                                (slow)            (tt)                                  vs extracted
 =============================================  =======  =======  =======  ======  ===========  ======  ===========
 
 The settling rows are the time from the VDD ramp or the step on IN until
 pre_out, OUT and both OTA inputs stay within 5 mV of their final values,
-no sooner than the switch to the trimmed code (section 7); they were run at
-tt and slow only (runs T1 and T2).
+no sooner than the switch to the trimmed code (section 7), at the three
+corners (runs T1 to T3).
 
 The second amplifier's phase margin comes from amp2_loop, whose deck holds
 the blocks as schematics (benches/amp2_loop.sp); the preamp's from
@@ -171,36 +175,86 @@ not the offset), so it is the same before and after trim.
 5.1 Supply rejection and the VCOARSE pin
 ----------------------------------------
 
-**Supply rejection.** Run P1, ``signoff sim signoff/lenbandtrim.toml psrr
---corner tt --samples 0`` (preamp extracted, the other blocks as
-schematics), in the specification's mode only: the held mode's run waits
-for its gate_ref cell, so no held-mode figure is given yet. The bench trims,
-then moves the 1 V ac source from the electrode to VDD at the trimmed code
-(39), spike setting, with VCOARSE on its ground-referenced bench source
-(0.150 V through 100 Ohm). Transfer from VDD, in dB (negative is
-rejection), and the input-referred level of 10 mV of ripple over the
-electrode-to-OUT gain (44.92 dB at 10 Hz, 44.94 dB at 1 kHz):
+**Supply rejection.** Runs P1 to P3, ``signoff sim
+signoff/lenbandtrim.toml psrr --corner C --samples 0`` for C = tt, slow and
+fast (preamp extracted, the other blocks as schematics), in the
+specification's mode only: the held mode's run waits for its gate_ref cell,
+so no held-mode figure is given yet. The bench trims, then moves the 1 V ac
+source from the electrode to VDD at the trimmed code, spike setting, with
+VCOARSE on its ground-referenced bench source (0.150 V through 100 Ohm).
+Transfer from VDD in dB (negative is rejection), and the input-referred
+level of 10 mV of ripple over the electrode-to-OUT gain of the same run:
 
-===========  =======================  =========  =========  =================================
-From VDD to  Digitiser referenced to  10 Hz      1 kHz      At the input, 10 mV on VDD
-===========  =======================  =========  =========  =================================
-OUT          ground                   -6.03 dB   -5.99 dB   28.3 uV (10 Hz), 28.4 uV (1 kHz)
-OUT - vcm    the channel's vcm        -62.73 dB  -29.51 dB  0.041 uV (10 Hz), 1.89 uV (1 kHz)
-OUT - VDD/2  half the channel's VDD   -63.00 dB  -47.92 dB  0.040 uV (10 Hz), 0.23 uV (1 kHz)
-===========  =======================  =========  =========  =================================
+.. list-table:: Supply rejection, runs P1 to P3, extracted
+   :header-rows: 1
+   :widths: 22 26 13 13 26
 
-The first two rows are the figures psrr_out_*_db and psrr_diff_*_db of the
+   * - Corner, code
+     - From VDD to
+     - 10 Hz
+     - 1 kHz
+     - At the input, 10 mV on VDD, 10 Hz / 1 kHz
+   * - tt, 39
+     - OUT
+     - -6.03 dB
+     - -5.99 dB
+     - 28.3 / 28.4 uV
+   * -
+     - OUT - vcm
+     - -62.73 dB
+     - -29.51 dB
+     - 0.041 / 1.90 uV
+   * -
+     - OUT - VDD/2
+     - -63.00 dB
+     - -47.92 dB
+     - 0.040 / 0.23 uV
+   * - slow, 30
+     - OUT
+     - -6.03 dB
+     - -5.95 dB
+     - 28.1 / 28.3 uV
+   * -
+     - OUT - vcm
+     - -62.88 dB
+     - -27.04 dB
+     - 0.040 / 2.50 uV
+   * -
+     - OUT - VDD/2
+     - -64.70 dB
+     - -47.72 dB
+     - 0.033 / 0.23 uV
+   * - fast, 51
+     - OUT
+     - -5.81 dB
+     - -5.74 dB
+     - 29.8 / 29.7 uV
+   * -
+     - OUT - vcm
+     - -38.12 dB
+     - -30.93 dB
+     - 0.72 / 1.64 uV
+   * -
+     - OUT - VDD/2
+     - -38.16 dB
+     - -34.91 dB
+     - 0.72 / 1.03 uV
+
+OUT and OUT - vcm are the figures psrr_out_*_db and psrr_diff_*_db of the
 rows supply_transfer_*, which print with no limit (the specification gives
-none); the third is a note of the same run. OUT sits at vcm, which the vcm
-block holds at half the supply, so a digitiser referenced to ground reads
-half of any ripple on VDD as signal: 28 uV at the input for each 10 mV,
-seven times the channel's input noise (4.13 uV rms at tt). **Reference the
-digitiser to the channel's own mid-supply**, half of the VDD and VSS that
-the channel itself sees (vcm has no pin, so in practice a divider or the
-digitiser's own mid-rail from the same supply pins); the ripple then
-cancels to 0.04 uV at 10 Hz and about 0.2 uV to 1.9 uV at 1 kHz at the
-input for 10 mV, the lower figure against an exact half of VDD, the higher
-against vcm, which follows VDD/2 less closely at 1 kHz than OUT does.
+none); OUT - VDD/2 is a note of the same runs. OUT sits at vcm, which the
+vcm block holds at half the supply, so a digitiser referenced to ground
+reads half of any ripple on VDD as signal: 28 uV to 30 uV at the input for
+each 10 mV, about seven times the channel's input noise (4.13 uV rms at
+tt). **Reference the digitiser to the channel's own mid-supply**, half of
+the VDD and VSS that the channel itself sees (vcm has no pin, so in
+practice a divider or the digitiser's own mid-rail from the same supply
+pins). The ripple then falls to 0.03 uV to 0.72 uV at 10 Hz and 0.23 uV to
+2.5 uV at 1 kHz at the input for 10 mV, lower against an exact half of VDD
+than against vcm at tt and slow, where vcm follows VDD/2 less closely at
+1 kHz than OUT does. At fast the rejection at 10 Hz is 25 dB poorer than
+at tt and slow whichever reference is taken; the bench gives the figure,
+not its cause, which has not been traced.
 
 **VCOARSE, the specification's mode.** Each channel returns a current out of
 its VCOARSE pin into the common coarse source, the same at every code (row
@@ -299,39 +353,48 @@ stacks hold pre_out at vcm while both inputs still climb from near ground
 criterion, say nothing of pre_out's level or of a residual that drifts OUT
 (the design review of the drawn core, finding D4).
 
-.. list-table:: Settling, runs T1 (tt, code 39) and T2 (slow, code 30), extracted
+.. list-table:: Settling, runs T1 (tt, code 39), T2 (slow, code 30) and T3 (fast, code 51), extracted
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 20 20 20
 
    * - Figure
      - tt
      - slow
+     - fast
    * - Settled after power-up (row settle_powerup)
+     - 2.000 s
      - 2.000 s
      - 2.000 s
    * - Settled after -100 mV / +100 mV on IN (rows settle_overload and
        settle_overload_positive; the procedure starts 1 ms after the step)
      - 2.001 s / 2.001 s
      - 2.001 s / 2.001 s
+     - 2.001 s / 2.001 s
    * - After power-up, outputs alone within 5 mV of their final values
      - 26 ms
      - 5.6 ms
+     - 8.2 ms
    * - After power-up, inputs alone within 5 mV of their final values
      - 0.166 s
      - 1.32 s
+     - 0.020 s
    * - Largest deviation after the switch, pre_out / OUT / inputs
      - 1.33 / 0.18 / 0.15 mV
      - 0.66 / 0.11 / 0.15 mV
+     - 2.95 / 0.39 / 0.46 mV
    * - At the end of the record (4 s) from the final values, pre_out / OUT /
        inputs
      - +0.000 / -0.001 / -0.004 mV
      - -0.000 / +0.000 / -0.077 mV
+     - +0.001 / -0.002 / +0.268 mV
 
-Every settling time equals the switch: at tt and slow the inputs reach
+Every settling time equals the switch: at every corner the inputs reach
 their final values during the 2 s at code 0, and the switch to the trimmed
-code moves no node by more than 1.4 mV. The end of each record agrees with
-the operating point to 0.08 mV, the inputs still approaching it with
-R (Cin + Cf) at the trimmed code. The runs are in the specification's mode;
+code moves no node by more than 2.95 mV (pre_out at fast, where the code
+and so the step of the gate line are largest, for about a microsecond at
+the edge of the switch; the inputs then move by 0.46 mV at most). The end of each record agrees with
+the operating point to 0.27 mV, the inputs still approaching it with
+R (Cin + Cf) at the trimmed code. Mismatch samples were not run. The runs are in the specification's mode;
 the held mode runs the same bench (``settle --held``), not run yet. The
 curve of the power-up at slow is in section 11 (settle_powerup.png).
 

@@ -343,10 +343,10 @@ project, so none of them has been run.
        shows it at slow (section 7, section 11).
      - Rows settle_powerup, settle_overload and settle_overload_positive
        with that criterion (bench settle, both configurations): exist; run
-       in the specification's mode at tt and slow on commit c195c28
-       (``signoff sim signoff/lenbandtrim.toml settle --corner tt --samples
-       0``, and at slow): 2.000 s, 2.001 s and 2.001 s at both, every node
-       within 1.4 mV of its final value after the switch. The held mode
+       in the specification's mode at tt and slow on commit c195c28 and at
+       fast on d98fd23 (``signoff sim signoff/lenbandtrim.toml settle
+       --corner C --samples 0``): 2.000 s, 2.001 s and 2.001 s at each,
+       every node within 2.95 mV of its final value after the switch. The held mode
        (settle --held): not run yet. tests/test_measure.py (the switch as
        the earliest settled time) and tests/test_plots.py (the power-up
        record and plot): exist, run.
@@ -363,6 +363,8 @@ project, so none of them has been run.
      - Bench psrr (rows supply_transfer_*, printed with no limit, both
        configurations): exists; run in the specification's mode at tt
        (-6.03 dB and -62.73 dB at 10 Hz, -5.99 dB and -29.51 dB at 1 kHz,
-       to OUT and to OUT - vcm); the held mode (psrr --held) not run yet.
+       to OUT and to OUT - vcm), and at slow and fast (``signoff sim
+       signoff/lenbandtrim.toml psrr --corner C --samples 0``); the held
+       mode (psrr --held) not run yet.
        trim_dac_block's vcoarse_out_ua: exists; run at tt, slow and fast
        on commit 206fb1d.
