@@ -423,7 +423,7 @@ def bench_psrr(corner):
     ngspice process trims with 1 V ac on the electrode, then moves the ac
     source to VDD. In the specification's mode VCOARSE stays on its
     ground-referenced bench source, as on the other benches; in the held
-    mode it is left open."""
+    mode it is left open. IBIAS and the digital pins carry no ripple."""
     with open_simulator(corner, "psrr") as sim:
         code, _, _ = trimmed(sim, corner)
         sim.set_code(code)
