@@ -181,8 +181,8 @@ fast (preamp extracted, the other blocks as schematics), in the
 specification's mode only: the held mode's run waits for its gate_ref cell,
 so no held-mode figure is given yet. The bench trims, then moves the 1 V ac
 source from the electrode to VDD at the trimmed code, spike setting, with
-VCOARSE on its ground-referenced bench source (0.150 V through 100 Ohm).
-Transfer from VDD in dB (negative is rejection), and the input-referred
+VCOARSE on its ground-referenced bench source (0.150 V through 100 Ohm);
+IBIAS and the digital pins carry no ripple. Transfer from VDD in dB (negative is rejection), and the input-referred
 level of 10 mV of ripple over the electrode-to-OUT gain of the same run:
 
 .. list-table:: Supply rejection, runs P1 to P3, extracted
