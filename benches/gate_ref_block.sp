@@ -14,6 +14,13 @@ lenbandtrim gate_ref block run
 * - specification's mode (GDRIVE = 0): VCOARSE from 0.150 V through 100 Ohm.
 *   gate_ref must be off: the magnitudes of its currents into the VCOARSE
 *   node, from dac_ref and from VDD are printed in nA.
+* In the held mode two more runs look at the buffer's loop, which the DAC
+* loads with its 10 pF on vg behind 138 kOhm:
+* - a transient with a step of 0.3 uA (8 % of the DAC's return at tt)
+*   pulled from the VCOARSE node: the dip, the ringing past the final value
+*   and the settling time (see the .control block);
+* - the noise on vg from 1 Hz to 10 kHz, the band where the stacks' gate
+*   capacitance couples it to the preamp's input, vg_noise_uvrms.
 
 .include ../cells/bias.spice
 .include ../cells/vcm.spice
@@ -27,7 +34,7 @@ rib IBIAS 0 100meg
 
 * coarse source: behind 1 POhm in the held mode, 100 Ohm in the
 * specification's mode (altered between the two operating points)
-vco vco_src 0 {vcoarse}
+vco vco_src 0 {vcoarse} ac 1
 rco vco_src VCOARSE 1e15
 
 * mode pin through 1 kOhm, held mode first
@@ -61,6 +68,8 @@ xgref GDRIVE vcm gref_vc gref_ref gref_vdd 0 gate_ref
 vm_vdd VDD gref_vdd 0
 vm_vc  gref_vc VCOARSE 0
 vm_ref dac_ref gref_ref 0
+* load step for the loop's transient, zero at the operating point
+istep VCOARSE 0 pulse(0 0.3u 50u 100n 100n 1 1)
 
 .control
 op
@@ -72,7 +81,6 @@ let step = (v(vg) - v(VCOARSE)) / 32 * 1e3
 let voff_steps = voff / step
 let sink = -i(vm_vc) * 1e6
 let idd = i(vm_vdd) * 1e6
-let idac = i(vm_ref) * 0 + v(GDRIVE)
 echo "# held mode: GDRIVE $&v(GDRIVE) V, vcm $&v(vcm) V, fbk $&v(xgref.fbk) V, dac_ref $&v(dac_ref) V, vg $&v(vg) V"
 echo "iptat_ua = $&iptat"
 echo "vcoarse_v = $&vco_now"
@@ -82,6 +90,38 @@ echo "dac_step_mv = $&step"
 echo "voff_steps = $&voff_steps"
 echo "gate_ref_sink_ua = $&sink"
 echo "gate_ref_idd_ua = $&idd"
+
+* noise on vg, held mode. The noise analysis's own operating point does not
+* fall back to gmin stepping, which this circuit needs from a cold start (as
+* the channel's do), so noopiter sends it there at once
+option noopiter
+noise v(vg) vco dec 20 1 10k
+setplot noise2
+let vg_noise = onoise_total * 1e6
+echo "vg_noise_uvrms = $&vg_noise"
+
+* the buffer's loop: step response, held mode. VCOARSE dips as the step
+* comes, and the loop pulls it back to within tens of uV of where it was; a
+* loop short of phase margin would overshoot that final value on the way
+* back and ring. Ringing is the largest excursion past the final value from
+* 1 us after the step on, against the dip; settling is the last time the
+* node lies 2 % of the dip or more from its final value.
+tran 0.05u 250u
+meas tran vc_before find v(VCOARSE) at=49u
+meas tran vc_final find v(VCOARSE) at=250u
+meas tran vc_low min v(VCOARSE) from=50u to=250u
+meas tran vc_high max v(VCOARSE) from=51u to=250u
+let dip = vc_before - vc_low
+let dip_mv = dip * 1e3
+let ringing = 100 * (vc_high - vc_final) / dip
+let vc_err = abs(v(VCOARSE) - vc_final) / dip
+meas tran t_settle when vc_err = 0.02 cross=last from=50u
+let settle = (t_settle - 50u) * 1e6
+let shift_uv = (vc_before - vc_final) * 1e6
+echo "# step of 0.3 uA: VCOARSE moves by $&shift_uv uV at the end"
+echo "vcoarse_step_dip_mv = $&dip_mv"
+echo "vcoarse_step_ringing_pct = $&ringing"
+echo "vcoarse_step_settle_us = $&settle"
 
 * specification's mode
 alter vgdrive dc = 0
