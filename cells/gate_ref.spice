@@ -8,7 +8,7 @@
 *
 * VSG_rep is the source-gate voltage of 48 stack devices in parallel on vcm
 * at I_rep, a fixed fraction of a PTAT current, and V_off = I_off x R_off is
-* a PTAT offset of about 20 DAC steps. With D = code x step - V_off, a stack
+* a PTAT offset of about 19 DAC steps. With D = code x step - V_off, a stack
 * device then carries (I_rep / 48) exp(-D / (n UT)): UT, |VT| and VDD
 * cancel, and the trimmed code sits near D = 0.1 V.
 *
@@ -23,7 +23,7 @@
 *   node against noise.
 * - Buffer: a PMOS-input OTA whose output drives an NMOS sink from VCOARSE
 *   to VSS, Miller-compensated from the sink's gate to VCOARSE. The DAC
-*   always returns current into VCOARSE (3.6 uA at tt), so the sink only
+*   always returns current into VCOARSE (3.5 uA at tt), so the sink only
 *   sinks. Its inverting input is fbk = VCOARSE + V_off, so vcm is not loaded.
 *
 * NMOS sinks and the cascode of M2 hold their drains still against VDD: an
@@ -112,7 +112,7 @@ xrp_1 rp_1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=88
 
 * cascode bias: 4 PMOS units in series (I_c / 8) into two narrow NMOS in series,
 * diode-connected, in moderate inversion: vcas about 0.66 V at tt, which
-* leaves 0.1 V to 0.2 V across M2 and the dac_ref sink at every corner
+* leaves 0.1 V across M2 and 0.14 V across the dac_ref sink at every corner
 xcbp_0 cbp_1 pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbp_1 cbp_2 pg cbp_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbp_2 cbp_3 pg cbp_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -159,7 +159,7 @@ xskc_6 dac_ref vcas skx VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8
 xskc_7 dac_ref vcas skx VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * I_off = I_c / 2 (one PMOS unit) through R_off, 8 x 99 um of res_high_po 0.35 um,
-* from fbk to VCOARSE: V_off about 21 steps of the DAC, PTAT
+* from fbk to VCOARSE: V_off about 19 steps of the DAC, PTAT
 xioff_0 fbk pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xroff_0 fbk ro_1 VSS sky130_fd_pr__res_high_po_0p35 l=99
 xroff_1 ro_1 ro_2 VSS sky130_fd_pr__res_high_po_0p35 l=99
@@ -250,8 +250,8 @@ xrep_44 vrep vrep vcm vcm sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.121
 xrep_45 vrep vrep vcm vcm sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrep_46 vrep vrep vcm vcm sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrep_47 vrep vrep vcm vcm sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 1.8 pF MIM: the replica node has 90 MOhm (n UT / I_rep); the cap keeps
-* its noise on VCOARSE to tens of uV rms, 0.3 uV at the channel's input
+* 1.8 pF MIM: the replica node has about 90 MOhm (n UT / I_rep), so the cap
+* ends the band of its noise near 1 kHz
 xcrep vrep VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---- buffer ----------------------------------------------------------------
@@ -265,8 +265,8 @@ xld_f od  od VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 xld_r out od VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_out out gd_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* sink from VCOARSE, W/L 4/1: 3.6 uA at tt, 2.7 uA to 4.9 uA over the
-* corners, in weak to moderate inversion with 0.08 V or more across it
+* sink from VCOARSE, W/L 4/1: 3.5 uA at tt, 2.9 uA to 4.6 uA over the
+* corners, in weak to moderate inversion with 0.1 V or more across it
 xsink VCOARSE out VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Miller capacitor, 1.8 pF MIM from the sink's gate to VCOARSE: the OTA's

@@ -12,8 +12,8 @@ W/L 0.42/20 in series, gates on vcm. The block run passed at slow through
 slow, run by ngspice without the configuration's .spiceinit, stopped with
 "Pclm = -0.00102272 is not positive" on that device.
 
-**Cause.** The same ss bin as in trim_dac_ss_bin.rst: pfet_01v8 at
-W = 0.42 um, L = 20 um has a negative pclm. The configuration's .spiceinit
+**Cause.** The same ss bin as in the note "DAC unit cell stops ngspice at
+slow": pfet_01v8 at W = 0.42 um, L = 20 um has a negative pclm. The configuration's .spiceinit
 skips the model check (ng_nomodcheck), so the sign-off runs went on with it.
 
 **Fix.** Three W/L 0.42/10 devices in series. A scratch operating point of

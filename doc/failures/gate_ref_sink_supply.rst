@@ -22,8 +22,8 @@ from 1.7 V to 1.9 V, which is exp(11.8 mV / (n UT)) = 1.4 in the low
 cut-off.
 
 **Fix.** Both are cascoded by core NMOS units on vcas, a bias from a PMOS
-copy of I_c / 8 into two narrow NMOS diodes, which leaves 0.12 V to 0.2 V
-across M2 and the sink at every corner. In a scratch supply sweep (vcm,
-trim_dac at code 32 and gate_ref, tt) I_P then moves by 0.1 % from 1.7 V to
-1.9 V and D at code 35 by 0.56 mV. The figures of the held channel are in
-gate_ref.rst, section 6.
+copy of I_c / 8 into two narrow NMOS diodes, which leaves about 0.1 V across
+M2 and 0.14 V across the sink at every corner. In a scratch supply sweep
+(vcm, trim_dac at code 32 and gate_ref, tt) I_P then moves by 0.2 % from 1.7
+V to 1.9 V and D at code 35 by 0.56 mV. The held channel's figures are in
+"gate_ref, the held mode's gate drive", section 6.
