@@ -10,7 +10,7 @@
 * at I_rep, a fixed fraction of a PTAT current, and V_off = I_off x R_off is
 * a PTAT offset of about 19 DAC steps. With D = code x step - V_off, a stack
 * device then carries (I_rep / 48) exp(-D / (n UT)): UT, |VT| and VDD
-* cancel, and the trimmed code sits near D = 0.1 V.
+* cancel, and the trimmed code sits at D = 0.11 V to 0.17 V.
 *
 * Four parts:
 * - PTAT core: a weak-inversion beta multiplier, I_c = n UT ln 8 / R_P,
@@ -31,9 +31,10 @@
 * cut-off, so the supply reaches I_P and V_off only through the cascodes.
 * GDRIVE = 0 (the specification's mode): the core's gates are pulled to
 * their rails, so every copy is off, the OTA and the sink are off, and
-* VCOARSE and dac_ref see only off devices (pA at 70 C).
-* Supply 1.7 V to 1.9 V; draw 1.2 uA at tt in the held mode, a few nA off.
-* Sizes and figures: doc/gate_ref.rst.
+* VCOARSE and dac_ref see only off devices (26 pA at most, at 70 C).
+* Supply 1.7 V to 1.9 V; draw 1.2 uA at tt in the held mode, 0.05 nA or
+* less off.
+* Sizes and figures: "gate_ref, the held mode's gate drive".
 *
 * Place the NMOS units of M1, M2 and the dac_ref sink in one common-centroid
 * array with dummies, the PMOS units likewise; the replica devices beside
@@ -42,7 +43,8 @@
 .subckt gate_ref GDRIVE vcm VCOARSE dac_ref VDD VSS
 
 * mode buffer: two inverters, gd = GDRIVE and gd_n its inverse. L = 1 um
-* keeps their leakage in the off mode to pA at 70 C (18 nA at L = 0.15)
+* keeps their leakage in the off mode to tens of pA at 70 C (18 nA at
+* L = 0.15 um)
 xbuf1_n gd_n GDRIVE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbuf1_p gd_n GDRIVE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbuf2_n gd   gd_n   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -275,6 +275,9 @@ which powers the channel up from discharged nodes and so starts gate_ref
 inside it: settle_powerup 0.361 s, settle_overload 33 us,
 settle_overload_positive 4.3 ms (rows: at most 10 s), all met.
 
+`signoff sim signoff/lenbandtrim_held.toml supply --corner tt --samples 0`:
+the channel draws 44.5 uA at code 63 in the held mode (budget 50 uA).
+
 7 Rows for the held configuration
 =================================
 
