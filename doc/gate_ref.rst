@@ -278,6 +278,10 @@ settle_overload_positive 4.3 ms (rows: at most 10 s), all met.
 `signoff sim signoff/lenbandtrim_held.toml supply --corner tt --samples 0`:
 the channel draws 44.5 uA at code 63 in the held mode (budget 50 uA).
 
+`signoff sim signoff/lenbandtrim_held.toml channel_ac --corner tt
+--samples 0`: gain 44.91 dB at 1 kHz, spike high cut-off 14.26 kHz, field
+high cut-off 287.3 Hz, all three rows met.
+
 7 Rows for the held configuration
 =================================
 
@@ -311,9 +315,9 @@ used for the runs of sections 3 and 4::
 
 - No mismatch samples: every figure is at --samples 0.
 - Run in the held mode at tt only: test_to_body (tt by its row),
-  temperature, noise and settle; trim and supply_hold at all three
-  corners. Not run in the held mode with this gate_ref: channel_ac,
-  channel_tran, supply, the loop benches, model and model_blocks, the
+  temperature, noise, settle, supply and channel_ac; trim and supply_hold
+  at all three corners. Not run in the held mode with this gate_ref:
+  channel_tran, the loop benches, model and model_blocks, the
   slow and fast corners of temperature, noise and settle, and the whole
   configuration.
 - The temperature residual towards 0 C (section 6) is not analysed.
