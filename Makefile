@@ -2,10 +2,25 @@
 # Makefile    lenbandtrim benches, layout, tests and sign-off
 # ----------------------------------------------------------------------------
 
-CONFIG    := signoff/lenbandtrim.toml
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES   := supply preamp_loop amp2_loop trim channel_ac channel_tran noise temperature settle model
+BENCHES   := supply preamp_loop amp2_loop trim channel_ac channel_tran noise temperature settle model \
+             supply_hold test_to_body
+# every bench of the channel's configurations, for make bench-NAME
+BENCH_NAMES := $(BENCHES) model_blocks trim_dac_block pseudo_resistor amp2_block
 CORNER    ?= tt
+# The channel's two modes, one configuration each: spec (GDRIVE = 0, the
+# specification's mode) and held (GDRIVE = 1). make channel and make
+# bench-NAME run both unless MODE names one, e.g. make bench-trim MODE=held.
+MODE      ?= both
+CONFIG_spec := signoff/lenbandtrim.toml
+CONFIG_held := signoff/lenbandtrim_held.toml
+ifeq ($(MODE),both)
+CHANNEL_CONFIGS := $(CONFIG_spec) $(CONFIG_held)
+else ifneq ($(filter spec held,$(MODE)),)
+CHANNEL_CONFIGS := $(CONFIG_$(MODE))
+else
+$(error MODE is $(MODE), not spec, held or both)
+endif
 SEGMENTS  ?= 20
 RESISTORS ?= r1,r2
 PDK_ROOT  ?= /opt/pdk
@@ -17,19 +32,27 @@ PYTHON    ?= python3
 
 .PHONY: channel test pytest signoff setup cells layout model spread layout-plot segments plots \
         crossings \
-        $(addprefix bench-,$(BENCHES))
+        $(addprefix bench-,$(BENCH_NAMES))
 
 # ----------------------------------------------------------------------------
 # Main job: the whole channel at one corner, preamp extracted
 # ----------------------------------------------------------------------------
 
 channel: setup cells layout model
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	@for config in $(CHANNEL_CONFIGS); do \
+	  for bench in $(BENCHES); do \
+	    echo "== $$config $$bench"; \
+	    signoff sim $$config $$bench --corner $(CORNER) || exit 1; \
+	  done; \
 	done
 
-bench-%: setup cells layout model
-	signoff sim $(CONFIG) $* --corner $(CORNER)
+# a static pattern rule: make skips the implicit search for a phony target,
+# so a plain bench-% rule never ran
+$(addprefix bench-,$(BENCH_NAMES)): bench-%: setup cells layout model
+	@for config in $(CHANNEL_CONFIGS); do \
+	  echo "== $$config $*"; \
+	  signoff sim $$config $* --corner $(CORNER) || exit 1; \
+	done
 
 # amp2 with R1 and R2 in $(SEGMENTS) segments against cells/amp2.spice
 segments: setup cells

@@ -144,7 +144,9 @@ make test
 ```
 
 `make channel` draws the preamp core, then runs every bench at the typical
-corner through `signoff sim` and prints each row. `make test` runs the
+corner through `signoff sim`, in both modes of the channel (the
+specification's, signoff/lenbandtrim.toml, and the held mode,
+signoff/lenbandtrim_held.toml), and prints each row. `make test` runs the
 Python tests and then `signoff run` on every configuration in signoff/,
 which is what CI runs (.ci/run). Only a run whose last line reads SIGNOFF
 PASS is signed off. While items stand in signoff/pending, the run of
@@ -152,8 +154,8 @@ signoff/lenbandtrim.toml ends SIGNOFF OPEN.
 
 | Target | What it does |
 |---|---|
-| `make channel` | every bench at `CORNER` (default tt), preamp extracted |
-| `make bench-NAME` | one bench, e.g. `make bench-trim CORNER=fast` |
+| `make channel` | every bench at `CORNER` (default tt), preamp extracted, in both modes, or in one with `MODE=spec` or `MODE=held` |
+| `make bench-NAME` | one bench in both modes, e.g. `make bench-trim CORNER=fast MODE=held` |
 | `make test` | pytest, then `signoff run` on each configuration |
 | `make layout` | the drawn preamp core, build/layout/preamp.gds |
 | `make model` | the low cut-off model compiled by OpenVAF, build/models/lowcut.osdi |
