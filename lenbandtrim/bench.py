@@ -354,8 +354,16 @@ def fit_model(corner):
     steps = ", ".join(f"{1e3 * params[f'dv{bit}']:.3f}" for bit in range(6))
     unit = params["dv0"]
     lsb = ", ".join(f"{params[f'dv{bit}'] / unit:.3f}" for bit in range(6))
+    drift = "beyond T/TNOM" if params["held"] else ""
     note(f"model, trim_dac block: bit steps {steps} mV (bits 0 to 5), {lsb} of bit 0; "
-         f"offset at code 0 {1e3 * params['voff']:.3f} mV; span drift {1e6 * params['tcdv']:.1f} ppm/K")
+         f"offset at code 0 {1e3 * params['voff']:.3f} mV; span drift {1e6 * params['tcdv']:.1f} "
+         f"ppm/K {drift}".rstrip())
+    if params["held"]:
+        note(f"model, held mode: VCOARSE node {params['vcoarse']:.4f} V at {corner.temp:g} C "
+             f"(gate_ref), replica current {1e12 * params['irep']:.4g} pA a stack device")
+        note("model, held mode: VCOARSE node against the model's VC, " +
+             ", ".join(f"{temp} C {value['node']:.4f} V / {value['model']:.4f} V"
+                       for temp, value in blocks["coarse_check"].items()))
     carry = (params["dv5"] - sum(params[f"dv{bit}"] for bit in range(5))) / unit - 1
     note(f"model, trim_dac block: DNL at the 31 to 32 carry {carry:+.3f} LSB")
     note(f"model, preamp netlist: MIM unit {1e15 * preamp['unit']:.2f} fF; Cin "

@@ -4,9 +4,11 @@
 """The Verilog-A model models/lowcut.va gives the low cut-off as
 
     f    = 1 / (2 pi R(VG, T) Ceff)
-    VG   = VC(T) + VOFF + (1 + TCDV (T - TNOM)) sum_k b_k dV_k
+    VG   = VC(T) + VOFF + D(T) sum_k b_k dV_k
     VC   = VCOARSE                            specification's mode (HELD = 0)
     VC   = VCM - VSG_rep(IREP T/TNOM)         held mode (HELD = 1)
+    D    = 1 + TCDV (T - TNOM)                specification's mode
+    D    = T/TNOM (1 + TCDV (T - TNOM))       held mode
     R    = transresistance of five EKV devices in series, with the junction
            conductances of the inner diffusions as shunts
     Ceff = Cf + (Cin + Cpar) / (1 + A) + Cint
@@ -15,7 +17,11 @@ In the held mode the coarse voltage is the gate of a diode-connected
 replica of the stack device on VCM, carrying a PTAT current: VSG_rep is the
 stack's own law solved for a device current IREP T/TNOM in weak inversion
 (I = UT g). gate_ref's PTAT offset below the replica is n UT ln k, a
-factor k on that current, so IREP holds it too.
+factor k on that current, so IREP holds it too. The DAC's unit current is
+then gate_ref's PTAT I_P, so the steps are PTAT, and TCDV is what is left
+of their drift after T/TNOM (the resistor's part and gate_ref's own). In the
+specification's mode the unit current is (VDD - VSG)/Rref, and TCDV is the
+whole drift.
 
 This module runs the three block simulations that give its parameters at a
 corner (trim_dac, pseudo_resistor, preamp), fits the stack's law, and writes
@@ -79,9 +85,19 @@ PARAMETERS = ("held", "vcoarse", "irep", "voff", "dv0", "dv1", "dv2", "dv3", "dv
 # The law, as in models/lowcut.va
 # ----------------------------------------------------------------------------
 
-def gate_voltage(code, temp_c, p):
-    """VG of a code: VC + VOFF + (1 + TCDV dT) sum_k b_k dV_k."""
+def step_drift(temp_c, p):
+    """D(T), the steps against their value at TNOM: 1 + TCDV dT in the
+    specification's mode; in the held mode, where the unit current is
+    gate_ref's PTAT I_P, T/TNOM (1 + TCDV dT)."""
     drift = 1 + p["tcdv"] * (temp_c - p["tnom"])
+    if p["held"]:
+        drift *= (temp_c + KELVIN) / (p["tnom"] + KELVIN)
+    return drift
+
+
+def gate_voltage(code, temp_c, p):
+    """VG of a code: VC + VOFF + D(T) sum_k b_k dV_k."""
+    drift = step_drift(temp_c, p)
     steps = sum(p[f"dv{bit}"] for bit in range(BITS) if code >> bit & 1)
     return coarse_voltage(temp_c, p) + p["voff"] + drift * steps
 
@@ -262,7 +278,10 @@ def _complex(sim, expression):
 # ----------------------------------------------------------------------------
 
 def run_dac(corner, temps):
-    """vg - VCOARSE source at code 0 and at each bit alone, per temperature."""
+    """vg at code 0 and at each bit alone, and the VCOARSE node at code 0,
+    per temperature. VOFF is vg at code 0 less the coarse voltage: the
+    VCOARSE source in the specification's mode, the node that gate_ref
+    drives in the held mode, where no source is."""
     conditions = read_conditions()
     codes = [0] + [1 << bit for bit in range(BITS)]
     found = {}
@@ -274,7 +293,10 @@ def run_dac(corner, temps):
                 sim.set_code(code)
                 sim.run("op")
                 levels[code] = sim.value("v(vg)")
-            found[temp] = {"voff": levels[0] - conditions["vcoarse"],
+                if code == 0:
+                    node = sim.value("v(VCOARSE)")
+            coarse = node if corner.held else conditions["vcoarse"]
+            found[temp] = {"vcoarse": node, "voff": levels[0] - coarse,
                            "dv": [levels[1 << bit] - levels[0] for bit in range(BITS)]}
     return found
 
@@ -513,13 +535,19 @@ def fit_stack(stack, vcm, tnom, cf):
     return params, worst
 
 
-def fit_dac(dac, tnom):
+def fit_dac(dac, tnom, held=False):
     """Bit steps and offset at tnom; the relative drift of the full-scale
-    span with temperature, as a least-squares slope through tnom."""
+    span with temperature, as a least-squares slope through tnom. In the
+    held mode the span is first divided by T/TNOM, the PTAT law of its unit
+    current, so TCDV is the drift that is left."""
     span_c = sum(dac[tnom]["dv"])
     others = [temp for temp in dac if temp != tnom]
+
+    def law(temp):
+        return (temp + KELVIN) / (tnom + KELVIN) if held else 1.0
+
     x = np.array([temp - tnom for temp in others])
-    y = np.array([sum(dac[temp]["dv"]) / span_c - 1 for temp in others])
+    y = np.array([sum(dac[temp]["dv"]) / span_c / law(temp) - 1 for temp in others])
     tcdv = float(x @ y / (x @ x)) if len(others) else 0.0
     params = {"voff": dac[tnom]["voff"], "tcdv": tcdv}
     params.update({f"dv{bit}": step for bit, step in enumerate(dac[tnom]["dv"])})
@@ -546,17 +574,41 @@ def block_parameters(corner):
     cf = preamp["cf_fb"] + preamp["cf_out"]
     law, worst = fit_stack(stack, vcm, tnom, cf)
 
-    params = {"vcoarse": conditions["vcoarse"], **fit_dac(dac, tnom), **law,
+    params = {**coarse_parameters(corner, conditions, dac, law, tnom),
+              **fit_dac(dac, tnom, corner.held), **law,
               "cf": cf, "cin": preamp["cin"], "cpar": preamp["cpar"], "a": preamp["a"],
               "cint": cint, "rel": ELECTRODE["r"], "cel": ELECTRODE["c"]}
     missing = set(PARAMETERS) - set(params)
     if missing:
         raise FitError(f"parameters not set: {', '.join(sorted(missing))}")
-    blocks = {"vdd": corner.vdd, "preamp": preamp, "preamp_offsets_v": offsets,
-              "vg_code32": vg32,
+    blocks = {"vdd": corner.vdd, "held": int(corner.held), "preamp": preamp,
+              "preamp_offsets_v": offsets, "vg_code32": vg32,
               "dac": {str(temp): value for temp, value in dac.items()},
+              "coarse_check": {str(temp): {"node": value["vcoarse"],
+                                           "model": coarse_voltage(temp, params)}
+                               for temp, value in dac.items()},
               "stack_fit_worst": {str(temp): value for temp, value in worst.items()}}
     return {key: params[key] for key in PARAMETERS}, blocks, stack
+
+
+def coarse_parameters(corner, conditions, dac, law, tnom):
+    """HELD, VCOARSE and IREP. The specification's mode: the VCOARSE
+    source's value, and no replica (IREP 0, never read). The held mode: the
+    VCOARSE node that gate_ref drove in the trim_dac block at tnom, and the
+    replica current at which the stack's law puts VC there; at the other
+    temperatures the model's VC is a prediction, which the block figures
+    set beside the node."""
+    if not corner.held:
+        return {"held": 0, "vcoarse": conditions["vcoarse"], "irep": 0.0}
+    node = dac[tnom]["vcoarse"]
+    # the replica's source is on VCM, so VC lies a VSG below it
+    if not node < law["vcm"]:
+        raise FitError(f"held mode: the VCOARSE node, {node:.4f} V at {tnom} C, is not below "
+                       f"VCM ({law['vcm']:.4f} V): no replica current gives it")
+    irep = replica_current(node, tnom, {**law, "held": 1})
+    if not (math.isfinite(irep) and irep > 0):
+        raise FitError(f"held mode: no replica current gives VCOARSE {node:.4f} V at {tnom} C")
+    return {"held": 1, "vcoarse": node, "irep": irep}
 
 
 def save(folder, params, blocks, stack=None):

@@ -5,13 +5,17 @@
 // the architecture, section 7:
 //
 //   f       = 1 / (2 pi R(VG, T) Ceff)
-//   VG      = VC(T) + VOFF + (1 + TCDV (T - TNOM)) sum_k b_k dV_k
+//   VG      = VC(T) + VOFF + D(T) sum_k b_k dV_k
 //   VC      = VCOARSE in the specification's mode (HELD = 0), and in the
 //             held mode (HELD = 1) VCM - VSG_rep, the gate of a replica of
 //             the stack device on VCM carrying the PTAT current IREP T/TNOM,
 //             with VSG_rep from the device's own law in weak inversion
 //             (I = UT g); gate_ref's PTAT offset below the replica is a
 //             factor on that current, so IREP holds it too
+//   D       = 1 + TCDV (T - TNOM) in the specification's mode, where the
+//             DAC's unit current is (VDD - VSG)/Rref; T/TNOM (1 + TCDV
+//             (T - TNOM)) in the held mode, where it is gate_ref's PTAT
+//             current I_P, and TCDV is the drift left after T/TNOM
 //   R       = the transresistance of the five-device pseudo-resistor stack,
 //             each device on the subthreshold (EKV) law, with the junction
 //             conductances of its inner diffusions as shunts
@@ -59,6 +63,7 @@ module lowcut(TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS, IN, OUT, FC, V
     parameter real dv4     = 128.0e-3;  // V, bit 4 (16 units)
     parameter real dv5     = 256.0e-3;  // V, bit 5 (32 units)
     parameter real tcdv    = 0.0;       // 1/K, relative drift of every step
+                                        // (held mode: beyond T/TNOM)
 
     // pseudo-resistor device: EKV conductance at zero drain-source voltage
     parameter real vcm  = 0.9;          // V, the stacks' DC level
@@ -90,7 +95,7 @@ module lowcut(TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS, IN, OUT, FC, V
 
     parameter real wbit = 10e-3;        // V, width of a pin's logistic
 
-    real tk, tn, ut, dt, half, b0, b1, b2, b3, b4, b5, vc, vgate, vsg;
+    real tk, tn, ut, dt, drift, half, b0, b1, b2, b3, b4, b5, vc, vgate, vsg;
     real g0t, vtt, x, g1, gjt, ga_in, ga4, gc4;
     real al, be, ga, de, ytrans, r, ceff, f, tau;
 
@@ -118,7 +123,13 @@ module lowcut(TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS, IN, OUT, FC, V
         else
             vc = vcoarse;
 
-        vgate = vc + voff + (1 + tcdv * dt) *
+        // the steps' drift: PTAT in the held mode, times 1 + TCDV dT
+        if (held)
+            drift = tk / tn * (1 + tcdv * dt);
+        else
+            drift = 1 + tcdv * dt;
+
+        vgate = vc + voff + drift *
                 (b0 * dv0 + b1 * dv1 + b2 * dv2 + b3 * dv3 + b4 * dv4 + b5 * dv5);
         vsg = vcm - vgate;
         x = (vsg - vtt) / (2 * n * ut);

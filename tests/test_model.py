@@ -262,12 +262,29 @@ def test_held_replica_current_inverts_coarse_voltage(temp, vc):
 
 
 def test_held_steps_on_the_replica():
-    """VG of a code in the held mode is VC + VOFF + its steps."""
+    """VG of a code in the held mode is VC + VOFF + its steps, which drift
+    as the PTAT unit current, T/TNOM, times 1 + TCDV dT."""
     p = binary(8e-3, **HELD)
+    ptat = (37.0 + 273.15) / (27.0 + 273.15)
     for code in (0, 1, 32, 63):
         assert model.gate_voltage(code, 37.0, p) == pytest.approx(
-            model.coarse_voltage(37.0, p) + p["voff"] + code * 8e-3 * (1 + p["tcdv"] * 10.0),
-            abs=1e-12)
+            model.coarse_voltage(37.0, p) + p["voff"]
+            + code * 8e-3 * ptat * (1 + p["tcdv"] * 10.0), abs=1e-12)
+
+
+@pytest.mark.parametrize("temp", [0.0, 27.0, 70.0])
+def test_step_drift_of_each_mode(temp):
+    """The specification's mode: 1 + TCDV dT. The held mode: T/TNOM times
+    that, so with TCDV = 0 the steps are PTAT, and a held code's step at
+    70 C is 343.15/300.15 of its step at 27 C."""
+    dt = temp - 27.0
+    ptat = (temp + 273.15) / 300.15
+    assert model.step_drift(temp, params(tcdv=1e-3)) == pytest.approx(1 + 1e-3 * dt, rel=1e-12)
+    assert model.step_drift(temp, held(tcdv=1e-3)) == pytest.approx(
+        ptat * (1 + 1e-3 * dt), rel=1e-12)
+    p = binary(8e-3, **HELD, tcdv=0.0)
+    step = model.gate_voltage(1, temp, p) - model.gate_voltage(0, temp, p)
+    assert step == pytest.approx(8e-3 * ptat, rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -389,6 +406,29 @@ def test_fit_dac_known_steps_and_drift(temps, tcdv):
     assert [fitted[f"dv{bit}"] for bit in range(6)] == pytest.approx(steps, rel=1e-12)
 
 
+@pytest.mark.parametrize("tcdv", [0.0, 0.4e-3, -0.3e-3])
+def test_fit_dac_held_mode_takes_ptat_out(tcdv):
+    """Held-mode runs whose span is PTAT times 1 + tcdv dT: the fit gives
+    tcdv, the drift left after T/TNOM, and the steps at TNOM; the
+    specification's fit of the same runs gives the whole drift, near
+    1/300 per K more."""
+    temps = (0.0, 27.0, 35.0, 70.0)
+    dac, steps = dac_runs(temps, 0.0)
+    for temp in temps:
+        factor = (temp + 273.15) / 300.15 * (1 + tcdv * (temp - 27.0))
+        dac[temp]["dv"] = [step * factor for step in steps]
+    fitted = model.fit_dac(dac, 27.0, held=True)
+    assert fitted["tcdv"] == pytest.approx(tcdv, abs=1e-9)
+    assert [fitted[f"dv{bit}"] for bit in range(6)] == pytest.approx(steps, rel=1e-12)
+    whole = model.fit_dac(dac, 27.0)["tcdv"]
+    assert whole == pytest.approx(tcdv + 1 / 300.15, abs=0.1e-3)
+    # the fitted held law gives back every run's span
+    p = params(**HELD, **fitted)
+    for temp in temps:
+        assert sum(dac[temp]["dv"]) == pytest.approx(
+            model.step_drift(temp, p) * sum(steps), rel=1e-9)
+
+
 def test_fit_dac_at_one_temperature_has_no_drift():
     dac, _ = dac_runs((27.0,), 1.9e-3)
     assert model.fit_dac(dac, 27.0)["tcdv"] == 0.0
@@ -472,6 +512,138 @@ def test_solve_preamp_needs_both_capacitances():
     runs = preamp_runs(21.1e-12, 3e-15, 222e-15, 3.1e-13, 0.7e-12, 0.0, 2930.0, inp=0.01)
     with pytest.raises(KeyError):
         model.solve_preamp(runs, {"cin": 21.1e-12})
+
+
+# ----------------------------------------------------------------------------
+# The trim_dac block run and the parameters of each mode
+# ----------------------------------------------------------------------------
+
+GDRIVE_FILE = {False: "gdrive_spec.spice", True: "gdrive_held.spice"}
+
+
+def corner_of(tmp_path, held, temp=27.0):
+    from conftest import ROOT
+    header = tmp_path / "header.spice"
+    header.write_text(f'* header\n.include "{ROOT / "benches" / GDRIVE_FILE[held]}"\n')
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* netlist\n")
+    return spice.Corner(name="tt", vdd=1.8, temp=temp, header=header, netlist=netlist,
+                        folder=tmp_path, held=held)
+
+
+STEP = 8.0e-3
+
+
+def node_at(temp):
+    """The VCOARSE node of the stand-in DAC: 0.2 V at 27 C, falling 1 mV/K."""
+    return 0.2 - 1e-3 * (temp - 27.0)
+
+
+class DacStandIn:
+    """A Simulator of the trim_dac block: vg is 1.003 times the VCOARSE
+    node plus 0.5 mV plus code x STEP x T/300.15 K, as a held DAC on gate_ref
+    would give; v(VCOARSE) is node_at(T)."""
+
+    def __init__(self, corner, deck, name, env=None):
+        self.temp, self.code, self.ran = None, None, []
+        assert name == "model_dac" and "trim_dac" in deck
+
+    def set_temp(self, temp):
+        self.temp = temp
+
+    def set_code(self, code):
+        self.code = code
+
+    def run(self, commands):
+        self.ran.append((self.temp, self.code, commands))
+
+    def value(self, expression):
+        assert self.ran[-1][:2] == (self.temp, self.code), "value read before its op"
+        ptat = (self.temp + 273.15) / 300.15
+        if expression == "v(VCOARSE)":
+            return node_at(self.temp)
+        assert expression == "v(vg)"
+        return 1.003 * node_at(self.temp) + 0.5e-3 + self.code * STEP * ptat
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+
+@pytest.mark.parametrize("held", [False, True])
+def test_run_dac_records_the_node_and_the_offset_of_each_mode(monkeypatch, tmp_path, held):
+    """At every temperature the node is recorded. VOFF is vg at code 0 less
+    the node in the held mode, less the VCOARSE source's 0.150 V in the
+    specification's mode."""
+    monkeypatch.setattr(model, "Simulator", DacStandIn)
+    temps = (0.0, 27.0, 70.0)
+    dac = model.run_dac(corner_of(tmp_path, held), temps)
+    assert sorted(dac) == list(temps)
+    for temp in temps:
+        node = node_at(temp)
+        coarse = node if held else 0.150
+        assert dac[temp]["vcoarse"] == pytest.approx(node, abs=1e-15)
+        assert dac[temp]["voff"] == pytest.approx(1.003 * node + 0.5e-3 - coarse, abs=1e-12)
+        ptat = (temp + 273.15) / 300.15
+        assert dac[temp]["dv"] == pytest.approx([STEP * ptat * 2 ** bit for bit in range(6)],
+                                                rel=1e-9)
+
+
+def preamp_stand_in(corner):
+    caps = {"cin": BASE["cin"], "cf_fb": BASE["cf"] - 1e-15, "cf_out": 1e-15,
+            "cpar": BASE["cpar"], "a": BASE["a"]}
+    return caps, BASE["vcm"], 0.45, {"pre_out": 0.0}
+
+
+@pytest.mark.parametrize("held", [False, True])
+def test_block_parameters_of_each_mode(monkeypatch, tmp_path, held):
+    """Block runs on stand-ins: the law of BASE for the stack, the DAC of
+    DacStandIn. The specification's mode: HELD 0, the VCOARSE source's
+    value, no replica, and the whole drift in TCDV. The held mode: HELD 1,
+    the node at TNOM, the replica current at which the law puts VC on that
+    node, and TCDV near 0, since the steps are PTAT; the block figures set
+    the node beside the model's VC at every temperature."""
+    monkeypatch.setattr(model, "Simulator", DacStandIn)
+    monkeypatch.setattr(model, "run_preamp", preamp_stand_in)
+    monkeypatch.setattr(model, "run_stack",
+                        lambda corner, vcm, temps: stack_runs(BASE, temps))
+    p, blocks, _ = model.block_parameters(corner_of(tmp_path, held))
+    assert set(p) == set(model.PARAMETERS)
+    assert p["dv0"] == pytest.approx(STEP, rel=1e-9)
+    assert p["held"] == int(held) and blocks["held"] == int(held)
+    if not held:
+        assert p["vcoarse"] == 0.150 and p["irep"] == 0.0
+        assert p["tcdv"] == pytest.approx(1 / 300.15, rel=1e-9)
+        return
+    assert p["vcoarse"] == pytest.approx(node_at(27.0), abs=1e-15)
+    assert model.coarse_voltage(27.0, p) == pytest.approx(node_at(27.0), abs=1e-9)
+    assert p["irep"] == pytest.approx(model.replica_current(node_at(27.0), 27.0, p), rel=1e-12)
+    assert 0 < p["irep"] < 1e-9
+    assert p["tcdv"] == pytest.approx(0.0, abs=1e-12)
+    assert p["voff"] == pytest.approx(0.003 * node_at(27.0) + 0.5e-3, abs=1e-12)
+    for temp in model.FIT_TEMPS:
+        check = blocks["coarse_check"][str(temp)]
+        assert check["node"] == pytest.approx(node_at(temp), abs=1e-15)
+        assert check["model"] == pytest.approx(model.coarse_voltage(temp, p), abs=1e-15)
+    # the model's VG at TNOM is the stand-in DAC's at every code
+    for code in (0, 1, 32, 63):
+        assert model.gate_voltage(code, 27.0, p) == pytest.approx(
+            1.003 * node_at(27.0) + 0.5e-3 + code * STEP, abs=1e-9)
+
+
+@pytest.mark.parametrize("above_mv", [0.0, 50.0])
+def test_held_block_parameters_with_the_node_on_vcm_fail(monkeypatch, tmp_path, above_mv):
+    """A VCOARSE node at VCM or above, which no replica current reaches
+    (gate_ref not driving it), is an error, not a parameter."""
+    monkeypatch.setattr(model, "Simulator", DacStandIn)
+    monkeypatch.setattr(model, "run_preamp", preamp_stand_in)
+    monkeypatch.setattr(model, "run_stack",
+                        lambda corner, vcm, temps: stack_runs(BASE, temps))
+    monkeypatch.setitem(globals(), "node_at", lambda temp: BASE["vcm"] + 1e-3 * above_mv)
+    with pytest.raises(FitError, match="not below VCM"):
+        model.block_parameters(corner_of(tmp_path, True))
 
 
 # ----------------------------------------------------------------------------

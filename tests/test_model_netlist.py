@@ -1,12 +1,14 @@
 # ----------------------------------------------------------------------------
-# test_model_netlist.py    capacitors of the preamp from its netlist
+# test_model_netlist.py    capacitors of the preamp from its netlist, and the
+#                          model's block decks in both modes
 # ----------------------------------------------------------------------------
 
 import pytest
 
 from conftest import CASES, ROOT
+from lenbandtrim import model
 from lenbandtrim.model import netlist_capacitors
-from lenbandtrim.spice import SpiceError
+from lenbandtrim.spice import Corner, SpiceError
 
 
 def pair(a, b):
@@ -102,3 +104,72 @@ def test_garbled_capacitor_value_fails():
     text = case("netlist_flat.spice").replace("Cw3 inn VSS 12.5f", "Cw3 inn VSS 12.5x")
     with pytest.raises(ValueError):
         netlist_capacitors(text)
+
+
+# ----------------------------------------------------------------------------
+# The model's block decks in both modes
+# ----------------------------------------------------------------------------
+
+GDRIVE_FILE = {False: ROOT / "benches" / "gdrive_spec.spice",
+               True: ROOT / "benches" / "gdrive_held.spice"}
+
+
+def corner(tmp_path, held):
+    header = tmp_path / "header.spice"
+    header.write_text(f'* header\n.include "{GDRIVE_FILE[held]}"\n')
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* netlist\n")
+    return Corner(name="tt", vdd=1.8, temp=27, header=header, netlist=netlist,
+                  folder=tmp_path, held=held)
+
+
+def elements(deck, name):
+    return [line.split() for line in deck.splitlines() if line.split()[:1] == [name]]
+
+
+DECKS = [model.dac_deck, model.preamp_deck]
+
+
+@pytest.mark.parametrize("make", DECKS)
+def test_specification_block_decks_drive_vcoarse(tmp_path, make):
+    """GDRIVE = 0 and VCOARSE from 0.150 V through 100 Ohm, gate_ref and
+    the DAC on the channel's nets."""
+    deck = make(corner(tmp_path, held=False))
+    assert elements(deck, "vco") == [["vco", "vco_src", "0", "0.15"]]
+    assert elements(deck, "rco") == [["rco", "vco_src", "VCOARSE", "100"]]
+    assert elements(deck, "vgdrive")[0][3:] == ["dc", "0"]
+    assert elements(deck, "xgref") == [["xgref", "GDRIVE", "vcm", "VCOARSE", "dac_ref",
+                                        "VDD", "0", "gate_ref"]]
+    assert elements(deck, "xdac")[0][7:] == ["GDRIVE", "VCOARSE", "vg", "dac_ref", "VDD", "0",
+                                             "trim_dac"]
+
+
+@pytest.mark.parametrize("make", DECKS)
+def test_held_block_decks_leave_vcoarse_to_gate_ref(tmp_path, make):
+    """GDRIVE at VDD through 1 kOhm; no source on VCOARSE, which only
+    gate_ref and the DAC touch; the same gate_ref and DAC lines."""
+    deck = make(corner(tmp_path, held=True))
+    assert elements(deck, "vco") == [] and elements(deck, "rco") == []
+    assert elements(deck, "vgdrive")[0][3:] == ["dc", "1.8"]
+    assert elements(deck, "rgdrive")[0][1:] == ["gdrive_src", "GDRIVE", "1k"]
+    on_vcoarse = sorted(line.split()[0] for line in deck.splitlines()
+                        if not line.startswith("*") and "VCOARSE" in line.split()[1:])
+    assert on_vcoarse == ["xdac", "xgref"]
+    assert elements(deck, "xgref") == [["xgref", "GDRIVE", "vcm", "VCOARSE", "dac_ref",
+                                        "VDD", "0", "gate_ref"]]
+
+
+def test_block_decks_of_both_modes_differ_only_in_the_mode(tmp_path):
+    """The held deck is the specification's without the VCOARSE source and
+    with GDRIVE high: nothing else of the block changes."""
+    decks = {}
+    for held in (False, True):
+        folder = tmp_path / str(held)
+        folder.mkdir()
+        decks[held] = model.dac_deck(corner(folder, held))
+
+    def body(deck):
+        return [line for line in deck.splitlines()
+                if line.split()[:1] not in (["vco"], ["rco"], ["vgdrive"], [".include"])]
+
+    assert body(decks[False]) == body(decks[True])
