@@ -18,10 +18,24 @@ run ([spice] osdi). It is continuous-time: ddt is its one operator, and a
 trim pin's bit weight is a logistic of the pin voltage about VDD/2, so no
 cross, timer, transition, idtmod or absdelay is used.
 
+The model has the channel's two modes (the architecture, section 9.1). Its
+parameter HELD chooses one: 0 for the specification's mode (GDRIVE = 0,
+the coarse gate voltage from the VCOARSE pin), 1 for the held mode
+(GDRIVE = 1, gate_ref drives the VCOARSE node). Only the coarse voltage VC
+and the steps' drift D differ:
+
 ::
 
     f    = 1 / (2 pi R(VG, T) Ceff)
-    VG   = VCOARSE + VOFF + (1 + TCDV (T - TNOM)) sum_k b_k dV_k
+    VG   = VC(T) + VOFF + D(T) sum_k b_k dV_k
+
+                specification's mode (HELD = 0)   held mode (HELD = 1)
+    VC   =      VCOARSE                           VCM - VSG_rep(IREP T/TNOM)
+    D    =      1 + TCDV (T - TNOM)               T/TNOM (1 + TCDV (T - TNOM))
+
+    VSG_rep(I) = VT + 2 n UT ln(exp(sqrt(I / (UT g0 (T/TNOM)^xg))) - 1),
+           the VSG at which one stack device of the law below carries I
+           in weak inversion (I = UT g)
     R    = 1 / Y21 of the stack: five devices of conductance
            g = g0 (T/TNOM)^xg ln^2(1 + exp((VCM - VG - VT)/(2 n UT))),
            VT = vt0 - kvt (T - TNOM), in series, with the junction
@@ -29,6 +43,16 @@ cross, timer, transition, idtmod or absdelay is used.
            inner diffusion as a shunt: mid1 to mid3 to the main well (the
            driven end), mid4 to the main well and to the far-end well (vcm)
     Ceff = Cf + (Cin + Cpar) / (1 + A) + Cint
+
+In the held mode the coarse voltage is the gate of gate_ref's replica, a
+diode-connected copy of the stack device with its source and well on VCM,
+carrying a PTAT current; gate_ref's PTAT offset below the replica, n UT ln
+k, is a factor k on that current, so IREP, a stack device's share at TNOM,
+holds it too. VC then follows the stack's own law in VCM, VT and
+temperature. The DAC's unit current is gate_ref's PTAT I_P, so its steps
+are I_P x Rload/12 and drift as T/TNOM; TCDV is the drift left beyond
+that. In the specification's mode the unit current is (VDD - VSG)/Rref and
+TCDV is the whole drift.
 
 Pins: TRIM5..TRIM0, VDD and VSS in; FC out, with V(FC) the low cut-off in
 Hz (the channel's own pole); VG out, the stacks' gate voltage; IN to OUT a
@@ -41,9 +65,18 @@ trim reads the transistors (doc/failures/model_electrode_doublet.rst).
 ========  ==============================================  ===================
 Term      What                                            From
 ========  ==============================================  ===================
+HELD      the mode: 0 specification's, 1 held             the configuration
+VCOARSE   specification's mode: the pin's source,         benches/conditions
+          0.150 V; held mode: the VCOARSE node at TNOM    .spice; trim_dac
+                                                          block (held)
+IREP      held mode: the replica current a stack device   VCOARSE node and
+          at TNOM that puts VC on the node (0, unused,    the stack's law
+          in the specification's mode)
 dV_k      each bit's own step, so that a DNL shows        trim_dac block
-VOFF      vg - VCOARSE at code 0 (the 100 Ohm source)     trim_dac block
-TCDV      drift of the span with temperature              trim_dac block
+VOFF      vg - VC at code 0: vg less the 100 Ohm          trim_dac block
+          source, or less the node in the held mode
+TCDV      drift of the span with temperature (held        trim_dac block
+          mode: beyond T/TNOM)
 g0, VT,   the stack's law at the corner's temperature     pseudo_resistor
 n, gj0                                                    block
 xg, kvt,  its temperature coefficients                    pseudo_resistor
@@ -60,14 +93,23 @@ REL, CEL  the benches' electrode                          lenbandtrim/spice.py
 2 Block runs and fit
 ====================
 
-The model bench (``python3 -m lenbandtrim.bench model``, cells bias, vcm,
-trim_dac, preamp and amp2 from $SIGNOFF_NETLIST, so the preamp is its
+The model bench (``python3 -m lenbandtrim.bench model``, with ``--held``
+in signoff/lenbandtrim_held.toml; cells bias, vcm, trim_dac, gate_ref,
+preamp and amp2 from $SIGNOFF_NETLIST, so the preamp is its
 extraction in the sign-off run) makes every parameter at the corner it runs
 at, in lenbandtrim/model.py:
 
-- **trim_dac**: bias and trim_dac loaded as in the channel; vg at code 0 and
-  at each bit alone, at the corner's temperature and at 0 C, 35 C and 70 C.
-  TCDV is the least-squares slope of the span's relative change.
+- **trim_dac**: bias, vcm, gate_ref and trim_dac loaded as in the channel,
+  in the configuration's mode (GDRIVE = 0 with VCOARSE from 0.150 V
+  through 100 Ohm; or GDRIVE = 1 with no source on VCOARSE); vg at code 0
+  and at each bit alone, and the VCOARSE node, at the corner's temperature
+  and at 0 C, 35 C and 70 C. TCDV is the least-squares slope of the span's
+  relative change, in the held mode after the span is divided by T/TNOM.
+  In the held mode VCOARSE is the node at the corner's temperature, and
+  IREP is the replica current at which the stack's law (below) puts VC
+  there, so the model's VC is the node at TNOM by construction; at 0 C,
+  35 C and 70 C the bench prints the node beside the model's VC. A node at
+  or above VCM, which no replica current gives, is an error.
 - **pseudo_resistor**: one stack as in the preamp (main well on the driven
   end, far-end well on vcm, both ends at the corner's vcm), Y21 = I(b)/V(a)
   at 1 Hz for vg from 0.10 V to 1.00 V in 10 mV steps, at the same
@@ -81,7 +123,7 @@ at, in lenbandtrim/model.py:
   (a one-unit run at the corner) plus the plain capacitors from IN, from fb
   and from the OTA output to the inverting input
   (doc/failures/model_cin_from_electrode_current.rst). The preamp with its
-  real neighbours (bias, vcm, trim_dac at code 32, amp2 as load, the
+  real neighbours (bias, vcm, gate_ref, trim_dac at code 32, amp2 as load, the
   electrodes) and the loop broken at out/fb by a 0 V source, driven once at
   the break and once at IN, gives A = v(out)/(v(inp) - v(inn)) at 1 Hz and,
   by KCL at the inverting input at 10 Hz, the feedback admittance in the
