@@ -73,7 +73,10 @@ let code = 0
 op
 let supply_now = v(VDD)
 set supply = $&supply_now
-let held_now = v(GDRIVE) > v(VDD) / 2
+* '>' in a control line is ngspice's output redirection, not a comparison:
+* gt compares
+let half_now = v(VDD) / 2
+let held_now = v(GDRIVE) gt half_now
 set held = $&held_now
 let pin_now = i(vco) * 1e6
 echo "# GDRIVE $&v(GDRIVE) V, VCOARSE $&v(VCOARSE) V, dac_ref $&v(dac_ref) V, pin current $&pin_now uA"
