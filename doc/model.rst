@@ -31,6 +31,7 @@ and the steps' drift D differ:
 
                 specification's mode (HELD = 0)   held mode (HELD = 1)
     VC   =      VCOARSE                           VCM - VSG_rep(IREP T/TNOM)
+                                                  + KVC (T - TNOM)
     D    =      1 + TCDV (T - TNOM)               T/TNOM (1 + TCDV (T - TNOM))
 
     VSG_rep(I) = VT + 2 n UT ln(exp(sqrt(I / (UT g0 (T/TNOM)^xg))) - 1),
@@ -49,7 +50,9 @@ diode-connected copy of the stack device with its source and well on VCM,
 carrying a PTAT current; gate_ref's PTAT offset below the replica, n UT ln
 k, is a factor k on that current, so IREP, a stack device's share at TNOM,
 holds it too. VC then follows the stack's own law in VCM, VT and
-temperature. The DAC's unit current is gate_ref's PTAT I_P, so its steps
+temperature; KVC takes up the node's drift that the law leaves (the law is
+fitted over the stacks' span of currents, below the replica's, and its
+temperature coefficients are fitted, not physical). The DAC's unit current is gate_ref's PTAT I_P, so its steps
 are I_P x Rload/12 and drift as T/TNOM; TCDV is the drift left beyond
 that. In the specification's mode the unit current is (VDD - VSG)/Rref and
 TCDV is the whole drift.
@@ -72,6 +75,8 @@ VCOARSE   specification's mode: the pin's source,         benches/conditions
 IREP      held mode: the replica current a stack device   VCOARSE node and
           at TNOM that puts VC on the node (0, unused,    the stack's law
           in the specification's mode)
+KVC       held mode: the node's drift beyond the law      trim_dac block,
+          (0, unused, in the specification's mode)        0/35/70 C
 dV_k      each bit's own step, so that a DNL shows        trim_dac block
 VOFF      vg - VC at code 0: vg less the 100 Ohm          trim_dac block
           source, or less the node in the held mode
@@ -107,9 +112,11 @@ at, in lenbandtrim/model.py:
   relative change, in the held mode after the span is divided by T/TNOM.
   In the held mode VCOARSE is the node at the corner's temperature, and
   IREP is the replica current at which the stack's law (below) puts VC
-  there, so the model's VC is the node at TNOM by construction; at 0 C,
-  35 C and 70 C the bench prints the node beside the model's VC. A node at
-  or above VCM, which no replica current gives, is an error.
+  there, so the model's VC is the node at TNOM by construction. KVC is the
+  least-squares slope through TNOM of the node less the law's VC (with KVC
+  0) at 0 C, 35 C and 70 C, and the bench prints the node beside the
+  model's VC at each. A node at or above VCM, which no replica current
+  gives, is an error.
 - **pseudo_resistor**: one stack as in the preamp (main well on the driven
   end, far-end well on vcm, both ends at the corner's vcm), Y21 = I(b)/V(a)
   at 1 Hz for vg from 0.10 V to 1.00 V in 10 mV steps, at the same

@@ -360,7 +360,8 @@ def fit_model(corner):
          f"ppm/K {drift}".rstrip())
     if params["held"]:
         note(f"model, held mode: VCOARSE node {params['vcoarse']:.4f} V at {corner.temp:g} C "
-             f"(gate_ref), replica current {1e12 * params['irep']:.4g} pA a stack device")
+             f"(gate_ref), replica current {1e12 * params['irep']:.4g} pA a stack device, "
+             f"drift beyond the law KVC {1e3 * params['kvc']:+.4f} mV/K")
         note("model, held mode: VCOARSE node against the model's VC, " +
              ", ".join(f"{temp} C {value['node']:.4f} V / {value['model']:.4f} V"
                        for temp, value in blocks["coarse_check"].items()))

@@ -7,6 +7,7 @@
     VG   = VC(T) + VOFF + D(T) sum_k b_k dV_k
     VC   = VCOARSE                            specification's mode (HELD = 0)
     VC   = VCM - VSG_rep(IREP T/TNOM)         held mode (HELD = 1)
+           + KVC (T - TNOM)
     D    = 1 + TCDV (T - TNOM)                specification's mode
     D    = T/TNOM (1 + TCDV (T - TNOM))       held mode
     R    = transresistance of five EKV devices in series, with the junction
@@ -17,7 +18,9 @@ In the held mode the coarse voltage is the gate of a diode-connected
 replica of the stack device on VCM, carrying a PTAT current: VSG_rep is the
 stack's own law solved for a device current IREP T/TNOM in weak inversion
 (I = UT g). gate_ref's PTAT offset below the replica is n UT ln k, a
-factor k on that current, so IREP holds it too. The DAC's unit current is
+factor k on that current, so IREP holds it too. KVC is the drift of the
+VCOARSE node that the replica's law leaves, a least-squares slope through
+TNOM over the trim_dac block's temperatures. The DAC's unit current is
 then gate_ref's PTAT I_P, so the steps are PTAT, and TCDV is what is left
 of their drift after T/TNOM (the resistor's part and gate_ref's own). In the
 specification's mode the unit current is (VDD - VSG)/Rref, and TCDV is the
@@ -75,7 +78,7 @@ LOWCUT_SWEEP = "ac dec 20 0.005 2k"
 WIDE_WINDOW = (1e-4, 1000.0)
 WIDE_SWEEP = "ac dec 20 5e-5 2k"
 
-PARAMETERS = ("held", "vcoarse", "irep", "voff", "dv0", "dv1", "dv2", "dv3", "dv4", "dv5", "tcdv",
+PARAMETERS = ("held", "vcoarse", "irep", "kvc", "voff", "dv0", "dv1", "dv2", "dv3", "dv4", "dv5", "tcdv",
               "vcm", "g0", "xg", "vt0", "kvt", "n", "gj0", "ea",
               "aj_inner", "aj_well4", "aj_far4",
               "cf", "cin", "cpar", "a", "cint", "rel", "cel", "tnom")
@@ -119,17 +122,20 @@ def replica_vsg(current, temp_c, p):
 
 def coarse_voltage(temp_c, p):
     """VC: the VCOARSE pin's source in the specification's mode; in the held
-    mode VCM less the replica's VSG at the PTAT current IREP T/TNOM."""
+    mode VCM less the replica's VSG at the PTAT current IREP T/TNOM, plus
+    the residual drift KVC (T - TNOM)."""
     if not p["held"]:
         return p["vcoarse"]
     ratio = (temp_c + KELVIN) / (p["tnom"] + KELVIN)
-    return p["vcm"] - replica_vsg(p["irep"] * ratio, temp_c, p)
+    return (p["vcm"] - replica_vsg(p["irep"] * ratio, temp_c, p)
+            + p["kvc"] * (temp_c - p["tnom"]))
 
 
 def replica_current(vc, temp_c, p):
     """IREP: the replica current at TNOM for which the held mode's VC at
     temp_c is vc, the inverse of coarse_voltage."""
     ut, g0, vt = _device(temp_c, p)
+    vc = vc - p.get("kvc", 0.0) * (temp_c - p["tnom"])
     x = (p["vcm"] - vc - vt) / (2 * p["n"] * ut)
     ratio = (temp_c + KELVIN) / (p["tnom"] + KELVIN)
     return ut * g0 * float(np.logaddexp(0.0, x)) ** 2 / ratio
@@ -592,14 +598,15 @@ def block_parameters(corner):
 
 
 def coarse_parameters(corner, conditions, dac, law, tnom):
-    """HELD, VCOARSE and IREP. The specification's mode: the VCOARSE
-    source's value, and no replica (IREP 0, never read). The held mode: the
-    VCOARSE node that gate_ref drove in the trim_dac block at tnom, and the
-    replica current at which the stack's law puts VC there; at the other
-    temperatures the model's VC is a prediction, which the block figures
-    set beside the node."""
+    """HELD, VCOARSE, IREP and KVC. The specification's mode: the VCOARSE
+    source's value, and no replica (IREP and KVC 0, never read). The held
+    mode: the VCOARSE node that gate_ref drove in the trim_dac block at
+    tnom, the replica current at which the stack's law puts VC there, and
+    KVC, the least-squares slope through tnom of what the node's drift
+    over the block's other temperatures differs from the law's; the block
+    figures set the node beside the model's VC at each temperature."""
     if not corner.held:
-        return {"held": 0, "vcoarse": conditions["vcoarse"], "irep": 0.0}
+        return {"held": 0, "vcoarse": conditions["vcoarse"], "irep": 0.0, "kvc": 0.0}
     node = dac[tnom]["vcoarse"]
     # the replica's source is on VCM, so VC lies a VSG below it
     if not node < law["vcm"]:
@@ -608,7 +615,12 @@ def coarse_parameters(corner, conditions, dac, law, tnom):
     irep = replica_current(node, tnom, {**law, "held": 1})
     if not (math.isfinite(irep) and irep > 0):
         raise FitError(f"held mode: no replica current gives VCOARSE {node:.4f} V at {tnom} C")
-    return {"held": 1, "vcoarse": node, "irep": irep}
+    bare = {**law, "held": 1, "vcoarse": node, "irep": irep, "kvc": 0.0}
+    others = [temp for temp in dac if temp != tnom]
+    x = np.array([temp - tnom for temp in others])
+    y = np.array([dac[temp]["vcoarse"] - coarse_voltage(temp, bare) for temp in others])
+    kvc = float(x @ y / (x @ x)) if len(others) else 0.0
+    return {"held": 1, "vcoarse": node, "irep": irep, "kvc": kvc}
 
 
 def save(folder, params, blocks, stack=None):

@@ -11,7 +11,8 @@
 //             the stack device on VCM carrying the PTAT current IREP T/TNOM,
 //             with VSG_rep from the device's own law in weak inversion
 //             (I = UT g); gate_ref's PTAT offset below the replica is a
-//             factor on that current, so IREP holds it too
+//             factor on that current, so IREP holds it too; KVC (T - TNOM)
+//             is added, the drift of gate_ref's node that the law leaves
 //   D       = 1 + TCDV (T - TNOM) in the specification's mode, where the
 //             DAC's unit current is (VDD - VSG)/Rref; T/TNOM (1 + TCDV
 //             (T - TNOM)) in the held mode, where it is gate_ref's PTAT
@@ -53,6 +54,7 @@ module lowcut(TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS, IN, OUT, FC, V
     parameter integer held = 0;         // 1: the held mode
     parameter real vcoarse = 0.150;     // V, at the VCOARSE pin's source
     parameter real irep    = 5.0e-12;   // A, replica current a device at TNOM
+    parameter real kvc     = 0.0;       // V/K, held mode: VC drift beyond the law
 
     // trim DAC: offset at code 0, the step of each bit
     parameter real voff    = 0.0;       // V, vg - VCOARSE at code 0
@@ -119,7 +121,8 @@ module lowcut(TRIM5, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, VDD, VSS, IN, OUT, FC, V
 
         // coarse voltage; the replica's VSG solves IREP T/TNOM = UT g
         if (held)
-            vc = vcm - vtt - 2 * n * ut * ln(exp(sqrt(irep * tk / tn / (ut * g0t))) - 1);
+            vc = vcm - vtt - 2 * n * ut * ln(exp(sqrt(irep * tk / tn / (ut * g0t))) - 1)
+                 + kvc * dt;
         else
             vc = vcoarse;
 

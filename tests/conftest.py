@@ -16,7 +16,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 # Low cut-off model parameters near the typical corner's fit (rounded): the
 # reference set of the model tests.
 MODEL_PARAMS = {
-    "held": 0, "vcoarse": 0.15, "irep": 5.0e-12, "voff": 0.37e-3,
+    "held": 0, "vcoarse": 0.15, "irep": 5.0e-12, "kvc": 0.0, "voff": 0.37e-3,
     "dv0": 8.0e-3, "dv1": 16.0e-3, "dv2": 32.0e-3, "dv3": 64.0e-3, "dv4": 128.0e-3,
     "dv5": 256.0e-3, "tcdv": 1.9e-3,
     "vcm": 0.9, "g0": 2.3e-9, "xg": 6.7, "vt0": 0.608, "kvt": 0.68e-3, "n": 1.28,

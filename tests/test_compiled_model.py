@@ -125,9 +125,10 @@ def test_gate_voltage_and_dnl(tmp_path):
 
 def test_held_mode_gate_voltage_and_pole(tmp_path):
     """The held mode's replica-referenced VG and its pole, at two replica
-    currents, are the Python law's at every code and temperature; the pin's
-    value plays no part."""
-    channels = [params(held=1, irep=3e-12, vcoarse=5.0), params(held=1, irep=12e-12)]
+    currents, one with a residual drift KVC, are the Python law's at every
+    code and temperature; the pin's value plays no part."""
+    channels = [params(held=1, irep=3e-12, vcoarse=5.0), params(held=1, irep=12e-12),
+                params(held=1, irep=3e-12, kvc=-0.6e-3)]
     with compiled(tmp_path, channels) as model_run:
         for temp in (0.0, 37.0, 70.0):
             model_run.set_temp(temp)
@@ -139,6 +140,9 @@ def test_held_mode_gate_voltage_and_pole(tmp_path):
                         model.lowcut_hz(code, temp, p), rel=1e-6), (temp, index, code)
             # four times the current: VC lower by about n UT ln 4
             assert model_run.gate_voltage(1, 0) < model_run.gate_voltage(0, 0) - 0.03
+            # KVC: the same replica, moved by KVC (T - TNOM)
+            assert model_run.gate_voltage(2, 0) - model_run.gate_voltage(0, 0) == pytest.approx(
+                -0.6e-3 * (temp - 27.0), abs=1e-9)
 
 
 def test_each_channel_has_its_own_card(tmp_path):

@@ -255,10 +255,21 @@ def test_held_replica_current_moves_vc_by_n_ut_ln(factor):
 
 @pytest.mark.parametrize("temp", [0.0, 27.0, 70.0])
 @pytest.mark.parametrize("vc", [0.15, 0.30])
-def test_held_replica_current_inverts_coarse_voltage(temp, vc):
-    p = held()
+@pytest.mark.parametrize("kvc", [0.0, -0.7e-3])
+def test_held_replica_current_inverts_coarse_voltage(temp, vc, kvc):
+    p = held(kvc=kvc)
     current = model.replica_current(vc, temp, p)
-    assert model.coarse_voltage(temp, held(irep=current)) == pytest.approx(vc, abs=1e-9)
+    assert model.coarse_voltage(temp, held(irep=current, kvc=kvc)) == pytest.approx(vc, abs=1e-9)
+
+
+@pytest.mark.parametrize("temp", [0.0, 27.0, 70.0])
+def test_held_kvc_adds_its_drift_only(temp):
+    """KVC moves the held mode's VC by KVC (T - TNOM) and nothing else; the
+    specification's mode does not read it."""
+    base = model.coarse_voltage(temp, held())
+    assert model.coarse_voltage(temp, held(kvc=-0.7e-3)) == pytest.approx(
+        base - 0.7e-3 * (temp - 27.0), abs=1e-12)
+    assert model.coarse_voltage(temp, params(kvc=-0.7e-3)) == BASE["vcoarse"]
 
 
 def test_held_steps_on_the_replica():
@@ -614,7 +625,7 @@ def test_block_parameters_of_each_mode(monkeypatch, tmp_path, held):
     assert p["dv0"] == pytest.approx(STEP, rel=1e-9)
     assert p["held"] == int(held) and blocks["held"] == int(held)
     if not held:
-        assert p["vcoarse"] == 0.150 and p["irep"] == 0.0
+        assert p["vcoarse"] == 0.150 and p["irep"] == 0.0 and p["kvc"] == 0.0
         assert p["tcdv"] == pytest.approx(1 / 300.15, rel=1e-9)
         return
     assert p["vcoarse"] == pytest.approx(node_at(27.0), abs=1e-15)
@@ -623,10 +634,19 @@ def test_block_parameters_of_each_mode(monkeypatch, tmp_path, held):
     assert 0 < p["irep"] < 1e-9
     assert p["tcdv"] == pytest.approx(0.0, abs=1e-12)
     assert p["voff"] == pytest.approx(0.003 * node_at(27.0) + 0.5e-3, abs=1e-12)
+    # KVC: the least-squares slope through TNOM of the node less the bare law
+    bare = {**p, "kvc": 0.0}
+    x = np.array([temp - 27.0 for temp in model.FIT_TEMPS])
+    y = np.array([node_at(temp) - model.coarse_voltage(temp, bare) for temp in model.FIT_TEMPS])
+    assert p["kvc"] == pytest.approx(float(x @ y / (x @ x)), rel=1e-9)
+    assert p["kvc"] != 0.0
     for temp in model.FIT_TEMPS:
         check = blocks["coarse_check"][str(temp)]
         assert check["node"] == pytest.approx(node_at(temp), abs=1e-15)
         assert check["model"] == pytest.approx(model.coarse_voltage(temp, p), abs=1e-15)
+        # the residual slope brings the model nearer the node than the bare law
+        assert abs(check["model"] - node_at(temp)) <= abs(
+            model.coarse_voltage(temp, bare) - node_at(temp)) + 1e-12
     # the model's VG at TNOM is the stand-in DAC's at every code
     for code in (0, 1, 32, 63):
         assert model.gate_voltage(code, 27.0, p) == pytest.approx(
