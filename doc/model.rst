@@ -212,6 +212,56 @@ the model's low cut-off from 0 C to 70 C with the code trimmed at 37 C
 to 4.80 Hz, 0.28 Hz to 5.86 Hz, 0.23 Hz to 7.11 Hz, ``signoff run`` on
 37341f7), the most at 0 C at tt.
 
+3.1 The held mode
+-----------------
+
+``signoff sim signoff/lenbandtrim_held.toml model --corner C --samples 0``
+for C in tt, slow and fast, on commit 1768b36 with gate_ref's first cut
+(preamp extracted; bias, vcm, gate_ref, trim_dac and amp2 as schematics).
+The transistor figure is the held trim's -3 dB point; the model's is the
+same reading of the compiled model.
+
+======  =====  ============  ==========  ============  =========
+Corner  Code   Model (Hz)    Pole (Hz)   Transistors   Error
+                                         (Hz)
+======  =====  ============  ==========  ============  =========
+slow    25     16.03         15.99       15.70         2.05 %
+slow    36     1.520         1.551       1.513         0.45 %
+slow    47     0.1273        0.1329      0.1253        1.61 %
+tt      24     21.17         21.08       20.58         2.85 %
+tt      35     1.815         1.842       1.791         1.34 %
+tt      45     0.1773        0.1842      0.1745        1.57 %
+fast    25     19.18         19.11       19.19         0.06 %
+fast    37     1.620         1.644       1.605         0.96 %
+fast    48     0.1588        0.1642      0.1588        0.02 %
+======  =====  ============  ==========  ============  =========
+
+error_pct is 2.05 % (slow), 2.85 % (tt) and 0.96 % (fast), against 10 %.
+The held parameters, as the bench printed them:
+
+==========================  ===========  ===========  ===========
+Parameter                   slow         tt           fast
+==========================  ===========  ===========  ===========
+VCOARSE node at TNOM, V     0.0968       0.1826       0.3011
+IREP, pA a stack device     154.9        198.9        313.1
+KVC, mV/K                   -0.590       -0.684       -1.039
+dV0 (bit 0), mV             6.897        7.922        9.420
+TCDV beyond T/TNOM, ppm/K   377          261          155
+==========================  ===========  ===========  ===========
+
+Without KVC (the first held fit: the same bench at tt on commit 10904b4,
+with gate_ref's first cut) the law's VC missed the node by -21 mV at
+0 C and +28 mV at 70 C: the replica carries some 200 pA a device, above
+the span of currents over which the stack's law is fitted, and the law's
+temperature coefficients are fitted, not physical. The model then put the
+held channel's low cut-off at 4.41 Hz at 0 C and 1.17 Hz at 70 C, where
+the transistors give 2.14 Hz and 2.08 Hz. With KVC the node and the
+model's VC agree within 2.8 mV (tt), 1.3 mV (slow) and 4.7 mV (fast) at
+0 C, 35 C and 70 C, and the model, trimmed at 37 C to code 35, gives
+2.47 Hz at 0 C, 1.72 Hz at 40 C and 2.14 Hz at 70 C at tt, against the
+temperature bench's 2.14 Hz, 1.70 Hz and 2.08 Hz (``signoff sim
+signoff/lenbandtrim_held.toml temperature --corner tt --samples 0``).
+
 4 Attempts
 ==========
 
