@@ -262,6 +262,14 @@ model's VC agree within 2.8 mV (tt), 1.3 mV (slow) and 4.7 mV (fast) at
 temperature bench's 2.14 Hz, 1.70 Hz and 2.08 Hz (``signoff sim
 signoff/lenbandtrim_held.toml temperature --corner tt --samples 0``).
 
+gate_ref's second cut (bb020f5, cascoded core and sink; this branch's
+merge b3de4ef) moves the held figures a little. The same model bench at tt
+gives codes 24, 35 and 46: model 19.03 Hz, 1.739 Hz and 0.1460 Hz against
+the transistors' 18.93 Hz, 1.736 Hz and 0.1439 Hz, error_pct 1.43 %; the
+node is 0.1922 V at 27 C, IREP 173.2 pA, KVC -0.647 mV/K, dV0 7.690 mV and
+TCDV 645 ppm/K beyond T/TNOM, and the node and the model's VC agree within
+2.2 mV at 0 C, 35 C and 70 C.
+
 4 Attempts
 ==========
 
