@@ -268,7 +268,15 @@ gives codes 24, 35 and 46: model 19.03 Hz, 1.739 Hz and 0.1460 Hz against
 the transistors' 18.93 Hz, 1.736 Hz and 0.1439 Hz, error_pct 1.43 %; the
 node is 0.1922 V at 27 C, IREP 173.2 pA, KVC -0.647 mV/K, dV0 7.690 mV and
 TCDV 645 ppm/K beyond T/TNOM, and the node and the model's VC agree within
-2.2 mV at 0 C, 35 C and 70 C.
+2.2 mV at 0 C, 35 C and 70 C; the model, trimmed at 37 C to code 35,
+gives 2.47 Hz at 0 C, 1.58 Hz at 50 C and 1.89 Hz at 70 C against the
+temperature bench's 2.23 Hz, 1.56 Hz and 1.87 Hz (11 %, 1 % and 1 %). At slow (``--corner slow``) it gives codes
+24, 35 and 46: model 16.44 Hz, 1.575 Hz and 0.1338 Hz against 16.14 Hz,
+1.565 Hz and 0.1319 Hz, error_pct 1.86 %; node 0.1038 V at 0 C, IREP
+138.6 pA, KVC -0.579 mV/K, node and VC within 1.2 mV. At fast it gives
+codes 25, 37 and 49: model 17.91 Hz, 1.674 Hz and 0.1465 Hz against
+18.08 Hz, 1.671 Hz and 0.1479 Hz, error_pct 0.94 %; node 0.3132 V at
+70 C, IREP 267.3 pA, KVC -0.954 mV/K, node and VC within 4.0 mV.
 
 4 Attempts
 ==========
