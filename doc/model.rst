@@ -18,10 +18,25 @@ run ([spice] osdi). It is continuous-time: ddt is its one operator, and a
 trim pin's bit weight is a logistic of the pin voltage about VDD/2, so no
 cross, timer, transition, idtmod or absdelay is used.
 
+The model has the channel's two modes (the architecture, section 9.1). Its
+parameter HELD chooses one: 0 for the specification's mode (GDRIVE = 0,
+the coarse gate voltage from the VCOARSE pin), 1 for the held mode
+(GDRIVE = 1, gate_ref drives the VCOARSE node). Only the coarse voltage VC
+and the steps' drift D differ:
+
 ::
 
     f    = 1 / (2 pi R(VG, T) Ceff)
-    VG   = VCOARSE + VOFF + (1 + TCDV (T - TNOM)) sum_k b_k dV_k
+    VG   = VC(T) + VOFF + D(T) sum_k b_k dV_k
+
+                specification's mode (HELD = 0)   held mode (HELD = 1)
+    VC   =      VCOARSE                           VCM - VSG_rep(IREP T/TNOM)
+                                                  + KVC (T - TNOM)
+    D    =      1 + TCDV (T - TNOM)               T/TNOM (1 + TCDV (T - TNOM))
+
+    VSG_rep(I) = VT + 2 n UT ln(exp(sqrt(I / (UT g0 (T/TNOM)^xg))) - 1),
+           the VSG at which one stack device of the law below carries I
+           in weak inversion (I = UT g)
     R    = 1 / Y21 of the stack: five devices of conductance
            g = g0 (T/TNOM)^xg ln^2(1 + exp((VCM - VG - VT)/(2 n UT))),
            VT = vt0 - kvt (T - TNOM), in series, with the junction
@@ -29,6 +44,18 @@ cross, timer, transition, idtmod or absdelay is used.
            inner diffusion as a shunt: mid1 to mid3 to the main well (the
            driven end), mid4 to the main well and to the far-end well (vcm)
     Ceff = Cf + (Cin + Cpar) / (1 + A) + Cint
+
+In the held mode the coarse voltage is the gate of gate_ref's replica, a
+diode-connected copy of the stack device with its source and well on VCM,
+carrying a PTAT current; gate_ref's PTAT offset below the replica, n UT ln
+k, is a factor k on that current, so IREP, a stack device's share at TNOM,
+holds it too. VC then follows the stack's own law in VCM, VT and
+temperature; KVC takes up the node's drift that the law leaves (the law is
+fitted over the stacks' span of currents, below the replica's, and its
+temperature coefficients are fitted, not physical). The DAC's unit current is gate_ref's PTAT I_P, so its steps
+are I_P x Rload/12 and drift as T/TNOM; TCDV is the drift left beyond
+that. In the specification's mode the unit current is (VDD - VSG)/Rref and
+TCDV is the whole drift.
 
 Pins: TRIM5..TRIM0, VDD and VSS in; FC out, with V(FC) the low cut-off in
 Hz (the channel's own pole); VG out, the stacks' gate voltage; IN to OUT a
@@ -41,9 +68,20 @@ trim reads the transistors (doc/failures/model_electrode_doublet.rst).
 ========  ==============================================  ===================
 Term      What                                            From
 ========  ==============================================  ===================
+HELD      the mode: 0 specification's, 1 held             the configuration
+VCOARSE   specification's mode: the pin's source,         benches/conditions
+          0.150 V; held mode: the VCOARSE node at TNOM    .spice; trim_dac
+                                                          block (held)
+IREP      held mode: the replica current a stack device   VCOARSE node and
+          at TNOM that puts VC on the node (0, unused,    the stack's law
+          in the specification's mode)
+KVC       held mode: the node's drift beyond the law      trim_dac block,
+          (0, unused, in the specification's mode)        0/35/70 C
 dV_k      each bit's own step, so that a DNL shows        trim_dac block
-VOFF      vg - VCOARSE at code 0 (the 100 Ohm source)     trim_dac block
-TCDV      drift of the span with temperature              trim_dac block
+VOFF      vg - VC at code 0: vg less the 100 Ohm          trim_dac block
+          source, or less the node in the held mode
+TCDV      drift of the span with temperature (held        trim_dac block
+          mode: beyond T/TNOM)
 g0, VT,   the stack's law at the corner's temperature     pseudo_resistor
 n, gj0                                                    block
 xg, kvt,  its temperature coefficients                    pseudo_resistor
@@ -60,14 +98,25 @@ REL, CEL  the benches' electrode                          lenbandtrim/spice.py
 2 Block runs and fit
 ====================
 
-The model bench (``python3 -m lenbandtrim.bench model``, cells bias, vcm,
-trim_dac, preamp and amp2 from $SIGNOFF_NETLIST, so the preamp is its
+The model bench (``python3 -m lenbandtrim.bench model``, with ``--held``
+in signoff/lenbandtrim_held.toml; cells bias, vcm, trim_dac, gate_ref,
+preamp and amp2 from $SIGNOFF_NETLIST, so the preamp is its
 extraction in the sign-off run) makes every parameter at the corner it runs
 at, in lenbandtrim/model.py:
 
-- **trim_dac**: bias and trim_dac loaded as in the channel; vg at code 0 and
-  at each bit alone, at the corner's temperature and at 0 C, 35 C and 70 C.
-  TCDV is the least-squares slope of the span's relative change.
+- **trim_dac**: bias, vcm, gate_ref and trim_dac loaded as in the channel,
+  in the configuration's mode (GDRIVE = 0 with VCOARSE from 0.150 V
+  through 100 Ohm; or GDRIVE = 1 with no source on VCOARSE); vg at code 0
+  and at each bit alone, and the VCOARSE node, at the corner's temperature
+  and at 0 C, 35 C and 70 C. TCDV is the least-squares slope of the span's
+  relative change, in the held mode after the span is divided by T/TNOM.
+  In the held mode VCOARSE is the node at the corner's temperature, and
+  IREP is the replica current at which the stack's law (below) puts VC
+  there, so the model's VC is the node at TNOM by construction. KVC is the
+  least-squares slope through TNOM of the node less the law's VC (with KVC
+  0) at 0 C, 35 C and 70 C, and the bench prints the node beside the
+  model's VC at each. A node at or above VCM, which no replica current
+  gives, is an error.
 - **pseudo_resistor**: one stack as in the preamp (main well on the driven
   end, far-end well on vcm, both ends at the corner's vcm), Y21 = I(b)/V(a)
   at 1 Hz for vg from 0.10 V to 1.00 V in 10 mV steps, at the same
@@ -81,7 +130,7 @@ at, in lenbandtrim/model.py:
   (a one-unit run at the corner) plus the plain capacitors from IN, from fb
   and from the OTA output to the inverting input
   (doc/failures/model_cin_from_electrode_current.rst). The preamp with its
-  real neighbours (bias, vcm, trim_dac at code 32, amp2 as load, the
+  real neighbours (bias, vcm, gate_ref, trim_dac at code 32, amp2 as load, the
   electrodes) and the loop broken at out/fb by a 0 V source, driven once at
   the break and once at IN, gives A = v(out)/(v(inp) - v(inn)) at 1 Hz and,
   by KCL at the inverting input at 10 Hz, the feedback admittance in the
@@ -162,6 +211,72 @@ the model's low cut-off from 0 C to 70 C with the code trimmed at 37 C
 0.2 % to 5.7 % of the temperature bench's transistors at its ends (0.35 Hz
 to 4.80 Hz, 0.28 Hz to 5.86 Hz, 0.23 Hz to 7.11 Hz, ``signoff run`` on
 37341f7), the most at 0 C at tt.
+
+3.1 The held mode
+-----------------
+
+``signoff sim signoff/lenbandtrim_held.toml model --corner C --samples 0``
+for C in tt, slow and fast, on commit 1768b36 with gate_ref's first cut
+(preamp extracted; bias, vcm, gate_ref, trim_dac and amp2 as schematics).
+The transistor figure is the held trim's -3 dB point; the model's is the
+same reading of the compiled model.
+
+======  =====  ============  ==========  ============  =========
+Corner  Code   Model (Hz)    Pole (Hz)   Transistors   Error
+                                         (Hz)
+======  =====  ============  ==========  ============  =========
+slow    25     16.03         15.99       15.70         2.05 %
+slow    36     1.520         1.551       1.513         0.45 %
+slow    47     0.1273        0.1329      0.1253        1.61 %
+tt      24     21.17         21.08       20.58         2.85 %
+tt      35     1.815         1.842       1.791         1.34 %
+tt      45     0.1773        0.1842      0.1745        1.57 %
+fast    25     19.18         19.11       19.19         0.06 %
+fast    37     1.620         1.644       1.605         0.96 %
+fast    48     0.1588        0.1642      0.1588        0.02 %
+======  =====  ============  ==========  ============  =========
+
+error_pct is 2.05 % (slow), 2.85 % (tt) and 0.96 % (fast), against 10 %.
+The held parameters, as the bench printed them:
+
+==========================  ===========  ===========  ===========
+Parameter                   slow         tt           fast
+==========================  ===========  ===========  ===========
+VCOARSE node at TNOM, V     0.0968       0.1826       0.3011
+IREP, pA a stack device     154.9        198.9        313.1
+KVC, mV/K                   -0.590       -0.684       -1.039
+dV0 (bit 0), mV             6.897        7.922        9.420
+TCDV beyond T/TNOM, ppm/K   377          261          155
+==========================  ===========  ===========  ===========
+
+Without KVC (the first held fit: the same bench at tt on commit 10904b4,
+with gate_ref's first cut) the law's VC missed the node by -21 mV at
+0 C and +28 mV at 70 C: the replica carries some 200 pA a device, above
+the span of currents over which the stack's law is fitted, and the law's
+temperature coefficients are fitted, not physical. The model then put the
+held channel's low cut-off at 4.41 Hz at 0 C and 1.17 Hz at 70 C, where
+the transistors give 2.14 Hz and 2.08 Hz. With KVC the node and the
+model's VC agree within 2.8 mV (tt), 1.3 mV (slow) and 4.7 mV (fast) at
+0 C, 35 C and 70 C, and the model, trimmed at 37 C to code 35, gives
+2.47 Hz at 0 C, 1.72 Hz at 40 C and 2.14 Hz at 70 C at tt, against the
+temperature bench's 2.14 Hz, 1.70 Hz and 2.08 Hz (``signoff sim
+signoff/lenbandtrim_held.toml temperature --corner tt --samples 0``).
+
+gate_ref's second cut (bb020f5, cascoded core and sink; this branch's
+merge b3de4ef) moves the held figures a little. The same model bench at tt
+gives codes 24, 35 and 46: model 19.03 Hz, 1.739 Hz and 0.1460 Hz against
+the transistors' 18.93 Hz, 1.736 Hz and 0.1439 Hz, error_pct 1.43 %; the
+node is 0.1922 V at 27 C, IREP 173.2 pA, KVC -0.647 mV/K, dV0 7.690 mV and
+TCDV 645 ppm/K beyond T/TNOM, and the node and the model's VC agree within
+2.2 mV at 0 C, 35 C and 70 C; the model, trimmed at 37 C to code 35,
+gives 2.47 Hz at 0 C, 1.58 Hz at 50 C and 1.89 Hz at 70 C against the
+temperature bench's 2.23 Hz, 1.56 Hz and 1.87 Hz (11 %, 1 % and 1 %). At slow (``--corner slow``) it gives codes
+24, 35 and 46: model 16.44 Hz, 1.575 Hz and 0.1338 Hz against 16.14 Hz,
+1.565 Hz and 0.1319 Hz, error_pct 1.86 %; node 0.1038 V at 0 C, IREP
+138.6 pA, KVC -0.579 mV/K, node and VC within 1.2 mV. At fast it gives
+codes 25, 37 and 49: model 17.91 Hz, 1.674 Hz and 0.1465 Hz against
+18.08 Hz, 1.671 Hz and 0.1479 Hz, error_pct 0.94 %; node 0.3132 V at
+70 C, IREP 267.3 pA, KVC -0.954 mV/K, node and VC within 4.0 mV.
 
 4 Attempts
 ==========
