@@ -4,7 +4,9 @@
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES   := supply preamp_loop amp2_loop trim channel_ac channel_tran noise temperature settle model \
-             supply_hold test_to_body
+             supply_hold test_to_body psrr
+# gate_ref's own decks, in the held mode's configuration only
+HELD_BENCHES := gate_ref_block gate_ref_startup
 # every bench of the channel's configurations, for make bench-NAME
 BENCH_NAMES := $(BENCHES) model_blocks trim_dac_block pseudo_resistor amp2_block
 CORNER    ?= tt
@@ -32,7 +34,7 @@ PYTHON    ?= python3
 
 .PHONY: channel test pytest signoff setup cells layout model spread layout-plot segments plots \
         crossings \
-        $(addprefix bench-,$(BENCH_NAMES))
+        $(addprefix bench-,$(BENCH_NAMES) $(HELD_BENCHES))
 
 # ----------------------------------------------------------------------------
 # Main job: the whole channel at one corner, preamp extracted
@@ -40,7 +42,9 @@ PYTHON    ?= python3
 
 channel: setup cells layout model
 	@for config in $(CHANNEL_CONFIGS); do \
-	  for bench in $(BENCHES); do \
+	  benches="$(BENCHES)"; \
+	  if [ $$config = $(CONFIG_held) ]; then benches="$$benches $(HELD_BENCHES)"; fi; \
+	  for bench in $$benches; do \
 	    echo "== $$config $$bench"; \
 	    signoff sim $$config $$bench --corner $(CORNER) || exit 1; \
 	  done; \
@@ -53,6 +57,10 @@ $(addprefix bench-,$(BENCH_NAMES)): bench-%: setup cells layout model
 	  echo "== $$config $*"; \
 	  signoff sim $$config $* --corner $(CORNER) || exit 1; \
 	done
+
+# gate_ref's decks run in the held mode only
+$(addprefix bench-,$(HELD_BENCHES)): bench-%: setup cells layout model
+	signoff sim $(CONFIG_held) $* --corner $(CORNER)
 
 # amp2 with R1 and R2 in $(SEGMENTS) segments against cells/amp2.spice
 segments: setup cells
