@@ -3,18 +3,20 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import os
+import pathlib
 
 import numpy as np
 import pytest
 
-from conftest import ROOT, wrdata_text
+from conftest import CASES, ROOT, wrdata_text
 
 spec = importlib.util.spec_from_file_location("plots", ROOT / "tools" / "plots.py")
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
 NAMES = ("gain", "lowcut_vs_code", "noise", "lowcut_spread", "lowcut_temperature",
-         "settle_powerup")
+         "lowcut_supply", "settle_powerup")
 
 
 def bandpass(freq, gain, low_hz, high_hz):
@@ -42,8 +44,8 @@ def model_curve_text():
     return "\n".join(lines) + "\n"
 
 
-# transistors trimmed to code 20 at 37 C, the model to code 21: 0.5 Hz at 0 C
-# to 4.5 Hz at 70 C, and the model 1.1 times the transistors
+# the specification's mode trimmed to code 20 at 37 C: 0.5 Hz at 0 C to 4.5 Hz
+# at 70 C, as in tests/cases/plot_temperature_curve_spec.txt
 TEMPERATURE_LOWCUTS = {0: 0.5, 10: 0.7, 20: 1.0, 30: 1.4, 40: 1.9, 50: 2.6, 60: 3.4, 70: 4.5}
 
 
@@ -56,10 +58,35 @@ def temperature_log_text(lowcuts=TEMPERATURE_LOWCUTS, code=20, low=None, high=No
             f"lowcut_min_hz = {low:.6g}\nlowcut_max_hz = {high:.6g}\n")
 
 
-def model_temperature_text(code=21, trim_temp=37):
-    return (f"# temperature (C)  low cut-off of the compiled model at code {code}, "
-            f"trimmed at {trim_temp} C (Hz)\n" +
-            "".join(f"{temp} {1.1 * value:.6e}\n" for temp, value in TEMPERATURE_LOWCUTS.items()))
+# the held mode's curves of tests/cases: code 36 trimmed at 37 C, 1.4 Hz at
+# 0 C to 1.78 Hz at 70 C; at the supply code 35, 1.7 Hz at 1.7 V, 1.72 Hz at
+# 1.8 V, 1.705 Hz at 1.9 V; the specification's mode at the supply code 30,
+# 1.6 Hz at 1.7 V falling to 0.6 Hz at 1.9 V
+HELD_TEMPERATURE_LOWCUTS = {0: 1.4, 10: 1.48, 20: 1.55, 30: 1.6, 40: 1.62, 50: 1.64, 60: 1.7,
+                            70: 1.78}
+
+
+def supply_log_text(code, at_1v7, at_1v9):
+    return (f"# corner tt, 1.8 V, 27.0 C, seed none\n"
+            f"# trimmed code {code}, low cut-off 1.6 Hz, reference gain 45.500 dB\n"
+            f"lowcut_1v7_hz = {at_1v7:.6g}\nlowcut_1v9_hz = {at_1v9:.6g}\n")
+
+
+def mode_files(root, held):
+    """The temperature and supply_hold benches' curves and logs at tt."""
+    mode = "held" if held else "spec"
+    temperature = root / "temperature" / "tt"
+    temperature.mkdir(parents=True, exist_ok=True)
+    (temperature / "temperature_curve.txt").write_text(
+        (CASES / f"plot_temperature_curve_{mode}.txt").read_text())
+    (temperature / "command.log").write_text(
+        temperature_log_text(HELD_TEMPERATURE_LOWCUTS, code=36) if held else
+        temperature_log_text())
+    supply = root / "supply_hold" / "tt"
+    supply.mkdir(parents=True)
+    (supply / "supply_curve.txt").write_text((CASES / f"plot_supply_curve_{mode}.txt").read_text())
+    (supply / "command.log").write_text(
+        supply_log_text(35, 1.7, 1.705) if held else supply_log_text(30, 1.6, 0.6))
 
 
 def settle_waves_text(corner="slow", switch=2.0, keys=None):
@@ -141,14 +168,11 @@ def spec_folder(tmp_path):
         "lowcut_trimmed_mismatch,tt sample 2,1.55,Hz,schematic\n"
         'lowcut_untrimmed_spread,"tt, sigma/mean of 2 samples",0.12,Hz,schematic\n')
 
-    temperature = root / "temperature" / "tt"
-    temperature.mkdir(parents=True)
-    (temperature / "command.log").write_text(temperature_log_text())
+    mode_files(root, held=False)
 
     model = root / "model" / "tt"
     model.mkdir(parents=True)
     (model / "model_curve.txt").write_text(model_curve_text())
-    (model / "model_temperature.txt").write_text(model_temperature_text())
 
     settle = root / "settle" / "slow"
     settle.mkdir(parents=True)
@@ -164,12 +188,23 @@ def spec_folder(tmp_path):
     netlists.mkdir()
     for name in ("preamp.spice", "amp2.schematic.spice", "bias.schematic.spice"):
         (netlists / name).write_text("* netlist\n")
+
+    # the held mode's run, with gate_ref among its netlists
+    mode_files(tmp_path / "held" / "spec", held=True)
+    netlists = tmp_path / "held" / "netlists"
+    netlists.mkdir()
+    for name in ("preamp.spice", "amp2.schematic.spice", "gate_ref.schematic.spice"):
+        (netlists / name).write_text("* netlist\n")
     return root
 
 
+def held_folder(spec_folder):
+    return spec_folder.parent / "held" / "spec"
+
+
 def draw(spec_folder, out, *options):
-    return plots.main(["--from", str(spec_folder), "--corners", "tt",
-                       "--spread", str(spec_folder.parent / "spread.csv"),
+    return plots.main(["--from", str(spec_folder), "--held", str(held_folder(spec_folder)),
+                       "--corners", "tt", "--spread", str(spec_folder.parent / "spread.csv"),
                        "--out", str(out), *options])
 
 
@@ -225,18 +260,25 @@ def test_only_one(spec_folder, tmp_path):
     ("noise", "noise/tt/noise.txt"),
     ("lowcut_spread", "trim/tt_sample_2/command.log"),
     ("lowcut_temperature", "temperature/tt/command.log"),
-    ("lowcut_temperature", "model/tt/model_temperature.txt"),
+    ("lowcut_temperature", "temperature/tt/temperature_curve.txt"),
+    ("lowcut_temperature", "../held/spec/temperature/tt/temperature_curve.txt"),
+    ("lowcut_temperature", "../held/spec/temperature/tt/command.log"),
+    ("lowcut_supply", "supply_hold/tt/supply_curve.txt"),
+    ("lowcut_supply", "../held/spec/supply_hold/tt/supply_curve.txt"),
+    ("lowcut_supply", "../held/spec/supply_hold/tt/command.log"),
     ("settle_powerup", "settle/slow/settle_powerup_waves.txt"),
     ("settle_powerup", "settle/slow/command.log"),
 ])
 def test_missing_file_named(spec_folder, tmp_path, capsys, name, missing):
-    (spec_folder / missing).unlink()
+    # ../held/spec: the held mode's run beside the specification's
+    path = pathlib.Path(os.path.normpath(spec_folder / missing))
+    path.unlink()
     out = tmp_path / "png"
     out.mkdir()
     (out / f"{name}.png").write_bytes(b"an older plot")
 
     assert draw(spec_folder, out) == 1
-    assert str(spec_folder / missing) in capsys.readouterr().err
+    assert str(path) in capsys.readouterr().err
     assert not (out / f"{name}.png").exists()
     assert all((out / f"{other}.png").exists() for other in NAMES if other != name)
 
@@ -438,35 +480,6 @@ def test_temperature_log_garbled_fails(tmp_path, text):
         plots.read_temperature_log(path)
 
 
-def test_model_temperature_read(tmp_path):
-    path = tmp_path / "model_temperature.txt"
-    path.write_text(model_temperature_text())
-
-    code, trim_temp, points = plots.read_model_temperature(path)
-
-    assert (code, trim_temp) == (21, 37.0)
-    assert [temp for temp, _ in points] == list(map(float, TEMPERATURE_LOWCUTS))
-    assert [value for _, value in points] == pytest.approx(
-        [1.1 * value for value in TEMPERATURE_LOWCUTS.values()], rel=1e-6)
-
-
-@pytest.mark.parametrize("text", [
-    model_temperature_text().replace("\n30 ", "\n30 x"),
-    model_temperature_text().replace("\n30 ", "\n30 1.0 "),
-    model_temperature_text().replace("\n30 ", "\n30 -"),
-    model_temperature_text().replace("\n30 ", "\nthirty "),
-    model_temperature_text().replace("\n30 ", "\n10 "),
-    model_temperature_text().replace("at code 21", "at code"),
-    model_temperature_text().replace("trimmed at 37 C", "trimmed"),
-], ids=["value", "columns", "negative", "temperature", "not rising", "no code", "no trim"])
-def test_model_temperature_garbled_fails(tmp_path, text):
-    path = tmp_path / "model_temperature.txt"
-    path.write_text(text)
-
-    with pytest.raises(plots.PlotError, match=str(path)):
-        plots.read_model_temperature(path)
-
-
 def test_temperature_window_from_the_limits():
     """The project's configuration includes the limits file, which holds the
     rows."""
@@ -497,28 +510,25 @@ def test_temperature_plot(spec_folder, tmp_path, drawn):
     assert draw(spec_folder, tmp_path / "png", "--only", "lowcut_temperature") == 0
 
     title, labels, lines, _, _, patches = drawn["lowcut_temperature"]
-    temps, values, style = line(lines, "tt, transistors, code 20: 0.5 Hz to 4.5 Hz")
-    assert style == "-"
+    temps, values, style = line(lines, "tt, spec., code 20: 0.5 Hz to 4.5 Hz")
+    assert style == "--"
     assert list(temps) == list(TEMPERATURE_LOWCUTS)
     assert list(values) == list(TEMPERATURE_LOWCUTS.values())
-    temps, values, style = line(lines, "tt, model, code 21")
-    assert style == "--"
-    assert values == pytest.approx([1.1 * v for v in TEMPERATURE_LOWCUTS.values()], rel=1e-6)
-    # the stretch window of the specification, shaded
+    temps, values, style = line(lines, "tt, held, code 36: 1.4 Hz to 1.78 Hz")
+    assert style == "-"
+    assert list(values) == list(HELD_TEMPERATURE_LOWCUTS.values())
+    # the stretch window of the specification, shaded; no model curve
     (window,) = patches
     assert (window.get_y(), window.get_y() + window.get_height()) == pytest.approx((0.8, 3.2))
     assert "stretch limits, 0.8 Hz to 3.2 Hz" in labels
+    assert not any("model" in label for label in labels)
     assert "trimmed at 37 C" in title
-    assert "solid: transistors, preamp extracted; amp2, bias schematic" in title
-    assert "dashed: compiled Verilog-A model" in title
-
-
-def test_temperature_plot_model_trimmed_elsewhere_fails(spec_folder, tmp_path, capsys):
-    path = spec_folder / "model" / "tt" / "model_temperature.txt"
-    path.write_text(model_temperature_text(trim_temp=27))
-
-    assert draw(spec_folder, tmp_path / "png", "--only", "lowcut_temperature") == 1
-    assert f"{path}: trimmed at 27 C" in capsys.readouterr().err
+    assert "solid: held mode (GDRIVE = 1), dashed: specification's mode (GDRIVE = 0)" in title
+    assert ("specification's mode: preamp extracted; amp2, bias schematic\n"
+            "held mode: preamp extracted; amp2, gate_ref schematic") in title
+    assert "no model curve (bench model)" in title
+    assert "bench temperature, tt" in title
+    assert f"runs {spec_folder} (GDRIVE = 0)\nand {held_folder(spec_folder)} (GDRIVE = 1)" in title
 
 
 def test_temperature_plot_garbled_fails(spec_folder, tmp_path, capsys):
@@ -583,8 +593,8 @@ def test_spread_missing_fails(spec_folder, tmp_path, capsys):
     missing = tmp_path / "none" / "spread.csv"
     out = tmp_path / "png"
 
-    assert plots.main(["--from", str(spec_folder), "--corners", "tt", "--spread", str(missing),
-                       "--out", str(out)]) == 1
+    assert plots.main(["--from", str(spec_folder), "--held", str(held_folder(spec_folder)),
+                       "--corners", "tt", "--spread", str(missing), "--out", str(out)]) == 1
     assert f"missing {missing}" in capsys.readouterr().err
     assert not (out / "lowcut_spread.png").exists()
     assert all((out / f"{other}.png").exists() for other in NAMES if other != "lowcut_spread")
@@ -705,3 +715,220 @@ def test_settle_bench_record_read_back(tmp_path):
     assert keys["final_inp_v"] == pytest.approx(0.8501)
     assert np.allclose(read_time, time, rtol=1e-14, atol=0) and np.all(np.diff(read_time) > 0)
     assert out[0] == pytest.approx(0.851) and inp[-1] == pytest.approx(0.8501)
+
+
+# ----------------------------------------------------------------------------
+# Both modes: the temperature and supply curves
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, axis, code, trim, other, held, first, last", [
+    ("plot_temperature_curve_spec.txt", "temperature", 20, 37.0, 1.8, False, (0, 0.5), (70, 4.5)),
+    ("plot_temperature_curve_held.txt", "temperature", 36, 37.0, 1.9, True, (0, 1.4), (70, 1.78)),
+    ("plot_supply_curve_spec.txt", "supply", 30, 1.7, 0.0, False, (1.7, 1.6), (1.9, 0.6)),
+    ("plot_supply_curve_held.txt", "supply", 35, 1.8, 27.0, True, (1.7, 1.7), (1.9, 1.705)),
+])
+def test_lowcut_curve_read(name, axis, code, trim, other, held, first, last):
+    curve = plots.read_lowcut_curve(CASES / name, axis)
+
+    assert (curve.code, curve.trim, curve.other, curve.held) == (code, trim, other, held)
+    assert curve.points[0] == pytest.approx(first) and curve.points[-1] == pytest.approx(last)
+    assert len(curve.points) == (8 if axis == "temperature" else 5)
+
+
+def test_lowcut_curve_at():
+    curve = plots.read_lowcut_curve(CASES / "plot_supply_curve_held.txt", "supply")
+    assert curve.at(1.75) == pytest.approx(1.71)
+    assert curve.at(1.8) == pytest.approx(1.72)
+    assert curve.at(1.78) is None
+
+
+@pytest.mark.parametrize("held", [False, True])
+@pytest.mark.parametrize("axis", ["temperature", "supply"])
+def test_lowcut_curve_writer_and_reader_agree(tmp_path, axis, held):
+    """The benches' heading, as bench_temperature and bench_supply_hold
+    write it, reads back with its mode."""
+    from lenbandtrim import bench
+    from lenbandtrim.spice import mode_name
+    path = tmp_path / "curve.txt"
+    if axis == "temperature":
+        heading = (f"temperature (C)  low cut-off at code 41, trimmed at {bench.TRIM_TEMP:g} C, "
+                   f"{1.7:g} V, {mode_name(held)} (Hz)")
+        points = list(zip(bench.TEMPERATURES, np.geomspace(1.2, 2.1, len(bench.TEMPERATURES))))
+    else:
+        heading = (f"VDD (V)  low cut-off at code 41, trimmed at {1.9:g} V, {70.0:g} C, "
+                   f"{mode_name(held)} (Hz)")
+        points = list(zip(bench.SUPPLIES, np.geomspace(1.2, 2.1, len(bench.SUPPLIES))))
+    bench.write_points(path, heading, points)
+
+    curve = plots.read_lowcut_curve(path, axis)
+
+    assert curve.held is held and curve.code == 41
+    assert np.array(curve.points) == pytest.approx(np.array(points, float), rel=1e-6)
+
+
+def edited(name, old, new):
+    text = (CASES / name).read_text()
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+@pytest.mark.parametrize("name, axis, text, message", [
+    ("plot_supply_curve_held.txt", "temperature", None, "no heading '# temperature"),
+    ("plot_temperature_curve_spec.txt", "supply", None, "no heading '# VDD"),
+    ("plot_supply_curve_held.txt", "supply",
+     edited("plot_supply_curve_held.txt", "held mode (GDRIVE = 1)", "held mode"), "no heading"),
+    ("plot_supply_curve_held.txt", "supply",
+     edited("plot_supply_curve_held.txt", "(GDRIVE = 1)", "(GDRIVE = 0)"), "no heading"),
+    ("plot_supply_curve_held.txt", "supply",
+     edited("plot_supply_curve_held.txt", "1.8 V, 27 C", "1.8 C, 27 V"), "no heading"),
+    ("plot_supply_curve_held.txt", "supply",
+     edited("plot_supply_curve_held.txt", "at code 35", "at code 64"), "code 64 outside"),
+    ("plot_supply_curve_held.txt", "supply",
+     "# made-up\n" + (CASES / "plot_supply_curve_held.txt").read_text(), "first line"),
+    ("plot_supply_curve_held.txt", "supply",
+     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1.75 -1.71"), ":4: expected"),
+    ("plot_supply_curve_held.txt", "supply",
+     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1.75 nan"), ":4: expected"),
+    ("plot_supply_curve_held.txt", "supply",
+     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1.75 0"), ":4: expected"),
+    ("plot_supply_curve_held.txt", "supply",
+     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1,75 1.71"), ":4: expected"),
+    ("plot_supply_curve_held.txt", "supply",
+     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1.75 1.71 3.4"), ":4: expected"),
+    ("plot_supply_curve_held.txt", "supply",
+     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1.75"), ":4: expected"),
+    ("plot_supply_curve_held.txt", "supply",
+     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1.7 1.71"), "supply not rising"),
+    ("plot_temperature_curve_held.txt", "temperature",
+     edited("plot_temperature_curve_held.txt", "30 1.6", "3O 1.6"), ":6: expected"),
+    ("plot_temperature_curve_held.txt", "temperature",
+     "".join(line + "\n" for line in
+             (CASES / "plot_temperature_curve_held.txt").read_text().splitlines()[:3]),
+     "1 data rows"),
+    ("plot_temperature_curve_held.txt", "temperature", "", "no heading"),
+], ids=["supply as temperature", "temperature as supply", "mode cut", "mode mixed", "units",
+        "code", "comment first", "negative", "nan", "zero", "comma", "three columns", "one column",
+        "not rising", "temperature letter", "one row", "empty"])
+def test_lowcut_curve_garbled_fails(tmp_path, name, axis, text, message):
+    path = tmp_path / name
+    path.write_text((CASES / name).read_text() if text is None else text)
+
+    with pytest.raises(plots.PlotError, match=str(path)) as error:
+        plots.read_lowcut_curve(path, axis)
+    assert message in str(error.value)
+
+
+def test_supply_band_from_the_held_configuration():
+    assert plots.supply_band(plots.Runs([]).held_runs()) == (1.3, 2.0)
+
+
+@pytest.mark.parametrize("rows", [
+    "",
+    '[[spec]]\nname = "a"\nfigure = "supply_hold.lowcut_1v7_hz"\nmin = 1.3\n',
+    '[[spec]]\nname = "a"\nfigure = "supply_hold.lowcut_1v7_hz"\nmin = 1.3\nmax = 2.0\n'
+    '[[spec]]\nname = "b"\nfigure = "supply_hold.lowcut_1v9_hz"\nmin = 1.2\nmax = 2.0\n',
+], ids=["none", "no max", "two windows"])
+def test_supply_band_missing_or_unlike_fails(tmp_path, rows):
+    config = tmp_path / "held.toml"
+    config.write_text(rows)
+
+    with pytest.raises(plots.PlotError, match=str(config)):
+        plots.supply_band(plots.Runs([], config))
+
+
+def test_run_folder_from_build():
+    assert plots.run_folder("/somewhere/else/build/signoff/lenbandtrim_held/spec") == \
+        "build/signoff/lenbandtrim_held/spec"
+    assert plots.run_folder(ROOT / "runs" / "spec") == "runs/spec"
+
+
+def test_supply_plot(spec_folder, tmp_path, drawn):
+    assert draw(spec_folder, tmp_path / "png", "--only", "lowcut_supply") == 0
+
+    title, labels, lines, _, _, patches = drawn["lowcut_supply"]
+    vdds, values, style = line(lines, "tt, held, code 35: 1.7 Hz to 1.72 Hz")
+    assert style == "-"
+    assert list(vdds) == [1.7, 1.75, 1.8, 1.85, 1.9]
+    assert list(values) == [1.7, 1.71, 1.72, 1.715, 1.705]
+    vdds, values, style = line(lines, "tt, spec., code 30: 0.6 Hz to 1.6 Hz")
+    assert style == "--"
+    assert list(values) == [1.6, 1.25, 0.98, 0.77, 0.6]
+    (band,) = patches
+    assert (band.get_y(), band.get_y() + band.get_height()) == pytest.approx((1.3, 2.0))
+    assert "held mode's limits at 1.7 V and 1.9 V, 1.3 Hz to 2 Hz" in labels
+    # a star where each mode was trimmed: 1.8 V held, 1.7 V specification's
+    stars = sorted((float(x[0]), float(y[0])) for _, _, marker, x, y in lines
+                   if marker == "*" and len(x))
+    assert stars == [(1.7, 1.6), (1.8, 1.72)]
+    assert "trimmed here" in labels
+    assert "solid: held mode (GDRIVE = 1), dashed: specification's mode (GDRIVE = 0)" in title
+    assert "bench supply_hold, tt" in title
+    assert f"runs {spec_folder} (GDRIVE = 0)\nand {held_folder(spec_folder)} (GDRIVE = 1)" in title
+
+
+@pytest.mark.parametrize("name", ["lowcut_supply", "lowcut_temperature"])
+def test_modes_swapped_fail(spec_folder, tmp_path, capsys, name):
+    """The specification's run given as the held mode's, and the other way
+    round: each curve's heading names its mode."""
+    out = tmp_path / "png"
+    assert plots.main(["--from", str(held_folder(spec_folder)), "--held", str(spec_folder),
+                       "--corners", "tt", "--out", str(out), "--only", name]) == 1
+    err = capsys.readouterr().err
+    assert "held mode (GDRIVE = 1), but it was given as a run of the specification's mode" in err
+    assert not (out / f"{name}.png").exists()
+
+
+@pytest.mark.parametrize("name", ["lowcut_supply", "lowcut_temperature"])
+def test_held_default_missing_fails(spec_folder, tmp_path, capsys, monkeypatch, name):
+    """With no --held, the default held run must be there."""
+    monkeypatch.setattr(plots, "HELD_SPEC", tmp_path / "none" / "spec")
+    out = tmp_path / "png"
+    assert plots.main(["--from", str(spec_folder), "--corners", "tt", "--out", str(out),
+                       "--only", name]) == 1
+    assert f"missing {tmp_path / 'none' / 'spec'}" in capsys.readouterr().err
+    assert not (out / f"{name}.png").exists()
+
+
+@pytest.mark.parametrize("bench, log, old, new, message", [
+    ("supply_hold", "supply_hold", "# trimmed code 35", "# trimmed code 34",
+     "code 35, but"),
+    ("supply_hold", "supply_hold", "lowcut_1v9_hz = 1.705", "lowcut_1v9_hz = 1.706",
+     "1.705 Hz at 1.9 V, but"),
+    ("supply_hold", "supply_hold", "lowcut_1v7_hz = 1.7\n", "",
+     "no line 'lowcut_1v7_hz = value'"),
+    ("temperature", "temperature", "# trimmed code 36", "# trimmed code 37", "code 36, but"),
+    # the log of another run, 1.1 times the curve
+    ("temperature", "temperature", None,
+     temperature_log_text({t: 1.1 * v for t, v in HELD_TEMPERATURE_LOWCUTS.items()}, code=36),
+     "1.4 Hz to 1.78 Hz, but"),
+], ids=["supply code", "supply figure", "supply no figure", "temperature code",
+        "temperature figures"])
+def test_held_curve_against_its_log_fails(spec_folder, tmp_path, capsys, bench, log, old, new,
+                                          message):
+    """A curve and a command.log of different runs do not pass as one."""
+    path = held_folder(spec_folder) / log / "tt" / "command.log"
+    text = path.read_text()
+    assert old is None or old in text
+    path.write_text(new if old is None else text.replace(old, new))
+    name = "lowcut_supply" if bench == "supply_hold" else "lowcut_temperature"
+
+    assert draw(spec_folder, tmp_path / "png", "--only", name) == 1
+    err = capsys.readouterr().err
+    assert message in err and str(held_folder(spec_folder)) in err
+
+
+def test_supply_curve_without_1v9_fails(spec_folder, tmp_path, capsys):
+    path = held_folder(spec_folder) / "supply_hold" / "tt" / "supply_curve.txt"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                            if not line.startswith("1.9 ")))
+
+    assert draw(spec_folder, tmp_path / "png", "--only", "lowcut_supply") == 1
+    assert f"{path}: no point at 1.9 V" in capsys.readouterr().err
+
+
+def test_temperature_curve_trimmed_elsewhere_fails(spec_folder, tmp_path, capsys):
+    path = spec_folder / "temperature" / "tt" / "temperature_curve.txt"
+    path.write_text(path.read_text().replace("trimmed at 37 C", "trimmed at 27 C"))
+
+    assert draw(spec_folder, tmp_path / "png", "--only", "lowcut_temperature") == 1
+    assert f"{path}: trimmed at 27 C, not 37 C" in capsys.readouterr().err

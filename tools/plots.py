@@ -14,11 +14,17 @@ run folders that `signoff run signoff/lenbandtrim.toml` leaves:
     python3 tools/plots.py --only lowcut_spread --spread build/spread/record.csv
     python3 tools/plots.py --from build/signoff/lenbandtrim.sim.settle/spec \\
         --only settle_powerup
+    python3 tools/plots.py --from build/signoff/lenbandtrim/spec \\
+        --held build/signoff/lenbandtrim_held/spec --only lowcut_supply
 
 Each bench's run is looked for in the --from spec folders in the order given
 (default build/signoff/lenbandtrim/spec), in spec/BENCH/CORNER/ and, for the
 mismatch samples, spec/BENCH/CORNER_sample_N/. spec/values.csv gives the
-trimmed low cut-off of every sample.
+trimmed low cut-off of every sample. The plots that set both modes side by
+side take the specification's mode (GDRIVE = 0) from the --from folders and
+the held mode (GDRIVE = 1) from the --held folders (default
+build/signoff/lenbandtrim_held/spec, a run of signoff/lenbandtrim_held.toml),
+and check each curve's heading for its mode.
 
     gain                channel_ac: ac_spike.txt, ac_lfp.txt, command.log
     lowcut_vs_code      trim: curve.txt; model: model_curve.txt where a
@@ -27,7 +33,10 @@ trimmed low cut-off of every sample.
     lowcut_spread       values.csv, trim/CORNER_sample_N/command.log, and
                         the 64-channel record of `make spread` on the model
                         (--spread, default runs/spread.csv)
-    lowcut_temperature  temperature: command.log; model: model_temperature.txt
+    lowcut_temperature  temperature: temperature_curve.txt, command.log, both
+                        modes
+    lowcut_supply       supply_hold: supply_curve.txt, command.log, both
+                        modes; the held configuration's rows give the band
     settle_powerup      settle: settle_powerup_waves.txt, command.log, at one
                         corner (--settle-corner, default slow)
 
@@ -56,13 +65,16 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lenbandtrim import measure                              # noqa: E402
-from lenbandtrim.bench import TRIM_TEMP, WAVES_FILE          # noqa: E402
+from lenbandtrim.bench import SUPPLY_FIGURES, TRIM_TEMP, WAVES_FILE  # noqa: E402
 from lenbandtrim.curve import CODES, TARGET_HZ, TrimError, parse_curve, pick_code  # noqa: E402
 from lenbandtrim.measure import Bound, MeasureError          # noqa: E402
+from lenbandtrim.spice import mode_name                      # noqa: E402
 from lenbandtrim.trim import NOMINAL_CODE, WINDOW            # noqa: E402
 
 SPEC = ROOT / "build" / "signoff" / "lenbandtrim" / "spec"
 CONFIG = ROOT / "signoff" / "lenbandtrim.toml"
+HELD_SPEC = ROOT / "build" / "signoff" / "lenbandtrim_held" / "spec"
+HELD_CONFIG = ROOT / "signoff" / "lenbandtrim_held.toml"
 OUT = ROOT / "doc" / "plots"
 SPREAD = ROOT / "runs" / "spread.csv"
 SPREAD_HEADER = ["corner", "channel", "before_hz", "code", "after_hz", "problem"]
@@ -95,11 +107,19 @@ def colour(corner):
 class Runs:
     """The spec folders of one or more sign-off runs, searched in order."""
 
-    def __init__(self, specs, config=CONFIG, spread=SPREAD, settle_corner=SETTLE_CORNER):
+    def __init__(self, specs, config=CONFIG, spread=SPREAD, settle_corner=SETTLE_CORNER,
+                 held=None, held_config=HELD_CONFIG):
         self.specs = [pathlib.Path(spec) for spec in specs]
         self.config = pathlib.Path(config)
         self.spread = pathlib.Path(spread)
         self.settle_corner = settle_corner
+        self.held = [pathlib.Path(spec) for spec in held or [HELD_SPEC]]
+        self.held_config = pathlib.Path(held_config)
+
+    def held_runs(self):
+        """The held mode's spec folders and configuration, as Runs."""
+        return Runs(self.held, self.held_config, self.spread, self.settle_corner,
+                    self.held, self.held_config)
 
     def find(self, bench, folder, name):
         """spec/BENCH/FOLDER/NAME from the first spec folder that has it, or
@@ -334,27 +354,115 @@ def read_temperature_log(path):
     return code, points, figures
 
 
-def read_model_temperature(path):
-    """The compiled model's code, the temperature it was trimmed at, and its
-    low cut-off at that code as (T, Hz), from model_temperature.txt."""
-    match = re.search(r"^#.*\bat code (\d+), trimmed at ([-+]?\d+(?:\.\d*)?) C\b",
-                      path.read_text(), re.M)
-    if not match:
-        raise PlotError(f"{path}: no header '# ... at code N, trimmed at T C'")
+class Curve:
+    """A low cut-off curve that a bench wrote with write_points: the code,
+    the trim condition (C or V), the other condition (V or C), the mode and
+    the (x, Hz) points."""
+
+    def __init__(self, path, code, trim, other, held, points):
+        self.path, self.code, self.trim, self.other = path, code, trim, other
+        self.held, self.points = held, points
+
+    def at(self, x):
+        """The low cut-off at x, or None."""
+        for point, value in self.points:
+            if math.isclose(point, x, rel_tol=1e-9):
+                return value
+        return None
+
+
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+
+# the quantity of the x column, its unit and the unit of the other condition
+CURVE_AXES = {"temperature": ("temperature (C)", "C", "V"), "supply": ("VDD (V)", "V", "C")}
+
+
+def read_lowcut_curve(path, axis):
+    """The Curve of a temperature_curve.txt (axis "temperature") or
+    supply_curve.txt (axis "supply"): a heading '# QUANTITY  low cut-off at
+    code N, trimmed at X UNIT, Y UNIT, MODE (Hz)', then 'x Hz' rows with x
+    rising and the low cut-off positive."""
+    quantity, unit, other_unit = CURVE_AXES[axis]
+    modes = {mode_name(held): held for held in (False, True)}
+    lines = path.read_text().splitlines()
+    heading = re.fullmatch(
+        rf"#\s*{re.escape(quantity)}\s+low cut-off at code (\d+), trimmed at ({NUMBER}) "
+        rf"{unit}, ({NUMBER}) {other_unit}, ({'|'.join(map(re.escape, modes))}) \(Hz\)\s*",
+        lines[0] if lines else "")
+    if not heading:
+        raise PlotError(f"{path}: no heading '# {quantity}  low cut-off at code N, trimmed at "
+                        f"X {unit}, Y {other_unit}, MODE (Hz)' on its first line")
+    code = int(heading.group(1))
+    if code not in CODES:
+        raise PlotError(f"{path}: code {code} outside 0..63")
     points = []
     for number, line in data_lines(path):
         fields = line.split()
         value = positive(fields[1]) if len(fields) == 2 else None
         try:
-            temp = float(fields[0])
+            x = float(fields[0])
         except ValueError:
             value = None
-        if value is None or not math.isfinite(temp):
-            raise PlotError(f"{path}:{number}: expected 'T lowcut_hz' with a positive "
+        if value is None or not math.isfinite(x):
+            raise PlotError(f"{path}:{number}: expected 'x lowcut_hz' with a positive "
                             f"frequency, got {line.strip()!r}")
-        points.append((temp, value))
-    check_temperatures(path, points)
-    return int(match.group(1)), float(match.group(2)), points
+        points.append((x, value))
+    if len(points) < 2:
+        raise PlotError(f"{path}: {len(points)} data rows, expected two or more")
+    xs = [x for x, _ in points]
+    if any(b <= a for a, b in zip(xs, xs[1:])):
+        raise PlotError(f"{path}: {axis} not rising: {', '.join(f'{x:g}' for x in xs)}")
+    return Curve(path, code, float(heading.group(2)), float(heading.group(3)),
+                 modes[heading.group(4)], points)
+
+
+def check_mode(curve, held):
+    if curve.held != held:
+        raise PlotError(f"{curve.path}: {mode_name(curve.held)}, but it was given as a run of "
+                        f"the {mode_name(held)} ({'--held' if held else '--from'})")
+
+
+def temperature_curve(runs, corner, held):
+    """The temperature bench's curve of one corner in one mode, checked
+    against its command.log: the same code, trimmed at 37 C, and the
+    printed lowcut_min_hz and lowcut_max_hz its lowest and highest points."""
+    curve = read_lowcut_curve(runs.file("temperature", corner, "temperature_curve.txt"),
+                              "temperature")
+    check_mode(curve, held)
+    if curve.trim != TRIM_TEMP:
+        raise PlotError(f"{curve.path}: trimmed at {curve.trim:g} C, not {TRIM_TEMP:g} C")
+    log = runs.file("temperature", corner, "command.log")
+    code, _, (low, high) = read_temperature_log(log)
+    values = [value for _, value in curve.points]
+    if code != curve.code:
+        raise PlotError(f"{curve.path}: code {curve.code}, but {log} trimmed code {code}")
+    # the log's figures hold 6 digits, the curve 7
+    if not (math.isclose(low, min(values), rel_tol=1e-5)
+            and math.isclose(high, max(values), rel_tol=1e-5)):
+        raise PlotError(f"{curve.path}: {min(values):.6g} Hz to {max(values):.6g} Hz, but {log} "
+                        f"printed lowcut_min_hz = {low:g} and lowcut_max_hz = {high:g}")
+    return curve
+
+
+def supply_curve(runs, corner, held):
+    """The supply_hold bench's curve of one corner in one mode, checked
+    against its command.log: the same trimmed code, and the printed figures
+    at 1.7 V and 1.9 V its points there."""
+    curve = read_lowcut_curve(runs.file("supply_hold", corner, "supply_curve.txt"), "supply")
+    check_mode(curve, held)
+    log = runs.file("supply_hold", corner, "command.log")
+    code = trimmed_code(log)
+    if code != curve.code:
+        raise PlotError(f"{curve.path}: code {curve.code}, but {log} trimmed code {code}")
+    for vdd, name in SUPPLY_FIGURES.items():
+        value = curve.at(vdd)
+        if value is None:
+            raise PlotError(f"{curve.path}: no point at {vdd:g} V")
+        figure = printed(log, name)
+        if not math.isclose(figure, value, rel_tol=1e-5):
+            raise PlotError(f"{curve.path}: {value:.6g} Hz at {vdd:g} V, but {log} printed "
+                            f"{name} = {figure:g}")
+    return curve
 
 
 def read_spread(path):
@@ -422,6 +530,28 @@ def temperature_window(runs):
         raise PlotError(f"{runs.config}: no [[spec]] rows of temperature.lowcut_min_hz with min "
                         f"and temperature.lowcut_max_hz with max")
     return low[0], high[0]
+
+
+def supply_band(runs):
+    """The held configuration's window of the low cut-off at 1.7 V and
+    1.9 V, trimmed at the corner's supply: every such row with min and max,
+    all alike."""
+    figures = {f"supply_hold.{name}" for name in SUPPLY_FIGURES.values()}
+    bands = {(float(row["min"]), float(row["max"])) for row in runs.spec_rows()
+             if row.get("figure") in figures and "min" in row and "max" in row}
+    if len(bands) != 1:
+        raise PlotError(f"{runs.config}: {len(bands)} windows among the [[spec]] rows of "
+                        f"{' and '.join(sorted(figures))} with min and max, expected one")
+    return bands.pop()
+
+
+def run_folder(spec):
+    """A spec folder as the project names it: from its build/ on, where it
+    has one (a run in another checkout of the project), else as given."""
+    parts = pathlib.Path(spec).resolve().parts
+    if "build" in parts:
+        return "/".join(parts[len(parts) - 1 - parts[::-1].index("build"):])
+    return shown_path(spec)
 
 
 def shown_path(path):
@@ -617,43 +747,113 @@ def plot_noise(runs, corners, out):
     return finish(fig, ax, out, "noise", ncol=2)
 
 
-def plot_lowcut_temperature(runs, corners, out):
-    """Low cut-off from 0 C to 70 C at one code trimmed at 37 C: the
-    transistors of the temperature bench and the compiled model of the
-    model bench, against the specification's stretch window."""
-    window = temperature_window(runs)
-    curves = []
-    for corner in corners:
-        code, points, figures = read_temperature_log(runs.file("temperature", corner, "command.log"))
-        path = runs.file("model", corner, "model_temperature.txt")
-        model_code, model_trim, model_points = read_model_temperature(path)
-        if model_trim != TRIM_TEMP:
-            raise PlotError(f"{path}: trimmed at {model_trim:g} C, the temperature bench "
-                            f"at {TRIM_TEMP:g} C")
-        curves.append((corner, code, points, figures, model_code, model_points))
+def mode_curves(runs, corners, read):
+    """(corner, held, Curve) of both modes at every corner: the
+    specification's mode from runs, the held mode from runs.held_runs()."""
+    held_runs = runs.held_runs()
+    return [(corner, held, read(held_runs if held else runs, corner, held))
+            for corner in corners for held in (False, True)]
 
-    fig, ax = figure()
+
+def mode_caption(runs, curves):
+    """The caption's lines on the two modes: line styles, netlists and the
+    spec folders that the curves came from."""
+    folders = {held: [] for held in (False, True)}
+    for _, held, curve in curves:
+        folder = run_folder(curve.path.parents[2])
+        if folder not in folders[held]:
+            folders[held].append(folder)
+    netlists = {False: runs.netlists(), True: runs.held_runs().netlists()}
+    if netlists[False] == netlists[True]:
+        blocks = f"both modes: {netlists[False]}"
+    else:
+        blocks = (f"specification's mode: {netlists[False]}\n"
+                  f"held mode: {netlists[True]}")
+    return (f"solid: {mode_name(True)}, dashed: {mode_name(False)}\n{blocks}\n"
+            f"runs {', '.join(folders[False])} (GDRIVE = 0)\n"
+            f"and {', '.join(folders[True])} (GDRIVE = 1)")
+
+
+def draw_modes(ax, curves, trims):
+    """Each corner's curve in both modes; a star at the trim point where the
+    curve has one (trims: the corner's trim x, or None). The y values shown."""
+    shown = []
+    for corner, held, curve in curves:
+        values = [value for _, value in curve.points]
+        ax.semilogy(*zip(*curve.points), color=colour(corner), lw=1.4 if held else 1.2,
+                    ls="-" if held else "--", marker="o" if held else "s", ms=3,
+                    mfc=colour(corner) if held else "none",
+                    label=f"{corner}, {'held' if held else 'spec.'}, code {curve.code}: "
+                          f"{min(values):.3g} Hz to {max(values):.3g} Hz")
+        trim = trims(curve)
+        if trim is not None and curve.at(trim) is not None:
+            ax.semilogy([trim], [curve.at(trim)], ls="none", marker="*", ms=10,
+                        color=colour(corner), mec="white", mew=0.5)
+        shown += values
+    return shown
+
+
+def lowcut_axis(ax, shown):
+    """A log axis of plain numbers over what is shown; a linear one where
+    that spans less than a factor of 3, whose log ticks would be bare."""
+    low, high = min(shown), max(shown)
+    if high / low < 3:
+        margin = 0.08 * (high - low)
+        ax.set_yscale("linear")
+        ax.set_ylim(low - margin, high + margin)
+    else:
+        ax.set_ylim(low / 1.3, high * 1.3)
+        plain_log_ticks(ax.yaxis)
+
+
+MODES_SIZE_IN = (6.4, 5.0)
+
+
+def plot_lowcut_temperature(runs, corners, out):
+    """Low cut-off from 0 C to 70 C at one code trimmed at 37 C, in both
+    modes, against the specification's stretch window. The compiled model's
+    curves stay off this plot: twelve curves would hide each other."""
+    window = temperature_window(runs)
+    curves = mode_curves(runs, corners, temperature_curve)
+
+    fig, ax = plt.subplots(figsize=MODES_SIZE_IN, layout="constrained")
     ax.axhspan(*window, color="tab:green", alpha=0.15,
                label=f"stretch limits, {window[0]:g} Hz to {window[1]:g} Hz")
     ax.axvline(TRIM_TEMP, color="grey", lw=0.8, ls=":", label=f"trimmed at {TRIM_TEMP:g} C")
-    shown = list(window)
-    for corner, code, points, (low, high), model_code, model_points in curves:
-        ax.semilogy(*zip(*points), color=colour(corner), lw=1.4, marker="o", ms=3.5,
-                    label=f"{corner}, transistors, code {code}: {low:.3g} Hz to {high:.3g} Hz")
-        ax.semilogy(*zip(*model_points), color=colour(corner), lw=1.2, ls="--",
-                    label=f"{corner}, model, code {model_code}")
-        shown += [v for _, v in points] + [v for _, v in model_points]
-    ax.set_ylim(min(shown) / 1.3, max(shown) * 1.3)
-    plain_log_ticks(ax.yaxis)
-    temps = [t for curve in curves for t, _ in curve[2] + curve[5]]
+    lowcut_axis(ax, draw_modes(ax, curves, lambda curve: None) + list(window))
+    temps = [t for _, _, curve in curves for t, _ in curve.points]
     ax.set_xlim(min(temps) - 2, max(temps) + 2)
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("low cut-off (Hz)")
-    ax.set_title(f"Low cut-off against temperature, one code trimmed at {TRIM_TEMP:g} C\n"
-                 f"solid: transistors, {runs.netlists()}\n"
-                 f"dashed: compiled Verilog-A model behind the electrode, bench model\n"
-                 f"benches temperature and model, {', '.join(corners)}", fontsize=9)
+    ax.set_title(f"Low cut-off against temperature, one code trimmed at {TRIM_TEMP:g} C, "
+                 f"at the corner's supply\n"
+                 f"bench temperature, {', '.join(corners)}, transistors; no model curve "
+                 f"(bench model): twelve curves would hide each other\n"
+                 f"{mode_caption(runs, curves)}", fontsize=7.5)
     return finish(fig, ax, out, "lowcut_temperature", ncol=2)
+
+
+def plot_lowcut_supply(runs, corners, out):
+    """Low cut-off from 1.70 V to 1.90 V at the code trimmed at the corner's
+    own supply and temperature, in both modes, against the held mode's
+    window at 1.7 V and 1.9 V."""
+    band = supply_band(runs.held_runs())
+    curves = mode_curves(runs, corners, supply_curve)
+
+    fig, ax = plt.subplots(figsize=MODES_SIZE_IN, layout="constrained")
+    ax.axhspan(*band, color="tab:green", alpha=0.15,
+               label=f"held mode's limits at 1.7 V and 1.9 V, {band[0]:g} Hz to {band[1]:g} Hz")
+    shown = draw_modes(ax, curves, lambda curve: curve.trim) + list(band)
+    ax.plot([], [], ls="none", marker="*", ms=8, color="grey", label="trimmed here")
+    lowcut_axis(ax, shown)
+    vdds = [v for _, _, curve in curves for v, _ in curve.points]
+    ax.set_xlim(min(vdds) - 0.01, max(vdds) + 0.01)
+    ax.set_xlabel("VDD (V)")
+    ax.set_ylabel("low cut-off (Hz)")
+    ax.set_title(f"Low cut-off against VDD, code trimmed at the corner's own supply "
+                 f"and temperature\nbench supply_hold, {', '.join(corners)}, transistors\n"
+                 f"{mode_caption(runs, curves)}", fontsize=7.5)
+    return finish(fig, ax, out, "lowcut_supply", ncol=2)
 
 
 def sample_lowcuts(runs):
@@ -832,6 +1032,7 @@ PLOTS = {
     "noise": plot_noise,
     "lowcut_spread": plot_lowcut_spread,
     "lowcut_temperature": plot_lowcut_temperature,
+    "lowcut_supply": plot_lowcut_supply,
     "settle_powerup": plot_settle_powerup,
 }
 
@@ -841,11 +1042,18 @@ def main(argv=None):
     parser.add_argument("--from", dest="specs", action="append", metavar="SPEC",
                         help=f"a spec folder of a sign-off run, searched in the order given "
                              f"(default {SPEC.relative_to(ROOT)})")
+    parser.add_argument("--held", action="append", metavar="SPEC",
+                        help=f"a spec folder of a run of the held mode (GDRIVE = 1), searched "
+                             f"in the order given (default {shown_path(HELD_SPEC)})")
     parser.add_argument("--only", choices=PLOTS, help="draw this plot alone")
     parser.add_argument("--corners", default=",".join(CORNERS),
-                        help="corners of the gain, trim curve and noise plots (default tt,slow,fast)")
+                        help="corners of the gain, trim curve, noise, temperature and supply "
+                             "plots (default tt,slow,fast)")
     parser.add_argument("--config", default=str(CONFIG),
                         help="sign-off configuration that holds the limits")
+    parser.add_argument("--held-config", default=str(HELD_CONFIG),
+                        help="the held mode's configuration, whose rows give the supply plot's "
+                             "band")
     parser.add_argument("--spread", default=str(SPREAD),
                         help=f"64-channel record on the model of the spread plot "
                              f"(default {SPREAD.relative_to(ROOT)}, written by make spread)")
@@ -854,7 +1062,8 @@ def main(argv=None):
     parser.add_argument("--out", default=str(OUT), help="folder of the PNG files")
     args = parser.parse_args(argv)
 
-    runs = Runs(args.specs or [SPEC], args.config, args.spread, args.settle_corner)
+    runs = Runs(args.specs or [SPEC], args.config, args.spread, args.settle_corner,
+                args.held, args.held_config)
     corners = [corner for corner in args.corners.split(",") if corner]
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
