@@ -368,3 +368,13 @@ project, so none of them has been run.
        mode (psrr --held) not run yet.
        trim_dac_block's vcoarse_out_ua: exists; run at tt, slow and fast
        on commit 206fb1d.
+   * - M1
+     - The Makefile gave PDK_ROOT a default but did not export it; run as a
+       new user, with PDK_ROOT unset, `make channel` stopped in Magic's
+       start-up file, which then falls back to a path under HOME.
+     - lesser
+     - The Makefile exports PDK_ROOT (commit db97635), so its default
+       reaches Magic and signoff.
+     - ``env -u PDK_ROOT make -B layout``: exists; run on commit db97635,
+       the preamp drawn and written. No test in CI runs make with
+       PDK_ROOT unset (.ci/run sets it).

@@ -9,6 +9,16 @@ A second amplifier sets the high cut-off, about 14 kHz in the spike setting
 and about 280 Hz in the field-potential setting. A production trim
 procedure, written in Python, finds the code of each channel at its corner.
 
+The channel has two modes, chosen by the pin GDRIVE. In the specification's
+mode (GDRIVE = 0) the trim DAC steps the gate voltage up from VCOARSE, a
+ground-referenced voltage from outside; the trimmed low cut-off then holds
+only at the supply and temperature of the trim. In the held mode
+(GDRIVE = 1) a gate-drive reference, gate_ref, sets the coarse voltage from
+a replica of the stack device on vcm and steps it by a PTAT current, so the
+trimmed low cut-off holds within 1 % over 1.7 V to 1.9 V and within 0.8 Hz
+to 3.2 Hz from 0 C to 70 C. Both modes meet every row of the specification
+and are signed off in a run each.
+
 Every block is a hand-written SPICE subcircuit on the kit's devices
 (cells/). The preamplifier core (input and feedback capacitors, both
 pseudo-resistor stacks and the OTA) is drawn (layout/preamp.tcl), passes
@@ -26,25 +36,37 @@ and the curves.
 ## 1 Block diagram
 
 ```
-                 VCOARSE ──┐      TRIM[5:0]
-                           ▼         │
-                      ┌─────────────────┐
-                      │ trim_dac        │ vg = VCOARSE + 8.0 mV × code (tt)
-                      └────────┬────────┘
-                               │ vg
-        ┌──────────────────────▼─────────────┐         ┌────────────────────────────┐
- IN  ──►│ preamp (drawn)                     │ pre_out │ amp2                       │
- REF ──►│ Cin 20 pF, Cf 200 fF, PR stacks,   ├────────►│ R1 10 MΩ, R2 20 MΩ,        ├──► OUT
-        │ cascoded current-mirror OTA  −100  │         │ Cs, Clfp (BAND)    −2      │
-        └───────▲────────────────────────▲───┘         └──────▲───────────────▲─────┘
-                │ 1 µA                   │ vcm                │ 1 µA          │ vcm
- IBIAS ──► bias ┴────────────────────────┼────────────────────┘               │
- VDD   ──► vcm ──────────────────────────┴────────────────────────────────────┘
+                   VCOARSE (GDRIVE = 0: input, 0.150 V; GDRIVE = 1: monitor, open)
+                      │             TRIM[5:0]    GDRIVE
+                      │ VCOARSE node    │          │
+ ┌────────────────────┴───┐  dac_ref ┌──┴──────────┴──┐
+ │ gate_ref (GDRIVE = 1)  │◄─────────┤ trim_dac       │ vg = VCOARSE + code × step
+ │ PTAT core, replica of  │  I_P     │ Rref off at    │ step: (VDD − VSG)/Rref × Rload/12  (GDRIVE = 0)
+ │ 48 stack devices on    ├─────────►│ GDRIVE = 1     │       I_P × Rload/12, PTAT         (GDRIVE = 1)
+ │ vcm, buffer, V_off     │ VCOARSE  └───────┬────────┘
+ └──────────▲─────────────┘                  │ vg
+            │ vcm       ┌────────────────────▼───────────────┐         ┌────────────────────────────┐
+            │    IN  ──►│ preamp (drawn)                     │ pre_out │ amp2                       │
+            │    REF ──►│ Cin 20 pF, Cf 200 fF, PR stacks,   ├────────►│ R1 10 MΩ, R2 20 MΩ,        ├──► OUT
+            │           │ cascoded current-mirror OTA  −100  │         │ Cs, Clfp (BAND)    −2      │
+            │           └───────▲────────────────────────▲───┘         └──────▲───────────────▲─────┘
+            │                   │ 1 µA                   │ vcm                │ 1 µA          │ vcm
+            │    IBIAS ──► bias ┴────────────────────────┼────────────────────┘               │
+            │    VDD   ──► vcm ──────────────────────────┴────────────────────────────────────┘
+            └──────────────────┘
 ```
 
-The trim DAC sets its own unit current, (VDD − VSG)/Rref with Rref of
-res_high_po like its load, so its step is 6.5 mV at slow, 8.0 mV at tt and
-9.8 mV at fast (doc/trim_dac.rst).
+In the specification's mode gate_ref is off and its outputs are
+high-impedance. The trim DAC sets its own unit current, (VDD − VSG)/Rref
+with Rref of res_high_po like its load, so its step is 6.5 mV at slow,
+8.0 mV at tt and 9.8 mV at fast (doc/trim_dac.rst). In the held mode the
+DAC switches Rref off and gate_ref sinks a PTAT current I_P from the DAC's
+reference diode, so the step is I_P × Rload/12 (6.9 mV, 7.7 mV and 9.0 mV);
+gate_ref's buffer holds the VCOARSE node at vcm − VSG_rep − V_off, the
+replica's voltage less a PTAT offset of about 19 steps, and sinks the DAC's
+return current (doc/gate_ref.rst). A stack device then conducts
+(I_rep/48) exp(−(code × step − V_off)/(n UT)), in which the thermal
+voltage, the threshold and VDD cancel (the architecture, section 9.1).
 
 ## 2 Pins
 
@@ -57,13 +79,19 @@ The channel's pins are listed below (cells/channel.spice).
 | REF | analog input | reference electrode |
 | OUT | analog output | channel output around VDD/2, drives the digitiser (2.5 pF) |
 | IBIAS | current input | 1 µA into the chip at every corner |
-| VCOARSE | analog input | coarse gate voltage, 0.150 V at every corner; each channel returns 2.7 µA (slow) to 5.0 µA (fast) into it, the same at every code |
+| VCOARSE | analog input (GDRIVE = 0) or output (GDRIVE = 1) | specification's mode: coarse gate voltage, 0.150 V at every corner; each channel returns 2.7 µA (slow) to 5.0 µA (fast) into it, the same at every code. Held mode: the channel's own coarse node, driven by gate_ref, a monitor left open |
 | TRIM5 to TRIM0 | digital input | trim code, 0 to 63, MSB first |
 | BAND | digital input | 0 selects the spike setting, 1 the field-potential setting |
+| GDRIVE | digital input | 0 selects the specification's mode, 1 the held mode |
 
-VCOARSE is set at the pin with every channel biased. The current out of the
-pin does not depend on the code, because the trim DAC steers its unused
-current into a dump resistor that also returns to VCOARSE.
+In the specification's mode VCOARSE is set at the pin with every channel
+biased. The current out of the pin does not depend on the code, because the
+trim DAC steers its unused current into a dump resistor that also returns to
+VCOARSE. A chip of 64 channels joins their VCOARSE pins to one bench voltage,
+whose source and wiring must stay at 10 Ω or less so that the 0.17 mA to
+0.32 mA of 64 channels moves it by less than half a code (the datasheet,
+section 5.1). In the held mode each channel's VCOARSE is its own node: the
+pins stay apart and open, and no coarse source is needed.
 
 ## 3 Results
 
@@ -181,12 +209,14 @@ A pseudo-resistor stack passes only about UT/R once its ends are apart
 (51 fA at 500 GΩ), so after power-up, or after an overload that drives the
 preamp's output low, an OTA input would return to VCM at a few mV/s. The
 channel is therefore settled from its pins: hold TRIM at code 0 for 2 s,
-then apply the trimmed code. Code 0 puts each stack near 5 GΩ to 12 GΩ. With
-this procedure both OTA inputs are within 5 mV of VCM 1.32 s after a VDD
-ramp from discharged nodes at slow (0.17 s at tt, 0.017 s at fast), and
-within 12.5 ms of a +100 mV step on IN. A −100 mV step drives the preamp's
-output high, which turns the signal stack hard on, so the inputs recover in
-tens of microseconds (settle bench, lenbandtrim/settle.py).
+then apply the trimmed code. Code 0 puts each stack near 5 GΩ to 12 GΩ. The
+settle rows count the channel as settled when pre_out, OUT and both OTA
+inputs stay within 5 mV of their final values (the operating point at the
+trimmed code, solved in the same run), no sooner than the switch to the
+trimmed code. In both modes every node then lies within a few mV of its
+final value at the switch, so each settling time equals the 2 s hold
+(settle bench, lenbandtrim/settle.py; the datasheet, section 7, with the
+power-up waveforms at slow).
 
 ## 5 Status
 
