@@ -28,6 +28,12 @@ in every channel by a 6-bit trim, and a high cut-off of 14 kHz for spikes or
   for the transistor benches, the model and a tester's list of codes.
 - A behavioural Verilog-A model of the low cut-off against code and
   temperature (models/lowcut.va), within 3 % of the transistors.
+- Two modes (GDRIVE). The specification's mode takes a coarse gate voltage
+  at VCOARSE from outside. The held mode sets it inside from a replica of
+  the stack device on vcm, stepped by a PTAT current (gate_ref), so the
+  trimmed low cut-off holds within 1 % from 1.7 V to 1.9 V and within the
+  stretch window of 0.8 Hz to 3.2 Hz from 0 C to 70 C. Both modes meet the
+  specification's rows; each has its own sign-off run.
 
 No on-chip logic: the trim code and BAND are static pins.
 
@@ -42,11 +48,14 @@ IN                 analog input    recording electrode
 REF                analog input    reference electrode
 OUT                analog output   channel output about VDD/2; drives 2.5 pF
 IBIAS              current input   1 uA into the chip at every corner
-VCOARSE            analog input    coarse gate voltage, 0.150 V at every corner;
-                                   2.7 uA (slow) to 5.0 uA (fast) out of the pin,
-                                   the same at every code (0.036 nA change)
+VCOARSE            analog input    GDRIVE = 0: coarse gate voltage, 0.150 V at every
+                   (GDRIVE = 0),   corner; 2.7 uA (slow) to 5.0 uA (fast) out of the
+                   output          pin, the same at every code (0.036 nA change).
+                   (GDRIVE = 1)    GDRIVE = 1: the channel's own coarse node, driven
+                                   by gate_ref; a monitor, left open
 TRIM5 to TRIM0     digital input   trim code 0 to 63, MSB first, VDD or VSS
 BAND               digital input   0: spike setting, 1: field-potential setting
+GDRIVE             digital input   0: specification's mode, 1: held mode
 =================  ==============  ==============================================
 
 3 Block diagram
@@ -54,22 +63,44 @@ BAND               digital input   0: spike setting, 1: field-potential setting
 
 ::
 
-                 VCOARSE ──┐      TRIM[5:0]
-                           ▼         │
-                      ┌─────────────────┐
-                      │ trim_dac        │ vg = VCOARSE + 8.0 mV × code (tt)
-                      └────────┬────────┘
-                               │ vg
-        ┌──────────────────────▼─────────────┐         ┌────────────────────────────┐
- IN  ──►│ preamp (drawn)                     │ pre_out │ amp2                       │
- REF ──►│ Cin 20 pF, Cf 200 fF, PR stacks,   ├────────►│ R1 10 MΩ, R2 20 MΩ,        ├──► OUT
-        │ cascoded current-mirror OTA  −100  │         │ Cs, Clfp (BAND)    −2      │
-        └───────▲────────────────────────▲───┘         └──────▲───────────────▲─────┘
-                │ 1 µA                   │ vcm                │ 1 µA          │ vcm
- IBIAS ──► bias ┴────────────────────────┼────────────────────┘               │
- VDD   ──► vcm ──────────────────────────┴────────────────────────────────────┘
+                       VCOARSE (GDRIVE = 0: input, 0.150 V; GDRIVE = 1: monitor, open)
+                          │             TRIM[5:0]    GDRIVE
+                          │ VCOARSE node    │          │
+     ┌────────────────────┴───┐  dac_ref ┌──┴──────────┴──┐
+     │ gate_ref (GDRIVE = 1)  │◄─────────┤ trim_dac       │ vg = VCOARSE + code × step
+     │ PTAT core, replica of  │  I_P     │ Rref off at    │ step: (VDD − VSG)/Rref × Rload/12  (GDRIVE = 0)
+     │ 48 stack devices on    ├─────────►│ GDRIVE = 1     │       I_P × Rload/12, PTAT         (GDRIVE = 1)
+     │ vcm, buffer, V_off     │ VCOARSE  └───────┬────────┘
+     └──────────▲─────────────┘                  │ vg
+                │ vcm       ┌────────────────────▼───────────────┐         ┌────────────────────────────┐
+                │    IN  ──►│ preamp (drawn)                     │ pre_out │ amp2                       │
+                │    REF ──►│ Cin 20 pF, Cf 200 fF, PR stacks,   ├────────►│ R1 10 MΩ, R2 20 MΩ,        ├──► OUT
+                │           │ cascoded current-mirror OTA  −100  │         │ Cs, Clfp (BAND)    −2      │
+                │           └───────▲────────────────────────▲───┘         └──────▲───────────────▲─────┘
+                │                   │ 1 µA                   │ vcm                │ 1 µA          │ vcm
+                │    IBIAS ──► bias ┴────────────────────────┼────────────────────┘               │
+                │    VDD   ──► vcm ──────────────────────────┴────────────────────────────────────┘
+                └──────────────────┘
 
-Block notes: doc/preamp.rst, doc/trim_dac.rst, doc/amp2.rst, doc/layout.rst,
+GDRIVE = 0, the specification's mode: gate_ref is off and its outputs are
+high-impedance; the DAC's unit current is (VDD - VSG)/Rref / 12, so its step
+is 6.5 mV (slow), 8.0 mV (tt) and 9.8 mV (fast), and vg = VCOARSE + code x
+step. GDRIVE = 1, the held mode: the DAC switches Rref off, gate_ref sinks
+its PTAT current I_P from the DAC's reference diode (step I_P x Rload / 12:
+6.9 mV, 7.7 mV and 9.0 mV), and its buffer holds the VCOARSE node at vcm -
+VSG_rep - V_off, a replica of 48 stack devices at I_rep less a PTAT offset
+of about 19 steps, so a stack device conducts (I_rep / 48) exp(-(code x
+step - V_off)/(n UT)): UT, the threshold and VDD cancel (the architecture,
+section 9.1; doc/gate_ref.rst).
+
+**VCOARSE on a chip of 64 channels.** In the specification's mode all 64
+VCOARSE pins join one bench voltage of 0.150 V, whose source and wiring
+must stay at 10 Ohm or less so that the 175 uA to 317 uA of 64 channels
+moves it by less than half a code (section 5.1). In the held mode each
+channel's VCOARSE is its own node, driven by its own gate_ref: the pins
+stay apart and open, and no coarse source is needed.
+
+Block notes: doc/preamp.rst, doc/trim_dac.rst, doc/gate_ref.rst, doc/amp2.rst, doc/layout.rst,
 doc/model.rst.
 
 4 Conditions and runs
