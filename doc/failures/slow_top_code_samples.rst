@@ -47,8 +47,20 @@ code 63; nothing kept in the project):
    at a conductance above the stacks' at the top codes, so the lowest low
    cut-off would be set by the simulator, not by the circuit. Not adopted.
 
-**Status.** Open, in signoff/pending with its best figure (56 of 60
-samples trimmed, 1.427 Hz to 1.788 Hz). A fix has to give the slow top
+**The held mode.** `signoff run signoff/lenbandtrim_held.toml` on the same
+commit (log build/fullrun/lenbandtrim_held.log, not committed) met the same
+stop in tt sample 9 ("code 63: OTA inputs at -320.9 mV and -325.1 mV from
+VCM") and fast sample 11 (-69.8 mV). In the held mode code 63 lies further
+above the trimmed code than in the specification's mode (about 28 codes
+above code 35 to 37, against 12 to 33): vg reaches 0.68 V at tt and 0.88 V
+at fast, 0.34 V above the replica's gate voltage at tt, where the stacks'
+channel conducts orders below the junctions' gmin. The three attempts above
+apply unchanged, since the failure is the same point. A larger V_off in
+gate_ref would move the trimmed code up and code 63 closer to it (18 codes
+above it instead of 28 lowers vg at code 63 by about 77 mV at tt); not
+tried yet.
+
+**Status.** Open, in signoff/pending with its best figure in each mode. A fix has to give the slow top
 codes a DC path the solver can resolve without moving the window of the
 other corners, for example a smaller span at slow; the trim procedure's
 reference gain, taken at code 63 without an operating-point check, also
