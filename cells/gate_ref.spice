@@ -112,15 +112,18 @@ xm2c_7 pg vcas m2x VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xrp_0 nr rp_1 VSS sky130_fd_pr__res_high_po_0p35 l=88
 xrp_1 rp_1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=88
 
-* cascode bias: 4 PMOS units in series (I_c / 8) into two narrow NMOS in series,
-* diode-connected, in moderate inversion: vcas about 0.66 V at tt, which
-* leaves 0.1 V across M2 and 0.14 V across the dac_ref sink at every corner
-xcbp_0 cbp_1 pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbp_1 cbp_2 pg cbp_1 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbp_2 cbp_3 pg cbp_2 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbp_3 vcas pg cbp_3 VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbn_0 vcas vcas cbn_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcbn_1 cbn_1 vcas VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cascode bias: 1 PMOS unit (I_c / 2) into two nfet 1.68/8 in series,
+* diode-connected, in moderate inversion: the current density of the former
+* I_c / 8 into 0.42/8, so vcas stays about 0.66 V at tt, which leaves 0.1 V
+* across M2 and 0.14 V across the dac_ref sink at every corner. One unit and
+* no series PMOS chain: vcas and the core close a loop through M2c, and the
+* former I_c / 8 chain, three floating nodes deep, let the operating point's
+* gmin steps hold vcas and the core at zero current, so every operating point
+* of the held channel fell back to slow true gmin stepping (failure note
+* "gate_ref's operating point fell back to true gmin stepping")
+xcbp_0 vcas pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbn_0 vcas vcas cbn_1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.68 ps=3.68
+xcbn_1 cbn_1 vcas VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=8 ad=0.4872 as=0.4872 pd=3.68 ps=3.68
 
 * start-up. At zero current n1 = 0, so xsu_k is off, and 3 long PMOS with
 * their gates on vcm pull su up (0.5 nA to 10 nA over the corners); xsu_st
