@@ -32,7 +32,7 @@
 * GDRIVE = 0 (the specification's mode): the core's gates are pulled to
 * their rails, so every copy is off, the OTA and the sink are off, and
 * VCOARSE and dac_ref see only off devices (26 pA at most, at 70 C).
-* Supply 1.7 V to 1.9 V; draw 1.2 uA at tt in the held mode, 0.05 nA or
+* Supply 1.7 V to 1.9 V; draw 1.3 uA at tt in the held mode, 0.05 nA or
 * less off.
 * Sizes and figures: "gate_ref, the held mode's gate drive".
 *

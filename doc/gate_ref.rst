@@ -69,8 +69,8 @@ Cascodes               M2c 8 NMOS units on M2, 8 on the dac_ref     pg and dac_r
                        sink, gates on vcas                          without the cascodes I_P rose 5.2 % from
                                                                     1.7 V to 1.9 V (failure note "Held low
                                                                     cut-off followed VDD through I_P")
-Cascode bias           4 PMOS units in series (I_c / 8) into two    vcas 0.63 V to 0.70 V over the corners,
-                       nfet 0.42/8 in series, diode-connected       which leaves 0.1 V across M2 and 0.14 V
+Cascode bias           1 PMOS unit (I_c / 2) into two nfet 1.68/8   vcas 0.63 V to 0.70 V over the corners,
+                       in series, diode-connected                   which leaves 0.1 V across M2 and 0.14 V
                                                                     across the sink at every corner
 I_P sink               8 NMOS units on n1, cascoded                 I_P = 2 I_c = 0.67 uA at tt, near the
                                                                     0.70 uA of Rref, so the DAC step stays
@@ -122,16 +122,16 @@ added (section 7), schematic.
 ======================================  ==========  ==========  ==========
 Figure                                  slow        tt          fast
 ======================================  ==========  ==========  ==========
-I_P sunk from dac_ref (uA)              0.553       0.673       0.875
-DAC step (mV)                           6.86        7.69        9.04
-V_off (mV)                              131.2       144.8       166.9
-V_off in DAC steps                      19.1        18.8        18.5
+I_P sunk from dac_ref (uA)              0.545       0.670       0.878
+DAC step (mV)                           6.77        7.65        9.07
+V_off (mV)                              130.3       144.5       167.2
+V_off in DAC steps                      19.3        18.9        18.4
 Replica node vrep (V)                   0.234       0.336       0.479
-VCOARSE (V)                             0.104       0.192       0.313
-Current sunk from VCOARSE (uA)          2.90        3.53        4.59
-gate_ref's own supply current (uA)      0.965       1.160       1.487
-Noise on vg, 1 Hz to 10 kHz (uV rms)    146         154         165
-Dip of VCOARSE at a 0.3 uA step (mV)    4.72        4.37        3.84
+VCOARSE (V)                             0.105       0.193       0.313
+Current sunk from VCOARSE (uA)          2.86        3.51        4.61
+gate_ref's own supply current (uA)      1.072       1.294       1.665
+Noise on vg, 1 Hz to 10 kHz (uV rms)    145         153         165
+Dip of VCOARSE at a 0.3 uA step (mV)    4.77        4.38        3.83
 Ringing past the final value (%)        0.08        0.10        0.10
 Settling to 2 % of the dip (us)         6.5         5.0         3.9
 Specification's mode:
@@ -140,7 +140,12 @@ from dac_ref (nA)                       8.2e-5      1.1e-3      0.026
 supply current (nA)                     4.5e-4      2.6e-3      0.049
 ======================================  ==========  ==========  ==========
 
-The supply current stays within the 2 uA budget at every corner, and
+The table was re-run with the cascode bias of one PMOS unit (failure note
+"gate_ref's operating point fell back to true gmin stepping"), by
+`signoff sim signoff/lenbandtrim_held.toml gate_ref_block --corner CORNER
+--samples 0`; the former bias (I_c / 8 through 4 units in series) gave
+0.965 uA, 1.160 uA and 1.487 uA of supply current and the same other
+figures within 1.5 %. The supply current stays within the 2 uA budget at every corner, and
 Rref's 0.7 uA is saved in the held mode. The step of the buffer's loop
 comes back without ringing at all three corners.
 
@@ -172,12 +177,14 @@ schematic:
 ===========================================  ==========  ==========  ==========
 Figure                                       slow        tt          fast
 ===========================================  ==========  ==========  ==========
-startup_iptat_ua, with the start-up          0.5525      0.6724      0.8754
+startup_iptat_ua, with the start-up          0.5449      0.6701      0.8784
 The same with the start-up removed           9.2e-7      3.1e-6      4.9e-5
-DC value (block run, section 3)              0.553       0.673       0.875
+DC value (block run, section 3)              0.545       0.670       0.878
 ===========================================  ==========  ==========  ==========
 
-The proposed row takes 0.40 uA to 1.20 uA: the DC values of the three
+Re-run with the one-unit cascode bias by `signoff sim
+signoff/lenbandtrim_held.toml gate_ref_startup --corner CORNER --samples 0`.
+The row takes 0.40 uA to 1.20 uA: the DC values of the three
 corners sit at 1.38 times the lower end and 1.37 times below the upper.
 The planted fault tests/faults/gate_ref_no_startup.patch removes the
 start-up; applied by hand to a copy of the project and run as above, it
@@ -200,7 +207,8 @@ specification, and the DAC takes its reference from Rref.
 ================
 
 The held channel (signoff/lenbandtrim_held.toml, GDRIVE = 1) was run with
-this gate_ref, one bench at one corner, `--samples 0`, preamp extracted,
+gate_ref's former cascode bias (I_c / 8 through 4 PMOS units in series);
+only the trim at tt has been re-run with the one-unit bias (below). It was run, one bench at one corner, `--samples 0`, preamp extracted,
 the other blocks schematic.
 
 `signoff sim signoff/lenbandtrim_held.toml supply_hold --corner CORNER
@@ -238,6 +246,15 @@ Lowest fL, code 63 (Hz)                     0.0115      0.0113      0.0117
 Highest fL, code 0 (Hz)                     193.0       171.1       195.5
 D at the trimmed code (mV, from section 3)  109         124         167
 ==========================================  ==========  ==========  ==========
+
+With the one-unit cascode bias, `signoff sim signoff/lenbandtrim_held.toml
+trim --corner tt --samples 0` trims to code 35 at 1.754 Hz (code 32
+3.433 Hz, lowest 0.0117 Hz, highest 199.3 Hz, code 0 above the bench's
+200 Hz window); every row is met. It took 823 s of wall time on a loaded
+machine; of its 133 operating points (an `op` and the `ac`'s own for each
+code, 65 codes), 97 completed by dynamic gmin stepping and 36, those of
+codes 47 to 63 and the first of code 0, fell back to true gmin stepping.
+Slow and fast were not re-run.
 
 Every row is met. At fast, code 63 leaves pre_out 10.7 mV and OUT 21.4 mV
 from vcm (the trim bench's operating-point check, which looks at the OTA

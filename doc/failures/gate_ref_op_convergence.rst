@@ -65,3 +65,13 @@ fall-back there comes from the rest of the channel at its top code (compare
 the failure note "No operating point at the top codes of the slow
 corner"); it was not analysed further.
 No solver option was changed; gmin stays 1e-15 S.
+
+After the fix, `signoff sim signoff/lenbandtrim_held.toml trim --corner tt
+--samples 0` (schematic, preamp extracted) trims to code 35 at 1.754 Hz
+(1.736 Hz before) in 823 s of wall time on a loaded machine; 97 of its 133
+operating points complete by dynamic gmin stepping, and those of codes 47
+to 63 (and the first of code 0) still fall back to true gmin stepping. The
+trim bench's wall time before the fix was not measured. gate_ref_block and
+gate_ref_startup at slow, tt and fast were re-run ("gate_ref, the held
+mode's gate drive", sections 3 and 4); the start-up row is met at all
+three.
