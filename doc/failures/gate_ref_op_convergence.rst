@@ -52,6 +52,7 @@ held channel, code 35                       9.3 s, true  4.8 s, dyn.
 held channel, code 63                       9.8 s, true  3.7 s, true
 block, code 63                              2.7 s, true  0.7 s, dyn.
 specification's mode channel, code 0        5.1 s, dyn.  2.7 s, dyn.
+specification's mode, no gate_ref, code 0   1.5 s, dyn.  (same)
 specification's mode channel, code 63       3.1 s, true  (not run)
 ==========================================  ===========  ===========
 
