@@ -41,3 +41,33 @@ measured in this run; the one before the model bench took 52 min of CPU
 time, and the model bench adds about 45 s of one thread a corner (its
 transistor trim and three block runs), so a machine with two cores would
 take about 27 minutes, close to that aim.
+
+3 Both modes: sign-off runs on commit 41d2ed8 (not a CI run)
+=============================================================
+
+With gate_ref in the channel and a second configuration for the held mode,
+the two channel runs were made one after the other in /work/main, not in a
+clean clone and not through .ci/run (`signoff run
+signoff/lenbandtrim.toml`, then `signoff run signoff/lenbandtrim_held.toml`,
+the times from the shell; a helper's single benches ran beside them part of
+the time, one ngspice process at a time).
+
+- The specification's mode took 2387 s (40 min): its 60 mismatch trims
+  alone about 22 min, against 408 s for the whole spec check before. An
+  operating point of the channel took about 4 s with gate_ref in the
+  netlist against 2 s without it (scratch decks of the tt trim, ngspice's
+  analysis time, loaded machine), and every code of a trim solves two.
+- The held mode took HELD_TIME. Each of its operating points failed
+  dynamic gmin stepping and fell back to true gmin stepping, 9 s to 13 s an
+  operating point, and a trim at fast took 20 min to 30 min.
+
+So CI, which runs both and the preamp's configuration, would now take
+CI_ESTIMATE, beyond the 30 minutes it aims at. .ci/run was not run on this
+version. The cause of the held mode's fallback was found after these runs
+(failure note "gate_ref's operating point fell back to true gmin
+stepping"): a loop of the core and its cascode bias with a collapsed
+state; with the bias redrawn (commit 77acf1a) the held trim's operating
+points mostly complete by dynamic gmin stepping, 3 s to 5 s each in scratch
+decks, but codes 47 to 63 still fall back. Neither configuration has been
+timed again since.
+
