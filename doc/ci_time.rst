@@ -57,12 +57,13 @@ the time, one ngspice process at a time).
   operating point of the channel took about 4 s with gate_ref in the
   netlist against 2 s without it (scratch decks of the tt trim, ngspice's
   analysis time, loaded machine), and every code of a trim solves two.
-- The held mode took HELD_TIME. Each of its operating points failed
+- The held mode took 6213 s (104 min). Each of its operating points failed
   dynamic gmin stepping and fell back to true gmin stepping, 9 s to 13 s an
-  operating point, and a trim at fast took 20 min to 30 min.
+  operating point, and a trim at fast took 20 min to 30 min; the nominal trim at slow and
+  eight fast samples passed signoff's 30-minute limit and gave no value.
 
 So CI, which runs both and the preamp's configuration, would now take
-CI_ESTIMATE, beyond the 30 minutes it aims at. .ci/run was not run on this
+about 2 h 30 min on this machine, beyond the 30 minutes it aims at. .ci/run was not run on this
 version. The cause of the held mode's fallback was found after these runs
 (failure note "gate_ref's operating point fell back to true gmin
 stepping"): a loop of the core and its cascode bias with a collapsed
