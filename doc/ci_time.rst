@@ -49,7 +49,7 @@ With gate_ref in the channel and a second configuration for the held mode,
 the two channel runs were made one after the other in /work/main, not in a
 clean clone and not through .ci/run (`signoff run
 signoff/lenbandtrim.toml`, then `signoff run signoff/lenbandtrim_held.toml`,
-the times from the shell; a helper's single benches ran beside them part of
+the times from the shell; single benches of other work ran beside them part of
 the time, one ngspice process at a time).
 
 - The specification's mode took 2387 s (40 min): its 60 mismatch trims
