@@ -70,9 +70,10 @@ CAP_HZ = 10.0
 BLOCK_CODE = 32
 
 # The model's low cut-off is read as the trim reads the transistors': the
-# -3 dB point against the gain at 1 kHz at code 63, inside the trim window.
+# -3 dB point against the gain at 1 kHz at the trim's reference code (47),
+# inside the trim window.
 REFERENCE_HZ = 1000.0
-REFERENCE_CODE = 63
+REFERENCE_CODE = 47      # trim.REFERENCE_CODE
 LOWCUT_WINDOW = (0.01, 200.0)
 LOWCUT_SWEEP = "ac dec 20 0.005 2k"
 WIDE_WINDOW = (1e-4, 1000.0)

@@ -11,7 +11,14 @@ from lenbandtrim.spice import SpiceError
 
 WINDOW = (0.01, 200.0)
 SWEEP = "ac dec 10 0.005 400"
-REFERENCE_CODE = CODES[-1]
+# The two codes a quarter in from each end, where the bisection starts. The
+# higher is the reference code too: its low cut-off lies at least a decade
+# below 1.6 Hz at the trimmed codes of every corner and mode (codes 30 to
+# 51), so at 1 kHz its gain is the mid-band gain within 0.001 dB, and its
+# operating point solves faster than that of code 63, whose stack devices
+# are off hardest (doc/ci_time.rst).
+QUARTER_CODES = (CODES[0] + len(CODES) // 4, CODES[-1] - len(CODES) // 4)
+REFERENCE_CODE = QUARTER_CODES[1]
 REFERENCE_HZ = 1000.0
 NOMINAL_CODE = 32
 INPUT_FROM_VCM = 0.050
@@ -26,38 +33,61 @@ def response(sim, sweep, name, node="out"):
 
 
 def reference_db(sim):
-    """Spike-setting mid-band gain at 1 kHz at code 63, whose low cut-off is
-    the lowest, so that the -3 dB level does not move with the code."""
+    """Spike-setting mid-band gain at 1 kHz at the reference code, whose low
+    cut-off lies far below 1 kHz, so that the -3 dB level does not move with
+    the code."""
     sim.set_band(0)
     sim.set_code(REFERENCE_CODE)
     freq, gain = response(sim, "ac dec 10 300 3k", "reference.txt")
     return float(measure.value_at(freq, gain, REFERENCE_HZ))
 
 
+LEVELS = ("xchan.xpre.inn", "xchan.xpre.inp", "xchan.pre_out")
+
+
 def input_levels(sim):
     """Operating point of the preamp OTA inputs and output, in V from VCM."""
     sim.run("op")
+    return read_levels(sim)
+
+
+def read_levels(sim):
+    """The levels of input_levels, from the plot of an operating point."""
     vcm = sim.value("v(xchan.vcm)")
-    return {name: sim.value(f"v({name})") - vcm
-            for name in ("xchan.xpre.inn", "xchan.xpre.inp", "xchan.pre_out")}
+    return {name: sim.value(f"v({name})") - vcm for name in LEVELS}
 
 
-def check_inputs(sim, code):
-    """The preamp OTA inputs must sit at VCM, and at each other, before a
+def check_levels(levels, code):
+    """The preamp OTA inputs must sit at VCM, and at each other, where a
     code is measured: a failed operating point would pass as a bad curve."""
-    levels = input_levels(sim)
     inn, inp = levels["xchan.xpre.inn"], levels["xchan.xpre.inp"]
     if abs(inp) > INPUT_FROM_VCM or abs(inn - inp) > INPUT_SPLIT:
         raise SpiceError(f"code {code}: OTA inputs at {1e3 * inn:+.1f} mV "
                          f"and {1e3 * inp:+.1f} mV from VCM")
 
 
+def check_inputs(sim, code):
+    """Solve the operating point at the code set, and check its levels."""
+    check_levels(input_levels(sim), code)
+
+
 def lowcut_at(sim, code, ref_db, window=WINDOW, sweep=SWEEP):
-    """Low cut-off of one code: Hz, or a Bound outside the window."""
+    """Low cut-off of one code: Hz, or a Bound outside the window. The .ac
+    solves its own operating point; keepopinfo keeps it as a plot of its
+    own, the one before the sweep's, and the OTA inputs are checked on
+    that very point, so a code costs one operating point, not two."""
     sim.set_code(code)
-    check_inputs(sim, code)
-    freq, gain = response(sim, sweep, f"ac_code{code:02d}.txt")
-    return measure.lowcut_hz(freq, gain, ref_db, window)
+    name = f"ac_code{code:02d}.txt"
+    sim.run(f"option keepopinfo\n{sweep}\nwrdata {name} v(out)\nsetplot previous")
+    kind = sim.run("echo $curplotname").strip()
+    if kind != "AC Operating Point":
+        raise SpiceError(f"code {code}: the plot before the sweep is '{kind}', "
+                         "not the sweep's operating point")
+    check_levels(read_levels(sim), code)
+    # only the last point is kept: a trim would pile up two plots a code
+    sim.run("destroy all")
+    freq, values = measure.read_wrdata(sim.folder / name)
+    return measure.lowcut_hz(freq, measure.gain_db(values), ref_db, window)
 
 
 def _order(value):
@@ -114,10 +144,15 @@ def sweep(source, codes=CODES):
 
 def bisect(source, target_hz=TARGET_HZ):
     """The bracket of the target and its two neighbours, found by halving
-    the monotonic curve: about ten codes instead of 64. Where the end codes
-    do not bracket the target, every code is measured, so that the trim
-    works on a complete curve and takes its nearer end, and so they are
-    where the halving ends on a step between a measured code and a bound."""
+    the monotonic curve: about ten codes instead of 64. The halving starts
+    from the two quarter codes, which give the curve's direction and leave
+    a third of the range, so that the end codes, whose stack devices are
+    off hardest and whose operating points solve slowest, are measured
+    only where the halving reaches them. Where the quarter codes read the
+    same, both bounds of one kind, the halving starts from the end codes.
+    Where the bracket's ends do not hold the target, or a bound stands on
+    either side of the step, every code is measured, so that the trim works
+    on a complete curve and takes its nearer end."""
     known = {}
 
     def at(code):
@@ -130,22 +165,38 @@ def bisect(source, target_hz=TARGET_HZ):
             at(code)
         return [(code, known[code]) for code in codes]
 
-    low, high = CODES[0], CODES[-1]
-    falling = at(low) > at(high)
-    if (at(low) - target_hz) * (at(high) - target_hz) > 0:
-        return measured(CODES)
+    first, last = CODES[0], CODES[-1]
+    lower, upper = QUARTER_CODES
+    if at(lower) != at(upper):
+        falling = at(lower) > at(upper)
+
+        def past(code):
+            """The target lies at higher codes than code."""
+            return (at(code) > target_hz) == falling
+
+        if not past(lower):
+            low, high = first, lower
+        elif past(upper):
+            low, high = upper, last
+        else:
+            low, high = lower, upper
+    else:
+        low, high = first, last
+        falling = at(low) > at(high)
     while high - low > 1:
         middle = (low + high) // 2
         if (at(middle) > target_hz) == falling:
             low = middle
         else:
             high = middle
+    if (at(low) - target_hz) * (at(high) - target_hz) > 0:
+        return measured(CODES)
     # a bound on either side of the step only says that the target lies
     # past the last measured code: the curve may not bracket it at all, so
     # the trim needs the complete curve to take its nearer end
     if isinstance(known[low], Bound) or isinstance(known[high], Bound):
         return measured(CODES)
-    return measured(range(max(low - 1, CODES[0]), min(high + 1, CODES[-1]) + 1))
+    return measured(range(max(low - 1, first), min(high + 1, last) + 1))
 
 
 def write_curve(path, points):

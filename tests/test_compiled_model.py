@@ -183,10 +183,11 @@ def reference_db(pole, p):
     return float(measure.gain_db(high_pass(freq, pole, p))[0])
 
 
-def test_reference_is_the_gain_at_1khz_at_code_63(tmp_path):
+def test_reference_is_the_gain_at_1khz_at_the_reference_code(tmp_path):
     """A code whose pole lies at a few hundred Hz: read against its own
     1 kHz gain its -3 dB point would fall well below the pole; read against
-    code 63's it lies at the pole, as the transistors' trim reads it."""
+    the reference code's (47) it lies at the pole, as the transistors' trim
+    reads it."""
     p = params(rel=0.0, cel=0.0)
     with compiled(tmp_path, [p]) as model_run:
         model_run.set_temp(27.0)

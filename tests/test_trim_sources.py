@@ -132,10 +132,16 @@ def test_bisect_picks_the_full_sweep_code(falling, ratio):
         bracket = int(nearest)
         assert [code for code, _ in measured] == list(range(max(bracket - 1, 0),
                                                             min(bracket + 2, 63) + 1))
-        # the two ends, at most six halvings of 63 codes, the two outer
-        # neighbours of the bracket: the "about ten codes" of bisect()
+        # the two quarter codes, at most five halvings of a third of the
+        # range, the two outer neighbours of the bracket: the "about ten
+        # codes" of bisect()
         assert len(set(counting.asked)) <= 10, nearest
         assert len(counting.asked) == len(set(counting.asked))     # no code asked twice
+        # the end codes only where the halving reaches them
+        if bracket >= 16:
+            assert 0 not in counting.asked, nearest
+        if bracket + 1 <= 47:
+            assert 63 not in counting.asked, nearest
 
 
 @pytest.mark.parametrize("values, code", [
@@ -202,9 +208,10 @@ def test_curve_without_bracket_is_outside(falling, end_hz):
 
 
 def test_bisect_on_an_incomplete_list_fails():
-    """Code 0 missing from a tester's list: the bisection asks for it."""
-    points = geometric(30.4, falling=True)[1:]
-    with pytest.raises(TrimError, match="code 0 was not measured"):
+    """Code 16, a quarter code, missing from a tester's list: the bisection
+    asks for it."""
+    points = [point for point in geometric(30.4, falling=True) if point[0] != 16]
+    with pytest.raises(TrimError, match="code 16 was not measured"):
         bisect(ListSource(points))
 
 
@@ -220,10 +227,13 @@ def test_sweep_asks_every_code_in_order():
 
 class StandIn:
     """What ChannelSource needs of a Simulator: codes, an operating point
-    of the OTA inputs, and a first-order high-pass written by wrdata."""
+    of the OTA inputs, a first-order high-pass written by wrdata, and the
+    name of the plot that setplot previous selects after the sweep (the
+    .ac's operating point, which keepopinfo keeps)."""
 
-    def __init__(self, folder, poles, inn=0.0, inp=0.0):
+    def __init__(self, folder, poles, inn=0.0, inp=0.0, previous="AC Operating Point"):
         self.folder, self.poles, self.code = folder, poles, None
+        self.previous = previous
         self.levels = {"v(xchan.vcm)": 0.9, "v(xchan.xpre.inn)": 0.9 + inn,
                        "v(xchan.xpre.inp)": 0.9 + inp, "v(xchan.pre_out)": 0.9}
 
@@ -236,6 +246,8 @@ class StandIn:
             freq = np.logspace(np.log10(0.005), np.log10(400), 200)
             s = 1j * freq / self.poles[self.code]
             (self.folder / name).write_text(wrdata_text(freq, 100 * s / (1 + s)))
+        if commands == "echo $curplotname":
+            return self.previous + "\n"
         return ""
 
     def value(self, expression):
@@ -255,6 +267,16 @@ def test_channel_source_reads_the_lowcut(tmp_path):
 def test_channel_source_with_inputs_off_vcm_fails(tmp_path, inn, inp):
     source = ChannelSource(StandIn(tmp_path, {30: 1.6}, inn=inn, inp=inp), ref_db=40.0)
     with pytest.raises(SpiceError, match="code 30: OTA inputs"):
+        source.lowcut(30)
+
+
+def test_channel_source_checks_the_sweeps_own_operating_point(tmp_path):
+    """Where the plot before the sweep is not the .ac's operating point
+    (keepopinfo not in force), the levels would be those of another run:
+    the code fails."""
+    source = ChannelSource(StandIn(tmp_path, {30: 1.6}, previous="Operating Point"),
+                           ref_db=40.0)
+    with pytest.raises(SpiceError, match="code 30: the plot before the sweep"):
         source.lowcut(30)
 
 
@@ -306,3 +328,9 @@ def test_decade_code_exactly_a_decade():
     curve = {code: 10.0 ** (code / 4) for code in range(12)}
     assert decade_code(curve, 4, +1) == 8
     assert decade_code(curve, 8, -1) == 4
+
+
+def test_model_reads_against_the_trims_reference_code():
+    """The model's low cut-off is read as the trim reads the transistors'."""
+    from lenbandtrim import model, trim
+    assert model.REFERENCE_CODE == trim.REFERENCE_CODE
