@@ -772,33 +772,31 @@ def edited(name, old, new):
     return text.replace(old, new, 1)
 
 
+ROW = "1.75 1.710000e+00"
+
+
+def supply_case(old, new, message):
+    """The held mode's supply curve with old replaced by new."""
+    return ("plot_supply_curve_held.txt", "supply",
+            edited("plot_supply_curve_held.txt", old, new), message)
+
+
 @pytest.mark.parametrize("name, axis, text, message", [
     ("plot_supply_curve_held.txt", "temperature", None, "no heading '# temperature"),
     ("plot_temperature_curve_spec.txt", "supply", None, "no heading '# VDD"),
-    ("plot_supply_curve_held.txt", "supply",
-     edited("plot_supply_curve_held.txt", "held mode (GDRIVE = 1)", "held mode"), "no heading"),
-    ("plot_supply_curve_held.txt", "supply",
-     edited("plot_supply_curve_held.txt", "(GDRIVE = 1)", "(GDRIVE = 0)"), "no heading"),
-    ("plot_supply_curve_held.txt", "supply",
-     edited("plot_supply_curve_held.txt", "1.8 V, 27 C", "1.8 C, 27 V"), "no heading"),
-    ("plot_supply_curve_held.txt", "supply",
-     edited("plot_supply_curve_held.txt", "at code 35", "at code 64"), "code 64 outside"),
+    supply_case("held mode (GDRIVE = 1)", "held mode", "no heading"),
+    supply_case("(GDRIVE = 1)", "(GDRIVE = 0)", "no heading"),
+    supply_case("1.8 V, 27 C", "1.8 C, 27 V", "no heading"),
+    supply_case("at code 35", "at code 64", "code 64 outside"),
     ("plot_supply_curve_held.txt", "supply",
      "# made-up\n" + (CASES / "plot_supply_curve_held.txt").read_text(), "first line"),
-    ("plot_supply_curve_held.txt", "supply",
-     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1.75 -1.71"), ":4: expected"),
-    ("plot_supply_curve_held.txt", "supply",
-     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1.75 nan"), ":4: expected"),
-    ("plot_supply_curve_held.txt", "supply",
-     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1.75 0"), ":4: expected"),
-    ("plot_supply_curve_held.txt", "supply",
-     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1,75 1.71"), ":4: expected"),
-    ("plot_supply_curve_held.txt", "supply",
-     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1.75 1.71 3.4"), ":4: expected"),
-    ("plot_supply_curve_held.txt", "supply",
-     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1.75"), ":4: expected"),
-    ("plot_supply_curve_held.txt", "supply",
-     edited("plot_supply_curve_held.txt", "1.75 1.710000e+00", "1.7 1.71"), "supply not rising"),
+    supply_case(ROW, "1.75 -1.71", ":4: expected"),
+    supply_case(ROW, "1.75 nan", ":4: expected"),
+    supply_case(ROW, "1.75 0", ":4: expected"),
+    supply_case(ROW, "1,75 1.71", ":4: expected"),
+    supply_case(ROW, "1.75 1.71 3.4", ":4: expected"),
+    supply_case(ROW, "1.75", ":4: expected"),
+    supply_case(ROW, "1.7 1.71", "supply not rising"),
     ("plot_temperature_curve_held.txt", "temperature",
      edited("plot_temperature_curve_held.txt", "30 1.6", "3O 1.6"), ":6: expected"),
     ("plot_temperature_curve_held.txt", "temperature",

@@ -809,28 +809,39 @@ def lowcut_axis(ax, shown):
 MODES_SIZE_IN = (6.4, 5.0)
 
 
+def plot_lowcut_modes(runs, curves, window, window_label, trim_of, mark, xlabel, pad,
+                      title, out, name):
+    """Both modes' curves of one corner each against a window of low
+    cut-off: mark adds what the plot marks beside the curves, trim_of gives
+    a curve's trimmed point to star, and pad widens the x range."""
+    fig, ax = plt.subplots(figsize=MODES_SIZE_IN, layout="constrained")
+    ax.axhspan(*window, color="tab:green", alpha=0.15, label=window_label)
+    mark(ax)
+    lowcut_axis(ax, draw_modes(ax, curves, trim_of) + list(window))
+    xs = [x for _, _, curve in curves for x, _ in curve.points]
+    ax.set_xlim(min(xs) - pad, max(xs) + pad)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel("low cut-off (Hz)")
+    ax.set_title(f"{title}\n{mode_caption(runs, curves)}", fontsize=7.5)
+    return finish(fig, ax, out, name, ncol=2)
+
+
 def plot_lowcut_temperature(runs, corners, out):
     """Low cut-off from 0 C to 70 C at one code trimmed at 37 C, in both
     modes, against the specification's stretch window. The compiled model's
     curves stay off this plot: twelve curves would hide each other."""
     window = temperature_window(runs)
-    curves = mode_curves(runs, corners, temperature_curve)
-
-    fig, ax = plt.subplots(figsize=MODES_SIZE_IN, layout="constrained")
-    ax.axhspan(*window, color="tab:green", alpha=0.15,
-               label=f"stretch limits, {window[0]:g} Hz to {window[1]:g} Hz")
-    ax.axvline(TRIM_TEMP, color="grey", lw=0.8, ls=":", label=f"trimmed at {TRIM_TEMP:g} C")
-    lowcut_axis(ax, draw_modes(ax, curves, lambda curve: None) + list(window))
-    temps = [t for _, _, curve in curves for t, _ in curve.points]
-    ax.set_xlim(min(temps) - 2, max(temps) + 2)
-    ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("low cut-off (Hz)")
-    ax.set_title(f"Low cut-off against temperature, one code trimmed at {TRIM_TEMP:g} C, "
-                 f"at the corner's supply\n"
-                 f"bench temperature, {', '.join(corners)}, transistors; no model curve "
-                 f"(bench model): twelve curves would hide each other\n"
-                 f"{mode_caption(runs, curves)}", fontsize=7.5)
-    return finish(fig, ax, out, "lowcut_temperature", ncol=2)
+    return plot_lowcut_modes(
+        runs, mode_curves(runs, corners, temperature_curve), window,
+        f"stretch limits, {window[0]:g} Hz to {window[1]:g} Hz", lambda curve: None,
+        lambda ax: ax.axvline(TRIM_TEMP, color="grey", lw=0.8, ls=":",
+                              label=f"trimmed at {TRIM_TEMP:g} C"),
+        "temperature (C)", 2,
+        f"Low cut-off against temperature, one code trimmed at {TRIM_TEMP:g} C, "
+        f"at the corner's supply\n"
+        f"bench temperature, {', '.join(corners)}, transistors; no model curve "
+        f"(bench model): twelve curves would hide each other",
+        out, "lowcut_temperature")
 
 
 def plot_lowcut_supply(runs, corners, out):
@@ -838,22 +849,16 @@ def plot_lowcut_supply(runs, corners, out):
     own supply and temperature, in both modes, against the held mode's
     window at 1.7 V and 1.9 V."""
     band = supply_band(runs.held_runs())
-    curves = mode_curves(runs, corners, supply_curve)
-
-    fig, ax = plt.subplots(figsize=MODES_SIZE_IN, layout="constrained")
-    ax.axhspan(*band, color="tab:green", alpha=0.15,
-               label=f"held mode's limits at 1.7 V and 1.9 V, {band[0]:g} Hz to {band[1]:g} Hz")
-    shown = draw_modes(ax, curves, lambda curve: curve.trim) + list(band)
-    ax.plot([], [], ls="none", marker="*", ms=8, color="grey", label="trimmed here")
-    lowcut_axis(ax, shown)
-    vdds = [v for _, _, curve in curves for v, _ in curve.points]
-    ax.set_xlim(min(vdds) - 0.01, max(vdds) + 0.01)
-    ax.set_xlabel("VDD (V)")
-    ax.set_ylabel("low cut-off (Hz)")
-    ax.set_title(f"Low cut-off against VDD, code trimmed at the corner's own supply "
-                 f"and temperature\nbench supply_hold, {', '.join(corners)}, transistors\n"
-                 f"{mode_caption(runs, curves)}", fontsize=7.5)
-    return finish(fig, ax, out, "lowcut_supply", ncol=2)
+    return plot_lowcut_modes(
+        runs, mode_curves(runs, corners, supply_curve), band,
+        f"held mode's limits at 1.7 V and 1.9 V, {band[0]:g} Hz to {band[1]:g} Hz",
+        lambda curve: curve.trim,
+        lambda ax: ax.plot([], [], ls="none", marker="*", ms=8, color="grey",
+                           label="trimmed here"),
+        "VDD (V)", 0.01,
+        f"Low cut-off against VDD, code trimmed at the corner's own supply "
+        f"and temperature\nbench supply_hold, {', '.join(corners)}, transistors",
+        out, "lowcut_supply")
 
 
 def sample_lowcuts(runs):
