@@ -97,13 +97,16 @@ cells/trim_dac.spice: tools/gen_trim_dac.py
 cells/vcm.spice: tools/gen_vcm.py
 	$(PYTHON) tools/gen_vcm.py > $@
 
-layout: build/layout/preamp.gds
+# the drawn blocks, one script each in layout/, all sourcing layout/lib.tcl
+LAYOUTS := preamp
 
-build/layout/preamp.gds: layout/preamp.tcl
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/lib.tcl
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/preamp.tcl > magic.log 2>&1 \
-	  || { tail -20 magic.log; exit 1; }
-	@test -s $@ || { echo "layout: $@ was not written"; tail -20 build/layout/magic.log; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; tail -20 build/layout/$*.log; exit 1; }
 
 # the low cut-off model, compiled from source; the .osdi is never committed
 model: build/models/lowcut.osdi

@@ -26,46 +26,7 @@
 #
 # Coordinates are in um on Magic's 5 nm grid.
 
-# ----------------------------------------------------------------------------
-# Helpers
-# ----------------------------------------------------------------------------
-
-# paint one rectangle, corners in um
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
-    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# place cell with its origin at (x, y); orient "" or one of Magic's
-# transforms (h mirrors about the vertical axis)
-proc place {cell inst x y {orient ""}} {
-    box values 0 0 0 0
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $cell child 0 0 parent ${x}um ${y}um $orient
-    }
-    identify $inst
-}
-
-# square via of type via1..via4 centred at (x, y), with both metals around
-# it; size is the drawn contact (Magic's contact includes the surround)
-proc via {type x y {size 0.4}} {
-    set h [expr {$size / 2.0}]
-    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# metal pads and vias from metal $lo up to metal $hi, stacked at (x, y)
-proc vstack {x y lo hi} {
-    set pad 0.3
-    for {set m $lo} {$m < $hi} {incr m} {
-        rect m$m [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-        via via$m $x $y 0.4
-        rect m[expr {$m + 1}] [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    }
-}
+source [file join [file dirname [info script]] lib.tcl]
 
 # ----------------------------------------------------------------------------
 # Input capacitor array
@@ -213,34 +174,6 @@ proc draw_cap_array {} {
         rect m3 [expr {$x - $u_m3x}] [expr {$yt + $u_m3y}] [expr {$x + $u_m3x}] 199.0
         rect m1 [expr {$x - 0.5}] [expr {$ry1 + 0.4}] [expr {$x + 0.5}] 199.0
         vstack $x 198.5 1 3
-    }
-}
-
-# p+ tap ring on the inner rectangle (x0 y0 x1 y1), 0.8 um wide: licon
-# strip on the inner side, mcon strip on the outer side (so that the two
-# contacts never stack), li over all; metal 1 over all if m1 is 1
-proc tap_ring {x0 y0 x1 y1 m1} {
-    set w 0.8
-    set X0 [expr {$x0 - $w}]; set X1 [expr {$x1 + $w}]
-    set Y0 [expr {$y0 - $w}]; set Y1 [expr {$y1 + $w}]
-    foreach {a b c d} [list $X0 $Y0 $X1 $y0  $X0 $y1 $X1 $Y1  $X0 $Y0 $x0 $Y1  $x1 $Y0 $X1 $Y1] {
-        rect psd $a $b $c $d
-        rect li $a $b $c $d
-        if {$m1} {rect m1 $a $b $c $d}
-    }
-    # licon 0.12 to 0.29 from the inner edge
-    set i0 0.12; set i1 0.29
-    rect psc [expr {$x0 - $i1}] [expr {$y0 - $i1}] [expr {$x1 + $i1}] [expr {$y0 - $i0}]
-    rect psc [expr {$x0 - $i1}] [expr {$y1 + $i0}] [expr {$x1 + $i1}] [expr {$y1 + $i1}]
-    rect psc [expr {$x0 - $i1}] [expr {$y0 - $i1}] [expr {$x0 - $i0}] [expr {$y1 + $i1}]
-    rect psc [expr {$x1 + $i0}] [expr {$y0 - $i1}] [expr {$x1 + $i1}] [expr {$y1 + $i1}]
-    if {$m1} {
-        # mcon 0.51 to 0.68 from the inner edge
-        set o0 0.51; set o1 0.68
-        rect mcon [expr {$x0 - $o1}] [expr {$y0 - $o1}] [expr {$x1 + $o1}] [expr {$y0 - $o0}]
-        rect mcon [expr {$x0 - $o1}] [expr {$y1 + $o0}] [expr {$x1 + $o1}] [expr {$y1 + $o1}]
-        rect mcon [expr {$x0 - $o1}] [expr {$y0 - $o1}] [expr {$x0 - $o0}] [expr {$y1 + $o1}]
-        rect mcon [expr {$x1 + $o0}] [expr {$y0 - $o1}] [expr {$x1 + $o1}] [expr {$y1 + $o1}]
     }
 }
 
@@ -486,32 +419,6 @@ proc draw_top {} {
 set y_ota -17.0
 set y_jog -14.6
 
-# {layer x1 y1 x2 y2} of label $name in cell $cell, in um
-proc cell_label {cell name} {
-    load $cell
-    units microns
-    box values 0 0 0 0
-    findlabel $name
-    set b [box values]
-    select clear
-    select area labels
-    set l [lindex [setlabel layer] 0]
-    select clear
-    units default
-    if {$l eq ""} {error "preamp.tcl: cell $cell has no label $name"}
-    return [list $l {*}$b]
-}
-
-proc cell_bbox {cell} {
-    load $cell
-    units microns
-    select top cell
-    set b [box values]
-    select clear
-    units default
-    return $b
-}
-
 proc mlayer {magic_layer} {
     switch $magic_layer {
         metal1 {return m1}
@@ -662,79 +569,6 @@ proc label_net {name layer x y} {
 # saves nothing. All numbers are in um.
 # ----------------------------------------------------------------------------
 
-# Every block is drawn in its own coordinates; ota_ox, ota_oy place it.
-set ota_ox 0.0
-set ota_oy 0.0
-
-# paint one rectangle, corners in any order
-proc ota_r {layer x1 y1 x2 y2} {
-    global ota_ox ota_oy
-    set xa [expr {min($x1,$x2)+$ota_ox}]; set xb [expr {max($x1,$x2)+$ota_ox}]
-    set ya [expr {min($y1,$y2)+$ota_oy}]; set yb [expr {max($y1,$y2)+$ota_oy}]
-    box [format %.3fum $xa] [format %.3fum $ya] [format %.3fum $xb] [format %.3fum $yb]
-    paint $layer
-}
-
-# rectangle given by centre and size
-proc ota_rc {layer x y w h} {
-    ota_r $layer [expr {$x-$w/2.0}] [expr {$y-$h/2.0}] [expr {$x+$w/2.0}] [expr {$y+$h/2.0}]
-}
-
-# vias centred on (x, y), with landing pads wide enough on both metals
-proc ota_mcon {x y} { ota_rc li $x $y 0.33 0.33; ota_rc m1 $x $y 0.33 0.33; ota_rc mcon $x $y 0.17 0.17 }
-proc ota_v1 {x y}   { ota_rc m1 $x $y 0.40 0.40; ota_rc m2 $x $y 0.40 0.40; ota_rc via1 $x $y 0.26 0.26 }
-proc ota_v2 {x y}   { ota_rc m2 $x $y 0.42 0.42; ota_rc m3 $x $y 0.42 0.42; ota_rc via2 $x $y 0.28 0.28 }
-proc ota_v3 {x y}   { ota_rc m3 $x $y 0.46 0.46; ota_rc m4 $x $y 0.46 0.46; ota_rc via3 $x $y 0.32 0.32 }
-proc ota_v12 {x y}  { ota_v1 $x $y; ota_v2 $x $y }
-
-# horizontal and vertical wires: layer, fixed coordinate, from, to, width
-proc ota_h {layer y x1 x2 w} { ota_r $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
-proc ota_v {layer x y1 y2 w} { ota_r $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
-
-# one device from the kit's generator, its centre at (x, y); a generated
-# cell is made once per set of parameters and then only placed
-proc ota_dev {inst dev x y args} {
-    global ota_devcells ota_ox ota_oy
-    set x [expr {$x+$ota_ox}]; set y [expr {$y+$ota_oy}]
-    set key "$dev $args"
-    if {![info exists ota_devcells($key)]} {
-        set ota_devcells($key) [magic::gencell_makecell sky130::$dev {*}$args]
-    }
-    box 0 0 0 0
-    set i [getcell $ota_devcells($key) child 0 0 parent [format %.3fum $x] [format %.3fum $y]]
-    select cell $i
-    identify $inst
-    select clear
-}
-
-# tap ring around the box (x1 y1)-(x2 y2): tap diffusion 0.41 wide, contacts
-# on all four sides (stopped short of the corners), local interconnect and
-# metal 1 all round. kind p: psd/psc on the substrate; kind n: nsd/nsc in an
-# n-well that the caller paints.
-proc ota_ring {kind x1 y1 x2 y2} {
-    if {$kind eq "p"} {set td psd; set tc psc} else {set td nsd; set tc nsc}
-    set t 0.41
-    set X1 [expr {$x1-$t}]; set Y1 [expr {$y1-$t}]
-    set X2 [expr {$x2+$t}]; set Y2 [expr {$y2+$t}]
-    foreach lay [list $td li m1] {
-        ota_r $lay $X1 $Y1 $X2 $y1
-        ota_r $lay $X1 $y2 $X2 $Y2
-        ota_r $lay $X1 $Y1 $x1 $Y2
-        ota_r $lay $x2 $Y1 $X2 $Y2
-    }
-    set h [expr {$t/2.0}]
-    # contacts and mcons along each side, 0.6 short of the corners
-    set c 0.6
-    foreach {xa ya xb yb} [list \
-            [expr {$X1+$c}] [expr {$Y1+0.12}] [expr {$X2-$c}] [expr {$Y1+0.29}] \
-            [expr {$X1+$c}] [expr {$Y2-0.29}] [expr {$X2-$c}] [expr {$Y2-0.12}] \
-            [expr {$X1+0.12}] [expr {$Y1+$c}] [expr {$X1+0.29}] [expr {$Y2-$c}] \
-            [expr {$X2-0.29}] [expr {$Y1+$c}] [expr {$X2-0.12}] [expr {$Y2-$c}]] {
-        ota_r $tc $xa $ya $xb $yb
-        ota_r mcon $xa $ya $xb $yb
-    }
-}
-
 # ----------------------------------------------------------------------------
 # Long NMOS unit (subcircuit preamp_nlong), painted by hand: one vertical
 # ndiff strip W = 2, two gates of L = 20 with an uncontacted 0.21 um middle
@@ -757,31 +591,31 @@ proc ota_nlong {xc y0 side {dummy 0}} {
     set m [expr {$dummy ? 0.34 : 0.21}]
     set g2 [expr {20.29+$m}]
     set tp [expr {$g2+20.0}]
-    ota_r ndiff [expr {$xc-1.0}] $y [expr {$xc+1.0}] [expr {$y+$tp+0.29}]
+    orect ndiff [expr {$xc-1.0}] $y [expr {$xc+1.0}] [expr {$y+$tp+0.29}]
     # end contacts with their li and m1
     foreach yc [list [expr {$y+0.145}] [expr {$y+$tp+0.145}]] {
-        ota_rc ndc $xc $yc 1.88 0.17
-        ota_rc li  $xc $yc 2.04 0.17
-        ota_rc mcon $xc $yc 1.60 0.17
-        ota_rc m1  $xc $yc 1.72 0.23
+        crect ndc $xc $yc 1.88 0.17
+        crect li  $xc $yc 2.04 0.17
+        crect mcon $xc $yc 1.60 0.17
+        crect m1  $xc $yc 1.72 0.23
     }
     # gates: poly over the strip with 0.13 end caps, bridge beside the strip
     # 0.075 clear of the middle diffusion
     set xo [expr {$xc - $side*1.13}]
     set xb [expr {$xc + $side*1.44}]
-    ota_r poly $xo [expr {$y+0.29}] $xb [expr {$y+20.29}]
-    ota_r poly $xo [expr {$y+$g2}] $xb [expr {$y+$tp}]
-    ota_r poly [expr {$xc+$side*1.075}] [expr {$y+0.29}] $xb [expr {$y+$tp}]
-    ota_r nfet [expr {$xc-1.0}] [expr {$y+0.29}] [expr {$xc+1.0}] [expr {$y+20.29}]
-    ota_r nfet [expr {$xc-1.0}] [expr {$y+$g2}] [expr {$xc+1.0}] [expr {$y+$tp}]
+    orect poly $xo [expr {$y+0.29}] $xb [expr {$y+20.29}]
+    orect poly $xo [expr {$y+$g2}] $xb [expr {$y+$tp}]
+    orect poly [expr {$xc+$side*1.075}] [expr {$y+0.29}] $xb [expr {$y+$tp}]
+    orect nfet [expr {$xc-1.0}] [expr {$y+0.29}] [expr {$xc+1.0}] [expr {$y+20.29}]
+    orect nfet [expr {$xc-1.0}] [expr {$y+$g2}] [expr {$xc+1.0}] [expr {$y+$tp}]
     if {$dummy} {
         # middle contact; its li runs out over the bridge on the bridge side
-        ota_r ndc [expr {$xc-0.94}] [expr {$y+20.375}] [expr {$xc+0.94}] [expr {$y+20.545}]
-        ota_r li  [expr {$xc-$side*1.02}] [expr {$y+20.375}] [expr {$xc+$side*1.36}] [expr {$y+20.545}]
+        orect ndc [expr {$xc-0.94}] [expr {$y+20.375}] [expr {$xc+0.94}] [expr {$y+20.545}]
+        orect li  [expr {$xc-$side*1.02}] [expr {$y+20.375}] [expr {$xc+$side*1.36}] [expr {$y+20.545}]
     }
     # poly contact strip on the bridge and its li
-    ota_r pc [expr {$xc+$side*1.19}] [expr {$y+1.0}] [expr {$xc+$side*1.36}] [expr {$y+$tp-0.71}]
-    ota_r li [expr {$xc+$side*1.19}] [expr {$y+0.92}] [expr {$xc+$side*1.36}] [expr {$y+$tp-0.63}]
+    orect pc [expr {$xc+$side*1.19}] [expr {$y+1.0}] [expr {$xc+$side*1.36}] [expr {$y+$tp-0.71}]
+    orect li [expr {$xc+$side*1.19}] [expr {$y+0.92}] [expr {$xc+$side*1.36}] [expr {$y+$tp-0.63}]
 }
 
 # ----------------------------------------------------------------------------
@@ -819,105 +653,105 @@ proc ota_nmos_group {} {
         if {$i < 23} {
             # tap strip to the right of the column, joined to the ring
             set xt [expr {$xc+1.845}]
-            ota_r psd [expr {$xt-0.205}] -0.75 [expr {$xt+0.205}] 40.5
-            ota_r psc [expr {$xt-0.085}] 0.5 [expr {$xt+0.085}] 39.5
-            ota_r li  [expr {$xt-0.085}] -0.75 [expr {$xt+0.085}] 39.58
+            orect psd [expr {$xt-0.205}] -0.75 [expr {$xt+0.205}] 40.5
+            orect psc [expr {$xt-0.085}] 0.5 [expr {$xt+0.085}] 39.5
+            orect li  [expr {$xt-0.085}] -0.75 [expr {$xt+0.085}] 39.58
         }
         if {$k eq "D"} {
             set side [expr {$i == 0 ? -1 : 1}]
             ota_nlong $xc 0 $side 1
             # gate, middle, drain and source to the ring
             set xr [expr {$side*43.1}]
-            ota_r li $xr 20.375 [expr {$xc+$side*1.2}] 20.545
-            ota_r m1 $xr 40.66 $xc 40.89
+            orect li $xr 20.375 [expr {$xc+$side*1.2}] 20.545
+            orect m1 $xr 40.66 $xc 40.89
         } else {
             ota_nlong $xc 0 1
-            ota_mcon [expr {$xc+1.275}] $gline($gnet($k))
+            mcon_at [expr {$xc+1.275}] $gline($gnet($k))
             set yb $bus($dnet($k))
-            ota_v m1 $xc 40.6 [expr {$yb+0.2}] 0.4
-            ota_v1 $xc $yb
+            vwire m1 $xc 40.6 [expr {$yb+0.2}] 0.4
+            via1_at $xc $yb
         }
         # source down to the ring
-        ota_r m1 [expr {$xc-0.86}] -0.75 [expr {$xc+0.86}] 0.26
+        orect m1 [expr {$xc-0.86}] -0.75 [expr {$xc+0.86}] 0.26
         incr i
     }
-    foreach n {drain_a vbn drain_b} { ota_h m1 $gline($n) -35.8 38.3 0.5 }
-    foreach n [array names bus] { ota_h m2 $bus($n) -37.5 37.5 0.4 }
+    foreach n {drain_a vbn drain_b} { hwire m1 $gline($n) -35.8 38.3 0.5 }
+    foreach n [array names bus] { hwire m2 $bus($n) -37.5 37.5 0.4 }
 
     # rows M1, M2: mout pairs, nf = 2 each (drains outside, source inside) --
     foreach {inst x y} {xmout_a1_2 -21 53.0 xmout_b1_2 21 53.0 \
                         xmout_a3_4 -21 49.5 xmout_b3_4 21 49.5} {
-        ota_dev $inst sky130_fd_pr__nfet_01v8 $x $y w 2 l 20 nf 2 guard 0
+        device $inst sky130_fd_pr__nfet_01v8 $x $y w 2 l 20 nf 2 guard 0
         set yd [expr {$y+0.45}]
         set ys [expr {$y-0.45}]
-        ota_v1 [expr {$x-20.29}] $yd
-        ota_v1 [expr {$x+20.29}] $yd
-        ota_v1 $x $ys
+        via1_at [expr {$x-20.29}] $yd
+        via1_at [expr {$x+20.29}] $yd
+        via1_at $x $ys
         # output line and source line; the source line runs out to the ring
         set s [expr {$x < 0 ? -1 : 1}]
-        ota_h m2 $yd [expr {$x-20.5}] [expr {$x+20.5}] 0.4
-        ota_h m2 $ys $x [expr {$s*43.4}] 0.4
-        ota_v1 [expr {$s*43.2}] $ys
+        hwire m2 $yd [expr {$x-20.5}] [expr {$x+20.5}] 0.4
+        hwire m2 $ys $x [expr {$s*43.4}] 0.4
+        via1_at [expr {$s*43.2}] $ys
         # gate bar over the top poly contacts of both fingers
-        ota_h m1 [expr {$y+1.275}] [expr {$x-20.125}] [expr {$x+20.125}] 0.23
+        hwire m1 [expr {$y+1.275}] [expr {$x-20.125}] [expr {$x+20.125}] 0.23
     }
 
     # row C: cascodes and ref_bnc -------------------------------------------
     set yc 59.5
-    ota_dev xcout_a sky130_fd_pr__nfet_01v8 -15 $yc w 8 l 2 nf 4 guard 0
-    ota_dev xcas_a  sky130_fd_pr__nfet_01v8  -6 $yc w 8 l 2 nf 1 guard 0
-    ota_dev xcas_b  sky130_fd_pr__nfet_01v8   6 $yc w 8 l 2 nf 1 guard 0
-    ota_dev xcout_b sky130_fd_pr__nfet_01v8  15 $yc w 8 l 2 nf 4 guard 0
+    device xcout_a sky130_fd_pr__nfet_01v8 -15 $yc w 8 l 2 nf 4 guard 0
+    device xcas_a  sky130_fd_pr__nfet_01v8  -6 $yc w 8 l 2 nf 1 guard 0
+    device xcas_b  sky130_fd_pr__nfet_01v8   6 $yc w 8 l 2 nf 1 guard 0
+    device xcout_b sky130_fd_pr__nfet_01v8  15 $yc w 8 l 2 nf 4 guard 0
     set yhi [expr {$yc+1.5}]
     set ylo [expr {$yc-1.5}]
     foreach xo {-15 15} {
         foreach j {0 1 2 3 4} {
             set xs [expr {$xo+($j-2)*2.29}]
-            ota_v1 $xs [expr {$j%2 ? $ylo : $yhi}]
+            via1_at $xs [expr {$j%2 ? $ylo : $yhi}]
         }
-        ota_h m2 $yhi [expr {$xo-4.9}] [expr {$xo+4.9}] 0.4
-        ota_h m2 $ylo [expr {$xo-4.9}] [expr {$xo+4.9}] 0.4
+        hwire m2 $yhi [expr {$xo-4.9}] [expr {$xo+4.9}] 0.4
+        hwire m2 $ylo [expr {$xo-4.9}] [expr {$xo+4.9}] 0.4
     }
     foreach xo {-6 6} {
-        ota_v1 [expr {$xo-1.145}] $yhi
-        ota_v1 [expr {$xo+1.145}] $ylo
-        ota_h m2 $yhi [expr {$xo-1.6}] [expr {$xo+1.6}] 0.4
-        ota_h m2 $ylo [expr {$xo-1.6}] [expr {$xo+1.6}] 0.4
+        via1_at [expr {$xo-1.145}] $yhi
+        via1_at [expr {$xo+1.145}] $ylo
+        hwire m2 $yhi [expr {$xo-1.6}] [expr {$xo+1.6}] 0.4
+        hwire m2 $ylo [expr {$xo-1.6}] [expr {$xo+1.6}] 0.4
     }
     # ref_bnc, W/L 0.7/20: diode on vbnc, source to the ring on metal 2
     set yr [expr {$yc+4.275-0.625}]
-    ota_dev xref_bnc sky130_fd_pr__nfet_01v8 -31 $yr w 0.7 l 20 nf 1 guard 0
-    ota_r m1 -41.26 [expr {$yr+0.3}] -41.03 [expr {$yc+4.3}]
-    ota_v1 -20.855 $yr
-    ota_h m2 $yr -20.855 -43.4 0.4
-    ota_v1 -43.2 $yr
+    device xref_bnc sky130_fd_pr__nfet_01v8 -31 $yr w 0.7 l 20 nf 1 guard 0
+    orect m1 -41.26 [expr {$yr+0.3}] -41.03 [expr {$yc+4.3}]
+    via1_at -20.855 $yr
+    hwire m2 $yr -20.855 -43.4 0.4
+    via1_at -43.2 $yr
     # vbnc bar over the top poly contacts of row C
-    ota_h m1 [expr {$yc+4.275}] -41.26 19.5 0.23
+    hwire m1 [expr {$yc+4.275}] -41.26 19.5 0.23
 
     # p-tap ring -------------------------------------------------------------
-    ota_ring p -43.0 -0.7 43.0 64.6
+    guard_ring p -43.0 -0.7 43.0 64.6
 
     # risers -----------------------------------------------------------------
     set top 66.0
-    ota_v m3 -6.0 17.0 $top 0.4
-    foreach y {17.0 50.775 54.275} { ota_v12 -6.0 $y }
-    foreach y {45.6 61.0} { ota_v2 -6.0 $y }
-    ota_v m3  6.0 23.8 $top 0.4
-    foreach y {23.8 50.775 54.275} { ota_v12 6.0 $y }
-    foreach y {46.5 61.0} { ota_v2 6.0 $y }
-    ota_v m3 -4.855 43.8 58.0 0.4
-    ota_v2 -4.855 43.8; ota_v2 -4.855 58.0
-    ota_v m3  7.145 44.7 58.0 0.4
-    ota_v2  7.145 44.7; ota_v2  7.145 58.0
+    vwire m3 -6.0 17.0 $top 0.4
+    foreach y {17.0 50.775 54.275} { via12_at -6.0 $y }
+    foreach y {45.6 61.0} { via2_at -6.0 $y }
+    vwire m3  6.0 23.8 $top 0.4
+    foreach y {23.8 50.775 54.275} { via12_at 6.0 $y }
+    foreach y {46.5 61.0} { via2_at 6.0 $y }
+    vwire m3 -4.855 43.8 58.0 0.4
+    via2_at -4.855 43.8; via2_at -4.855 58.0
+    vwire m3  7.145 44.7 58.0 0.4
+    via2_at  7.145 44.7; via2_at  7.145 58.0
     foreach x {-13 13} {
-        ota_v m3 $x 49.95 58.0 0.4
-        foreach y {49.95 53.45 58.0} { ota_v2 $x $y }
+        vwire m3 $x 49.95 58.0 0.4
+        foreach y {49.95 53.45 58.0} { via2_at $x $y }
     }
-    ota_v m3 -17 61.0 $top 0.4; ota_v2 -17 61.0
-    ota_v m3  17 61.0 $top 0.4; ota_v2  17 61.0
-    ota_v m3 -2 20.4 $top 0.4; ota_v12 -2 20.4; ota_v2 -2 42.0
-    ota_v m3  2 42.9 $top 0.4; ota_v2 2 42.9
-    ota_v m3  0 63.775 $top 0.4; ota_v12 0 63.775
+    vwire m3 -17 61.0 $top 0.4; via2_at -17 61.0
+    vwire m3  17 61.0 $top 0.4; via2_at  17 61.0
+    vwire m3 -2 20.4 $top 0.4; via12_at -2 20.4; via2_at -2 42.0
+    vwire m3  2 42.9 $top 0.4; via2_at 2 42.9
+    vwire m3  0 63.775 $top 0.4; via12_at 0 63.775
 }
 
 # ----------------------------------------------------------------------------
@@ -942,42 +776,42 @@ proc ota_pair_group {} {
         foreach n $names {
             set ux [expr {($k-2.5)*6.0}]
             if {$n eq "D"} {set inst xpair_d$row$k} else {set inst xpair_$n}
-            ota_dev $inst sky130_fd_pr__pfet_01v8_lvt $ux $y w 25 l 2 nf 2 guard 0
+            device $inst sky130_fd_pr__pfet_01v8_lvt $ux $y w 25 l 2 nf 2 guard 0
             set side [string index $n 0]
             # gate bar over both fingers' poly contacts on the inner side
-            ota_h m1 $ypad [expr {$ux-2.125}] [expr {$ux+2.125}] 0.23
+            hwire m1 $ypad [expr {$ux-2.125}] [expr {$ux+2.125}] 0.23
             if {$n eq "D"} {
-                foreach xs [list [expr {$ux-2.29}] $ux [expr {$ux+2.29}]] { ota_v1 $xs $line(t) }
+                foreach xs [list [expr {$ux-2.29}] $ux [expr {$ux+2.29}]] { via1_at $xs $line(t) }
                 set xr [expr {$ux < 0 ? -18.4 : 18.4}]
-                ota_h m1 $ypad $xr $ux 0.23
+                hwire m1 $ypad $xr $ux 0.23
             } else {
-                ota_v1 [expr {$ux-2.29}] $line($side)
-                ota_v1 [expr {$ux+2.29}] $line($side)
-                ota_v1 $ux $line(t)
+                via1_at [expr {$ux-2.29}] $line($side)
+                via1_at [expr {$ux+2.29}] $line($side)
+                via1_at $ux $line(t)
                 if {$side eq "a"} {set gl [expr {$s*1.25}]} else {set gl 0.0}
-                ota_v m1 $ux $ypad $gl 0.4
-                ota_v1 $ux $gl
+                vwire m1 $ux $ypad $gl 0.4
+                via1_at $ux $gl
             }
             incr k
         }
-        ota_h m2 $line(a) -17.6 17.6 0.6
-        ota_h m2 $line(b) -17.6 17.6 0.6
-        ota_h m2 $line(t) -18.6 18.6 0.6
-        ota_v1 -18.4 $line(t)
-        ota_v1  18.4 $line(t)
+        hwire m2 $line(a) -17.6 17.6 0.6
+        hwire m2 $line(b) -17.6 17.6 0.6
+        hwire m2 $line(t) -18.6 18.6 0.6
+        via1_at -18.4 $line(t)
+        via1_at  18.4 $line(t)
     }
-    foreach y {1.25 0 -1.25} { ota_h m2 $y -9.5 9.5 0.5 }
+    foreach y {1.25 0 -1.25} { hwire m2 $y -9.5 9.5 0.5 }
     # n-tap strip between the rows, under the gate lines (latch-up distance)
-    ota_r nsd -18.2 -0.205 18.2 0.205
-    ota_r nsc -17.5 -0.085 17.5 0.085
-    ota_r li  -18.2 -0.085 18.2 0.085
-    ota_v2 -1.0 1.25; ota_v2 -1.0 -1.25; ota_v2 1.0 0.0
-    ota_v2 -6.0 18.0; ota_v2 -6.0 -18.0
-    ota_v2  6.0 12.0; ota_v2  6.0 -12.0
-    ota_v m3 -6.0 -18.0 18.0 0.4
-    ota_v m3  6.0 -12.0 12.0 0.4
-    ota_r nwell -18.8 -29.1 18.8 29.1
-    ota_ring n -18.2 -28.5 18.2 28.5
+    orect nsd -18.2 -0.205 18.2 0.205
+    orect nsc -17.5 -0.085 17.5 0.085
+    orect li  -18.2 -0.085 18.2 0.085
+    via2_at -1.0 1.25; via2_at -1.0 -1.25; via2_at 1.0 0.0
+    via2_at -6.0 18.0; via2_at -6.0 -18.0
+    via2_at  6.0 12.0; via2_at  6.0 -12.0
+    vwire m3 -6.0 -18.0 18.0 0.4
+    vwire m3  6.0 -12.0 12.0 0.4
+    orect nwell -18.8 -29.1 18.8 29.1
+    guard_ring n -18.2 -28.5 18.2 28.5
 }
 
 # ----------------------------------------------------------------------------
@@ -995,79 +829,79 @@ proc ota_pair_group {} {
 proc ota_pmos_group {xrail} {
     set lvt sky130_fd_pr__pfet_01v8_lvt
     # P1: tail ---------------------------------------------------------------
-    ota_dev xtail $lvt 0 0 w 10 l 10 nf 10 guard 0
+    device xtail $lvt 0 0 w 10 l 10 nf 10 guard 0
     for {set j 0} {$j <= 10} {incr j} {
-        ota_v1 [expr {($j-5)*10.29}] [expr {$j%2 ? -2.5 : 2.5}]
+        via1_at [expr {($j-5)*10.29}] [expr {$j%2 ? -2.5 : 2.5}]
     }
-    ota_h m2  2.5 -51.7 51.7 0.6
+    hwire m2  2.5 -51.7 51.7 0.6
     # P2: ib mirror references -----------------------------------------------
     set y2 11.3
-    ota_dev xsrc_bn  $lvt -11.5 $y2 w 10 l 10 nf 1 guard 0
-    ota_dev xref_p   $lvt   0.0 $y2 w 10 l 10 nf 1 guard 0
-    ota_dev xsrc_bnc $lvt  11.5 $y2 w 10 l 10 nf 1 guard 0
+    device xsrc_bn  $lvt -11.5 $y2 w 10 l 10 nf 1 guard 0
+    device xref_p   $lvt   0.0 $y2 w 10 l 10 nf 1 guard 0
+    device xsrc_bnc $lvt  11.5 $y2 w 10 l 10 nf 1 guard 0
     # one ib bar over the top contacts of P1 and the bottom ones of P2
-    ota_r m1 -51.285 5.205 51.285 [expr {$y2-5.205}]
+    orect m1 -51.285 5.205 51.285 [expr {$y2-5.205}]
     set yv [expr {$y2-2.5}]
     set yd [expr {$y2+2.5}]
-    foreach x {-6.355 5.145 16.645} { ota_v1 $x $yv }
-    ota_r m1 -5.26 [expr {$y2-5.4}] -5.03 [expr {$y2-4.9}]
-    ota_v12 -16.645 $yd
-    ota_v12   6.355 $yd
-    ota_v12  -5.145 $yd
+    foreach x {-6.355 5.145 16.645} { via1_at $x $yv }
+    orect m1 -5.26 [expr {$y2-5.4}] -5.03 [expr {$y2-4.9}]
+    via12_at -16.645 $yd
+    via12_at   6.355 $yd
+    via12_at  -5.145 $yd
     # n-tap strip between P2 and P3 (latch-up: no p-diffusion beyond 15 um)
     set yt 17.6
-    ota_r nsd -53.0 [expr {$yt-0.205}] 53.0 [expr {$yt+0.205}]
-    ota_r nsc -52.0 [expr {$yt-0.085}] 52.0 [expr {$yt+0.085}]
-    ota_r li  -53.0 [expr {$yt-0.085}] 53.0 [expr {$yt+0.085}]
+    orect nsd -53.0 [expr {$yt-0.205}] 53.0 [expr {$yt+0.205}]
+    orect nsc -52.0 [expr {$yt-0.085}] 52.0 [expr {$yt+0.085}]
+    orect li  -53.0 [expr {$yt-0.085}] 53.0 [expr {$yt+0.085}]
     # P3: PMOS mirror and its cascode bias ------------------------------------
     set y3 25.0
     set ya [expr {$y3+3.5}]
     set yo [expr {$y3-3.5}]
     set yg [expr {$y3-4.32}]
-    ota_dev xpcas_d $lvt -12.5 $y3 w 8 l 2 nf 2 guard 0
-    ota_dev xpmir_d $lvt  -5.0 $y3 w 12 l 4 nf 2 guard 0
-    ota_dev xpmir_o $lvt   5.0 $y3 w 12 l 4 nf 2 guard 0
-    ota_dev xpcas_o $lvt  12.5 $y3 w 8 l 2 nf 2 guard 0
+    device xpcas_d $lvt -12.5 $y3 w 8 l 2 nf 2 guard 0
+    device xpmir_d $lvt  -5.0 $y3 w 12 l 4 nf 2 guard 0
+    device xpmir_o $lvt   5.0 $y3 w 12 l 4 nf 2 guard 0
+    device xpcas_o $lvt  12.5 $y3 w 8 l 2 nf 2 guard 0
     # pmir_s (left) and pout_s (right)
-    foreach x {-12.5 -9.29 -0.71 0.71 9.29 12.5} { ota_v1 $x $ya }
-    ota_h m2 $ya -12.8 -0.4 0.4
-    ota_h m2 $ya 0.4 12.8 0.4
+    foreach x {-12.5 -9.29 -0.71 0.71 9.29 12.5} { via1_at $x $ya }
+    hwire m2 $ya -12.8 -0.4 0.4
+    hwire m2 $ya 0.4 12.8 0.4
     # VDD sources of both mirror halves
-    foreach x {-5 5} { ota_v1 $x $y3 }
+    foreach x {-5 5} { via1_at $x $y3 }
     # pmir (left cascode drains) and out (right cascode drains)
-    foreach x {-14.79 -10.21 10.21 14.79} { ota_v1 $x $yo }
-    ota_h m2 $yo -15.1 -9.9 0.4
-    ota_h m2 $yo 9.9 15.1 0.4
+    foreach x {-14.79 -10.21 10.21 14.79} { via1_at $x $yo }
+    hwire m2 $yo -15.1 -9.9 0.4
+    hwire m2 $yo 9.9 15.1 0.4
     # pmir gate bar (top contacts of both pmir halves) down to the pmir line
     set yp [expr {$y3+6.32}]
-    ota_h m1 $yp -13.3 9.125 0.23
-    ota_v12 -13.3 $yp
-    ota_v2 -13.3 $yo
-    ota_v m3 -13.3 $yo $yp 0.4
-    ota_v2 13.3 $yo
+    hwire m1 $yp -13.3 9.125 0.23
+    via12_at -13.3 $yp
+    via2_at -13.3 $yo
+    vwire m3 -13.3 $yo $yp 0.4
+    via2_at 13.3 $yo
     # vbpc: bottom contacts of both cascodes, ref_bpc, riser
-    ota_h m1 $yg -14.625 -10.375 0.23
-    ota_h m1 $yg 10.375 14.625 0.23
-    ota_v1 -13.645 $yg
-    ota_v1  13.645 $yg
-    ota_h m2 $yg -29.3 13.9 0.4
-    ota_v2 3.0 $yg
+    hwire m1 $yg -14.625 -10.375 0.23
+    hwire m1 $yg 10.375 14.625 0.23
+    via1_at -13.645 $yg
+    via1_at  13.645 $yg
+    hwire m2 $yg -29.3 13.9 0.4
+    via2_at 3.0 $yg
     set yb [expr {$y3-2.2}]
-    ota_dev xref_bpc $lvt -24.0 $yb w 1 l 10 nf 1 guard 0
-    ota_h m1 [expr {$yb-0.82}] -29.26 -19.02 0.23
-    ota_r m1 -29.26 [expr {$yg-0.2}] -29.03 [expr {$yb+0.1}]
-    ota_v1 -29.145 $yg
-    ota_v1 -18.855 $yb
-    ota_h m2 $yb -18.855 -53.4 0.4
-    ota_v1 -53.2 $yb
+    device xref_bpc $lvt -24.0 $yb w 1 l 10 nf 1 guard 0
+    hwire m1 [expr {$yb-0.82}] -29.26 -19.02 0.23
+    orect m1 -29.26 [expr {$yg-0.2}] -29.03 [expr {$yb+0.1}]
+    via1_at -29.145 $yg
+    via1_at -18.855 $yb
+    hwire m2 $yb -18.855 -53.4 0.4
+    via1_at -53.2 $yb
     # VDD lines of the three rows, out over the ring to the rail at xrail
-    ota_h m2 -2.5 -51.7 $xrail 0.6
-    ota_h m2 $yv -17.2 $xrail 0.5
-    ota_h m2 $y3 -5.3 $xrail 0.4
-    foreach y [list -2.5 $yv $y3] { ota_v1 53.2 $y; ota_v1 [expr {$xrail-0.3}] $y }
+    hwire m2 -2.5 -51.7 $xrail 0.6
+    hwire m2 $yv -17.2 $xrail 0.5
+    hwire m2 $y3 -5.3 $xrail 0.4
+    foreach y [list -2.5 $yv $y3] { via1_at 53.2 $y; via1_at [expr {$xrail-0.3}] $y }
     # well and ring ----------------------------------------------------------
-    ota_r nwell -53.6 -6.8 53.6 [expr {$y3+7.7}]
-    ota_ring n -53.0 -6.2 53.0 [expr {$y3+7.1}]
+    orect nwell -53.6 -6.8 53.6 [expr {$y3+7.7}]
+    guard_ring n -53.0 -6.2 53.0 [expr {$y3+7.1}]
 }
 
 # ----------------------------------------------------------------------------
@@ -1080,8 +914,8 @@ proc ota_pmos_group {xrail} {
 #   metal 3 at the top edge (y 134.5).
 # ----------------------------------------------------------------------------
 proc draw_preamp_ota {} {
-    global ota_ox ota_oy ota_devcells
-    catch {unset ota_devcells}
+    global org_x org_y devcells
+    catch {unset devcells}
     load preamp_ota
     set xN 55.0;  set yN 3.5
     set xP 55.0;  set yP 105.0
@@ -1089,30 +923,30 @@ proc draw_preamp_ota {} {
     set xM 19.0;  set yM 112.0
     set xV 186.0; set ytop 134.5
 
-    set ota_ox $xN; set ota_oy $yN; ota_nmos_group
-    set ota_ox $xP; set ota_oy $yP; ota_pair_group
-    set ota_ox $xQ; set ota_oy $yQ; ota_pmos_group [expr {$xV+1.0-$xQ}]
-    set ota_ox 0.0; set ota_oy 0.0
+    set org_x $xN; set org_y $yN; ota_nmos_group
+    set org_x $xP; set org_y $yP; ota_pair_group
+    set org_x $xQ; set org_y $yQ; ota_pmos_group [expr {$xV+1.0-$xQ}]
+    set org_x 0.0; set org_y 0.0
 
     # compensation capacitor: top plate (metal 4) on out, bottom (metal 3) on VSS
-    ota_dev xccomp sky130_fd_pr__cap_mim_m3_1 $xM $yM w 27.2 l 27.2
+    device xccomp sky130_fd_pr__cap_mim_m3_1 $xM $yM w 27.2 l 27.2
 
     # rails
-    ota_r m1 0 0 [expr {$xV+1.0}] 2.0
-    ota_r m2 0 0 [expr {$xV+1.0}] 2.0
-    for {set x 2.0} {$x < $xV} {set x [expr {$x+4.0}]} { ota_v1 $x 1.0 }
-    ota_r m1 [expr {$xN-43.41}] 1.5 [expr {$xN+43.41}] 2.8
-    ota_r m1 [expr {$xV-1.0}] 3.5 [expr {$xV+1.0}] $ytop
-    ota_r m2 [expr {$xV-1.0}] 3.5 [expr {$xV+1.0}] $ytop
-    ota_v m3 6.0 1.0 [expr {$yM-13.5}] 1.0
-    ota_v12 6.0 1.0
+    orect m1 0 0 [expr {$xV+1.0}] 2.0
+    orect m2 0 0 [expr {$xV+1.0}] 2.0
+    for {set x 2.0} {$x < $xV} {set x [expr {$x+4.0}]} { via1_at $x 1.0 }
+    orect m1 [expr {$xN-43.41}] 1.5 [expr {$xN+43.41}] 2.8
+    orect m1 [expr {$xV-1.0}] 3.5 [expr {$xV+1.0}] $ytop
+    orect m2 [expr {$xV-1.0}] 3.5 [expr {$xV+1.0}] $ytop
+    vwire m3 6.0 1.0 [expr {$yM-13.5}] 1.0
+    via12_at 6.0 1.0
 
     # tail: pair row B tail line to the tail device's line
-    ota_h m2 [expr {$yP-15.0}] [expr {$xP+18.4}] [expr {$xQ-51.5}] 0.6
+    hwire m2 [expr {$yP-15.0}] [expr {$xP+18.4}] [expr {$xQ-51.5}] 0.6
 
     # drain_a, drain_b straight down from the pair into the NMOS group
-    ota_v m3 [expr {$xP-6.0}] [expr {$yN+65.8}] [expr {$yP-17.8}] 0.4
-    ota_v m3 [expr {$xP+6.0}] [expr {$yN+65.8}] [expr {$yP-11.8}] 0.4
+    vwire m3 [expr {$xP-6.0}] [expr {$yN+65.8}] [expr {$yP-17.8}] 0.4
+    vwire m3 [expr {$xP+6.0}] [expr {$yN+65.8}] [expr {$yP-11.8}] 0.4
 
     # channel: NMOS riser x, PMOS riser x, PMOS riser start y, track y
     foreach {net xn xq yq yt} [list \
@@ -1121,27 +955,27 @@ proc draw_preamp_ota {} {
             vbnc [expr {$xN+0.0}]  [expr {$xQ+6.355}]  [expr {$yQ+13.8}]  72.0 \
             vbpc [expr {$xN+2.0}]  [expr {$xQ+3.0}]    [expr {$yQ+20.68}] 73.0 \
             out  [expr {$xN+17.0}] [expr {$xQ+13.3}]   [expr {$yQ+21.5}]  74.0] {
-        ota_v m3 $xn [expr {$yN+65.8}] $yt 0.4
-        ota_v3 $xn $yt
-        ota_v m3 $xq $yt $yq 0.4
-        ota_v3 $xq $yt
+        vwire m3 $xn [expr {$yN+65.8}] $yt 0.4
+        via3_at $xn $yt
+        vwire m3 $xq $yt $yq 0.4
+        via3_at $xq $yt
         if {$net eq "out"} {
-            ota_h m4 $yt 19.5 $xq 0.4
+            hwire m4 $yt 19.5 $xq 0.4
         } else {
-            ota_h m4 $yt $xn $xq 0.4
+            hwire m4 $yt $xn $xq 0.4
         }
     }
     # out: up to the MIM top plate and to the port
-    ota_v m4 20.0 73.8 [expr {$yM-13.0}] 1.0
+    vwire m4 20.0 73.8 [expr {$yM-13.0}] 1.0
     set xo 34.8
-    ota_v3 $xo 74.0
-    ota_v m3 $xo 74.0 $ytop 0.4
+    via3_at $xo 74.0
+    vwire m3 $xo 74.0 $ytop 0.4
 
     # ports up to the top edge
     set xib [expr {$xQ-5.145}]
-    ota_v m3 $xib [expr {$yQ+13.8}] $ytop 0.4
-    ota_v m3 [expr {$xP-1.0}] [expr {$yP-1.25}] $ytop 0.4
-    ota_v m3 [expr {$xP+1.0}] $yP $ytop 0.4
+    vwire m3 $xib [expr {$yQ+13.8}] $ytop 0.4
+    vwire m3 [expr {$xP-1.0}] [expr {$yP-1.25}] $ytop 0.4
+    vwire m3 [expr {$xP+1.0}] $yP $ytop 0.4
 
     set i 1
     foreach {name layer x1 y1 x2 y2} [list \
