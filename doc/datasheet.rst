@@ -509,13 +509,19 @@ resistance applies.
 The trim (lenbandtrim/trim.py and curve.py) runs at the corner of use, in
 the spike setting:
 
-1. Reference gain: the gain from the electrode to OUT at 1 kHz at code 63,
-   whose low cut-off is the lowest.
+1. Reference gain: the gain from the electrode to OUT at 1 kHz at code 47,
+   whose low cut-off lies at least a decade below 1.6 Hz at the trimmed
+   codes of every corner and mode, so that at 1 kHz it reads the mid-band
+   gain within 0.001 dB.
 2. The low cut-off of a code is the -3 dB point against that reference,
-   inside 0.01 Hz to 200 Hz; outside, the code is recorded as a bound.
-3. The monotonic curve is halved from the end codes to the two neighbouring
-   codes that bracket 1.6 Hz (about ten codes); where the ends do not
-   bracket it, or the halving ends against a bound, every code is measured.
+   inside 0.01 Hz to 200 Hz; outside, the code is recorded as a bound. The
+   OTA inputs are checked on the operating point of that code's own .ac
+   sweep (within 50 mV of vcm, within 5 mV of each other).
+3. The monotonic curve is halved to the two neighbouring codes that bracket
+   1.6 Hz (about ten codes), starting from codes 16 and 47, which give the
+   curve's direction; the end codes 0 and 63 are measured only where the
+   halving reaches them. Where the bracket's ends do not hold 1.6 Hz, or
+   the halving ends against a bound, every code is measured.
 4. The curve is checked: complete between its ends, no repeated value (a
    stale measure), bounds only at its ends, monotonic within 0.5 %.
 5. The code nearest 1.6 Hz on a log scale is taken. On a complete curve

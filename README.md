@@ -222,8 +222,11 @@ signoff/lenbandtrim.toml ends SIGNOFF OPEN.
 
 The production trim (lenbandtrim/trim.py, lenbandtrim/curve.py) measures
 the low cut-off against code at the corner of use, spike setting, with the
-reference gain taken at 1 kHz at code 63. Codes whose low cut-off lies
-outside 0.01 Hz to 200 Hz are recorded as bounds. It picks, from two
+reference gain taken at 1 kHz at code 47. Codes whose low cut-off lies
+outside 0.01 Hz to 200 Hz are recorded as bounds. The curve is halved from
+codes 16 and 47, so that the end codes are measured only where the target
+lies near them, about ten codes in all; the nominal trim of the trim bench
+measures all 64. It picks, from two
 measured neighbours that bracket 1.6 Hz, the code nearest 1.6 Hz on a log
 scale. On a complete, valid curve that does not bracket 1.6 Hz it takes the
 measured code nearest 1.6 Hz and reports that the target lies outside the
