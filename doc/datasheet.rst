@@ -135,6 +135,10 @@ H1    ``signoff run signoff/lenbandtrim_held.toml``, held mode (section    41d2e
 HB    ``signoff sim signoff/lenbandtrim_held.toml BENCH --corner C         e94b739
       --samples 0``, held mode bench by bench (gate_ref's devices as in
       41d2ed8; doc/gate_ref.rst, doc/model.rst)
+S4    ``signoff run signoff/lenbandtrim.toml``, specification's mode:      8714ec2
+      SIGNOFF PASS, every row, 2 of 2 planted faults
+H2    ``signoff run signoff/lenbandtrim_held.toml``, held mode: every row  8714ec2
+      met, 3 of 3 planted faults (section 13)
 V1    ``signoff sim signoff/lenbandtrim.toml trim_dac_block --corner C       206fb1d
       --out build/rep_dac_C`` for C = tt, slow, fast: the DAC block
 P1    ``signoff sim signoff/lenbandtrim.toml psrr --corner tt --samples 0    34ab1d9
@@ -164,11 +168,14 @@ that the preamp core is its extraction; the figures below say so.
 5 Electrical characteristics
 ============================
 
-Both modes side by side, from runs S3 and H1 (commit 41d2ed8, the preamp
-extracted, the other blocks schematic); "–" is a figure that the run did
-not give. It took 104 min and ends SIGNOFF FAIL: 19 of its 23 binding and own items pass at slow, tt and fast, among them lowcut_supply_hold_1v7 and _1v9, lowcut_test_to_body, gate_ref_startup and the model row, the temperature stretch rows are met, and all 3 planted faults are caught (the start-up removed among them); but the nominal trim at slow did not finish within signoff's 30 minutes, so lowcut_trimmed, lowcut_tuning_low and lowcut_tuning_high have no slow value, and 10 of the 60 mismatch runs gave no value (tt sample 9 and fast sample 11 without an operating point at code 63, eight fast samples past the time limit). Bench by bench the slow trim gives code 35, 1.565 Hz, lowest 0.0115 Hz, highest 193 Hz (run HB). These rows stand in signoff/pending.
+Both modes side by side, from runs S4 and H2 (commit 8714ec2, the preamp
+extracted, the other blocks schematic); "–" is a figure that the run does
+not give (the supply row runs at tt only, test_to_body at tt only, and the
+start-up row in the held mode only). Runs S3 and H1 (commit 41d2ed8) came
+before gate_ref's cascode bias was redrawn and the trim's search changed;
+section 13 gives what they left open.
 
-.. list-table:: Both modes, runs S3 (specification's mode) and H1 (held mode), preamp extracted
+.. list-table:: Both modes, runs S4 (specification's mode) and H2 (held mode), preamp extracted
    :header-rows: 1
    :widths: 34 12 20 20 14
 
@@ -179,8 +186,8 @@ not give. It took 104 min and ends SIGNOFF FAIL: 19 of its 23 binding and own it
      - Limit
    * - Mid-band gain at 1 kHz (dB)
      - channel_ac
-     - 44.98 / 44.93 / 44.80
-     - 44.98 / 44.91 / 44.80
+     - 44.99 / 44.91 / 44.80
+     - 45.01 / 44.94 / 44.80
      - 43 to 48
    * - Gain of a 1 kHz, 100 µV tone, transient (dB)
      - channel_tran
@@ -189,48 +196,48 @@ not give. It took 104 min and ends SIGNOFF FAIL: 19 of its 23 binding and own it
      - 43 to 48
    * - Input-referred noise, 1 Hz to 10 kHz (µV rms)
      - noise
-     - 3.91 / 4.12 / 4.43
-     - 3.91 / 4.12 / 4.43
+     - 3.90 / 4.12 / 4.43
+     - 3.92 / 4.13 / 4.43
      - 8 (stretch 5 at tt)
    * - Trimmed code
      - trim
      - 30 / 39 / 51
-     - – / 35 / 37
+     - 35 / 35 / 37
      - -
    * - Low cut-off after trim (Hz)
      - trim
-     - 1.559 / 1.631 / 1.654
-     - – / 1.736 / 1.671
+     - 1.560 / 1.617 / 1.645
+     - 1.675 / 1.749 / 1.636
      - 1.3 to 2.0
    * - Low cut-off before trim, code 32 (Hz)
      - trim
-     - 1.02 / 8.3 / 101
-     - – / 3.42 / 4.3
+     - 1.02 / 8.28 / 100
+     - 3.21 / 3.42 / 4.22
      - printed
    * - Lowest low cut-off, code 63 (Hz)
      - trim
      - 0.0101 / 0.0108 / 0.117
-     - – / 0.0113 / 0.0117
+     - 0.0106 / 0.0116 / 0.0113
      - 1 or lower
    * - Highest low cut-off, code 0 (Hz)
      - trim
-     - 177 / 198 / 186
-     - – / 171 / 196
+     - 179 / 197 / 185
+     - 188 / 199 / 195
      - 60 or higher
    * - High cut-off, spike setting (kHz)
      - channel_ac
-     - 11.76 / 13.97 / 16.97
-     - 11.73 / 13.98 / 16.97
+     - 11.71 / 13.97 / 16.97
+     - 11.73 / 13.97 / 16.97
      - 10 to 20
    * - High cut-off, field-potential setting (Hz)
      - channel_ac
-     - 230 / 280 / 351
-     - 230 / 280 / 351
+     - 228 / 280 / 351
+     - 228 / 277 / 351
      - 200 to 400
    * - Supply current, code 63 (µA)
      - supply
      - – / 43.5 / –
-     - – / 44.5 / –
+     - – / 44.6 / –
      - 100 at tt
    * - Preamplifier phase margin (°)
      - preamp_loop
@@ -244,43 +251,43 @@ not give. It took 104 min and ends SIGNOFF FAIL: 19 of its 23 binding and own it
      - 55
    * - fL at 1.7 V, trimmed at the corner's supply (Hz)
      - supply_hold
-     - 1.559 / 1.347 / 2.143
-     - 1.565 / 1.730 / 1.682
+     - 1.560 / 1.343 / 2.134
+     - 1.675 / 1.759 / 1.646
      - held: 1.3 to 2.0
    * - fL at 1.9 V, trimmed at the corner's supply (Hz)
      - supply_hold
-     - 4.369 / 1.956 / 1.654
-     - 1.551 / 1.718 / 1.671
+     - 4.389 / 1.962 / 1.645
+     - 1.648 / 1.739 / 1.636
      - held: 1.3 to 2.0
    * - fL at 37 C, trimmed at 27 C (Hz)
      - test_to_body
-     - – / 2.488 / –
-     - – / 1.617 / –
+     - – / 2.481 / –
+     - – / 1.636 / –
      - held: 1.3 to 2.0 at tt
    * - Lowest fL, 0 C to 70 C, trimmed at 37 C (Hz)
      - temperature
-     - 0.356 / 0.280 / 0.233
-     - 1.499 / 1.555 / 1.363
+     - 0.355 / 0.280 / 0.232
+     - 1.552 / 1.559 / 1.632
      - 0.8 (stretch)
    * - Highest fL, 0 C to 70 C, trimmed at 37 C (Hz)
      - temperature
-     - 4.796 / 5.860 / 7.108
-     - 1.970 / 2.226 / 2.113
+     - 4.780 / 5.862 / 7.073
+     - 2.085 / 2.253 / 2.558
      - 3.2 (stretch)
    * - VDD to OUT, 10 Hz / 1 kHz (dB)
      - psrr
-     - -6.1, -5.9 / -6.0, -5.8 / -6.0, -6.0
-     - -6.0, -5.8 / -5.9, -5.8 / -5.8, -5.8
+     - -6.0, -6.0 / -6.1, -5.8 / -5.8, -5.7
+     - -6.0, -6.0 / -6.0, -6.0 / -6.0, -6.0
      - printed
    * - VDD to OUT − vcm, 10 Hz / 1 kHz (dB)
      - psrr
-     - -53.6, -27.0 / -61.2, -28.0 / -50.8, -34.6
-     - -47.7, -26.9 / -47.2, -29.8 / -38.6, -32.9
+     - -62.9, -27.0 / -47.1, -27.8 / -37.7, -31.0
+     - -62.9, -27.0 / -62.8, -29.5 / -58.8, -32.2
      - printed
    * - Trim DAC step (mV)
      - trim_dac_block
      - 6.46 / 8.02 / 9.76
-     - 6.86 / 7.69 / 9.04
+     - 6.77 / 7.65 / 9.07
      - -
    * - Trim DAC worst DNL (LSB)
      - trim_dac_block
@@ -290,7 +297,7 @@ not give. It took 104 min and ends SIGNOFF FAIL: 19 of its 23 binding and own it
    * - Change of the VCOARSE current over the codes (nA)
      - trim_dac_block
      - 0.013 / 0.021 / 0.036
-     - 0.015 / 0.020 / 0.045
+     - 0.015 / 0.020 / 0.046
      - 10 (own)
    * - Settling after power-up (s)
      - settle
@@ -304,42 +311,38 @@ not give. It took 104 min and ends SIGNOFF FAIL: 19 of its 23 binding and own it
      - 10 (own)
    * - Model against the transistors, worst of 3 codes (%)
      - model
-     - 1.66 / 1.97 / 2.51
-     - 1.89 / 1.45 / 0.92
+     - 1.79 / 2.20 / 3.05
+     - 2.16 / 2.80 / 1.77
      - 10
-   * - gate_ref: PTAT current sunk from dac_ref (µA)
-     - gate_ref_block
-     - – / – / –
-     - – / – / –
-     - -
-   * - gate_ref: own supply current, held mode (µA)
-     - gate_ref_block
-     - – / – / –
-     - – / – / –
-     - 2 (budget)
    * - gate_ref start-up, PTAT current 1 ms after the ramp (µA)
      - gate_ref_startup
      - – / – / –
-     - 0.553 / 0.672 / 0.875
+     - 0.545 / 0.670 / 0.878
      - held: 0.40 to 1.20
 
-Low cut-off after trim over the 20 mismatch samples a corner: specification's mode (run S3) 1.455 Hz to 1.732 Hz at slow (16 of 20 samples), 1.427 Hz to 1.788 Hz at tt (20), 1.492 Hz to 1.762 Hz at fast (20); held mode (run H1) 1.433 Hz to 1.779 Hz at slow (20), 1.472 Hz to 1.729 Hz at tt (19), 1.480 Hz to 1.737 Hz at fast (11). Every sample that gave a value lies within 1.3 Hz to 2.0 Hz; the samples without one are in section 5 and signoff/pending. Spread before trim, sigma over mean at tt: 6.4 % (specification's mode, 20 samples); the held mode's figure was not measured (one sample missing).
+Low cut-off after trim over the 20 mismatch samples a corner:
+specification's mode (run S4) 1.445 Hz to 1.770 Hz at slow, 1.468 Hz to
+1.792 Hz at tt, 1.454 Hz to 1.763 Hz at fast; held mode (run H2) 1.428 Hz
+to 1.726 Hz at slow, 1.445 Hz to 1.763 Hz at tt, 1.466 Hz to 1.749 Hz at
+fast. Every sample lies within 1.3 Hz to 2.0 Hz. Spread before trim
+(code 32), sigma over mean of the 20 tt samples: 7.5 % in the
+specification's mode, 20.5 % in the held mode, where the mismatch of the
+replica, of R_off and of the PTAT mirrors moves the whole channel's gate
+drive as well; the trim takes both out.
 
 The rows of the held mode's own limits (1.3 Hz to 2.0 Hz at 1.7 V and
 1.9 V, trimmed at the corner's supply; 1.3 Hz to 2.0 Hz at 37 C, trimmed at
 27 C; the start-up window 0.40 uA to 1.20 uA) are printed in the
-specification's mode with no limit. Bench by bench in the held mode (run
-HB): fL at 1.7 V / 1.9 V 1.565 / 1.551 Hz (slow), 1.731 / 1.719 Hz (tt),
-1.682 / 1.672 Hz (fast); 1.618 Hz at 37 C trimmed at 27 C; 0 C to 70 C
-1.500 to 1.970 Hz (slow), 1.555 to 2.227 Hz (tt), 1.363 to 2.114 Hz (fast);
-trimmed codes 35, 35 and 37; supply current 44.5 uA at tt; gate_ref's
-PTAT current 0.553 / 0.673 / 0.875 uA and its own supply current 0.97 /
-1.16 / 1.49 uA.
+specification's mode with no limit. gate_ref's PTAT current sunk from
+dac_ref and its own supply current in the held mode come from its block
+deck, bench by bench (run HB, before the cascode bias was redrawn):
+0.553 / 0.673 / 0.875 uA and 0.97 / 1.16 / 1.49 uA at slow / tt / fast;
+doc/gate_ref.rst.
 
 The table below is the specification's mode's earlier sign-off run S1
 (commit 37341f7, before gate_ref and before amp2's Cs and Clfp were
 centred), kept for comparison; the new draws of the mismatch samples and
-the repair of amp2 explain the differences from run S3.
+the repair of amp2 explain the differences from run S4.
 
 Minimum and maximum are over the three corners; typical is tt.
 
@@ -695,37 +698,35 @@ fast    40, 51, 62                               17.67/17.43, 1.697/1.654,      
 11 Curves
 =========
 
-Drawn by ``python3 tools/plots.py --from build/datasheet_model/spec --from
-build/signoff/lenbandtrim/spec`` from runs M1 (its --out folder), S1 and SP
-(runs/spread.csv), by ``python3 tools/plots.py --from
-build/rep_settle_slow/spec --only settle_powerup`` from run T2, and by
-``make layout-plot`` (layout/plot.py) from the drawn core; the two
-curves of both modes by ``python3 tools/plots.py --from
-build/signoff/lenbandtrim/spec --held build/signoff/lenbandtrim_held/spec
---only lowcut_supply`` (and ``--only lowcut_temperature``) from runs S3 and
-H1; each caption names its bench and netlists, and which curves are
-the model's.
+Drawn by ``make plots`` (``python3 tools/plots.py``, which reads the run
+folders build/signoff/lenbandtrim/spec and build/signoff/lenbandtrim_held/spec)
+from runs S4 and H2 and SP (runs/spread.csv); the gain, trim curve, noise,
+spread and power-up plots are of the specification's mode (run S4, its
+model bench for the model's curves), the two plots against VDD and
+temperature of both modes (S4 and H2); the layout by ``make layout-plot``
+(layout/plot.py) from the drawn core. Each caption names its bench, run
+folder and netlists, and which curves are the model's.
 
 .. image:: plots/gain.png
-   :alt: Gain against frequency at the trimmed code, both settings, three corners (S1, extracted)
+   :alt: Gain against frequency at the trimmed code, both settings, three corners (S4, extracted preamp)
 
 .. image:: plots/lowcut_vs_code.png
-   :alt: Low cut-off against trim code at three corners, transistors (S1, extracted) and model (M1)
+   :alt: Low cut-off against trim code at three corners, transistors (S4, extracted preamp) and model (S4's model bench)
 
 .. image:: plots/noise.png
-   :alt: Input-referred noise density at three corners (S1, extracted)
+   :alt: Input-referred noise density at three corners (S4, extracted preamp)
 
 .. image:: plots/lowcut_spread.png
-   :alt: Low cut-off before and after trim: 20 mismatch samples on the transistors (S1) and 64 channels on the model (SP)
+   :alt: Low cut-off before and after trim: 20 mismatch samples on the transistors (S4) and 64 channels on the model (SP)
 
 .. image:: plots/lowcut_supply.png
-   :alt: Low cut-off at the trimmed code against VDD, trimmed at each corner's supply, both modes (S3 and H1, extracted preamp)
+   :alt: Low cut-off at the trimmed code against VDD, trimmed at each corner's supply, both modes (S4 and H2, extracted preamp)
 
 .. image:: plots/lowcut_temperature.png
-   :alt: Low cut-off against temperature with one code trimmed at 37 C, both modes (S3 and H1, extracted preamp); the model's curve is no longer drawn here
+   :alt: Low cut-off against temperature with one code trimmed at 37 C, both modes (S4 and H2, extracted preamp); the model's curve is no longer drawn here
 
 .. image:: plots/settle_powerup.png
-   :alt: Power-up from a VDD ramp with the settling procedure at slow: pre_out, OUT, vcm and an OTA input, and their distance from the final values (T2, extracted)
+   :alt: Power-up from a VDD ramp with the settling procedure at slow: pre_out, OUT, vcm and an OTA input, and their distance from the final values (S4, extracted preamp)
 
 .. image:: plots/preamp_layout.png
    :alt: Layout of the preamplifier core
@@ -753,20 +754,19 @@ the model's.
 13 Open items
 =============
 
-signoff/pending holds the rows that run S3 and run H1 left unmet:
+signoff/pending is empty: runs S4 and H2 meet every row of both modes.
+Runs S3 and H1 (commit 41d2ed8) had left five rows open: in the
+specification's mode 4 of the 60 mismatch runs without an operating point at
+code 63 (slow samples), in the held mode the nominal trim at slow past
+signoff's 30-minute limit and 10 of 60 mismatch runs without a value. Two
+changes closed them: gate_ref's cascode bias redrawn, so that the held
+mode's operating points no longer fall back to true gmin stepping (failure
+note "gate_ref's operating point fell back to true gmin stepping"), and the
+trim's search, which reads each code's operating point from its own .ac and
+reaches code 63 only where 1.6 Hz lies near it, with the reference gain at
+code 47 (failure note "No operating point at code 63 in four mismatch
+samples at slow"). The CI run of this version is recorded in
+doc/ci_time.rst.
 
-- lowcut_trimmed_mismatch in the specification's mode: 4 of the 60 mismatch
-  runs (slow samples 1, 6, 7 and 9) give no value, because ngspice finds no
-  operating point at code 63; the 56 others trim to 1.427 Hz to 1.788 Hz.
-  The held mode meets the same stop in tt sample 9 and fast sample 11. The
-  failure note "No operating point at code 63 in four mismatch samples at
-  slow" gives the cause and three attempts.
-- Run H1's state when this datasheet was written: It took 104 min and ends SIGNOFF FAIL: 19 of its 23 binding and own items pass at slow, tt and fast, among them lowcut_supply_hold_1v7 and _1v9, lowcut_test_to_body, gate_ref_startup and the model row, the temperature stretch rows are met, and all 3 planted faults are caught (the start-up removed among them); but the nominal trim at slow did not finish within signoff's 30 minutes, so lowcut_trimmed, lowcut_tuning_low and lowcut_tuning_high have no slow value, and 10 of the 60 mismatch runs gave no value (tt sample 9 and fast sample 11 without an operating point at code 63, eight fast samples past the time limit). Bench by bench the slow trim gives code 35, 1.565 Hz, lowest 0.0115 Hz, highest 193 Hz (run HB). These rows stand in signoff/pending.
-
-CI: the two channel runs took 40 min and 104 min (doc/ci_time.rst),
-so .ci/run was not run on this version. gate_ref's cascode bias has since
-been redrawn so that the held mode's operating points converge faster
-(commit 77acf1a; its block, start-up and tt trim figures are in
-doc/gate_ref.rst); the runs above are of the circuit before that change.
 The stretch rows are printed and gate nothing; the temperature rows miss in
 the specification's mode.

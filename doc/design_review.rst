@@ -271,11 +271,12 @@ simulated in short decks at a fixed trimmed code while the supply or the
 temperature moved (D1, D2); D3 to D5 came from arithmetic on recorded runs
 and from reading. The table below gives each finding, its fix and the test
 or run that shows it, and says whether that test or run exists and was run.
-The held mode's rows were run bench by bench on the nominal circuits
+The held mode's rows were first run bench by bench on the nominal circuits
 (`signoff sim signoff/lenbandtrim_held.toml BENCH --corner C --samples 0`,
-gate_ref at commit e94b739, whose devices are those of commit 41d2ed8), and
-in a whole `signoff run signoff/lenbandtrim_held.toml` on commit 41d2ed8,
-which had not ended when this table was written (doc/ci_time.rst).
+gate_ref at commit e94b739), then in whole runs of both configurations on
+commit 8714ec2 (runs S4 and H2 of the datasheet, `signoff run
+signoff/lenbandtrim.toml` and `signoff run signoff/lenbandtrim_held.toml`,
+preamp extracted, the other blocks schematic), whose figures stand below.
 
 .. list-table::
    :header-rows: 1
@@ -299,14 +300,14 @@ which had not ended when this table was written (doc/ci_time.rst).
        reference. The specification's mode keeps its VCOARSE pin.
      - The held mode's rows lowcut_supply_hold_1v7 and
        lowcut_supply_hold_1v9 (1.3 Hz to 2.0 Hz at every corner, bench
-       supply_hold --held, signoff/lenbandtrim_held.toml): exist; run bench
-       by bench at slow, tt and fast: 1.565 / 1.551 Hz, 1.731 / 1.719 Hz and
-       1.682 / 1.672 Hz at 1.7 V / 1.9 V, met, within 1 % of the trimmed
+       supply_hold --held, signoff/lenbandtrim_held.toml): exist; run in run
+       H2 at slow, tt and fast: 1.675 / 1.648 Hz, 1.759 / 1.739 Hz and
+       1.646 / 1.636 Hz at 1.7 V / 1.9 V, met, within 2 % of the trimmed
        value (the first gate_ref missed at tt with 2.10 Hz, failure note
        "Held low cut-off followed VDD through I_P"). The same figures with
-       no limit in the specification's mode: exist; run in `signoff run
-       signoff/lenbandtrim.toml` on commit 41d2ed8: 1.559 / 4.369 Hz
-       (slow), 1.347 / 1.956 Hz (tt), 2.143 / 1.654 Hz (fast).
+       no limit in the specification's mode: exist; run in run S4:
+       1.560 / 4.389 Hz (slow), 1.343 / 1.962 Hz (tt), 2.134 / 1.645 Hz
+       (fast).
    * - D2
      - The trim holds only at the temperature it was done at: at tt,
        code 39, the low cut-off runs from 0.50 Hz at 0 C to 9.83 Hz at
@@ -320,13 +321,11 @@ which had not ended when this table was written (doc/ci_time.rst).
      - The temperature stretch rows lowcut_temperature_low and
        lowcut_temperature_high at every corner in the held mode (bench
        temperature --held), and the held mode's row lowcut_test_to_body at
-       tt (bench test_to_body --held): exist; run bench by bench:
-       temperature 1.500 to 1.970 Hz (slow), 1.555 to 2.227 Hz (tt) and
-       1.363 to 2.114 Hz (fast), all inside 0.8 Hz to 3.2 Hz;
-       test_to_body 1.618 Hz at 37 C, trimmed at 27 C to 1.736 Hz, met.
-       In the specification's mode (`signoff run`, commit 41d2ed8) the
-       temperature rows miss (0.233 Hz to 7.11 Hz) and test_to_body reads
-       2.488 Hz.
+       tt (bench test_to_body --held): exist; run in run H2: temperature
+       1.552 Hz lowest (slow) to 2.558 Hz highest (fast), all inside
+       0.8 Hz to 3.2 Hz; test_to_body 1.636 Hz at 37 C, trimmed at 27 C,
+       met. In the specification's mode (run S4) the temperature rows miss
+       (0.232 Hz to 7.07 Hz) and test_to_body reads 2.481 Hz.
    * - D3
      - amp2's high cut-offs were not centred in their windows: the
        crossings spanned 10.65 kHz to 19.57 kHz and 213 Hz to 397 Hz,
@@ -360,8 +359,8 @@ which had not ended when this table was written (doc/ci_time.rst).
        fast on d98fd23 (``signoff sim signoff/lenbandtrim.toml settle
        --corner C --samples 0``): 2.000 s, 2.001 s and 2.001 s at each,
        every node within 2.95 mV of its final value after the switch. The held mode
-       (settle --held): part of the held `signoff run` on commit 41d2ed8,
-       see doc/ci_time.rst for how far it got. tests/test_measure.py (the switch as
+       (settle --held): run in run H2, 2.000 s, 2.001 s and 2.001 s at each
+       corner; the specification's mode again in run S4, the same. tests/test_measure.py (the switch as
        the earliest settled time) and tests/test_plots.py (the power-up
        record and plot): exist, run.
    * - D5
@@ -379,9 +378,9 @@ which had not ended when this table was written (doc/ci_time.rst).
        (-6.03 dB and -62.73 dB at 10 Hz, -5.99 dB and -29.51 dB at 1 kHz,
        to OUT and to OUT - vcm), and at slow and fast (``signoff sim
        signoff/lenbandtrim.toml psrr --corner C --samples 0``), and again
-       in `signoff run signoff/lenbandtrim.toml` on commit 41d2ed8 (the
-       README's table); the held mode (psrr --held) is part of the held
-       `signoff run`, see the README for the figures it gave.
+       in run S4 (the README's table); the held mode (psrr --held): run in
+       run H2, -6.0 dB to OUT and -58.8 dB to -62.9 dB to OUT - vcm at
+       10 Hz, -6.0 dB and -27.0 dB to -32.2 dB at 1 kHz.
        trim_dac_block's vcoarse_out_ua: exists; run at tt, slow and fast
        on commit 206fb1d.
    * - M1

@@ -76,3 +76,10 @@ trim bench's wall time before the fix was not measured. gate_ref_block and
 gate_ref_startup at slow, tt and fast were re-run ("gate_ref, the held
 mode's gate drive", sections 3 and 4); the start-up row is met at all
 three.
+
+**Whole runs after the fix.** `signoff run signoff/lenbandtrim_held.toml`
+on commit 8714ec2 (run H2 of the datasheet, with the trim's search of the
+failure note "No operating point at code 63 in four mismatch samples at
+slow") took 591 s on this machine against 104 min on commit 41d2ed8: every
+trim finished, no run reached signoff's 30-minute limit, and every row was
+met.

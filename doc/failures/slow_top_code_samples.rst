@@ -60,8 +60,33 @@ gate_ref would move the trimmed code up and code 63 closer to it (18 codes
 above it instead of 28 lowers vg at code 63 by about 77 mV at tt); not
 tried yet.
 
-**Status.** Open, in signoff/pending with its best figure in each mode. A fix has to give the slow top
-codes a DC path the solver can resolve without moving the window of the
-other corners, for example a smaller span at slow; the trim procedure's
-reference gain, taken at code 63 without an operating-point check, also
-came from the failed point in these samples.
+**What closed it.** `signoff run signoff/lenbandtrim.toml` on commit
+2e7fc17, which holds gate_ref's redrawn cascode bias (commit 77acf1a, failure
+note "gate_ref's operating point fell back to true gmin stepping"), gave a
+value in all 60 mismatch runs, code 63 included, with the same seeds: the
+gate_ref change, which moved no device of the other blocks, let the solver
+reach the top code's point in those draws. The CI run of that commit said
+the same ("nothing fails under the pending row"). The held mode was not run
+on that commit.
+
+4. The trim's search (kept; lenbandtrim/trim.py), made for the run time
+   rather than for this failure. The halving starts from codes 16 and 47,
+   which give the curve's direction, and reaches the end codes only where
+   1.6 Hz lies near them; the reference gain is taken at code 47 instead of
+   code 63 (its low cut-off lies at least a decade below 1.6 Hz at every
+   corner's trimmed code, so the gain at 1 kHz differs from the mid-band
+   gain by less than 0.001 dB); and each code's OTA inputs are checked on
+   the operating point of its own .ac sweep, kept by ngspice's keepopinfo,
+   so a code costs one operating point instead of two and the reference
+   gain gets the same check. A mismatch sample now reaches code 63 only if
+   1.6 Hz lies near the top of its range. With it, both configurations on
+   commit 8714ec2 (runs S4 and H2 of the datasheet) gave a value in all 60
+   mismatch runs of each mode, 1.428 Hz to 1.792 Hz; the trim bench took
+   1708 s (specification's mode) and 2514 s (held mode) of summed run time,
+   against 3426 s for the specification's mode on commit 2e7fc17.
+
+**Status.** Closed: the rows left signoff/pending. The root stays: at 0 C,
+ss, the stacks at the top codes conduct below the junctions' gmin, so the
+top code's operating point rests on sub-fA currents and may be lost again
+in other draws; a smaller span at slow would remove that, not tried. The
+nominal trim of each corner still measures all 64 codes.

@@ -96,16 +96,21 @@ pins stay apart and open, and no coarse source is needed.
 ## 3 Results
 
 The figures below come from one sign-off run of each mode, both on commit
-41d2ed8, the preamp extracted (capacitance only) and bias, vcm, trim_dac,
-gate_ref and amp2 as schematics:
+8714ec2, the preamp extracted (capacitance only) and bias, vcm, trim_dac,
+gate_ref and amp2 as schematics, on this machine (8 cores), not in a clean
+clone:
 
-- specification's mode (GDRIVE = 0): `signoff run
-  signoff/lenbandtrim.toml`, 40 min on this machine. It ends SIGNOFF FAIL:
-  every row is met at slow, tt and fast except that 4 of the 60 mismatch
-  runs of lowcut_trimmed_mismatch gave no value (no operating point at code
-  63 in four slow samples; signoff/pending, doc/failures/slow_top_code_samples.rst).
-- held mode (GDRIVE = 1): `signoff run signoff/lenbandtrim_held.toml`.
-  It took 104 min and ends SIGNOFF FAIL: 19 of its 23 binding and own items pass at slow, tt and fast, among them lowcut_supply_hold_1v7 and _1v9, lowcut_test_to_body, gate_ref_startup and the model row, the temperature stretch rows are met, and all 3 planted faults are caught (the start-up removed among them); but the nominal trim at slow did not finish within signoff's 30 minutes, so lowcut_trimmed, lowcut_tuning_low and lowcut_tuning_high have no slow value, and 10 of the 60 mismatch runs gave no value (tt sample 9 and fast sample 11 without an operating point at code 63, eight fast samples past the time limit). Bench by bench the slow trim gives code 35, 1.565 Hz, lowest 0.0115 Hz, highest 193 Hz (run HB). These rows stand in signoff/pending.
+- run S4, specification's mode (GDRIVE = 0): `signoff run
+  signoff/lenbandtrim.toml`, 6 min 41 s. SIGNOFF PASS: every row at slow,
+  tt and fast, 20 mismatch samples a corner, both planted faults caught.
+- run H2, held mode (GDRIVE = 1): `signoff run
+  signoff/lenbandtrim_held.toml`, 9 min 51 s. Every row of the
+  specification and the held mode's own rows (lowcut_supply_hold_1v7 and
+  _1v9, lowcut_test_to_body, gate_ref_startup) are met at slow, tt and
+  fast, 20 mismatch samples a corner, the temperature stretch rows are met,
+  and the 3 planted faults are caught, the start-up removed among them. Its
+  verdict line read SIGNOFF FAIL only because signoff/pending still listed
+  four rows that no longer failed; they were taken out after the run.
 
 Each row names the bench that made it; "–" is a figure that the run did not
 give. The corners are slow (ss, 1.7 V, 0 C, resistors and capacitors high),
@@ -115,38 +120,43 @@ mode prints the same figures with no limit.
 
 | Figure | Bench | Spec. mode slow / tt / fast | Held mode slow / tt / fast | Limit |
 |---|---|---|---|---|
-| Mid-band gain at 1 kHz (dB) | channel_ac | 44.98 / 44.93 / 44.80 | 44.98 / 44.91 / 44.80 | 43 to 48 |
+| Mid-band gain at 1 kHz (dB) | channel_ac | 44.99 / 44.91 / 44.80 | 45.01 / 44.94 / 44.80 | 43 to 48 |
 | Gain of a 1 kHz, 100 µV tone, transient (dB) | channel_tran | 45.00 / 44.93 / 44.83 | 45.00 / 44.93 / 44.83 | 43 to 48 |
-| Input-referred noise, 1 Hz to 10 kHz (µV rms) | noise | 3.91 / 4.12 / 4.43 | 3.91 / 4.12 / 4.43 | 8 (stretch 5 at tt) |
-| Trimmed code | trim | 30 / 39 / 51 | – / 35 / 37 |  |
-| Low cut-off after trim (Hz) | trim | 1.559 / 1.631 / 1.654 | – / 1.736 / 1.671 | 1.3 to 2.0 |
-| Low cut-off before trim, code 32 (Hz) | trim | 1.02 / 8.3 / 101 | – / 3.42 / 4.3 | printed |
-| Lowest low cut-off, code 63 (Hz) | trim | 0.0101 / 0.0108 / 0.117 | – / 0.0113 / 0.0117 | 1 or lower |
-| Highest low cut-off, code 0 (Hz) | trim | 177 / 198 / 186 | – / 171 / 196 | 60 or higher |
-| High cut-off, spike setting (kHz) | channel_ac | 11.76 / 13.97 / 16.97 | 11.73 / 13.98 / 16.97 | 10 to 20 |
-| High cut-off, field-potential setting (Hz) | channel_ac | 230 / 280 / 351 | 230 / 280 / 351 | 200 to 400 |
-| Supply current, code 63 (µA) | supply | – / 43.5 / – | – / 44.5 / – | 100 at tt |
+| Input-referred noise, 1 Hz to 10 kHz (µV rms) | noise | 3.90 / 4.12 / 4.43 | 3.92 / 4.13 / 4.43 | 8 (stretch 5 at tt) |
+| Trimmed code | trim | 30 / 39 / 51 | 35 / 35 / 37 |  |
+| Low cut-off after trim (Hz) | trim | 1.560 / 1.617 / 1.645 | 1.675 / 1.749 / 1.636 | 1.3 to 2.0 |
+| Low cut-off before trim, code 32 (Hz) | trim | 1.02 / 8.28 / 100 | 3.21 / 3.42 / 4.22 | printed |
+| Lowest low cut-off, code 63 (Hz) | trim | 0.0101 / 0.0108 / 0.117 | 0.0106 / 0.0116 / 0.0113 | 1 or lower |
+| Highest low cut-off, code 0 (Hz) | trim | 179 / 197 / 185 | 188 / 199 / 195 | 60 or higher |
+| High cut-off, spike setting (kHz) | channel_ac | 11.71 / 13.97 / 16.97 | 11.73 / 13.97 / 16.97 | 10 to 20 |
+| High cut-off, field-potential setting (Hz) | channel_ac | 228 / 280 / 351 | 228 / 277 / 351 | 200 to 400 |
+| Supply current, code 63 (µA) | supply | – / 43.5 / – | – / 44.6 / – | 100 at tt |
 | Preamplifier phase margin (°) | preamp_loop | 93.6 / 90.8 / 87.6 | 93.6 / 90.8 / 87.6 | 55 |
 | Second-amplifier phase margin (°) | amp2_loop | 84.3 / 82.1 / 78.6 | 84.3 / 82.1 / 78.6 | 55 |
-| fL at 1.7 V, trimmed at the corner's supply (Hz) | supply_hold | 1.559 / 1.347 / 2.143 | 1.565 / 1.730 / 1.682 | held: 1.3 to 2.0 |
-| fL at 1.9 V, trimmed at the corner's supply (Hz) | supply_hold | 4.369 / 1.956 / 1.654 | 1.551 / 1.718 / 1.671 | held: 1.3 to 2.0 |
-| fL at 37 C, trimmed at 27 C (Hz) | test_to_body | – / 2.488 / – | – / 1.617 / – | held: 1.3 to 2.0 at tt |
-| Lowest fL, 0 C to 70 C, trimmed at 37 C (Hz) | temperature | 0.356 / 0.280 / 0.233 | 1.499 / 1.555 / 1.363 | 0.8 (stretch) |
-| Highest fL, 0 C to 70 C, trimmed at 37 C (Hz) | temperature | 4.796 / 5.860 / 7.108 | 1.970 / 2.226 / 2.113 | 3.2 (stretch) |
-| VDD to OUT, 10 Hz / 1 kHz (dB) | psrr | -6.1, -5.9 / -6.0, -5.8 / -6.0, -6.0 | -6.0, -5.8 / -5.9, -5.8 / -5.8, -5.8 | printed |
-| VDD to OUT − vcm, 10 Hz / 1 kHz (dB) | psrr | -53.6, -27.0 / -61.2, -28.0 / -50.8, -34.6 | -47.7, -26.9 / -47.2, -29.8 / -38.6, -32.9 | printed |
-| Trim DAC step (mV) | trim_dac_block | 6.46 / 8.02 / 9.76 | 6.86 / 7.69 / 9.04 |  |
+| fL at 1.7 V, trimmed at the corner's supply (Hz) | supply_hold | 1.560 / 1.343 / 2.134 | 1.675 / 1.759 / 1.646 | held: 1.3 to 2.0 |
+| fL at 1.9 V, trimmed at the corner's supply (Hz) | supply_hold | 4.389 / 1.962 / 1.645 | 1.648 / 1.739 / 1.636 | held: 1.3 to 2.0 |
+| fL at 37 C, trimmed at 27 C (Hz) | test_to_body | – / 2.481 / – | – / 1.636 / – | held: 1.3 to 2.0 at tt |
+| Lowest fL, 0 C to 70 C, trimmed at 37 C (Hz) | temperature | 0.355 / 0.280 / 0.232 | 1.552 / 1.559 / 1.632 | 0.8 (stretch) |
+| Highest fL, 0 C to 70 C, trimmed at 37 C (Hz) | temperature | 4.780 / 5.862 / 7.073 | 2.085 / 2.253 / 2.558 | 3.2 (stretch) |
+| VDD to OUT, 10 Hz / 1 kHz (dB) | psrr | -6.0, -6.0 / -6.1, -5.8 / -5.8, -5.7 | -6.0, -6.0 / -6.0, -6.0 / -6.0, -6.0 | printed |
+| VDD to OUT − vcm, 10 Hz / 1 kHz (dB) | psrr | -62.9, -27.0 / -47.1, -27.8 / -37.7, -31.0 | -62.9, -27.0 / -62.8, -29.5 / -58.8, -32.2 | printed |
+| Trim DAC step (mV) | trim_dac_block | 6.46 / 8.02 / 9.76 | 6.77 / 7.65 / 9.07 |  |
 | Trim DAC worst DNL (LSB) | trim_dac_block | 0.010 / 0.008 / 0.007 | 0.011 / 0.008 / 0.007 | 0.5 (own) |
-| Change of the VCOARSE current over the codes (nA) | trim_dac_block | 0.013 / 0.021 / 0.036 | 0.015 / 0.020 / 0.045 | 10 (own) |
+| Change of the VCOARSE current over the codes (nA) | trim_dac_block | 0.013 / 0.021 / 0.036 | 0.015 / 0.020 / 0.046 | 10 (own) |
 | Settling after power-up (s) | settle | 2.000 / 2.000 / 2.000 | 2.000 / 2.000 / 2.000 | 10 (own) |
 | Settling after −100 mV / +100 mV on IN (s) | settle | 2.001, 2.001 / 2.001, 2.001 / 2.001, 2.001 | 2.001, 2.001 / 2.001, 2.001 / 2.001, 2.001 | 10 (own) |
-| Model against the transistors, worst of 3 codes (%) | model | 1.66 / 1.97 / 2.51 | 1.89 / 1.45 / 0.92 | 10 |
-| gate_ref: PTAT current sunk from dac_ref (µA) | gate_ref_block | – / – / – | – / – / – |  |
-| gate_ref: own supply current, held mode (µA) | gate_ref_block | – / – / – | – / – / – | 2 (budget) |
-| gate_ref start-up, PTAT current 1 ms after the ramp (µA) | gate_ref_startup | – / – / – | 0.553 / 0.672 / 0.875 | held: 0.40 to 1.20 |
+| Model against the transistors, worst of 3 codes (%) | model | 1.79 / 2.20 / 3.05 | 2.16 / 2.80 / 1.77 | 10 |
+| gate_ref start-up, PTAT current 1 ms after the ramp (µA) | gate_ref_startup | – / – / – | 0.545 / 0.670 / 0.878 | held: 0.40 to 1.20 |
 
 Mismatch, 20 samples a corner (row lowcut_trimmed_mismatch), low cut-off
-after trim: specification's mode (run S3) 1.455 Hz to 1.732 Hz at slow (16 of 20 samples), 1.427 Hz to 1.788 Hz at tt (20), 1.492 Hz to 1.762 Hz at fast (20); held mode (run H1) 1.433 Hz to 1.779 Hz at slow (20), 1.472 Hz to 1.729 Hz at tt (19), 1.480 Hz to 1.737 Hz at fast (11). Every sample that gave a value lies within 1.3 Hz to 2.0 Hz; the samples without one are in section 5 and signoff/pending. Spread before trim, sigma over mean at tt: 6.4 % (specification's mode, 20 samples); the held mode's figure was not measured (one sample missing).
+after trim: specification's mode (run S4) 1.445 Hz to 1.770 Hz at slow,
+1.468 Hz to 1.792 Hz at tt, 1.454 Hz to 1.763 Hz at fast; held mode (run
+H2) 1.428 Hz to 1.726 Hz at slow, 1.445 Hz to 1.763 Hz at tt, 1.466 Hz to
+1.749 Hz at fast. Every sample lies within 1.3 Hz to 2.0 Hz. Spread before
+trim (code 32), sigma over mean of the 20 tt samples: 7.5 % in the
+specification's mode, 20.5 % in the held mode, where the mismatch of the
+replica, of R_off and of the PTAT mirrors moves the gate drive of the whole
+channel as well; the trim takes both out.
 
 The noise includes the thermal noise of both pseudo-resistor stacks, which
 the bench adds (section 5); at tt it is 1.74 µV of the 4.13 µV. The
@@ -157,19 +167,14 @@ SIGNOFF PASS: DRC with zero errors in the KLayout deck and in Magic's full
 rules, an LVS match, the noise row at three corners and the planted layout
 fault caught.
 
-The main curves below come from the `signoff run` above (preamp extracted),
-the model bench's run above and runs/spread.csv, drawn by `python3
-tools/plots.py --from build/datasheet_model/spec --from
-build/signoff/lenbandtrim/spec` (`make plots` draws from the last `signoff
-run` alone); the layout plots by `make layout-plot` (layout/plot.py). Each
-caption names its bench and which curves are the model's. These four
-curves are of the specification's mode from that earlier run (commit
-37341f7, before amp2's Cs and Clfp were centred) and were not redrawn. The
-two curves of both modes, the low cut-off against VDD and against
-temperature, come from runs S3 and H1 of section 3 (commit 41d2ed8), drawn
-by `python3 tools/plots.py --from build/signoff/lenbandtrim/spec --held
-build/signoff/lenbandtrim_held/spec --only lowcut_supply` and the same with
-`--only lowcut_temperature`.
+The main curves below come from runs S4 and H2 above (preamp extracted,
+the other blocks schematic) and runs/spread.csv (the model), drawn by
+`make plots` (`python3 tools/plots.py`, which reads
+build/signoff/lenbandtrim/spec and build/signoff/lenbandtrim_held/spec);
+the layout plots by `make layout-plot` (layout/plot.py). Each caption names
+its bench, its run folder and which curves are the model's. The gain, trim
+curve, noise and spread plots are of the specification's mode; the
+low cut-off against VDD and against temperature show both modes.
 
 ![Gain against frequency at the trimmed code, both settings, three corners](doc/plots/gain.png)
 
@@ -249,31 +254,15 @@ power-up waveforms at slow).
 
 ## 5 Status
 
-This version is not signed off, and .ci/run was not run on it.
-
-- `signoff run signoff/lenbandtrim.toml` (the specification's mode, commit
-  41d2ed8) ends SIGNOFF FAIL: every row is met at slow, tt and fast with
-  the preamp extracted and both planted circuit faults are caught, but 4 of
-  the 60 mismatch runs of lowcut_trimmed_mismatch give no value, because
-  ngspice finds no operating point at code 63 in four slow samples (the
-  failure note "No operating point at code 63 in four mismatch samples at
-  slow"). The row stands in signoff/pending with its best figure; the last
-  signed-off run (commit 37341f7) had all 60.
-- `signoff run signoff/lenbandtrim_held.toml` (the held mode, commit
-  41d2ed8): It took 104 min and ends SIGNOFF FAIL: 19 of its 23 binding and own items pass at slow, tt and fast, among them lowcut_supply_hold_1v7 and _1v9, lowcut_test_to_body, gate_ref_startup and the model row, the temperature stretch rows are met, and all 3 planted faults are caught (the start-up removed among them); but the nominal trim at slow did not finish within signoff's 30 minutes, so lowcut_trimmed, lowcut_tuning_low and lowcut_tuning_high have no slow value, and 10 of the 60 mismatch runs gave no value (tt sample 9 and fast sample 11 without an operating point at code 63, eight fast samples past the time limit). Bench by bench the slow trim gives code 35, 1.565 Hz, lowest 0.0115 Hz, highest 193 Hz (run HB). These rows stand in signoff/pending.
-- `signoff run signoff/preamp.toml` was not run on this version; the
-  preamp's drawing and its configuration did not change since its last
-  SIGNOFF PASS.
-- CI time: the two channel runs took 40 min and 104 min (doc/ci_time.rst), beyond
-  the 30 minutes that CI aims at. gate_ref's cascode bias was redrawn
-  afterwards (commit 77acf1a), which makes the held mode's operating points
-  converge by dynamic gmin stepping at most codes; the runs above are of the
-  circuit before that change.
+Runs S4 and H2 of section 3 meet every row of both modes, and
+signoff/pending is empty. doc/ci_time.rst records the CI run of this version
+(.ci/run in a fresh clone with an empty HOME), which runs both channel
+configurations and signoff/preamp.toml.
 
 | Item | Status |
 |---|---|
-| stretch rows, specification's mode | the temperature rows miss (0.23 Hz to 7.1 Hz over the corners, trimmed at 37 C, against 0.8 Hz to 3.2 Hz); the noise stretch row is met (4.12 µV against 5 µV at tt) |
-| stretch rows, held mode | the temperature rows are met bench by bench (1.36 Hz to 2.23 Hz over the corners, `signoff sim signoff/lenbandtrim_held.toml temperature --corner C --samples 0`) |
+| stretch rows, specification's mode | the temperature rows miss (0.23 Hz to 7.07 Hz over the corners, trimmed at 37 C, against 0.8 Hz to 3.2 Hz; run S4); the noise stretch row is met (4.12 µV against 5 µV at tt) |
+| stretch rows, held mode | the temperature rows are met (1.55 Hz to 2.56 Hz over the corners, run H2); the noise stretch row is met (4.13 µV at tt) |
 | leaves drawn | only the preamp core; amp2, trim_dac, gate_ref, bias and vcm are schematics with estimated wire loads |
 
 The channel has no on-chip logic, so there is no RTL bench, OpenROAD flow or
