@@ -6,7 +6,8 @@
 * and cascode references. The trim DAC sets its own reference with a
 * resistor. No loop, so no start-up circuit is needed. Supply 1.7 V to
 * 1.9 V; the sinks need 0.25 V at their drains. Draw from VDD: 2 uA.
-* Devices xdiode and xsink_* match: one row, common dummies at both ends.
+* Devices xdiode and xsink_* match: each is drawn as two units of W/L 2/8 in
+* a common-centroid 2 x 3 array with a dummy at each row's end.
 
 .subckt bias IBIAS ib_pre ib_amp2 VDD VSS
 
@@ -21,8 +22,6 @@ xsink_amp2 ib_amp2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16
 * gate line decoupling against the 100 MOhm source: 2 pF MIM
 xcdec IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* wiring estimates
-cw_ibias IBIAS VSS 20f
-cw_pre   ib_pre  VSS 30f
-cw_amp2  ib_amp2 VSS 30f
+* drawn (layout/bias.tcl): the extraction gives the wiring, so the
+* estimates of the wire loads are gone
 .ends bias

@@ -174,3 +174,18 @@ proc guard_ring {kind x1 y1 x2 y2} {
         orect mcon $xa $ya $xb $yb
     }
 }
+
+# ----------------------------------------------------------------------------
+# Port label in the top cell: a 0.6 um square of $layer centred on (x, y),
+# in the block's own coordinates, labelled $name and made port $index (the
+# position of $name in the cell's .subckt line)
+# ----------------------------------------------------------------------------
+proc port_label_at {name layer x y index} {
+    global org_x org_y
+    crect $layer $x $y 0.6 0.6
+    set X [expr {$x+$org_x}]; set Y [expr {$y+$org_y}]
+    box [format %.3fum $X] [format %.3fum $Y] [format %.3fum $X] [format %.3fum $Y]
+    label $name c $layer
+    port make $index
+    box 0 0 0 0
+}
