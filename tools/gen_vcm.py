@@ -56,7 +56,9 @@ def main():
                " bottom plate on VSS\n")
     for index in range(CAP_UNITS):
         out.append(f"xcdec_{index:02d} vcm VSS {MIM} w={CAP_SIDE_UM} l={CAP_SIDE_UM}\n")
-    out.append("\n* wiring estimate\ncw_vcm vcm VSS 20f\n.ends vcm\n")
+    # drawn (layout/vcm.tcl): the extraction gives the wiring, so the
+    # estimate of its wire load is gone
+    out.append(".ends vcm\n")
     sys.stdout.write("".join(out))
     return 0
 
