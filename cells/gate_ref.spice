@@ -279,9 +279,6 @@ xsink VCOARSE out VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 * 10 pF on vg behind 138 kOhm
 xcc out VCOARSE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* wiring estimates
-cw_pg   pg   VSS 20f
-cw_n1   n1   VSS 20f
-cw_vrep vrep VSS 30f
-cw_fbk  fbk  VSS 10f
+* drawn (layout/gate_ref.tcl): the extraction gives the wiring, so the
+* estimates of the wire loads are gone
 .ends gate_ref
