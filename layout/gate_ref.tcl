@@ -154,10 +154,10 @@ set row_pair [list p tail {
 
 # P12-15: the replica
 set rep_rows {}
-for {set r 0} {$r < 4} {incr r} {
+for {set r 0} {$r < 6} {incr r} {
     set devs {}
-    for {set c 0} {$c < 12} {incr c} {
-        lappend devs [list [format xrep_%02d [expr {$r * 12 + $c}]] 0.42 10 vcm vrep vrep]
+    for {set c 0} {$c < 8} {incr c} {
+        lappend devs [list [format xrep_%02d [expr {$r * 8 + $c}]] 0.42 10 vcm vrep vrep]
     }
     lappend rep_rows [list p vcm $devs]
 }
@@ -255,7 +255,7 @@ proc plan_nets {} {
 # ----------------------------------------------------------------------------
 
 proc place_res_row {ybase} {
-    global res_sets term model_r x0 spine_ext
+    global res_sets term model_r x0
     set lmax 0
     foreach s $res_sets { set lmax [expr {max($lmax, [lindex $s 1])}] }
     set yc [expr {$ybase + $lmax / 2.0 + 3.2}]
@@ -283,12 +283,12 @@ proc place_res_row {ybase} {
         lappend term(r) [list VSS $xr $yc]
         set x [expr {$xc + $half + 2.0}]
     }
-    lappend spine_ext $x
+    set ::res_xend $x
     return [expr {$yc + $lmax / 2.0 + 3.0}]
 }
 
 proc place_row {k spec ybase} {
-    global gap gate_off term taps x0 spine_ext
+    global gap gate_off term taps x0
     lassign $spec kind bulk devs
     set hmax 0
     foreach d $devs {
@@ -317,7 +317,6 @@ proc place_row {k spec ybase} {
         set x [expr {$xc + $hw + $gap}]
     }
     set xend [expr {$x + 0.4}]
-    lappend spine_ext $xend
     if {$kind eq "n"} {set td psd; set tc psc} else {set td nsd; set tc nsc}
     set xa [expr {$x0 + 0.6}]
     orect $td $xa [expr {$ytap - 0.205}] $xend [expr {$ytap + 0.205}]
@@ -379,8 +378,7 @@ proc spine_reach {n y} {
 
 proc draw_gate_ref {} {
     global rows mims ports chan_nets spine spines taps x0 track_pitch
-    global spine_lo spine_hi spine_ext
-    set spine_ext {}
+    global spine_lo spine_hi res_xend
     set taps {}
     plan_nets
     cellname create gate_ref
@@ -414,10 +412,10 @@ proc draw_gate_ref {} {
         spine_reach $n $y
     }
 
-    # MIMs stacked above the last channel, right of the spines, so that no
-    # wire to one passes under the other
-    set xc [expr {$x0 + 4.0 + 15.93}]
-    set ym [expr {$ybase + 2.5 + 15.2}]
+    # MIMs stacked beside the resistor row, under its top channel, so that
+    # no wire to one passes under the other
+    set xc [expr {$res_xend + 3.0 + 15.93}]
+    set ym [expr {$ychan(rb) + $hb + 2.0 + 15.2}]
     foreach m $mims {
         lassign $m inst top bot
         # cap_mim_m3_1 30 x 30: bottom plate metal 3 from -15.93 to 15.93
