@@ -6,7 +6,7 @@
 Layout of gate_ref
 ==================
 
-The cell ``gate_ref`` of cells/gate_ref.spice: 177 MOS devices, 10
+The cell ``gate_ref`` of cells/gate_ref.spice: 161 MOS devices, 10
 res_high_po_0p35 segments and two 30 x 30 um MIM units (sizes and reasons:
 "gate_ref, the held mode's gate drive"). layout/gate_ref.tcl draws it with
 the kit's device generators, placed in rows, and wires it by a fixed
@@ -44,13 +44,15 @@ Rows, bottom to top, each with a channel of metal 3 tracks above it::
            or a port use, at the left edge; the ports are labelled on them
 
 * Every device is its own generator cell, nf = 1, with the channel length
-  along x. Each terminal (source and drain contact, top gate bar) gets a
+  along x: 177 in all, the schematic's 161 with the pair's two devices
+  drawn as two units each and 14 dummies (gate, source and drain on VSS,
+  VDD or tail), which LVS drops. Each terminal (source and drain contact, top gate bar) gets a
   via1 and a metal 2 stub up to its net's track in the channel above its
   row; a track of a net with a spine runs left to it and drops a via3. The
   resistor row has a second channel below it for its lower ends.
 * Each NMOS row has a p-tap strip on VSS below it, each PMOS row an n-tap
   strip on its well's net inside its own n-well; the strips run out in
-  metal 1 to their spines. No diffusion is more than about 3 um from a tap.
+  metal 1 to their spines. No diffusion is more than about 6 um from a tap.
 * R_P and R_off are each one generator cell with its p-tap guard ring on
   VSS; their segments join in series at alternate ends through the two
   channels. Both MIMs stand beside the resistors, so that no wire to one
