@@ -50,8 +50,5 @@ dwell_in   VSS pre_out sky130_fd_pr__model__parasitic__diode_ps2nw area=65.63 pj
 dwell_ref  VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=65.63 pj=87.78
 dwell_far1 VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=10.77 pj=25.26
 dwell_far2 VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=10.77 pj=25.26
-* n-well diode of gate_ref's replica, which its extraction does not give
-* either: six wells on vcm of 302.89 um2 and 194.29 um each (layout/gate_ref.tcl)
-dwell_grep VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=1817.34 pj=1165.74
 xamp2 pre_out OUT OUT BAND vcm ib_amp2 VDD VSS amp2
 .ends channel

@@ -59,9 +59,11 @@ Rows, bottom to top, each with a channel of metal 3 tracks above it::
   passes under the other; their top-plate wires climb to metal 4 1.6 um
   outside the bottom plate (capm.2b, capm.11).
 * The replica's six n-wells on vcm have a well diode that Magic does not
-  extract; it is given in cells/channel.spice (dwell_grep, 1817 um2, 1166 um
-  of perimeter). The buffer pair's well on tail is inside the block and has
-  none in the schematic either. The other wells are on VDD.
+  extract and that the schematic does not hold: 1817 um2 and 1166 um of
+  perimeter in all (six wells of 302.89 um2 and 194.29 um). It belongs at
+  the level above, on vcm, and is not there yet. The buffer pair's well on
+  tail is inside the block and has none in the schematic either. The other
+  wells are on VDD.
 
 2 Matching
 ----------
