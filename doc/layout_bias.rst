@@ -67,7 +67,7 @@ neighbours on both sides.
 3 Checks
 --------
 
-``signoff run signoff/bias.toml`` on commit 4451b30: **SIGNOFF PASS** (lock,
+``signoff run signoff/bias.toml`` on commits 4451b30 and 02ea99e (the same figures): **SIGNOFF PASS** (lock,
 drc in KLayout's and Magic's decks with no violation, lvs, pex, the row
 bias_out at tt, slow and fast, and the planted fault). Extracted wiring:
 86.6 fF in all.

@@ -89,7 +89,7 @@ Rows, bottom to top, each with a channel of metal 3 tracks above it::
 3 Checks
 --------
 
-``signoff run signoff/gate_ref.toml`` on commit 4451b30: **SIGNOFF PASS**
+``signoff run signoff/gate_ref.toml`` on commits 4451b30 and 02ea99e (the same figures): **SIGNOFF PASS**
 (lock, drc in KLayout's and Magic's decks with no violation, lvs, pex, the
 row gate_ref_startup at tt, slow and fast, and the planted fault).
 Extracted wiring: 1737 fF in all, well above the estimates that the cell
