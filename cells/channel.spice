@@ -36,6 +36,11 @@ xvcm  vcm VDD VSS vcm
 * held gate drive: VCOARSE and dac_ref driven only at GDRIVE = 1
 xgref GDRIVE vcm VCOARSE dac_ref VDD VSS gate_ref
 xdac  TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 GDRIVE VCOARSE vg dac_ref VDD VSS trim_dac
+* n-well diode of gate_ref's six replica wells on vcm, which its extraction
+* does not give: the drawn wells' area and perimeter (layout/gate_ref.tcl).
+* The buffer pair's well on gate_ref's inner node tail has no port, so its
+* diode is not simulated (the datasheet, section 12).
+dwell_rep  VSS vcm     sky130_fd_pr__model__parasitic__diode_ps2nw area=1817.34 pj=1165.74
 * estimate: the dac_ref line from gate_ref to the DAC's reference diode
 cw_dac_ref dac_ref VSS 10f
 

@@ -260,12 +260,20 @@ xrep_47 vrep vrep vcm vcm sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.121
 xcrep vrep VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---- buffer ----------------------------------------------------------------
-* OTA: tail of 1 PMOS unit (I_c / 2); PMOS pair W/L 2/4 with its well on
-* the tail, for inputs near 0.2 V to 0.5 V; NMOS mirror W/L 2/4. fbk on the
-* diode side, vrep on the output side: VCOARSE up, out up, the sink sinks more
+* OTA: tail of 1 PMOS unit (I_c / 2); PMOS pair of two units W/L 2/4 a
+* side, A B B A in the drawing (common centroid), with its well on the
+* tail, for inputs near 0.2 V to 0.5 V; NMOS mirror W/L 2/4. fbk on the
+* diode side, vrep on the output side: VCOARSE up, out up, the sink sinks
+* more. The pair sits in weak inversion (85 nA a side at tt), so its gm does
+* not grow with W; the second unit halves the offset's variance, which
+* reaches VCOARSE directly. Units of W 1 would fall in another model bin of
+* the kit, whose operating point in the off state at slow did not converge
+* (failure note "gate_ref's drawn pair in the W 1 bin")
 xtail_0 tail pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin_f od  fbk  tail tail sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin_r out vrep tail tail sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin_f_a od  fbk  tail tail sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin_f_b od  fbk  tail tail sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin_r_a out vrep tail tail sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin_r_b out vrep tail tail sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xld_f od  od VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xld_r out od VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_out out gd_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

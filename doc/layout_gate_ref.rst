@@ -60,8 +60,8 @@ Rows, bottom to top, each with a channel of metal 3 tracks above it::
   outside the bottom plate (capm.2b, capm.11).
 * The replica's six n-wells on vcm have a well diode that Magic does not
   extract and that the schematic does not hold: 1817 um2 and 1166 um of
-  perimeter in all (six wells of 302.89 um2 and 194.29 um). It belongs at
-  the level above, on vcm, and is not there yet. The buffer pair's well on
+  perimeter in all (six wells of 302.89 um2 and 194.29 um). It stands at
+  the level above, on vcm, as dwell_rep in cells/channel.spice. The buffer pair's well on
   tail is inside the block and has none in the schematic either. The other
   wells are on VDD.
 

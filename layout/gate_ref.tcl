@@ -15,7 +15,7 @@
 #   MIM     xcrep (vrep / VSS), xcc (out / VCOARSE), 30 x 30 um each
 #   P12-15  the replica: 48 stack devices (pfet_01v8 W/L 0.42/10, L along x
 #           as in the preamp's stacks), 4 rows of 12 in one n-well on vcm
-#   P11     the buffer's pair, xin_f and xin_r as two units of W/L 1/4
+#   P11     the buffer's pair, xin_f and xin_r as two units of W/L 2/4
 #           each, A B B A between dummies, in an n-well on tail
 #   P10     mode buffer and start-up PMOS, n-well on VDD
 #   P9      the I_rep chain, 8 PMOS units in series, n-well on VDD
@@ -144,12 +144,12 @@ set row_pmisc [list p VDD {
 
 # P11: the buffer's pair, A B B A
 set row_pair [list p tail {
-    {xpair_dl 1 4 tail tail tail}
-    {xin_f_a 1 4 tail fbk od}
-    {xin_r_a 1 4 tail vrep out}
-    {xin_r_b 1 4 tail vrep out}
-    {xin_f_b 1 4 tail fbk od}
-    {xpair_dr 1 4 tail tail tail}
+    {xpair_dl 2 4 tail tail tail}
+    {xin_f_a 2 4 tail fbk od}
+    {xin_r_a 2 4 tail vrep out}
+    {xin_r_b 2 4 tail vrep out}
+    {xin_f_b 2 4 tail fbk od}
+    {xpair_dr 2 4 tail tail tail}
 }]
 
 # P12-15: the replica

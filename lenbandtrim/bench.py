@@ -16,7 +16,7 @@ from lenbandtrim.noise import (REFERENCE_HZ, add_stack_noise, device_totals, pre
                                split)
 from lenbandtrim.spice import (Corner, Simulator, SpiceError, bench_deck, mode_name,
                                mode_ramp, read_conditions)
-from lenbandtrim.trim import (NOMINAL_CODE, check_inputs, input_levels, lowcut_at,
+from lenbandtrim.trim import (NOMINAL_CODE, check_inputs, lowcut_at,
                               reference_db, response, trim, trim_source)
 
 WIDE_WINDOW = (1e-4, 1000.0)
@@ -55,6 +55,8 @@ def trimmed(sim, corner, full=False):
     samples and the other benches bisect the monotonic curve."""
     choice, points, ref_db = trim(sim, full=full)
     values = dict(points)
+    for code, settings in sim.resolved:
+        note(f"code {code}: the operating point was solved again with option {settings}")
     note(f"trimmed code {choice.code}, low cut-off {values[choice.code]:.4g} Hz, "
          f"reference gain {ref_db:.3f} dB")
     if choice.outside:
@@ -124,9 +126,10 @@ def step_ratios(values, code):
 
 
 def operating_point(sim):
-    """DC levels of the preamp OTA inputs and output against VCM, as text."""
+    """DC levels of the preamp OTA inputs and output against VCM, checked,
+    as text."""
     return ", ".join(f"{name} {1e3 * level:+.2f} mV"
-                     for name, level in input_levels(sim).items())
+                     for name, level in check_inputs(sim, sim.code).items())
 
 
 def noise_at(sim, node, label):

@@ -235,18 +235,25 @@ xpr a b vg a far pseudo_resistor
 """
 
 
+# the n-well diodes of the drawn preamp's four pseudo-resistor wells; the
+# channel may hold others (gate_ref's replica wells on vcm), copied alike
+PREAMP_WELLS = ("dwell_in", "dwell_ref", "dwell_far1", "dwell_far2")
+
+
 def _well_diodes(driven):
     """The channel's n-well diodes, with the signal stack's well on the
     driven node of the block."""
-    lines = []
+    lines, names = [], set()
     for line in CHANNEL.read_text().splitlines():
         if line.lower().startswith("dwell"):
             words = line.split()
+            names.add(words[0].lower())
             words[1] = "0"
             words[2] = driven if words[2] == "pre_out" else words[2]
             lines.append(" ".join(words))
-    if len(lines) != 4:
-        raise SpiceError(f"{CHANNEL}: expected 4 well diodes, found {len(lines)}")
+    missing = [name for name in PREAMP_WELLS if name not in names]
+    if missing:
+        raise SpiceError(f"{CHANNEL}: no well diode {', '.join(missing)} of the preamp's stacks")
     return "\n".join(lines)
 
 

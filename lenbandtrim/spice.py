@@ -269,6 +269,9 @@ class Simulator:
         self.vdd = corner.vdd
         self.code = None
         self.band = 0
+        # (code, ngspice option) of each operating point solved again
+        # (trim.solved)
+        self.resolved = []
         self.folder = pathlib.Path(corner.folder).resolve()
         self.deck = self.folder / f"{name}.sp"
         self.deck.write_text(deck)

@@ -26,8 +26,9 @@ INPUT_SPLIT = 0.005
 
 
 def response(sim, sweep, name, node="out"):
-    """Gain in dB from the electrode source to node (OUT) over one .ac sweep."""
-    sim.run(f"{sweep}\nwrdata {name} v({node})")
+    """Gain in dB from the electrode source to node (OUT) over one .ac sweep,
+    on the checked operating point of the code set (swept)."""
+    swept(sim, sim.code, sweep, name, node)
     freq, values = measure.read_wrdata(sim.folder / name)
     return freq, measure.gain_db(values)
 
@@ -45,14 +46,69 @@ def reference_db(sim):
 LEVELS = ("xchan.xpre.inn", "xchan.xpre.inp", "xchan.pre_out")
 
 
-def input_levels(sim):
-    """Operating point of the preamp OTA inputs and output, in V from VCM."""
-    sim.run("op")
-    return read_levels(sim)
+# How a rejected operating point is solved again: ngspice's own settings
+# first, then other factors of its dynamic gmin stepping, which change only
+# the path to the point, and last a shunt of 1e-17 S or 1e-16 S from every
+# node to ground (gshunt), 100 or 10 times below the 1e-15 S that gmin
+# already puts across every junction. RESET gives ngspice's settings back.
+RETRIES = ("", "gminfactor=30", "gminfactor=3", "gminfactor=20", "gminfactor=2",
+           "gshunt=1e-17", "gshunt=1e-16")
+RESET = "gminfactor=10 gshunt=0"
+
+
+def solved(sim, code, analysis, levels_of):
+    """Run analysis and return the levels of its operating point, read by
+    levels_of(sim) and checked. The channel's high-impedance nodes (OTA
+    inputs behind stacks of up to hundreds of GOhm, gate_ref's nodes in the
+    specification's mode) leave some points of the slow corner where
+    ngspice's continuation fails and its transient fallback returns a wrong
+    point (vcm near 0.4 V); the check rejects it, and the same analysis is
+    run again with the next settings of RETRIES (the failure note "The
+    channel's operating point lost at slow"). Each point solved again is
+    recorded in sim.resolved, and the settings go back to ngspice's own.
+    The first failure stands if none gives a point that passes."""
+    first = None
+    for settings in RETRIES:
+        try:
+            if settings:
+                sim.run(f"option {settings}")
+            sim.run(analysis)
+            levels = levels_of(sim)
+            check_levels(levels, code)
+            if settings:
+                sim.resolved.append((code, settings))
+            return levels
+        except SpiceError as error:
+            first = first or error
+        finally:
+            if settings:
+                sim.run(f"option {RESET}")
+    raise first
+
+
+def swept(sim, code, sweep, name, node="out"):
+    """An .ac sweep written to name, on a checked operating point: the .ac
+    solves its own point, keepopinfo keeps it as a plot of its own, the one
+    before the sweep's, and the OTA inputs are checked on that very point."""
+
+    def levels_of(sim):
+        sim.run("setplot previous")
+        kind = sim.run("echo $curplotname").strip()
+        if kind != "AC Operating Point":
+            raise SpiceError(f"code {code}: the plot before the sweep is '{kind}', "
+                             "not the sweep's operating point")
+        try:
+            return read_levels(sim)
+        finally:
+            # only the last point is kept: a trim would pile up two plots a code
+            sim.run("destroy all")
+
+    return solved(sim, code, f"option keepopinfo\n{sweep}\nwrdata {name} v({node})", levels_of)
 
 
 def read_levels(sim):
-    """The levels of input_levels, from the plot of an operating point."""
+    """Operating point of the preamp OTA inputs and output, in V from VCM,
+    from the plot of an operating point."""
     vcm = sim.value("v(xchan.vcm)")
     return {name: sim.value(f"v({name})") - vcm for name in LEVELS}
 
@@ -67,25 +123,17 @@ def check_levels(levels, code):
 
 
 def check_inputs(sim, code):
-    """Solve the operating point at the code set, and check its levels."""
-    check_levels(input_levels(sim), code)
+    """Solve the operating point at the code set, checked; its levels."""
+    return solved(sim, code, "op", read_levels)
 
 
 def lowcut_at(sim, code, ref_db, window=WINDOW, sweep=SWEEP):
-    """Low cut-off of one code: Hz, or a Bound outside the window. The .ac
-    solves its own operating point; keepopinfo keeps it as a plot of its
-    own, the one before the sweep's, and the OTA inputs are checked on
-    that very point, so a code costs one operating point, not two."""
+    """Low cut-off of one code: Hz, or a Bound outside the window. The
+    sweep's own operating point is the one checked, so a code costs one
+    operating point, not two."""
     sim.set_code(code)
     name = f"ac_code{code:02d}.txt"
-    sim.run(f"option keepopinfo\n{sweep}\nwrdata {name} v(out)\nsetplot previous")
-    kind = sim.run("echo $curplotname").strip()
-    if kind != "AC Operating Point":
-        raise SpiceError(f"code {code}: the plot before the sweep is '{kind}', "
-                         "not the sweep's operating point")
-    check_levels(read_levels(sim), code)
-    # only the last point is kept: a trim would pile up two plots a code
-    sim.run("destroy all")
+    swept(sim, code, sweep, name)
     freq, values = measure.read_wrdata(sim.folder / name)
     return measure.lowcut_hz(freq, measure.gain_db(values), ref_db, window)
 
