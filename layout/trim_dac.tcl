@@ -97,7 +97,8 @@ proc unit_net {r c} {
 # bridge that joins both gates. Geometry (relative to y0), active unit:
 #   source contact 0.06..0.23, gate a 0.29..20.29, middle 20.29..20.50,
 #   gate b 20.50..40.50, drain contact 40.56..40.73, top 40.79
-#   gate li strip x = xc + side*(0.94..1.11), y 0.92..39.87
+#   gate li strip x = xc + side*(0.99..1.16), y 0.92..39.87: the poly
+#   contact keeps 0.24 um from the p+ strip (licon.9 with psdm.5a)
 # dummy 1: the middle is 0.34 um and contacted, and joined in li to the
 # gate strip, so that with every terminal on VDD both halves are shorted
 # devices that LVS drops; the top is then 0.13 um higher.
@@ -115,7 +116,7 @@ proc pstrip {xc y0 side {dummy 0}} {
         crect m1   $xc $yc 1.22 0.23
     }
     set xo [expr {$xc - $side * 0.88}]
-    set xb [expr {$xc + $side * 1.19}]
+    set xb [expr {$xc + $side * 1.21}]
     orect poly $xo [expr {$y + 0.29}] $xb [expr {$y + 20.29}]
     orect poly $xo [expr {$y + $g2}] $xb [expr {$y + $tp}]
     orect poly [expr {$xc + $side * 0.825}] [expr {$y + 0.29}] $xb [expr {$y + $tp}]
@@ -123,10 +124,10 @@ proc pstrip {xc y0 side {dummy 0}} {
     orect pfet [expr {$xc - 0.75}] [expr {$y + $g2}] [expr {$xc + 0.75}] [expr {$y + $tp}]
     if {$dummy} {
         orect pdc [expr {$xc - 0.69}] [expr {$y + 20.375}] [expr {$xc + 0.69}] [expr {$y + 20.545}]
-        orect li  [expr {$xc - $side * 0.77}] [expr {$y + 20.375}] [expr {$xc + $side * 1.11}] [expr {$y + 20.545}]
+        orect li  [expr {$xc - $side * 0.77}] [expr {$y + 20.375}] [expr {$xc + $side * 1.16}] [expr {$y + 20.545}]
     }
-    orect pc [expr {$xc + $side * 0.94}] [expr {$y + 1.0}] [expr {$xc + $side * 1.11}] [expr {$y + $tp - 0.71}]
-    orect li [expr {$xc + $side * 0.94}] [expr {$y + 0.92}] [expr {$xc + $side * 1.11}] [expr {$y + $tp - 0.63}]
+    orect pc [expr {$xc + $side * 0.99}] [expr {$y + 1.0}] [expr {$xc + $side * 1.16}] [expr {$y + $tp - 0.71}]
+    orect li [expr {$xc + $side * 0.99}] [expr {$y + 0.92}] [expr {$xc + $side * 1.16}] [expr {$y + $tp - 0.63}]
     # source down to the n-tap row under the strip
     orect m1 [expr {$xc - 0.61}] [expr {$y - 0.75}] [expr {$xc + 0.61}] [expr {$y + 0.26}]
     return [expr {$y + $tp + 0.145}]
@@ -171,7 +172,7 @@ proc draw_array {} {
                 set ytop [expr {$r == -1 ? [row_y 0] - 0.9 : $ring_y2 + 0.2}]
                 orect m1 [expr {$xc - 0.2}] $yd [expr {$xc + 0.2}] $ytop
                 # gate and middle: mcon onto the dummy row's VDD line
-                mcon_at [expr {$xc + $side * 1.025}] [expr {$y0 + 20.46}]
+                mcon_at [expr {$xc + $side * 1.075}] [expr {$y0 + 20.46}]
             } elseif {$dummy} {
                 # dummy column: gate, middle and drain to the ring in li
                 set xr [expr {$c == -1 ? $ring_x1 - 0.1 : $ring_x2 + 0.1}]
@@ -179,7 +180,7 @@ proc draw_array {} {
                 orect li $xr [expr {$yd - 0.085}] $xc [expr {$yd + 0.085}]
             } else {
                 # unit: gate onto the gate line, drain up to its track
-                mcon_at [expr {$xc + 1.025}] [expr {$y0 + 20.4}]
+                mcon_at [expr {$xc + 1.075}] [expr {$y0 + 20.4}]
                 set yt [track_y $r [unit_net $r $c]]
                 orect m1 [expr {$xc - 0.2}] [expr {$yd - 0.1}] [expr {$xc + 0.2}] $yt
                 via1_at $xc $yt
@@ -209,6 +210,14 @@ proc draw_array {} {
             }
         }
     }
+}
+
+# metal 1 to metal 4 at (x, y), with a metal-3 pad of 0.25 um2 (met3.6)
+proc via_stack {x y} {
+    via1_at $x $y
+    via2_at $x $y
+    via3_at $x $y
+    crect m3 $x $y 0.5 0.5
 }
 
 # ----------------------------------------------------------------------------
@@ -299,9 +308,7 @@ proc draw_slice {sx sy full} {
     foreach cx {3.9 6.6} {
         crect mcon $cx 2.4 0.17 0.17
         orect m1 [expr {$cx - 0.2}] 1.5 [expr {$cx + 0.2}] 2.6
-        via1_at $cx 1.7
-        via2_at $cx 1.7
-        via3_at $cx 1.7
+        via_stack $cx 1.7
     }
     # cell contact
     mcon_at 5.25 2.5
@@ -473,7 +480,7 @@ proc draw_top {} {
     set x5 [seg_x $bx 5]
     set x6 [seg_x $bx 6]
     foreach {x y} [list $x5 [expr {$by + 70.0}] $x6 [expr {$by + 69.0}]] {
-        via1_at $x $y; via2_at $x $y; via3_at $x $y
+        via_stack $x $y
     }
     hwire m4 [expr {$by + 70.0}] $xvg $x5 0.6
     hwire m4 [expr {$by + 69.0}] $x6 $xdu 0.6

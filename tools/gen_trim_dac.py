@@ -120,7 +120,6 @@ def main():
         lines.append(f"xinv1_p_b{bit} bit_n{bit} TRIM{bit} VDD VDD {INV_P}")
         lines.append(f"xinv2_n_b{bit} bit_p{bit} bit_n{bit} VSS VSS {INV_N}")
         lines.append(f"xinv2_p_b{bit} bit_p{bit} bit_n{bit} VDD VDD {INV_P}")
-        lines.append(f"cw_cell_b{bit} cell_b{bit} VSS {5 + 2 * 2 ** bit}f")
 
     lines.append(f"""
 * load and dump, res_high_po 0.35 um: 138 kOhm each, matched pair and
@@ -131,10 +130,8 @@ xrdump dump VCOARSE VSS sky130_fd_pr__res_high_po_0p35 l={LOAD_L}
 * vg filter: 10 pF MIM puts the load's noise below 120 kHz
 xcvg vg VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=100
 
-* wiring estimates
-cw_vg   vg   VSS 50f
-cw_dump dump VSS 30f
-cw_ref  ref  VSS 40f
+* no wire-load estimates: the block is drawn (layout/trim_dac.tcl), and the
+* benches simulate its extraction
 .ends trim_dac""")
     print("\n".join(lines))
 
