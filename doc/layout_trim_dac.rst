@@ -245,6 +245,15 @@ equal the schematic's within the last digit: the DAC is static, and the
 3.9 pF of wiring (471 fF on vg beside the 10 pF MIM, 950 fF on ref) only
 loads DC nodes.
 
+With mismatch (20 fixed-seed samples at tt, `signoff sim -j 2
+signoff/trim_dac.toml trim_dac_block --corner tt --samples 20`, extracted
+DAC) the step lies between 7.965 mV and 8.067 mV (sigma 0.029 mV), the DNL
+at the carry from code 31 to 32 has a sigma of 0.053 LSB, and the largest
+DNL of any sample is 0.083 LSB. The kit's mismatch model draws every device
+on its own and knows nothing of its place, so these figures show the units'
+random mismatch only; what the common centroid removes, a gradient across
+the array, is not in them.
+
 9 Open
 ======
 
