@@ -184,8 +184,9 @@ benches now simulate the extraction.
 6 Checks
 ========
 
-``signoff run signoff/trim_dac.toml`` on commit a6eb161 (the layout,
-configuration and fault as committed there) ended:
+``signoff run -j 2 signoff/trim_dac.toml`` on commit d8bbf52 (layout,
+configuration and fault unchanged since a6eb161, where the same run without
+-j gave the same verdict and figures) ended:
 
 ::
 
