@@ -98,7 +98,7 @@ cells/vcm.spice: tools/gen_vcm.py
 	$(PYTHON) tools/gen_vcm.py > $@
 
 # the drawn blocks, one script each in layout/, all sourcing layout/lib.tcl
-LAYOUTS := preamp
+LAYOUTS := preamp amp2
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
