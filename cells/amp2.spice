@@ -93,18 +93,4 @@ xinv1_p   band_n BAND   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 xinv2_n   band_p band_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinv2_p   band_p band_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* bottom plates, estimate: 3 % of the MIM value (the kit's met3 area and
-* fringe figures give about 1 %, the rest is routing)
-cbp_clfp  clfp_bot VSS 0.84p
-cbp_cs    fb       VSS 30f
-
-* wiring estimates
-cw_in     in       VSS 5f
-cw_sum    sum      VSS 5f
-cw_fb     fb       VSS 10f
-cw_out    out      VSS 5f
-cw_top    clfp_top VSS 10f
-cw_bot    clfp_bot VSS 10f
-cw_band_n band_n   VSS 2f
-cw_band_p band_p   VSS 3f
 .ends amp2

@@ -60,11 +60,4 @@ xcc_b       comp out  sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * half plane
 xrz         out1 comp VSS  sky130_fd_pr__res_high_po_0p35 l=12
 
-* wiring estimates
-cw_tail     tail VSS  5f
-cw_mir      mir  VSS  3f
-cw_out1     out1 VSS  5f
-cw_comp     comp VSS  3f
-cw_ib       ib   VSS  10f
-cw_out      out  VSS  10f
 .ends amp2_ota
