@@ -22,8 +22,8 @@
 #                 (proc draw_clfp)
 #
 # Every port is labelled on metal in this cell, numbered in the order of the
-# .subckt line (in out fb BAND vcm ib VDD VSS); the summing node carries the
-# label sum, which the loop bench probes.
+# .subckt line (in out fb BAND vcm ib VDD VSS); the summing node and the
+# switch drive carry the labels sum and band_p, which the benches probe.
 #
 # Coordinates are in um on Magic's 5 nm grid.
 
@@ -557,6 +557,7 @@ proc draw_top {} {
     label_port VDD   m1 30.0 [expr {$yP + 3.6 + 0.205}]
     label_port VSS   m1 30.0 [expr {$yN - 3.2 - 0.205}]
     label_net  sum   m4 80.0 65.3
+    label_net  band_p m3 $track(band_p) [expr {$yn0 + 1.5}]
 }
 
 draw_top
