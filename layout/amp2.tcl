@@ -17,8 +17,8 @@
 #                 each end, in a substrate tap ring (proc draw_resistors)
 #   x 111 .. 123  the BAND switches, the hold switches and the BAND buffer,
 #                 beside both plates of Clfp (proc draw_switches)
-#   x 134 .. 369  Clfp: 3 rows of 7 MIM units, the 15 active units in
-#                 columns 1 to 5 and a dummy column at each end
+#   x 134 .. 234  Clfp: 7 rows of 3 MIM units (y 106 .. 330), the 15
+#                 active units in rows 1 to 5 and a dummy row at each end
 #                 (proc draw_clfp)
 #
 # Every port is labelled on metal in this cell, numbered in the order of the
@@ -444,7 +444,8 @@ proc draw_switches {} {
         vwire m3 $track($n) [expr {$yn0 + 1.0}] $yp1 0.4
     }
     vwire m3 $track(BAND) [expr {$yn0 - 3.0}] $yp1 0.4
-    vwire m3 $track(clfp_top) [expr {$yn0 + 1.0}] 332.0 0.4
+    global clfp_ybus
+    vwire m3 $track(clfp_top) $clfp_ybus $yp1 0.4
     vwire m3 $track(clfp_bot) [expr {$yn0 + 1.0}] $yp1 0.4
     # clfp_bot to the array's bottom plate
     hwire m3 255.0 $track(clfp_bot) 135.0 0.6
@@ -460,40 +461,49 @@ proc draw_switches {} {
 }
 
 # ----------------------------------------------------------------------------
-# Clfp: 3 x 7 MIM units of 30.4 x 30.4 um, pitch 33.7 x 32.2, centres x =
-# 150 + 33.7 c, y = 250 + 32.2 r. Columns 1 to 5 are the 15 active units,
-# columns 0 and 6 dummies. All bottom plates are one metal-3 plate on
-# clfp_bot (the gaps filled); the dummies' top plates are strapped to their
+# Clfp: 7 rows of 3 MIM units of 30.4 x 30.4 um, pitch 33.7 x 32.2, centres
+# x = 150 + 33.7 c, y = 121.2 + 32.2 r. Rows 1 to 5 are the 15 active units,
+# rows 0 and 6 dummies. All bottom plates are one metal-3 plate on clfp_bot
+# (the gaps filled); the dummies' top plates are strapped to their
 # bottom-plate tabs, so LVS drops them. Active top plates are joined up each
-# column on metal 4 and along a metal-4 bus over the array (y 332), which
-# the clfp_top track reaches at x 120.5.
+# column on metal 4, and the columns by a metal-4 bus in the gap between
+# rows 3 and 4 (y 233.9, 0.46 um clear of the tabs), which runs on to the
+# clfp_top track at x 120.5.
 # ----------------------------------------------------------------------------
+set clfp_x0 150.0
+set clfp_y0 121.2
+set clfp_ybus [expr {$clfp_y0 + 32.2*3 + 16.1}]
+
 proc draw_clfp {} {
+    global clfp_x0 clfp_y0 clfp_ybus
     set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30.4 l 30.4]
-    for {set col 0} {$col < 7} {incr col} {
-        for {set r 0} {$r < 3} {incr r} {
-            set x [expr {150.0 + 33.7*$col}]
-            set y [expr {250.0 + 32.2*$r}]
+    for {set col 0} {$col < 3} {incr col} {
+        for {set r 0} {$r < 7} {incr r} {
+            set x [expr {$clfp_x0 + 33.7*$col}]
+            set y [expr {$clfp_y0 + 32.2*$r}]
             place $c xclfp_${col}_${r} $x $y
-            if {$col == 0 || $col == 6} {
+            if {$r == 0 || $r == 6} {
                 orect m4 [expr {$x + 14.0}] [expr {$y - 4.0}] [expr {$x + 15.8}] [expr {$y + 4.0}]
-            } else {
-                set ytop [expr {$r == 2 ? 332.3 : $y + 32.2 - 14.0}]
-                orect m4 [expr {$x - 8.0}] [expr {$y + 14.0}] [expr {$x + 8.0}] $ytop
+            } elseif {$r < 5} {
+                orect m4 [expr {$x - 8.0}] [expr {$y + 14.0}] [expr {$x + 8.0}] [expr {$y + 32.2 - 14.0}]
             }
         }
     }
     # fill the metal-3 gaps between units
-    for {set col 0} {$col < 6} {incr col} {
-        set x [expr {150.0 + 33.7*$col + 16.0}]
-        orect m3 $x 234.6 [expr {$x + 1.8}] 329.8
+    set ylo [expr {$clfp_y0 - 15.4}]
+    set yhi [expr {$clfp_y0 + 32.2*6 + 15.4}]
+    set xlo [expr {$clfp_x0 - 16.13}]
+    set xhi [expr {$clfp_x0 + 33.7*2 + 16.13}]
+    for {set col 0} {$col < 2} {incr col} {
+        set x [expr {$clfp_x0 + 33.7*$col + 16.0}]
+        orect m3 $x $ylo [expr {$x + 1.8}] $yhi
     }
-    for {set r 0} {$r < 2} {incr r} {
-        set y [expr {250.0 + 32.2*$r + 15.3}]
-        orect m3 133.87 $y 368.33 [expr {$y + 1.8}]
+    for {set r 0} {$r < 6} {incr r} {
+        set y [expr {$clfp_y0 + 32.2*$r + 15.3}]
+        orect m3 $xlo $y $xhi [expr {$y + 1.8}]
     }
-    orect m4 120.27 331.7 [expr {150.0 + 33.7*5 + 8.0}] 332.3
-    via3_at 120.5 332.0
+    hwire m4 $clfp_ybus 120.27 [expr {$clfp_x0 + 33.7*2 + 8.0}] 0.6
+    via3_at 120.5 $clfp_ybus
 }
 
 # ----------------------------------------------------------------------------
