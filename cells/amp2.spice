@@ -48,29 +48,37 @@ xr2_seg7  r2_7     r2_8     VSS sky130_fd_pr__res_high_po_0p35 l=2009
 xr2_seg8  r2_8     r2_9     VSS sky130_fd_pr__res_high_po_0p35 l=2009
 xr2_seg9  r2_9     fb       VSS sky130_fd_pr__res_high_po_0p35 l=2009
 
-* Cs, 0.686 pF for 14 kHz with the line of R2, sized so that the spike
-* cut-off's crossings sit 4 % inside 10 kHz to 20 kHz: bottom plate on fb,
-* the low-impedance side
-xcs       sum  fb   sky130_fd_pr__cap_mim_m3_1 w=18.35 l=18.35
+* Cs, 17.85 um square, 0.651 pF in the kit's model. Magic's extraction of
+* the drawn cell adds 47.7 fF from fb to sum (the metal 4 of the top plate
+* over the metal 3 of the bottom plate inside the unit, which the model
+* already counts, and the sum bus over the fb plate), so the extraction
+* carries 0.699 pF. Sized so that the extraction gives the spike cut-off
+* that 0.686 pF gave on the schematic (14.0 kHz at tt), where the crossings
+* sat 4 % inside 10 kHz to 20 kHz: the schematic alone now reads about 7 %
+* higher. Bottom plate on fb, the low-impedance side.
+xcs       sum  fb   sky130_fd_pr__cap_mim_m3_1 w=17.85 l=17.85
 
-* Clfp, 15 x 1.868 pF = 28.0 pF, sized so that the field cut-off's
-* crossings sit 3.4 % inside 200 Hz to 400 Hz: bottom plate on the output
-* side
-xclfp_00  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_01  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_02  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_03  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_04  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_05  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_06  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_07  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_08  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_09  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_10  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_11  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_12  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_13  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-xclfp_14  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
+* Clfp, 15 x 29.7 um square, 15 x 1.787 pF = 26.8 pF in the kit's model.
+* The extraction adds 1.24 pF from clfp_top to clfp_bot (the same metal 4
+* over metal 3 inside each unit), 28.0 pF in all: sized so that the
+* extraction gives the field cut-off that 28.0 pF gave on the schematic
+* (279 Hz at tt), where the crossings sat 3.4 % inside 200 Hz to 400 Hz.
+* Bottom plate on the output side.
+xclfp_00  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_01  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_02  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_03  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_04  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_05  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_06  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_07  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_08  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_09  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_10  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_11  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_12  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_13  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
+xclfp_14  clfp_top clfp_bot sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 
 * series gates, on in the field-potential setting: 4 kOhm at slow, so the
 * pole with the 0.8 pF bottom plate stays above 40 MHz; lvt PMOS because

@@ -17,7 +17,7 @@
 #                 each end, in a substrate tap ring (proc draw_resistors)
 #   x 111 .. 123  the BAND switches, the hold switches and the BAND buffer,
 #                 beside both plates of Clfp (proc draw_switches)
-#   x 134 .. 234  Clfp: 7 rows of 3 MIM units (y 106 .. 330), the 15
+#   x 134 .. 232  Clfp: 7 rows of 3 MIM units (y 106 .. 325), the 15
 #                 active units in rows 1 to 5 and a dummy row at each end
 #                 (proc draw_clfp)
 #
@@ -247,22 +247,36 @@ proc draw_ota {} {
 }
 
 # ----------------------------------------------------------------------------
-# Cs between two dummies of its size (centres x 75, 96.7, 118.4, y 50). All
-# three bottom plates are one metal-3 strip on fb; the dummies' top plates
-# are strapped to their bottom-plate tabs, so LVS drops them. Cs's top plate
-# leaves upwards on metal 4 to the sum bus (y 65.3).
+# Cs between two dummies of its size (centres x 75, 96.7, 118.4, y 50), one
+# unit of cs_w square (cells/amp2.spice gives the reason for its size). The
+# kit's generator draws a unit of side w with its metal-3 bottom plate
+# w/2 + 0.93 to each side and w/2 + 0.2 up and down, the metal-4 top plate
+# from -(w/2 + 0.535) to w/2 - 0.925 and w/2 - 0.2 up and down, and the
+# bottom plate's metal-4 tab from w/2 + 0.43 to w/2 + 0.91; the offsets
+# below follow w. All three bottom plates are one metal-3 strip on fb; the
+# dummies' top plates are strapped to their bottom-plate tabs, so LVS drops
+# them. Cs's top plate leaves upwards on metal 4 to the sum bus (y 65.3).
 # ----------------------------------------------------------------------------
+set cs_w 17.85
+
 proc draw_cs {} {
-    set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 18.35 l 18.35]
+    global cs_w
+    set h [expr {$cs_w / 2.0}]
+    set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cs_w l $cs_w]
     place $c xcs_dl 75.0 50.0
     place $c xcs 96.7 50.0
     place $c xcs_dr 118.4 50.0
-    orect m3 85.0 40.625 87.0 59.375
-    orect m3 106.7 40.625 108.7 59.375
-    foreach xc {75.0 118.4} {
-        orect m4 [expr {$xc + 8.0}] 48.0 [expr {$xc + 9.7}] 52.0
+    # bottom plates joined across the gaps, over their full height
+    set yb0 [expr {50.0 - $h - 0.2}]
+    set yb1 [expr {50.0 + $h + 0.2}]
+    foreach {xa xb} {75.0 96.7 96.7 118.4} {
+        orect m3 [expr {$xa + $h + 0.73}] $yb0 [expr {$xb - $h - 0.73}] $yb1
     }
-    orect m4 93.0 58.5 99.0 65.6
+    # dummies: top plate to the bottom-plate tab
+    foreach xc {75.0 118.4} {
+        orect m4 [expr {$xc + $h - 1.175}] 48.0 [expr {$xc + $h + 0.525}] 52.0
+    }
+    orect m4 93.0 [expr {50.0 + $h - 0.7}] 99.0 65.6
 }
 
 # ----------------------------------------------------------------------------
@@ -437,7 +451,7 @@ proc draw_switches {} {
     vwire m3 $track(sum) 65.3 $yp1 0.4
     via3_at $track(sum) 65.3
     hwire m4 65.3 53.635 [expr {$track(sum) + 0.23}] 0.6
-    vwire m3 $track(fb) 59.0 $yp1 0.4
+    vwire m3 $track(fb) 58.0 $yp1 0.4
     vwire m3 $track(vcm) [expr {$yn0 - 2.0}] $yp1 0.4
     via2_at $track(vcm) [expr {$yn0 - 2.0}]
     foreach n {band_p band_n} {
@@ -461,48 +475,56 @@ proc draw_switches {} {
 }
 
 # ----------------------------------------------------------------------------
-# Clfp: 7 rows of 3 MIM units of 30.4 x 30.4 um, pitch 33.7 x 32.2, centres
-# x = 150 + 33.7 c, y = 121.2 + 32.2 r. Rows 1 to 5 are the 15 active units,
-# rows 0 and 6 dummies. All bottom plates are one metal-3 plate on clfp_bot
-# (the gaps filled); the dummies' top plates are strapped to their
+# Clfp: 7 rows of 3 MIM units of clfp_w square (cells/amp2.spice gives the
+# reason for its size), at a pitch of clfp_w + 3.3 across and clfp_w + 1.8
+# up; the array's lower left corner (the bottom plates' edge) stays at
+# x 133.87, y 105.8, beside the switch column. Rows 1 to 5 are the 15 active
+# units, rows 0 and 6 dummies. All bottom plates are one metal-3 plate on
+# clfp_bot (the gaps filled); the dummies' top plates are strapped to their
 # bottom-plate tabs, so LVS drops them. Active top plates are joined up each
 # column on metal 4, and the columns by a metal-4 bus in the gap between
-# rows 3 and 4 (y 233.9, 0.46 um clear of the tabs), which runs on to the
-# clfp_top track at x 120.5.
+# rows 3 and 4 (0.46 um clear of the tabs), which runs on to the clfp_top
+# track at x 120.5. The offsets from a unit's centre follow the generator's
+# geometry (see Cs above).
 # ----------------------------------------------------------------------------
-set clfp_x0 150.0
-set clfp_y0 121.2
-set clfp_ybus [expr {$clfp_y0 + 32.2*3 + 16.1}]
+set clfp_w 29.7
+set clfp_h [expr {$clfp_w / 2.0}]
+set clfp_px [expr {$clfp_w + 3.3}]
+set clfp_py [expr {$clfp_w + 1.8}]
+set clfp_x0 [expr {133.87 + $clfp_h + 0.93}]
+set clfp_y0 [expr {105.8 + $clfp_h + 0.2}]
+set clfp_ybus [expr {$clfp_y0 + $clfp_py*3.5}]
 
 proc draw_clfp {} {
-    global clfp_x0 clfp_y0 clfp_ybus
-    set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30.4 l 30.4]
+    global clfp_w clfp_h clfp_px clfp_py clfp_x0 clfp_y0 clfp_ybus
+    set h $clfp_h
+    set c [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $clfp_w l $clfp_w]
     for {set col 0} {$col < 3} {incr col} {
         for {set r 0} {$r < 7} {incr r} {
-            set x [expr {$clfp_x0 + 33.7*$col}]
-            set y [expr {$clfp_y0 + 32.2*$r}]
+            set x [expr {$clfp_x0 + $clfp_px*$col}]
+            set y [expr {$clfp_y0 + $clfp_py*$r}]
             place $c xclfp_${col}_${r} $x $y
             if {$r == 0 || $r == 6} {
-                orect m4 [expr {$x + 14.0}] [expr {$y - 4.0}] [expr {$x + 15.8}] [expr {$y + 4.0}]
+                orect m4 [expr {$x + $h - 1.2}] [expr {$y - 4.0}] [expr {$x + $h + 0.6}] [expr {$y + 4.0}]
             } elseif {$r < 5} {
-                orect m4 [expr {$x - 8.0}] [expr {$y + 14.0}] [expr {$x + 8.0}] [expr {$y + 32.2 - 14.0}]
+                orect m4 [expr {$x - 8.0}] [expr {$y + $h - 1.2}] [expr {$x + 8.0}] [expr {$y + $clfp_py - $h + 1.2}]
             }
         }
     }
     # fill the metal-3 gaps between units
-    set ylo [expr {$clfp_y0 - 15.4}]
-    set yhi [expr {$clfp_y0 + 32.2*6 + 15.4}]
-    set xlo [expr {$clfp_x0 - 16.13}]
-    set xhi [expr {$clfp_x0 + 33.7*2 + 16.13}]
+    set ylo [expr {$clfp_y0 - $h - 0.2}]
+    set yhi [expr {$clfp_y0 + $clfp_py*6 + $h + 0.2}]
+    set xlo [expr {$clfp_x0 - $h - 0.93}]
+    set xhi [expr {$clfp_x0 + $clfp_px*2 + $h + 0.93}]
     for {set col 0} {$col < 2} {incr col} {
-        set x [expr {$clfp_x0 + 33.7*$col + 16.0}]
+        set x [expr {$clfp_x0 + $clfp_px*$col + $h + 0.8}]
         orect m3 $x $ylo [expr {$x + 1.8}] $yhi
     }
     for {set r 0} {$r < 6} {incr r} {
-        set y [expr {$clfp_y0 + 32.2*$r + 15.3}]
+        set y [expr {$clfp_y0 + $clfp_py*$r + $h + 0.1}]
         orect m3 $xlo $y $xhi [expr {$y + 1.8}]
     }
-    hwire m4 $clfp_ybus 120.27 [expr {$clfp_x0 + 33.7*2 + 8.0}] 0.6
+    hwire m4 $clfp_ybus 120.27 [expr {$clfp_x0 + $clfp_px*2 + 8.0}] 0.6
     via3_at 120.5 $clfp_ybus
 }
 
