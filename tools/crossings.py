@@ -10,7 +10,8 @@ at the crossings of the specification's ranges, outside CI:
 The crossings are corners of their own, so the benches run through a
 configuration written to build/crossings/crossings.toml: the blocks, cells,
 [spice] and benches of signoff/lenbandtrim.toml with these corners and no
-rows. Every figure that a bench prints is recorded, failures too."""
+rows, and amp2's response deck. Every figure that a bench prints is
+recorded, failures too, with the blocks whose layout was extracted."""
 
 import argparse
 import concurrent.futures
@@ -33,8 +34,31 @@ CROSSINGS = {
     "fast_75c": ("ff", 1.9, 75, "low", "the fast corner 5 K above the range"),
 }
 
-# each block's shortest bench, then the trim window of the whole channel
-BENCHES = ["pseudo_resistor", "trim_dac_block", "preamp_loop", "amp2_loop", "amp2_block", "trim"]
+# each block's shortest bench, then the trim window of the whole channel.
+# amp2's is benches/amp2_response.sp, the channel's amp2_block less its noise
+# groups: those name the schematic's resistor segments and OTA devices, so
+# amp2_block stops on the extraction of the drawn amp2, and the crossings
+# read only the response. The configuration below adds it.
+BENCHES = ["pseudo_resistor", "trim_dac_block", "preamp_loop", "amp2_loop", "amp2_response", "trim"]
+EXTRA_BENCHES = ["[[bench]]", 'name = "amp2_response"', 'deck = "benches/amp2_response.sp"', ""]
+
+
+def extracted_blocks():
+    """The blocks that signoff/lenbandtrim.toml simulates from their layout:
+    its [[cell]] entries with a layout key."""
+    blocks, name, in_cell = [], None, False
+    for line in CONFIG.read_text().splitlines() + ["[end]"]:
+        header = re.match(r"\s*\[\[?(\w+)", line)
+        if header:
+            in_cell, name = header.group(1) == "cell", None
+            continue
+        key = re.match(r'\s*(name|layout)\s*=\s*"([^"]*)"', line)
+        if in_cell and key:
+            if key.group(1) == "name":
+                name = key.group(2)
+            elif key.group(2) and name:
+                blocks.append(name)
+    return blocks
 
 
 def configuration():
@@ -57,7 +81,7 @@ def configuration():
     head = ["# written by tools/crossings.py; the crossings of the specification's ranges",
             'kind = "models"', 'kit  = "sky130"', "",
             "[models]", 'no_liberty = "block benches at the crossings, no rows"', ""]
-    return "\n".join(head + corners + kept) + "\n"
+    return "\n".join(head + corners + kept + [""] + EXTRA_BENCHES) + "\n"
 
 
 def run(config, bench, corner):
@@ -92,10 +116,13 @@ def main():
                             capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
+    drawn = extracted_blocks()
+    blocks = (f"{' and '.join(drawn)} extracted, other blocks schematic" if drawn
+              else "every block schematic")
     lines = [f"# crossings of the specification's ranges, made by: python3 tools/crossings.py "
              f"--jobs {args.jobs}",
              f"# commit {commit}{' with uncommitted changes' if dirty else ''}, "
-             f"{datetime.date.today().isoformat()}, preamp extracted, other blocks schematic",
+             f"{datetime.date.today().isoformat()}, {blocks}",
              "# one line per bench and crossing: the figures it printed, or its failure"]
     for name, (process, vdd, temp, passives, about) in CROSSINGS.items():
         lines.append(f"# {name}: {process}, {vdd} V, {temp} C, resistors and capacitors "
