@@ -37,15 +37,18 @@ that a row measures.
 2 Components
 ============
 
-The values below are those of the schematic at typical.
+The values below are those of the schematic at typical. Cs and Clfp are
+sized on the extraction of the drawn cell, which adds 47.7 fF and 1.24 pF
+of metal 4 over metal 3 across them (the layout of the second amplifier,
+section 4).
 
 =====================  ==========================================  ===================
 Element                Realisation                                 Value
 =====================  ==========================================  ===================
 R1                     10 x res_high_po_0p35, l = 1004 um           10.0 MOhm
 R2                     10 x res_high_po_0p35, l = 2009 um           20.0 MOhm
-Cs                     cap_mim_m3_1, 18.2 x 18.2 um                0.67 pF
-Clfp                   15 x cap_mim_m3_1, 30 x 30 um               27.3 pF
+Cs                     cap_mim_m3_1, 17.85 x 17.85 um              0.651 pF
+Clfp                   15 x cap_mim_m3_1, 29.7 x 29.7 um           26.8 pF
 Series gates           nfet_01v8 4/0.15 and pfet_01v8_lvt 4/0.35   4.2 kOhm at slow
 Hold switches          nfet_01v8 0.42/0.15, lvt PMOS 0.42/0.35     minimum
 Bottom plates          estimate, 3 % of the MIM value              0.82 pF, 30 fF

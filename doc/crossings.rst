@@ -120,3 +120,62 @@ been taken: the passives crossings, where resistors and capacitors move
 against the transistors, are the only places under 5 %. amp2 is still a
 schematic; its drawn wiring (about 40 fF on fb, 6 % of Cs, by the review's
 estimate) is larger than this margin and is to be checked when it is drawn.
+
+4 amp2 extracted
+================
+
+The drawn amp2's extraction put its high cut-offs 6 % (spike) and 4 %
+(field potential) below the schematic's, mostly because Magic counts the
+metal 4 over metal 3 inside each MIM unit, which the kit's model already
+holds (the failure note "amp2's high cut-offs low on the extraction"). Cs
+and Clfp were then sized on the extraction: Cs 17.85 um square (0.651 pF in
+the model, 0.699 pF with the extracted 47.7 fF) and the 15 Clfp units
+29.7 um square (26.8 pF, 28.0 pF with the extracted 1.24 pF), in
+cells/amp2.spice and layout/amp2.tcl on commit 028b40c. Both channel
+configurations now carry amp2's layout key, so the channel's benches
+simulate its extraction (capacitance only).
+
+The run quoted here is ``python3 tools/crossings.py --jobs 2`` on commit
+14d0bfb (its uncommitted changes were to doc/amp2.rst and
+tests/faults/clfp_single_plate.patch, which the crossings do not read),
+with the preamp and amp2 extracted and bias, vcm, trim_dac and gate_ref as
+schematics; runs/crossings.txt is its record. amp2_block stops on the
+extraction, since its noise groups name the schematic's segments, so the
+crossings now run benches/amp2_response.sp, the same deck less the noise
+groups, which prints the same response figures. Every bench worked at
+every crossing.
+
+=======================  ===================  ==================  =======  =============  ======
+amp2 block figure        Schematic, e1a82ba   Extracted, 14d0bfb  Change   Limit          Margin
+=======================  ===================  ==================  =======  =============  ======
+Spike, ss_passives_low   19.19 kHz            18.94 kHz           -1.26 %  20 kHz max     5.3 %
+Spike, ff_passives_high  10.44 kHz            10.49 kHz           +0.46 %  10 kHz min     4.9 %
+Field, ss_passives_low   386.6 Hz             383.5 Hz            -0.80 %  400 Hz max     4.1 %
+Field, ff_passives_high  207.2 Hz             207.7 Hz            +0.26 %  200 Hz min     3.8 %
+Spike, slow_cold         11.78 kHz            11.84 kHz           +0.51 %  10 to 20 kHz   18.4 %
+Field, slow_cold         229.5 Hz             230.0 Hz            +0.24 %  200 to 400 Hz  15.0 %
+Spike, fast_hot, 1.7 V   17.04 kHz            16.82 kHz           -1.26 %  10 to 20 kHz   15.9 %
+Field, fast_hot, 1.7 V   348.6 Hz             345.9 Hz            -0.79 %  200 to 400 Hz  13.5 %
+Spike, fast_75c          16.99 kHz            16.78 kHz           -1.26 %  10 to 20 kHz   16.1 %
+Field, fast_75c          347.6 Hz             344.9 Hz            -0.79 %  200 to 400 Hz  13.8 %
+=======================  ===================  ==================  =======  =============  ======
+
+The margin is the distance to the nearer limit as a fraction of that limit,
+as in section 3. With amp2 extracted, both passives crossings lie 3.8 % or
+more inside each limit, against the 3 % asked: the tightest is the
+field-potential setting at ff_passives_high, 207.7 Hz against 200 Hz. The
+geometric centres of the passives crossings are 14.10 kHz and 282.2 Hz,
+against the windows' 14.14 kHz and 282.8 Hz. The ranges are a little
+narrower than on the schematic (1.81 against 1.84 from ff_passives_high to
+ss_passives_low in the spike setting), since the extracted wiring
+capacitance is one value at every corner while the kit's MIM model follows
+the capacitor corner.
+
+amp2's phase margin with amp2 extracted is 80.2 deg to 86.3 deg over the
+crossings (77.9 deg to 85.0 deg in section 2), and its gain 5.98 dB to
+6.01 dB. The other figures of this run (trim, DAC, preamp phase margin) also
+moved from those of section 2 with the commits between e1a82ba and 14d0bfb,
+which this run does not separate; every trimmed low cut-off lies between
+1.51 Hz and 1.77 Hz, the lowest low cut-off at or below 0.31 Hz and the
+highest at or above 170 Hz. Only the preamp and amp2 were extracted in this
+run; bias, vcm, trim_dac and gate_ref are not drawn yet.

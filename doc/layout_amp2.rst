@@ -26,7 +26,7 @@ runs it):
 .. image:: plots/layout_amp2.png
    :width: 70%
 
-The cell is 235.6 x 336.0 um, 79 150 um2 (signoff's amp2.area_um2 in the
+The cell is 233.5 x 336.0 um, 78 444 um2 (signoff's amp2.area_um2 in the
 run of section 4).
 
 1 Floor plan
@@ -59,7 +59,7 @@ run of section 4).
   gates) sit in a p-tap ring, PMOS rows in an n-well with an n-tap ring.
   Eight metal-3 tracks run up the column: sum, fb and vcm on the left,
   band_p, band_n, BAND, clfp_top and clfp_bot on the right.
-* Clfp (x 134 to 234, y 106 to 330) is 7 rows of 3 MIM units.
+* Clfp (x 134 to 231, y 106 to 325) is 7 rows of 3 MIM units.
 * Cs and its two dummies (y 41 to 59) sit under the array's sum and fb
   exits; Cs's top plate joins the sum bus (metal 4, y 65.3), which runs
   from the OTA's inverting input to the sum exits and to the switch column.
@@ -130,13 +130,17 @@ OTA mirrors and bias
 Cs and Clfp
 -----------
 
-* Cs (18.35 x 18.35 um) sits between two dummy units of its own size in
+* Cs (17.85 x 17.85 um) sits between two dummy units of its own size in
   one row; all three bottom plates are one metal-3 strip on fb.
-* Clfp is 7 rows of 3 units of 30.4 x 30.4 um at a pitch of 33.7 x 32.2 um:
+* Clfp is 7 rows of 3 units of 29.7 x 29.7 um at a pitch of 33.0 x 31.5 um:
   rows 1 to 5 are the 15 active units, rows 0 and 6 dummies at both ends
   of every column. All bottom plates are one metal-3 plate on clfp_bot.
 * Every dummy's top plate is strapped to its own bottom-plate tab, so it is
   a shorted device on its bottom plate's net and LVS drops it.
+* Both arrays are drawn from their unit's size (cs_w and clfp_w in
+  layout/amp2.tcl), with the offsets of the kit's generator as a function
+  of it, so that a change of size is one line in the script and one in
+  cells/amp2.spice.
 
 3 Checks while drawing
 ======================
@@ -157,8 +161,8 @@ both again after the fixes                                 match; drc PASS, zero
 The first complete cut had Clfp as 3 rows of 7 units with a dummy column
 at each end, over the full width of the cell (370.4 x 336.0 um, 124 443
 um2, SIGNOFF PASS at the same phase margins to 0.1 deg). Clfp was then
-turned into 7 rows of 3 beside the switch column, which gave the present
-79 150 um2.
+turned into 7 rows of 3 beside the switch column, which gave 79 150 um2;
+the smaller Cs and Clfp units of section 4 give the present 78 444 um2.
 
 4 Sign-off
 ==========
