@@ -179,3 +179,11 @@ which this run does not separate; every trimmed low cut-off lies between
 1.51 Hz and 1.77 Hz, the lowest low cut-off at or below 0.31 Hz and the
 highest at or above 170 Hz. Only the preamp and amp2 were extracted in this
 run; bias, vcm, trim_dac and gate_ref are not drawn yet.
+
+The centring holds for the extraction, which the sign-off simulates. amp2's
+schematic alone, with the same units, now reads 7 % (spike) and 5 % (field
+potential) higher, and at ss_passives_low gives 20.51 kHz and 405.1 Hz,
+past the upper limits (``signoff sim build/crossings/crossings.toml
+amp2_response --corner ss_passives_low --schematic``, not part of the
+record). Which of the two the silicon follows is open (Layout of the second
+amplifier, section 6).

@@ -167,8 +167,9 @@ the smaller Cs and Clfp units of section 4 give the present 78 444 um2.
 4 Sign-off
 ==========
 
-``signoff run signoff/amp2.toml`` on the layout of commit a37d75e (the
-script unchanged since), capacitance only:
+``signoff run signoff/amp2.toml -j 2`` on commit decb7b8 (the layout script
+and cells/amp2.spice as on commit 028b40c, Cs 17.85 um and Clfp units
+29.7 um square), capacitance only:
 
 =========  ==================================================================
 check      result
@@ -176,9 +177,8 @@ check      result
 drc        PASS: zero errors in the KLayout deck and in Magic's full rules
            (density and antenna rules are not run)
 lvs        PASS: netgen, 74 devices and 8 ports match after merging
-           (192 extracted devices: 122 resistor bars and Rz, 26 MIM units,
-           43 MOS of which 6 dummy fingers; shorted dummies dropped)
-pex        PASS: capacitance only, amp2.wiring_fF = 2323
+           (shorted dummies dropped)
+pex        PASS: capacitance only, amp2.wiring_fF = 2253
 spec       PASS: amp2_loop.phase_margin_deg, worse of both settings, at
            least 55 deg (table below)
 faults     PASS: the planted fault amp2_clfp_column_open fails lvs
@@ -186,60 +186,68 @@ lock       PASS
 =========  ==================================================================
 
 The run ended SIGNOFF PASS (6 passed; lef, rebuilt and goals not
-applicable) in 18 s.
+applicable), amp2.area_um2 = 78444.
 
 Phase margin of the extraction (benches/amp2_loop.sp, amp2 drawn and
 extracted, bias and vcm from their schematics, 2.5 pF on OUT), from that
 run, and of the schematic (``signoff sim signoff/amp2.toml amp2_loop
---corner C --schematic``, cells/amp2.spice without its former estimates):
+--corner C --schematic``, same commit):
 
 =======  ================  ================  ===============  ==============
 corner   spike, extracted  field, extracted  row (worse)      row, schematic
 =======  ================  ================  ===============  ==============
-tt       94.2 deg          83.7 deg          83.72 deg        84.83 deg
-slow     96.2 deg          86.1 deg          86.10 deg        87.36 deg
-fast     91.8 deg          80.3 deg          80.29 deg        81.45 deg
+tt       94.7 deg          83.8 deg          83.77 deg        84.84 deg
+slow     96.7 deg          86.2 deg          86.15 deg        87.37 deg
+fast     92.3 deg          80.3 deg          80.34 deg        81.46 deg
 =======  ================  ================  ===============  ==============
 
-The closed-loop response of the extraction (benches/amp2_response.sp,
-``signoff sim signoff/amp2.toml amp2_response --corner C``, same layout)
-against the schematic (``--schematic``):
+Cs and Clfp are sized on the extraction (the failure note "amp2's high
+cut-offs low on the extraction"): Magic counts the metal 4 over metal 3
+inside each MIM unit on top of the kit's model, so the first cut's
+extraction (Cs 18.35 um, Clfp units 30.4 um, commit a37d75e) gave 13.09 kHz
+and 266.0 Hz at tt against the schematic's 14.02 kHz and 279.2 Hz. The
+present units give the extraction those cut-offs back. The closed-loop
+response of the extraction (benches/amp2_response.sp, ``signoff sim
+signoff/amp2.toml amp2_response --corner C``) against the schematic of the
+same units (``--schematic``), both on the cells and layout of commit
+028b40c:
 
 ==============================  ==========================  ==========================
 figure                          extracted slow / tt / fast  schematic slow / tt / fast
 ==============================  ==========================  ==========================
-gain at 1 kHz (dB)              5.98 / 5.99 / 6.00          5.99 / 6.00 / 6.00
-high cut-off, spike (kHz)       11.07 / 13.09 / 15.78       11.78 / 14.02 / 17.04
-high cut-off, field (Hz)        219.8 / 266.0 / 330.2       229.5 / 279.2 / 348.7
+gain at 1 kHz (dB)              5.99 / 6.00 / 6.00          5.99 / 6.00 / 6.01
+high cut-off, spike (kHz)       11.84 / 13.98 / 16.83       12.62 / 15.00 / 18.19
+high cut-off, field (Hz)        230.0 / 278.6 / 345.9       240.3 / 292.4 / 365.3
 peaking, spike (dB)             0 / 0 / 0                   0 / 0 / 0
 supply current (uA)             10.94 / 11.07 / 11.21       10.94 / 11.07 / 11.21
-output noise, 1 Hz-10 kHz (uV)  130.5 / 133.1 / 136.5       132.1 / 134.8 / 138.4
+output noise, 1 Hz-10 kHz (uV)  131.4 / 133.8 / 137.1       133.0 / 135.5 / 138.9
 ==============================  ==========================  ==========================
 
-Wiring capacitance of the extraction (Magic, parasitics "c"):
+Wiring capacitance of the extraction (Magic, parasitics "c"), same layout:
 
 =====================  =========  ==================================================
 nets                   C          note
 =====================  =========  ==================================================
-clfp_top - clfp_bot    1297 fF    4.6 % of Clfp: mostly metal 4 over metal 3
-                                  inside each unit, which the MIM model already
-                                  holds (as in the preamp's arrays)
-fb - sum               49.4 fF    7.2 % of Cs: the same overlap in the Cs unit,
-                                  and the sum bus over the fb plate
+clfp_top - clfp_bot    1242 fF    4.6 % of Clfp's 26.8 pF: mostly metal 4 over
+                                  metal 3 inside each unit, which the MIM model
+                                  already holds (as in the preamp's arrays)
+fb - sum               47.7 fF    7.3 % of Cs's 0.651 pF: the same overlap in the
+                                  Cs unit, and the sum bus over the fb plate
 out - comp             131.8 fF   4.5 % of the Miller capacitor, the same overlap
-clfp_bot - VSS         324 fF     Clfp's bottom plate with its dummies (the
-                                  schematic's estimate was 840 fF)
-fb - VSS               41.0 fF
+clfp_bot - VSS         312 fF     Clfp's bottom plate with its dummies
+fb - VSS               40.4 fF
 out - VSS              35.7 fF
 sum - VSS              22.7 fF
 R bars' inner nodes    128 fF     in all, on top of the kit's end capacitors
 =====================  =========  ==================================================
 
-The spike high cut-off of the extraction lies 6 % to 7 % below the
-schematic's, the field-potential one 4 % to 5 %, mostly from the MIM
-overlap counted twice on Cs and Clfp. Both stay inside their ranges on amp2
-alone: 11.07 kHz against 10 kHz and 219.8 Hz against 200 Hz at the slow
-corner.
+With both channel configurations now simulating this extraction (amp2's
+layout key), the channel's high cut-offs (channel_ac, preamp and amp2
+extracted, run from a scratch configuration of that bench and the two rows
+highcut_spike and highcut_lfp, ``signoff run ... -j 2``) are 11.77 / 13.92
+/ 16.76 kHz and 230.8 / 279.1 / 347.8 Hz at slow / tt / fast. At the
+crossings of the ranges both passives crossings lie 3.8 % or more inside
+each limit (Crossings of the specification ranges, section 4).
 
 5 Planted layout fault
 ======================
@@ -257,14 +265,35 @@ metal-1 strap (one schematic segment of R2). LVS failed on it too
 ("xr2_seg0 is res_high_po W=0.35 L=20090 in the schematic and W=0.35
 L=18076 in the layout").
 
+The channel's planted circuit fault, tests/faults/clfp_single_plate.patch
+(Clfp switched on its summing-node plate only, caught by the row
+highcut_spike), now plants the same fault in cells/amp2.spice and in
+layout/amp2.tcl, since the channel simulates amp2's extraction: the
+output-side series gates and the bottom-plate hold switches are taken out
+and Clfp's bottom-plate track is joined to the fb track. The faulted layout
+matches the faulted schematic (``signoff extract signoff/amp2.toml amp2``
+in a patched copy). Run from a scratch configuration with channel_ac, the
+rows highcut_spike and highcut_lfp and this fault (``signoff run ... -j
+2``), the fault is caught when the layout is rebuilt after the patch
+(``build = "make -B layout"``): highcut_spike reads 35.8 kHz to 60.3 kHz at
+the three corners. Without that build step the patched schematic is not
+simulated and the fault is not caught ("no item of spec:highcut_spike went
+from pass to fail"), so the fault entries of both channel configurations
+need that build key.
+
 6 Open points
 =============
 
-* The channel's configurations still simulate amp2's schematic, now without
-  its wire-load and bottom-plate estimates; amp2 needs its layout key there
-  for the channel benches to simulate this extraction. The channel's high
-  cut-offs will then fall by about the figures of section 4.
 * Magic counts metal 4 over metal 3 inside each MIM unit, about 4.5 % to
-  7 % on Cs, Clfp and the Miller capacitor; the silicon's high cut-offs lie
-  between the schematic's and the extraction's.
-* About 100 x 100 um under Clfp (x 134 to 234, y 0 to 105) is empty.
+  7 % on Cs, Clfp and the Miller capacitor. Cs and Clfp are now sized so
+  that this extraction, which the sign-off simulates, is centred. If that
+  overlap is shielded by the MIM's top plate in silicon, as the kit's model
+  assumes, the silicon follows the schematic, whose high cut-offs now read
+  7 % and 5 % higher: at the crossing ss_passives_low the schematic gives
+  20.51 kHz and 405.1 Hz, over the 20 kHz and 400 Hz limits, and at
+  ff_passives_high 11.17 kHz and 216.9 Hz (``signoff sim
+  build/crossings/crossings.toml amp2_response --corner C --schematic``,
+  on cells/amp2.spice of commit 028b40c). Which of the two the silicon follows decides whether
+  the units go back towards their former sizes, or R2 takes the
+  architecture's T-network (section 3.3) for more room on both sides.
+* About 100 x 100 um under Clfp (x 134 to 231, y 0 to 105) is empty.

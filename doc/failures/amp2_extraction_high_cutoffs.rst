@@ -34,4 +34,8 @@ schematic alone reads higher by the same few per cent. A first try at
 acts as about -0.1 pF across Cs, so the spike cut-off moves more than in
 proportion to Cs and its wiring, and the last step was taken from the
 simulation. The crossings with amp2 extracted are in Crossings of the
-specification ranges, section 4.
+specification ranges, section 4. Not settled: the schematic alone now
+reads 7 % and 5 % higher, and at the crossing ss_passives_low it gives
+20.5 kHz and 405 Hz, past the limits; if the silicon follows the kit's
+model rather than Magic's count, the centring has to be taken back (Layout
+of the second amplifier, section 6).
