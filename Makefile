@@ -8,7 +8,7 @@ BENCHES   := supply preamp_loop amp2_loop trim channel_ac channel_tran noise tem
 # gate_ref's own decks, in the held mode's configuration only
 HELD_BENCHES := gate_ref_block gate_ref_startup
 # every bench of the channel's configurations, for make bench-NAME
-BENCH_NAMES := $(BENCHES) model_blocks trim_dac_block pseudo_resistor amp2_block
+BENCH_NAMES := $(BENCHES) model_blocks trim_dac_block pseudo_resistor amp2_response
 CORNER    ?= tt
 # The channel's two modes, one configuration each: spec (GDRIVE = 0, the
 # specification's mode) and held (GDRIVE = 1). make channel and make
@@ -98,7 +98,7 @@ cells/vcm.spice: tools/gen_vcm.py
 	$(PYTHON) tools/gen_vcm.py > $@
 
 # the drawn blocks, one script each in layout/, all sourcing layout/lib.tcl
-LAYOUTS := preamp bias vcm gate_ref trim_dac
+LAYOUTS := preamp bias vcm gate_ref trim_dac amp2
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
