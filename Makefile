@@ -116,8 +116,13 @@ build/models/lowcut.osdi: models/lowcut.va
 	openvaf models/lowcut.va -o $@ > build/models/openvaf.log 2>&1 || { cat build/models/openvaf.log; exit 1; }
 	@test -s $@ || { echo "model: $@ was not written"; exit 1; }
 
+# every drawn block's PNG in doc/plots: preamp_layout.png, layout_NAME.png
 layout-plot: layout
 	$(PYTHON) layout/plot.py
+	@for cell in $(filter-out preamp,$(LAYOUTS)); do \
+	  $(PYTHON) layout/plot.py --gds build/layout/$$cell.gds --cell $$cell \
+	    --out doc/plots/layout_$$cell.png || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

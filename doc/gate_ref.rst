@@ -12,9 +12,11 @@ pseudo-resistor stacks in the held mode (GDRIVE = 1), and is off in the
 specification's mode (GDRIVE = 0). Its purpose is the architecture's,
 section 9.1: the trimmed low cut-off holds over supply and temperature
 (the design review, findings D1 and D2). Every figure below is from the
-schematic (gate_ref, bias, vcm and trim_dac are not drawn; the channel
-benches simulate the drawn preamp's extraction), and names the run that
-made it.
+schematic, run before the block was drawn, and names the run that
+made it. The block is now drawn (layout/gate_ref.tcl; doc/layout_gate_ref.rst),
+and the channel's configurations simulate its extraction; the figures of
+sections 3 and 4 stay those of the schematic, and the datasheet gives the
+channel's figures with every leaf extracted.
 
 1 The law
 =========
@@ -186,9 +188,12 @@ Re-run with the one-unit cascode bias by `signoff sim
 signoff/lenbandtrim_held.toml gate_ref_startup --corner CORNER --samples 0`.
 The row takes 0.40 uA to 1.20 uA: the DC values of the three
 corners sit at 1.38 times the lower end and 1.37 times below the upper.
-The planted fault tests/faults/gate_ref_no_startup.patch removes the
+The planted fault of that time, a patch to the schematic alone, removed the
 start-up; applied by hand to a copy of the project and run as above, it
-rests at zero current at every corner (second row).
+rested at zero current at every corner (second row). Since the block is
+drawn, the fault is tests/faults/gate_ref_drawn_no_startup.patch, which
+removes the start-up from the cell and its drawing alike (the held
+configuration rebuilds build/layout/gate_ref.gds in the copy).
 
 5 The modes
 ===========
@@ -324,18 +329,18 @@ used for the runs of sections 3 and 4::
 
     [[fault]]
     name  = "gate_ref_no_startup"
-    patch = "tests/faults/gate_ref_no_startup.patch"
+    patch = "tests/faults/gate_ref_drawn_no_startup.patch"
+    build = "make -B build/layout/gate_ref.gds"
     fails = "spec:gate_ref_startup"
 
 8 Not run
 =========
 
 - No mismatch samples: every figure is at --samples 0.
-- Run in the held mode at tt only: test_to_body (tt by its row),
-  temperature, noise, settle, supply and channel_ac; trim and supply_hold
-  at all three corners. Not run in the held mode with this gate_ref:
-  channel_tran, the loop benches, model and model_blocks, the
-  slow and fast corners of temperature, noise and settle, and the whole
-  configuration.
+- When this note's figures were made, the held mode ran at tt only for
+  test_to_body (tt by its row), temperature, noise, settle, supply and
+  channel_ac, and trim and supply_hold at all three corners. The whole
+  held configuration has run since (the datasheet's runs H2, schematic,
+  and H3, every leaf extracted), which gives every bench at every corner.
 - The temperature residual towards 0 C (section 6) is not analysed.
-- gate_ref is not drawn; its block figures carry no extraction.
+- The block figures of sections 3 and 4 (gate_ref_block) were not run again on the extraction; the start-up row was (signoff/gate_ref.toml, doc/layout_gate_ref.rst).

@@ -413,3 +413,40 @@ requires lvs to fail, which it does.
 * Out's wire lies on the inn side of the OTA (1.3 fF to inn against 0.1 fF
   to inp).
 * About 85 x 75 um in the lower right corner of the OTA cell is empty.
+
+Other drawn blocks
+==================
+
+Every other leaf of the channel is drawn the same way, one script a block in
+layout/ (all sourcing layout/lib.tcl), and signed off alone by its own
+configuration (signoff/NAME.toml: DRC in the KLayout deck and in Magic, LVS,
+capacitance extraction, the block's own row at slow, tt and fast, and its
+planted fault where it has one). Each block's section below is its own file,
+doc/layout_NAME.rst, and gives its floor plan, its matching, its checks and
+its planted fault; the channel's configurations simulate every extraction
+(datasheet, section 4).
+
+=========  ===========  =====================================================
+Block      Area, um2    Section
+=========  ===========  =====================================================
+preamp     97 201       this document, sections 1 to 6
+amp2       78 444       doc/layout_amp2.rst
+trim_dac   26 139       doc/layout_trim_dac.rst
+gate_ref   33 675       doc/layout_gate_ref.rst
+vcm        31 778       doc/layout_vcm.rst
+bias       1 515        doc/layout_bias.rst
+=========  ===========  =====================================================
+
+The leaves add up to 268 752 um2; the channel's top level (its wiring
+between the leaves) is not drawn. The areas are signoff's NAME.area_um2 of
+each block's own run (doc/layout_NAME.rst names it).
+
+.. include:: layout_amp2.rst
+
+.. include:: layout_trim_dac.rst
+
+.. include:: layout_gate_ref.rst
+
+.. include:: layout_vcm.rst
+
+.. include:: layout_bias.rst

@@ -330,22 +330,20 @@ the same two codes a corner, and 1.45 Hz to 1.80 Hz after trim.
 6 The planted DAC fault
 =======================
 
-tests/faults/dac_msb_31_units.patch gives the most significant bit group of
-the trim DAC 31 unit cells instead of 32 (the generator types each group's
-count by hand). The [[fault]] of signoff/lenbandtrim.toml regenerates
-cells/trim_dac.spice in the copy and runs the own row trim_dac_dnl (worst
-DNL at most 0.5 LSB) in the short trim_dac_block bench.
-
-On a patched copy outside the project, ``signoff sim
-signoff/lenbandtrim.toml trim_dac_block --corner tt`` printed
-dac_dnl_max_lsb = 1.008 (row missed; 0.008 without the fault), and
-``signoff sim signoff/lenbandtrim.toml model --corner tt`` (preamp
-extracted) printed the moved figure of the model: "bit steps 8.024,
-16.046, 32.089, 64.172, 128.329, 248.597 mV ... 30.982 of bit 0" and "DNL
-at the 31 to 32 carry -1.008 LSB", against 256.614 mV, 31.982 and -0.009
-LSB without it. The model still agreed with the transistors (3.00 %), since
-it reads the faulty DAC's steps; the fault is the DAC's, and the DNL row
-catches it.
+The channel's configurations simulate the drawn DAC's extraction, so their
+planted DAC fault is one of the drawing: tests/faults/trim_dac_msb_units_on_bit4.patch
+types one place of the unit array's map as bit 4 instead of bit 5, and with
+its turned copy two units of the most significant group drain into bit 4
+(30 and 18 units). The [[fault]] of both channel configurations rebuilds
+build/layout/trim_dac.gds in the copy and runs the own row trim_dac_dnl
+(worst DNL at most 0.5 LSB) in the short trim_dac_block bench on the
+extraction; signoff/trim_dac.toml catches the same patch by LVS
+(doc/layout_trim_dac.rst). The model reads the faulty DAC's bit steps from
+its block run, as it read those of the earlier generator fault (the most
+significant group one unit short, when the DAC was a schematic: DNL at the
+31 to 32 carry -1.008 LSB, and the model still agreed with the transistors
+within 3.00 %), so the model row cannot catch such a fault; the DNL row
+does.
 
 7 What the model leaves out
 ===========================
