@@ -88,6 +88,18 @@ class Corner:
                              f"decks, but the bench runs the {mode_name(self.held)}")
 
 
+def header_option(header, name, default):
+    """The value of one option on the .option lines of a header, as a
+    number, or default where no line sets it."""
+    value = default
+    for line in pathlib.Path(header).read_text().splitlines():
+        if re.match(r"\s*\.options?\s", line, re.I):
+            match = re.search(rf"\b{name}\s*=\s*(\S+)", line, re.I)
+            if match:
+                value = spice_number(match.group(1))
+    return value
+
+
 def mode_name(held):
     return "held mode (GDRIVE = 1)" if held else "specification's mode (GDRIVE = 0)"
 
@@ -270,8 +282,11 @@ class Simulator:
         self.code = None
         self.band = 0
         # (code, ngspice option) of each operating point solved again
-        # (trim.solved)
+        # (trim.solved), and the shunt that the configuration sets, which
+        # a retry puts back
         self.resolved = []
+        header = getattr(corner, "header", None)
+        self.gshunt = header_option(header, "gshunt", 0.0) if header else 0.0
         self.folder = pathlib.Path(corner.folder).resolve()
         self.deck = self.folder / f"{name}.sp"
         self.deck.write_text(deck)

@@ -48,12 +48,14 @@ LEVELS = ("xchan.xpre.inn", "xchan.xpre.inp", "xchan.pre_out")
 
 # How a rejected operating point is solved again: ngspice's own settings
 # first, then other factors of its dynamic gmin stepping, which change only
-# the path to the point, and last a shunt of 1e-17 S or 1e-16 S from every
-# node to ground (gshunt), 100 or 10 times below the 1e-15 S that gmin
-# already puts across every junction. RESET gives ngspice's settings back.
+# the path to the point, and last a shunt of 1e-16 S from every node to
+# ground (gshunt), ten times the configurations' 1e-17 S and ten times
+# below the 1e-15 S that gmin puts across every junction. Afterwards the
+# factor goes back to ngspice's own and the shunt to the configuration's
+# (Simulator.gshunt, from the header).
 RETRIES = ("", "gminfactor=30", "gminfactor=3", "gminfactor=20", "gminfactor=2",
-           "gshunt=1e-17", "gshunt=1e-16")
-RESET = "gminfactor=10 gshunt=0"
+           "gshunt=1e-16")
+GMIN_FACTOR = 10
 
 
 def solved(sim, code, analysis, levels_of):
@@ -82,7 +84,7 @@ def solved(sim, code, analysis, levels_of):
             first = first or error
         finally:
             if settings:
-                sim.run(f"option {RESET}")
+                sim.run(f"option gminfactor={GMIN_FACTOR} gshunt={sim.gshunt:g}")
     raise first
 
 

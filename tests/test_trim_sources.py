@@ -14,6 +14,7 @@ from lenbandtrim.bench import decade_code
 from lenbandtrim.curve import CODES, Choice, TrimError, choose, load_curve, parse_curve
 from lenbandtrim.measure import Bound
 from lenbandtrim.spice import SpiceError
+from lenbandtrim import spice, trim
 from lenbandtrim.trim import ChannelSource, ListSource, bisect, sweep, trim_source
 
 COMPLETE = ["curve_complete_falling_above", "curve_complete_falling_below",
@@ -231,9 +232,14 @@ class StandIn:
     name of the plot that setplot previous selects after the sweep (the
     .ac's operating point, which keepopinfo keeps)."""
 
-    def __init__(self, folder, poles, inn=0.0, inp=0.0, previous="AC Operating Point"):
+    def __init__(self, folder, poles, inn=0.0, inp=0.0, previous="AC Operating Point",
+                 lost=0):
         self.folder, self.poles, self.code = folder, poles, None
         self.previous = previous
+        # the first `lost` sweeps give a wrong operating point (inputs
+        # 350 mV below vcm), as ngspice's transient fallback does
+        self.lost, self.inn, self.inp = lost, inn, inp
+        self.resolved, self.gshunt, self.commands = [], 1e-17, []
         self.levels = {"v(xchan.vcm)": 0.9, "v(xchan.xpre.inn)": 0.9 + inn,
                        "v(xchan.xpre.inp)": 0.9 + inp, "v(xchan.pre_out)": 0.9}
 
@@ -241,7 +247,12 @@ class StandIn:
         self.code = code
 
     def run(self, commands):
+        self.commands.append(commands)
         if "wrdata" in commands:
+            wrong = -0.35 if self.lost > 0 else 0.0
+            self.lost -= 1
+            self.levels["v(xchan.xpre.inn)"] = 0.9 + self.inn + wrong
+            self.levels["v(xchan.xpre.inp)"] = 0.9 + self.inp + wrong
             name = commands.split("wrdata")[1].split()[0]
             freq = np.logspace(np.log10(0.005), np.log10(400), 200)
             s = 1j * freq / self.poles[self.code]
@@ -268,6 +279,32 @@ def test_channel_source_with_inputs_off_vcm_fails(tmp_path, inn, inp):
     source = ChannelSource(StandIn(tmp_path, {30: 1.6}, inn=inn, inp=inp), ref_db=40.0)
     with pytest.raises(SpiceError, match="code 30: OTA inputs"):
         source.lowcut(30)
+
+
+def test_a_lost_operating_point_is_solved_again(tmp_path):
+    """Two wrong points, then a good one: the third settings of RETRIES
+    give the value, the retry is recorded, and every retry is followed by
+    ngspice's own factor and the configuration's shunt."""
+    sim = StandIn(tmp_path, {30: 1.6}, lost=2)
+    assert ChannelSource(sim, ref_db=40.0).lowcut(30) == pytest.approx(1.6, rel=0.01)
+    assert sim.resolved == [(30, trim.RETRIES[2])]
+    restores = [c for c in sim.commands if c.startswith("option gminfactor=10")]
+    assert restores == ["option gminfactor=10 gshunt=1e-17"] * 2
+
+
+def test_a_point_lost_every_time_fails(tmp_path):
+    sim = StandIn(tmp_path, {30: 1.6}, lost=len(trim.RETRIES))
+    with pytest.raises(SpiceError, match="code 30: OTA inputs"):
+        ChannelSource(sim, ref_db=40.0).lowcut(30)
+    assert sim.resolved == []
+
+
+def test_header_option(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1 gmin=1e-15 gshunt=1e-17\n.temp 27\n")
+    assert spice.header_option(header, "gshunt", 0.0) == 1e-17
+    assert spice.header_option(header, "gmin", 0.0) == 1e-15
+    assert spice.header_option(header, "rshunt", 0.0) == 0.0
 
 
 def test_channel_source_checks_the_sweeps_own_operating_point(tmp_path):
