@@ -27,15 +27,15 @@ The run before it, ``python3 tools/crossings.py --jobs 3`` on commit
 
 The crossings are listed below.
 
-=====================  =======  ======  =====  ====================  =============================================
-Crossing               Process  VDD     Temp   Resistors, capacitors  What it crosses
-=====================  =======  ======  =====  ====================  =============================================
-slow_cold              ss       1.7 V   0 C    high                  slow and cold (the slow corner)
-fast_hot_low_supply    ff       1.7 V   70 C   low                   fast and hot at the low supply
-ss_passives_low        ss       1.7 V   0 C    low                   slow transistors against low passives
-ff_passives_high       ff       1.9 V   70 C   high                  fast transistors against high passives
-fast_75c               ff       1.9 V   75 C   low                   the fast corner 5 K above the range
-=====================  =======  ======  =====  ====================  =============================================
+=====================  =======  ======  =====  =====================  =============================================
+Crossing               Process  VDD     Temp   Resistors, capacitors   What it crosses
+=====================  =======  ======  =====  =====================  =============================================
+slow_cold              ss       1.7 V   0 C    high                   slow and cold (the slow corner)
+fast_hot_low_supply    ff       1.7 V   70 C   low                    fast and hot at the low supply
+ss_passives_low        ss       1.7 V   0 C    low                    slow transistors against low passives
+ff_passives_high       ff       1.9 V   70 C   high                   fast transistors against high passives
+fast_75c               ff       1.9 V   75 C   low                    the fast corner 5 K above the range
+=====================  =======  ======  =====  =====================  =============================================
 
 2 Figures
 =========

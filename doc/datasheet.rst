@@ -128,16 +128,16 @@ S2    ``signoff run signoff/preamp.toml`` (make signoff): SIGNOFF PASS,      373
 M1    ``signoff sim signoff/lenbandtrim.toml model --corner                  6c5db7e
       tt,slow,fast --out build/datasheet_model``: the model bench
 SP    ``make spread`` (runs/spread.txt): 64 channels on the model            194cfa7
-S3    ``signoff run signoff/lenbandtrim.toml``, specification's mode:      41d2ed8
+S3    ``signoff run signoff/lenbandtrim.toml``, specification's mode:        41d2ed8
       SIGNOFF FAIL, 4 of 60 mismatch runs without a value (section 13)
-H1    ``signoff run signoff/lenbandtrim_held.toml``, held mode (section    41d2ed8
+H1    ``signoff run signoff/lenbandtrim_held.toml``, held mode (section      41d2ed8
       13 gives how far it got)
-HB    ``signoff sim signoff/lenbandtrim_held.toml BENCH --corner C         e94b739
+HB    ``signoff sim signoff/lenbandtrim_held.toml BENCH --corner C           e94b739
       --samples 0``, held mode bench by bench (gate_ref's devices as in
       41d2ed8; doc/gate_ref.rst, doc/model.rst)
-S4    ``signoff run signoff/lenbandtrim.toml``, specification's mode:      8714ec2
+S4    ``signoff run signoff/lenbandtrim.toml``, specification's mode:        8714ec2
       SIGNOFF PASS, every row, 2 of 2 planted faults
-H2    ``signoff run signoff/lenbandtrim_held.toml``, held mode: every row  8714ec2
+H2    ``signoff run signoff/lenbandtrim_held.toml``, held mode: every row    8714ec2
       met, 3 of 3 planted faults (section 13)
 V1    ``signoff sim signoff/lenbandtrim.toml trim_dac_block --corner C       206fb1d
       --out build/rep_dac_C`` for C = tt, slow, fast: the DAC block

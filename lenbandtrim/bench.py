@@ -86,15 +86,27 @@ def bench_trim(corner):
         if nominal is None or isinstance(nominal, Bound):
             nominal = wide_lowcut(sim, NOMINAL_CODE, ref_db)
 
-        # the stack's junctions give the OTA offset a DC gain of 1 + R*Gj,
-        # so the levels are shown at both ends of the code range too
-        levels = {}
-        for level_code in sorted({CODES[0], NOMINAL_CODE, code, CODES[-1]}):
+        # the offset figures at code 32 and the trimmed code, checked; the
+        # stack's junctions give the OTA offset a DC gain of 1 + R*Gj, so at
+        # the nominal corners the levels of both end codes are shown too, as
+        # notes, where their operating points solve (the top code's may not
+        # at slow: failure note "No operating point at code 63 in four
+        # mismatch samples at slow")
+        levels, unsolved = {}, {}
+        ends = set() if sampled(corner) else {CODES[0], CODES[-1]}
+        for level_code in sorted({NOMINAL_CODE, code} | ends):
             sim.set_code(level_code)
-            levels[level_code] = (operating_point(sim), offset_mv(sim))
+            try:
+                levels[level_code] = (operating_point(sim), offset_mv(sim))
+            except SpiceError as error:
+                if level_code not in ends - {NOMINAL_CODE, code}:
+                    raise
+                unsolved[level_code] = error
 
     for level_code, (inputs, offset) in levels.items():
         note(f"code {level_code}: {inputs}, OUT {offset:+.2f} mV")
+    for level_code, error in unsolved.items():
+        note(f"code {level_code}: no operating point for the levels ({error})")
     note(step_ratios(values, code))
     figure("lowcut_trimmed_hz", values[code])
     figure("lowcut_nominal_hz", nominal)

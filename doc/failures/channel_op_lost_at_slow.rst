@@ -58,18 +58,33 @@ bias, vcm and gate_ref                 30, 3, 20, 2, 5,    20        2 of 21
    points found. On the nominal slow deck it moved the low cut-off at
    code 30 by -0.36 % (1.573 Hz to 1.567 Hz).
 
-**Fix** (lenbandtrim/trim.py, solved()). Every operating point that a code
-is measured on, the reference gain's and each response's included, is
-checked (OTA inputs within 50 mV of vcm and within 5 mV of each other), as
-before. A point that the check rejects is solved again with, in turn,
-gminfactor 30, 3, 20 and 2, then gshunt 1e-17 S and 1e-16 S; the settings
-go back to ngspice's own afterwards, and the bench notes each point so
-solved ("code N: the operating point was solved again with option ...").
-The circuit, gmin and the tolerances stay; only the last two steps add the
-shunt, and only to that point. With it the slow corner's 21 runs above
-(every block extracted) all trimmed, 1.452 Hz to 1.763 Hz, with 38 points
-solved again, 14 of them with the shunt. The failing tries cost time: that
-bench took 27 min of CPU time at slow against about 8 min before.
+**Fix.** Two parts.
 
-**Status.** Worked round, not removed. A warm start from the last solved
-point would remove it, but ngspice starts every operating point afresh.
+1. The shunt of attempt 4 for every run of the channel: both channel
+   configurations give ngspice gshunt = 1e-17 S beside gmin = 1e-15 S
+   ([spice] options). It gives the nodes that hang on off devices a path to
+   DC. With it, `signoff sim signoff/lenbandtrim.toml trim trim_dac_block
+   --corner slow --samples 20` trimmed all 21 runs with 4 points solved
+   again (below), against 38 with the retries alone, and the DAC block deck
+   of the nominal slow corner, which had lost 61 of its 64 points without
+   it (worst DNL 59 LSB), gave its schematic's figures (step 6.462 mV, DNL
+   0.0104 LSB). Three of the 20 mismatch runs of that DAC deck still lost
+   points; the DAC rows run at the nominal corners only.
+2. A check and retries for every operating point that a code is measured
+   on (lenbandtrim/trim.py, solved()), the reference gain's and each
+   response's included: the OTA inputs within 50 mV of vcm and within 5 mV
+   of each other, as before. A point that the check rejects is solved again
+   with, in turn, gminfactor 30, 3, 20 and 2, then gshunt 1e-16 S; then the
+   factor goes back to ngspice's own and the shunt to the configuration's,
+   and the bench notes each point so solved ("code N: the operating point
+   was solved again with option ...").
+
+Before the shunt, the retries alone (then with gshunt 1e-17 S as their last
+step) had trimmed the same 21 slow runs with 38 points solved again, 14 of
+them by the shunt, at 27 min of CPU time for that bench against about
+8 min before.
+
+**Status.** Worked round, not removed. The shunt adds 1e-17 S at every
+node; on the nominal slow deck a shunt of that size moved the low cut-off
+at code 30 by -0.36 %. A warm start from the last solved point would remove
+the cause, but ngspice starts every operating point afresh.

@@ -20,10 +20,11 @@ to 3.2 Hz from 0 C to 70 C. Both modes meet every row of the specification
 and are signed off in a run each.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices
-(cells/). The preamplifier core (input and feedback capacitors, both
-pseudo-resistor stacks and the OTA) is drawn (layout/preamp.tcl), passes
-DRC and LVS, and every channel bench simulates its extraction; the other
-blocks are simulated as schematics. A Verilog-A model of the low cut-off
+(cells/). Every leaf is drawn, one short Magic script a block (layout/:
+preamp, amp2, trim_dac, gate_ref, bias and vcm, 268 752 um2 of leaves in
+all), passes DRC and LVS in a sign-off configuration of its own with its
+own row at three corners, and every channel bench simulates the
+extractions (capacitance only). A Verilog-A model of the low cut-off
 against trim code and temperature (models/lowcut.va), fitted at each corner
 from block runs, agrees with the transistors within 3 %, and a 64-channel
 spread on it is recorded in runs/.
@@ -46,7 +47,7 @@ and the curves.
  │ vcm, buffer, V_off     │ VCOARSE  └───────┬────────┘
  └──────────▲─────────────┘                  │ vg
             │ vcm       ┌────────────────────▼───────────────┐         ┌────────────────────────────┐
-            │    IN  ──►│ preamp (drawn)                     │ pre_out │ amp2                       │
+            │    IN  ──►│ preamp                             │ pre_out │ amp2                       │
             │    REF ──►│ Cin 20 pF, Cf 200 fF, PR stacks,   ├────────►│ R1 10 MΩ, R2 20 MΩ,        ├──► OUT
             │           │ cascoded current-mirror OTA  −100  │         │ Cs, Clfp (BAND)    −2      │
             │           └───────▲────────────────────────▲───┘         └──────▲───────────────▲─────┘
@@ -216,7 +217,7 @@ signoff/lenbandtrim.toml ends SIGNOFF OPEN.
 | `make channel` | every bench at `CORNER` (default tt), preamp extracted, in both modes, or in one with `MODE=spec` or `MODE=held` |
 | `make bench-NAME` | one bench in both modes, e.g. `make bench-trim CORNER=fast MODE=held` |
 | `make test` | pytest, then `signoff run` on each configuration |
-| `make layout` | the drawn preamp core, build/layout/preamp.gds |
+| `make layout` | every drawn block, build/layout/NAME.gds (layout/NAME.tcl) |
 | `make model` | the low cut-off model compiled by OpenVAF, build/models/lowcut.osdi |
 | `make spread` | 64 channels on the model at three corners, trimmed; the record in runs/spread.txt and runs/spread.csv |
 | `make crossings` | block benches and the trim at the crossings of the ranges (doc/crossings.rst) |
