@@ -139,6 +139,14 @@ S4    ``signoff run signoff/lenbandtrim.toml``, specification's mode:        871
       SIGNOFF PASS, every row, 2 of 2 planted faults
 H2    ``signoff run signoff/lenbandtrim_held.toml``, held mode: every row    8714ec2
       met, 3 of 3 planted faults (section 13)
+S5    ``signoff run signoff/lenbandtrim.toml``, every leaf extracted       COMMIT_S5
+H3    ``signoff run signoff/lenbandtrim_held.toml``, every leaf extracted  COMMIT_H3
+B1    ``signoff run signoff/preamp.toml``: SIGNOFF PASS                    f44f6d9
+B2    ``signoff run signoff/amp2.toml``: SIGNOFF PASS                      f44f6d9
+B3    ``signoff run signoff/trim_dac.toml``: SIGNOFF PASS                  f44f6d9
+B4    ``signoff run signoff/gate_ref.toml``: SIGNOFF PASS                  f44f6d9
+B5    ``signoff run signoff/vcm.toml``: SIGNOFF PASS                       f44f6d9
+B6    ``signoff run signoff/bias.toml``: SIGNOFF PASS                      f44f6d9
 V1    ``signoff sim signoff/lenbandtrim.toml trim_dac_block --corner C       206fb1d
       --out build/rep_dac_C`` for C = tt, slow, fast: the DAC block
 P1    ``signoff sim signoff/lenbandtrim.toml psrr --corner tt --samples 0    34ab1d9
@@ -731,6 +739,38 @@ folder and netlists, and which curves are the model's.
 .. image:: plots/preamp_layout.png
    :alt: Layout of the preamplifier core
 
+Every leaf is drawn (``make layout``; doc/layout.rst gives each block's
+floor plan, matching, checks and planted fault) and signed off alone by its
+own configuration, runs B1 to B6 (section 4). Areas are signoff's
+NAME.area_um2 of those runs; the plots are ``make layout-plot``'s.
+
+========  ===========  ============================  ================================
+Block     Area, um2    Own row (signoff/NAME.toml)   Layout plot
+========  ===========  ============================  ================================
+preamp    97 201       noise of the core alone       plots/preamp_layout.png
+amp2      78 444       phase margin                  plots/layout_amp2.png
+trim_dac  26 139       worst DNL                     plots/layout_trim_dac.png
+gate_ref  33 675       start-up                      plots/layout_gate_ref.png
+vcm       31 778       level against VDD/2           plots/layout_vcm.png
+bias      1 515        sink current                  plots/layout_bias.png
+all       268 752      (leaves; the top level is not drawn)
+========  ===========  ============================  ================================
+
+.. image:: plots/layout_amp2.png
+   :alt: Layout of amp2
+
+.. image:: plots/layout_trim_dac.png
+   :alt: Layout of the trim DAC
+
+.. image:: plots/layout_gate_ref.png
+   :alt: Layout of gate_ref
+
+.. image:: plots/layout_vcm.png
+   :alt: Layout of vcm
+
+.. image:: plots/layout_bias.png
+   :alt: Layout of the bias block
+
 12 What is not simulated
 ========================
 
@@ -744,8 +784,17 @@ folder and netlists, and which curves are the model's.
 - Magic's extraction gives no n-well diode: the four pseudo-resistor wells'
   diodes sit in cells/channel.spice with the drawn areas. It counts the
   metal 4 over metal 3 inside each MIM unit, about 5.7 % of every unit.
-- Only the preamp core is drawn; bias, vcm, trim_dac, gate_ref and amp2 are
-  simulated as schematics with estimated wire loads.
+- Every leaf is drawn and the channel's runs S5 and H3 simulate every
+  extraction (capacitance only); runs S4 and H2 beside them simulate the
+  preamp's extraction and the other blocks' schematics. The channel's top
+  level, the wiring between the leaves, is not drawn: one estimate stands
+  in cells/channel.spice (dac_ref, 10 fF). The well of gate_ref's buffer
+  pair lies on an inner node with no port, so its n-well diode is not
+  simulated; that of its replica wells is, in cells/channel.spice.
+- Both channel configurations add a shunt of 1e-17 S from every node to
+  ground (gshunt), and the trim solves a rejected operating point again
+  with other settings (the failure note "The channel's operating point lost
+  at slow with the leaves extracted").
 - ngspice has no periodic noise analysis; the channel has no clock, so none
   is needed.
 - The model holds A, Cpar, Cin, Cf, Cint, VCM and the DAC offset at their

@@ -38,9 +38,8 @@ CROSSINGS = {
 # amp2's is benches/amp2_response.sp, the channel's amp2_block less its noise
 # groups: those name the schematic's resistor segments and OTA devices, so
 # amp2_block stops on the extraction of the drawn amp2, and the crossings
-# read only the response. The configuration below adds it.
+# read only the response. The channel's configurations carry it.
 BENCHES = ["pseudo_resistor", "trim_dac_block", "preamp_loop", "amp2_loop", "amp2_response", "trim"]
-EXTRA_BENCHES = ["[[bench]]", 'name = "amp2_response"', 'deck = "benches/amp2_response.sp"', ""]
 
 
 def extracted_blocks():
@@ -81,7 +80,7 @@ def configuration():
     head = ["# written by tools/crossings.py; the crossings of the specification's ranges",
             'kind = "models"', 'kit  = "sky130"', "",
             "[models]", 'no_liberty = "block benches at the crossings, no rows"', ""]
-    return "\n".join(head + corners + kept + [""] + EXTRA_BENCHES) + "\n"
+    return "\n".join(head + corners + kept) + "\n"
 
 
 def run(config, bench, corner):

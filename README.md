@@ -222,7 +222,7 @@ signoff/lenbandtrim.toml ends SIGNOFF OPEN.
 | `make spread` | 64 channels on the model at three corners, trimmed; the record in runs/spread.txt and runs/spread.csv |
 | `make crossings` | block benches and the trim at the crossings of the ranges (doc/crossings.rst) |
 | `make segments` | amp2 with R1 and R2 in 20 segments against the cell |
-| `make plots`, `make layout-plot` | the curves in doc/plots/ from the last `signoff run`, the model bench and runs/spread.csv, and the layout |
+| `make plots`, `make layout-plot` | the curves in doc/plots/ from the last `signoff run` of both modes and runs/spread.csv, and every block's layout |
 
 ### 4.1 Trim procedure
 
@@ -264,7 +264,7 @@ configurations and signoff/preamp.toml.
 |---|---|
 | stretch rows, specification's mode | the temperature rows miss (0.23 Hz to 7.07 Hz over the corners, trimmed at 37 C, against 0.8 Hz to 3.2 Hz; run S4); the noise stretch row is met (4.12 µV against 5 µV at tt) |
 | stretch rows, held mode | the temperature rows are met (1.55 Hz to 2.56 Hz over the corners, run H2); the noise stretch row is met (4.13 µV at tt) |
-| leaves drawn | only the preamp core; amp2, trim_dac, gate_ref, bias and vcm are schematics with estimated wire loads |
+| leaves drawn | all six (preamp, amp2, trim_dac, gate_ref, bias, vcm), each SIGNOFF PASS in its own configuration; the channel's configurations simulate every extraction |
 
 The channel has no on-chip logic, so there is no RTL bench, OpenROAD flow or
 logic fault.
@@ -284,9 +284,21 @@ logic fault.
 - The kit's models have gate tunnelling switched off, so gate leakage
   through the pseudo-resistors is not simulated.
 - Magic's sky130 extraction gives no n-well diode, so the four pseudo-resistor
-  wells' diodes sit in cells/channel.spice with the drawn areas.
+  wells' diodes and that of gate_ref's replica wells on vcm sit in
+  cells/channel.spice with the drawn areas. The well of gate_ref's buffer
+  pair lies on an inner node (tail) with no port, so its diode is not
+  simulated.
 - Magic counts the metal 4 over metal 3 inside each MIM unit, about 5.7 %
-  of every unit, Cin and Cf alike (doc/layout.rst).
+  of every unit, Cin and Cf alike (doc/layout.rst). amp2's Cs and Clfp are
+  sized so that their extraction, with that count, centres the high
+  cut-offs; the schematic alone reads about 7 % (spike) and 5 % (field
+  potential) higher (doc/crossings.rst, doc/layout_amp2.rst).
+- Both channel configurations give ngspice a shunt of 1e-17 S from every
+  node to ground (gshunt) beside gmin, and the trim solves again, with other
+  settings, an operating point that fails its check; without them some
+  operating points of the slow corner were lost once the leaves were
+  extracted (the failure note "The channel's operating point lost at slow
+  with the leaves extracted").
 
 ## 6 Documents
 
@@ -296,7 +308,7 @@ logic fault.
 | doc/model.rst | the low cut-off model: equations, block runs, fit, agreement, spread |
 | doc/design_review.rst | findings of the plan's review and of the first cut's review, with the test or run that shows each |
 | doc/preamp.rst | preamplifier, OTA and pseudo-resistor stacks |
-| doc/layout.rst | drawing of the preamp core, its checks and its planted fault |
+| doc/layout.rst | drawing of every leaf (the preamp core there, each other block in doc/layout_NAME.rst): floor plan, matching, checks, planted fault, area |
 | doc/amp2.rst | second amplifier and VCM |
 | doc/trim_dac.rst | trim DAC, VCOARSE placement and trim window |
 | doc/gate_ref.rst | gate-drive reference of the held mode: law, circuit, block and channel figures |
