@@ -139,14 +139,14 @@ S4    ``signoff run signoff/lenbandtrim.toml``, specification's mode:        871
       SIGNOFF PASS, every row, 2 of 2 planted faults
 H2    ``signoff run signoff/lenbandtrim_held.toml``, held mode: every row    8714ec2
       met, 3 of 3 planted faults (section 13)
-S5    ``signoff run signoff/lenbandtrim.toml``, every leaf extracted       COMMIT_S5
-H3    ``signoff run signoff/lenbandtrim_held.toml``, every leaf extracted  COMMIT_H3
-B1    ``signoff run signoff/preamp.toml``: SIGNOFF PASS                    f44f6d9
-B2    ``signoff run signoff/amp2.toml``: SIGNOFF PASS                      f44f6d9
-B3    ``signoff run signoff/trim_dac.toml``: SIGNOFF PASS                  f44f6d9
-B4    ``signoff run signoff/gate_ref.toml``: SIGNOFF PASS                  f44f6d9
-B5    ``signoff run signoff/vcm.toml``: SIGNOFF PASS                       f44f6d9
-B6    ``signoff run signoff/bias.toml``: SIGNOFF PASS                      f44f6d9
+S5    ``signoff run signoff/lenbandtrim.toml``, every leaf extracted         abe28f6
+H3    ``signoff run signoff/lenbandtrim_held.toml``, every leaf extracted    abe28f6
+B1    ``signoff run signoff/preamp.toml``: SIGNOFF PASS                      f44f6d9
+B2    ``signoff run signoff/amp2.toml``: SIGNOFF PASS                        f44f6d9
+B3    ``signoff run signoff/trim_dac.toml``: SIGNOFF PASS                    f44f6d9
+B4    ``signoff run signoff/gate_ref.toml``: SIGNOFF PASS                    f44f6d9
+B5    ``signoff run signoff/vcm.toml``: SIGNOFF PASS                         f44f6d9
+B6    ``signoff run signoff/bias.toml``: SIGNOFF PASS                        f44f6d9
 V1    ``signoff sim signoff/lenbandtrim.toml trim_dac_block --corner C       206fb1d
       --out build/rep_dac_C`` for C = tt, slow, fast: the DAC block
 P1    ``signoff sim signoff/lenbandtrim.toml psrr --corner tt --samples 0    34ab1d9
@@ -176,139 +176,193 @@ that the preamp core is its extraction; the figures below say so.
 5 Electrical characteristics
 ============================
 
-Both modes side by side, from runs S4 and H2 (commit 8714ec2, the preamp
-extracted, the other blocks schematic); "–" is a figure that the run does
-not give (the supply row runs at tt only, test_to_body at tt only, and the
-start-up row in the held mode only). Runs S3 and H1 (commit 41d2ed8) came
+Both modes side by side, each from two runs: S4 and H2 (commit 8714ec2,
+the preamp extracted, the other blocks schematic with estimated wire
+loads) and S5 and H3 (commit abe28f6, every leaf extracted, capacitance
+only). S4, S5 and H3 ended SIGNOFF PASS; H2 met every row (its verdict read
+FAIL only for four pending rows that no longer failed, taken out after it).
+"–" is a figure that the run does not give (the supply row runs at tt
+only, test_to_body at tt only, the start-up row in the held mode only).
+Each cell gives slow / tt / fast. Runs S3 and H1 (commit 41d2ed8) came
 before gate_ref's cascode bias was redrawn and the trim's search changed;
 section 13 gives what they left open.
 
-.. list-table:: Both modes, runs S4 (specification's mode) and H2 (held mode), preamp extracted
+.. list-table:: Both modes, schematic (S4, H2) and every leaf extracted (S5, H3)
    :header-rows: 1
-   :widths: 34 12 20 20 14
+   :widths: 24 10 14 14 14 14 10
 
    * - Characteristic
      - Bench
-     - Specification's mode, slow / tt / fast
-     - Held mode, slow / tt / fast
+     - Spec. mode, S4
+     - Spec. mode, S5
+     - Held mode, H2
+     - Held mode, H3
      - Limit
    * - Mid-band gain at 1 kHz (dB)
      - channel_ac
      - 44.99 / 44.91 / 44.80
+     - 44.98 / 44.91 / 44.80
+     - 45.01 / 44.94 / 44.80
      - 45.01 / 44.94 / 44.80
      - 43 to 48
    * - Gain of a 1 kHz, 100 µV tone, transient (dB)
      - channel_tran
      - 45.00 / 44.93 / 44.83
      - 45.00 / 44.93 / 44.83
+     - 45.00 / 44.93 / 44.83
+     - 45.00 / 44.93 / 44.83
      - 43 to 48
    * - Input-referred noise, 1 Hz to 10 kHz (µV rms)
      - noise
      - 3.90 / 4.12 / 4.43
+     - 3.90 / 4.12 / 4.43
+     - 3.92 / 4.13 / 4.43
      - 3.92 / 4.13 / 4.43
      - 8 (stretch 5 at tt)
    * - Trimmed code
      - trim
      - 30 / 39 / 51
+     - 30 / 39 / 51
+     - 35 / 35 / 37
      - 35 / 35 / 37
      - -
    * - Low cut-off after trim (Hz)
      - trim
      - 1.560 / 1.617 / 1.645
+     - 1.563 / 1.633 / 1.645
      - 1.675 / 1.749 / 1.636
+     - 1.669 / 1.750 / 1.637
      - 1.3 to 2.0
    * - Low cut-off before trim, code 32 (Hz)
      - trim
      - 1.02 / 8.28 / 100
+     - 1.03 / 8.28 / 100
      - 3.21 / 3.42 / 4.22
+     - 3.2 / 3.43 / 4.22
      - printed
    * - Lowest low cut-off, code 63 (Hz)
      - trim
      - 0.0101 / 0.0108 / 0.117
+     - 0.012 / 0.0104 / 0.117
      - 0.0106 / 0.0116 / 0.0113
+     - 0.0103 / 0.0113 / 0.0113
      - 1 or lower
    * - Highest low cut-off, code 0 (Hz)
      - trim
      - 179 / 197 / 185
+     - 179 / 197 / 185
      - 188 / 199 / 195
+     - 192 / 175 / 195
      - 60 or higher
    * - High cut-off, spike setting (kHz)
      - channel_ac
      - 11.71 / 13.97 / 16.97
+     - 11.78 / 13.91 / 16.72
      - 11.73 / 13.97 / 16.97
+     - 11.77 / 13.90 / 16.72
      - 10 to 20
    * - High cut-off, field-potential setting (Hz)
      - channel_ac
      - 228 / 280 / 351
+     - 231 / 281 / 348
      - 228 / 277 / 351
+     - 229 / 277 / 348
      - 200 to 400
    * - Supply current, code 63 (µA)
      - supply
      - – / 43.5 / –
+     - – / 43.5 / –
      - – / 44.6 / –
+     - – / 44.5 / –
      - 100 at tt
    * - Preamplifier phase margin (°)
      - preamp_loop
      - 93.6 / 90.8 / 87.6
+     - 93.9 / 91.1 / 87.9
      - 93.6 / 90.8 / 87.6
+     - 93.9 / 91.2 / 88.0
      - 55
    * - Second-amplifier phase margin (°)
      - amp2_loop
      - 84.3 / 82.1 / 78.6
+     - 86.2 / 83.8 / 80.3
      - 84.3 / 82.1 / 78.6
+     - 86.2 / 83.8 / 80.3
      - 55
    * - fL at 1.7 V, trimmed at the corner's supply (Hz)
      - supply_hold
      - 1.560 / 1.343 / 2.134
+     - 1.563 / 1.343 / 2.134
      - 1.675 / 1.759 / 1.646
+     - 1.670 / 1.760 / 1.647
      - held: 1.3 to 2.0
    * - fL at 1.9 V, trimmed at the corner's supply (Hz)
      - supply_hold
      - 4.389 / 1.962 / 1.645
+     - 4.425 / 1.951 / 1.645
      - 1.648 / 1.739 / 1.636
+     - 1.649 / 1.741 / 1.637
      - held: 1.3 to 2.0
    * - fL at 37 C, trimmed at 27 C (Hz)
      - test_to_body
      - – / 2.481 / –
+     - – / 2.481 / –
+     - – / 1.636 / –
      - – / 1.636 / –
      - held: 1.3 to 2.0 at tt
    * - Lowest fL, 0 C to 70 C, trimmed at 37 C (Hz)
      - temperature
      - 0.355 / 0.280 / 0.232
+     - 0.355 / 0.279 / 0.233
      - 1.552 / 1.559 / 1.632
+     - 1.551 / 1.559 / 1.634
      - 0.8 (stretch)
    * - Highest fL, 0 C to 70 C, trimmed at 37 C (Hz)
      - temperature
      - 4.780 / 5.862 / 7.073
+     - 4.874 / 5.882 / 7.072
      - 2.085 / 2.253 / 2.558
+     - 2.078 / 2.255 / 2.560
      - 3.2 (stretch)
    * - VDD to OUT, 10 Hz / 1 kHz (dB)
      - psrr
      - -6.0, -6.0 / -6.1, -5.8 / -5.8, -5.7
+     - -6.0, -5.9 / -6.0, -6.0 / -5.8, -5.7
      - -6.0, -6.0 / -6.0, -6.0 / -6.0, -6.0
+     - -6.0, -6.0 / -6.0, -6.0 / -5.8, -5.8
      - printed
    * - VDD to OUT − vcm, 10 Hz / 1 kHz (dB)
      - psrr
      - -62.9, -27.0 / -47.1, -27.8 / -37.7, -31.0
+     - -62.8, -26.4 / -62.5, -28.7 / -38.6, -30.3
      - -62.9, -27.0 / -62.8, -29.5 / -58.8, -32.2
+     - -62.8, -26.4 / -62.5, -28.7 / -38.6, -32.0
      - printed
    * - Trim DAC step (mV)
      - trim_dac_block
      - 6.46 / 8.02 / 9.76
+     - 6.46 / 8.02 / 9.76
+     - 6.77 / 7.65 / 9.07
      - 6.77 / 7.65 / 9.07
      - -
    * - Trim DAC worst DNL (LSB)
      - trim_dac_block
      - 0.010 / 0.008 / 0.007
+     - 0.010 / 0.008 / 0.007
+     - 0.011 / 0.008 / 0.007
      - 0.011 / 0.008 / 0.007
      - 0.5 (own)
    * - Change of the VCOARSE current over the codes (nA)
      - trim_dac_block
      - 0.013 / 0.021 / 0.036
+     - 0.013 / 0.021 / 0.036
+     - 0.015 / 0.020 / 0.046
      - 0.015 / 0.020 / 0.046
      - 10 (own)
    * - Settling after power-up (s)
      - settle
+     - 2.000 / 2.000 / 2.000
+     - 2.000 / 2.000 / 2.000
      - 2.000 / 2.000 / 2.000
      - 2.000 / 2.000 / 2.000
      - 10 (own)
@@ -316,27 +370,33 @@ section 13 gives what they left open.
      - settle
      - 2.001, 2.001 / 2.001, 2.001 / 2.001, 2.001
      - 2.001, 2.001 / 2.001, 2.001 / 2.001, 2.001
+     - 2.001, 2.001 / 2.001, 2.001 / 2.001, 2.001
+     - 2.001, 2.001 / 2.001, 2.001 / 2.001, 2.001
      - 10 (own)
    * - Model against the transistors, worst of 3 codes (%)
      - model
      - 1.79 / 2.20 / 3.05
+     - 1.13 / 2.61 / 3.09
      - 2.16 / 2.80 / 1.77
+     - 1.90 / 2.17 / 0.96
      - 10
    * - gate_ref start-up, PTAT current 1 ms after the ramp (µA)
      - gate_ref_startup
      - – / – / –
+     - – / – / –
      - 0.545 / 0.670 / 0.878
+     - 0.545 / 0.671 / 0.878
      - held: 0.40 to 1.20
 
-Low cut-off after trim over the 20 mismatch samples a corner:
-specification's mode (run S4) 1.445 Hz to 1.770 Hz at slow, 1.468 Hz to
-1.792 Hz at tt, 1.454 Hz to 1.763 Hz at fast; held mode (run H2) 1.428 Hz
-to 1.726 Hz at slow, 1.445 Hz to 1.763 Hz at tt, 1.466 Hz to 1.749 Hz at
-fast. Every sample lies within 1.3 Hz to 2.0 Hz. Spread before trim
-(code 32), sigma over mean of the 20 tt samples: 7.5 % in the
-specification's mode, 20.5 % in the held mode, where the mismatch of the
-replica, of R_off and of the PTAT mirrors moves the whole channel's gate
-drive as well; the trim takes both out.
+Low cut-off after trim over the 20 mismatch samples a corner, slow / tt /
+fast: specification's mode 1.445-1.770 / 1.468-1.792 / 1.454-1.763 Hz (S4)
+and 1.443-1.758 / 1.432-1.760 / 1.468-1.750 Hz (S5); held mode
+1.428-1.726 / 1.445-1.763 / 1.466-1.749 Hz (H2) and 1.437-1.757 /
+1.424-1.767 / 1.458-1.735 Hz (H3). Every sample lies within 1.3 Hz to
+2.0 Hz. Spread before trim (code 32), sigma over mean of the 20 tt samples:
+7.5 % (S4) and 6.5 % (S5), 20.5 % (H2) and 24.7 % (H3); in the held mode
+the mismatch of the replica, of R_off and of the PTAT mirrors moves the
+whole channel's gate drive as well, and the trim takes both out.
 
 The rows of the held mode's own limits (1.3 Hz to 2.0 Hz at 1.7 V and
 1.9 V, trimmed at the corner's supply; 1.3 Hz to 2.0 Hz at 37 C, trimmed at
@@ -708,33 +768,33 @@ fast    40, 51, 62                               17.67/17.43, 1.697/1.654,      
 
 Drawn by ``make plots`` (``python3 tools/plots.py``, which reads the run
 folders build/signoff/lenbandtrim/spec and build/signoff/lenbandtrim_held/spec)
-from runs S4 and H2 and SP (runs/spread.csv); the gain, trim curve, noise,
-spread and power-up plots are of the specification's mode (run S4, its
-model bench for the model's curves), the two plots against VDD and
-temperature of both modes (S4 and H2); the layout by ``make layout-plot``
-(layout/plot.py) from the drawn core. Each caption names its bench, run
-folder and netlists, and which curves are the model's.
+from runs S5 and H3 (every leaf extracted) and SP (runs/spread.csv); the
+gain, trim curve, noise, spread and power-up plots are of the
+specification's mode (run S5, its model bench for the model's curves), the
+two plots against VDD and temperature of both modes (S5 and H3); the
+layouts by ``make layout-plot`` (layout/plot.py). Each caption names its
+bench, run folder and netlists, and which curves are the model's.
 
 .. image:: plots/gain.png
-   :alt: Gain against frequency at the trimmed code, both settings, three corners (S4, extracted preamp)
+   :alt: Gain against frequency at the trimmed code, both settings, three corners (S5, every leaf extracted)
 
 .. image:: plots/lowcut_vs_code.png
-   :alt: Low cut-off against trim code at three corners, transistors (S4, extracted preamp) and model (S4's model bench)
+   :alt: Low cut-off against trim code at three corners, transistors (S5, every leaf extracted) and model (S5's model bench)
 
 .. image:: plots/noise.png
-   :alt: Input-referred noise density at three corners (S4, extracted preamp)
+   :alt: Input-referred noise density at three corners (S5, every leaf extracted)
 
 .. image:: plots/lowcut_spread.png
-   :alt: Low cut-off before and after trim: 20 mismatch samples on the transistors (S4) and 64 channels on the model (SP)
+   :alt: Low cut-off before and after trim: 20 mismatch samples on the transistors (S5) and 64 channels on the model (SP)
 
 .. image:: plots/lowcut_supply.png
-   :alt: Low cut-off at the trimmed code against VDD, trimmed at each corner's supply, both modes (S4 and H2, extracted preamp)
+   :alt: Low cut-off at the trimmed code against VDD, trimmed at each corner's supply, both modes (S5 and H3, every leaf extracted)
 
 .. image:: plots/lowcut_temperature.png
-   :alt: Low cut-off against temperature with one code trimmed at 37 C, both modes (S4 and H2, extracted preamp); the model's curve is no longer drawn here
+   :alt: Low cut-off against temperature with one code trimmed at 37 C, both modes (S5 and H3, every leaf extracted); the model's curve is no longer drawn here
 
 .. image:: plots/settle_powerup.png
-   :alt: Power-up from a VDD ramp with the settling procedure at slow: pre_out, OUT, vcm and an OTA input, and their distance from the final values (S4, extracted preamp)
+   :alt: Power-up from a VDD ramp with the settling procedure at slow: pre_out, OUT, vcm and an OTA input, and their distance from the final values (S5, every leaf extracted)
 
 .. image:: plots/preamp_layout.png
    :alt: Layout of the preamplifier core
@@ -753,7 +813,7 @@ trim_dac  26 139       worst DNL                     plots/layout_trim_dac.png
 gate_ref  33 675       start-up                      plots/layout_gate_ref.png
 vcm       31 778       level against VDD/2           plots/layout_vcm.png
 bias      1 515        sink current                  plots/layout_bias.png
-all       268 752      (leaves; the top level is not drawn)
+all       268 752      leaves only                   (the top level is not drawn)
 ========  ===========  ============================  ================================
 
 .. image:: plots/layout_amp2.png
@@ -816,6 +876,18 @@ reaches code 63 only where 1.6 Hz lies near it, with the reference gain at
 code 47 (failure note "No operating point at code 63 in four mismatch
 samples at slow"). The CI run of this version is recorded in
 doc/ci_time.rst.
+
+With every leaf extracted (runs S5 and H3) every row is met, with these
+points open:
+
+- amp2's Cs and Clfp are sized on their extraction, which counts the metal
+  4 over metal 3 inside each MIM unit; the schematic alone reads about 7 %
+  (spike) and 5 % (field potential) higher and would cross 20 kHz and
+  400 Hz at the ss_passives_low crossing (doc/crossings.rst). Which of the
+  two the silicon follows is not settled here.
+- The slow corner's operating points need the 1e-17 S shunt of the channel
+  configurations and, for some points, the trim's retries (section 12).
+- The channel's top level is not drawn.
 
 The stretch rows are printed and gate nothing; the temperature rows miss in
 the specification's mode.

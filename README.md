@@ -96,22 +96,30 @@ pins stay apart and open, and no coarse source is needed.
 
 ## 3 Results
 
-The figures below come from one sign-off run of each mode, both on commit
-8714ec2, the preamp extracted (capacitance only) and bias, vcm, trim_dac,
-gate_ref and amp2 as schematics, on this machine (8 cores), not in a clean
-clone:
+The figures below come from two sign-off runs of each mode, on this
+machine (8 cores), not in a clean clone:
 
-- run S4, specification's mode (GDRIVE = 0): `signoff run
-  signoff/lenbandtrim.toml`, 6 min 41 s. SIGNOFF PASS: every row at slow,
-  tt and fast, 20 mismatch samples a corner, both planted faults caught.
-- run H2, held mode (GDRIVE = 1): `signoff run
-  signoff/lenbandtrim_held.toml`, 9 min 51 s. Every row of the
-  specification and the held mode's own rows (lowcut_supply_hold_1v7 and
-  _1v9, lowcut_test_to_body, gate_ref_startup) are met at slow, tt and
-  fast, 20 mismatch samples a corner, the temperature stretch rows are met,
-  and the 3 planted faults are caught, the start-up removed among them. Its
-  verdict line read SIGNOFF FAIL only because signoff/pending still listed
-  four rows that no longer failed; they were taken out after the run.
+- runs S4 (specification's mode, GDRIVE = 0) and H2 (held mode, GDRIVE = 1)
+  on commit 8714ec2: the preamp extracted (capacitance only), bias, vcm,
+  trim_dac, gate_ref and amp2 as schematics with estimated wire loads.
+  S4 ended SIGNOFF PASS in 6 min 41 s; H2 met every row in 9 min 51 s (its
+  verdict read FAIL only because signoff/pending still listed four rows
+  that no longer failed; they were taken out after the run).
+- runs S5 and H3 on commit abe28f6: every leaf drawn and extracted
+  (capacitance only), `signoff run signoff/lenbandtrim.toml` and `signoff
+  run signoff/lenbandtrim_held.toml`. Both ended **SIGNOFF PASS**: every row
+  of the specification at slow, tt and fast, 20 mismatch samples a corner,
+  the held mode's own rows (lowcut_supply_hold_1v7 and _1v9,
+  lowcut_test_to_body, gate_ref_startup), and every planted fault (2 and 3).
+  They ran side by side with other jobs, 35 min and 38 min. In S5, 19
+  operating points were solved again after a failed check (9 of them with
+  the 1e-16 S shunt; the failure note "The channel's operating point lost
+  at slow with the leaves extracted"); in H3, none.
+
+Each block's own configuration (signoff/NAME.toml: DRC, LVS, extraction,
+its row at three corners, its planted fault) ended SIGNOFF PASS on commit
+f44f6d9: preamp, amp2, trim_dac, gate_ref, vcm and bias (the datasheet,
+runs B1 to B6; doc/layout.rst).
 
 Each row names the bench that made it; "–" is a figure that the run did not
 give. The corners are slow (ss, 1.7 V, 0 C, resistors and capacitors high),
@@ -119,45 +127,48 @@ tt (1.8 V, 27 C) and fast (ff, 1.9 V, 70 C, resistors and capacitors low).
 The rows marked "held:" are the held mode's own rows; the specification's
 mode prints the same figures with no limit.
 
-| Figure | Bench | Spec. mode slow / tt / fast | Held mode slow / tt / fast | Limit |
-|---|---|---|---|---|
-| Mid-band gain at 1 kHz (dB) | channel_ac | 44.99 / 44.91 / 44.80 | 45.01 / 44.94 / 44.80 | 43 to 48 |
-| Gain of a 1 kHz, 100 µV tone, transient (dB) | channel_tran | 45.00 / 44.93 / 44.83 | 45.00 / 44.93 / 44.83 | 43 to 48 |
-| Input-referred noise, 1 Hz to 10 kHz (µV rms) | noise | 3.90 / 4.12 / 4.43 | 3.92 / 4.13 / 4.43 | 8 (stretch 5 at tt) |
-| Trimmed code | trim | 30 / 39 / 51 | 35 / 35 / 37 |  |
-| Low cut-off after trim (Hz) | trim | 1.560 / 1.617 / 1.645 | 1.675 / 1.749 / 1.636 | 1.3 to 2.0 |
-| Low cut-off before trim, code 32 (Hz) | trim | 1.02 / 8.28 / 100 | 3.21 / 3.42 / 4.22 | printed |
-| Lowest low cut-off, code 63 (Hz) | trim | 0.0101 / 0.0108 / 0.117 | 0.0106 / 0.0116 / 0.0113 | 1 or lower |
-| Highest low cut-off, code 0 (Hz) | trim | 179 / 197 / 185 | 188 / 199 / 195 | 60 or higher |
-| High cut-off, spike setting (kHz) | channel_ac | 11.71 / 13.97 / 16.97 | 11.73 / 13.97 / 16.97 | 10 to 20 |
-| High cut-off, field-potential setting (Hz) | channel_ac | 228 / 280 / 351 | 228 / 277 / 351 | 200 to 400 |
-| Supply current, code 63 (µA) | supply | – / 43.5 / – | – / 44.6 / – | 100 at tt |
-| Preamplifier phase margin (°) | preamp_loop | 93.6 / 90.8 / 87.6 | 93.6 / 90.8 / 87.6 | 55 |
-| Second-amplifier phase margin (°) | amp2_loop | 84.3 / 82.1 / 78.6 | 84.3 / 82.1 / 78.6 | 55 |
-| fL at 1.7 V, trimmed at the corner's supply (Hz) | supply_hold | 1.560 / 1.343 / 2.134 | 1.675 / 1.759 / 1.646 | held: 1.3 to 2.0 |
-| fL at 1.9 V, trimmed at the corner's supply (Hz) | supply_hold | 4.389 / 1.962 / 1.645 | 1.648 / 1.739 / 1.636 | held: 1.3 to 2.0 |
-| fL at 37 C, trimmed at 27 C (Hz) | test_to_body | – / 2.481 / – | – / 1.636 / – | held: 1.3 to 2.0 at tt |
-| Lowest fL, 0 C to 70 C, trimmed at 37 C (Hz) | temperature | 0.355 / 0.280 / 0.232 | 1.552 / 1.559 / 1.632 | 0.8 (stretch) |
-| Highest fL, 0 C to 70 C, trimmed at 37 C (Hz) | temperature | 4.780 / 5.862 / 7.073 | 2.085 / 2.253 / 2.558 | 3.2 (stretch) |
-| VDD to OUT, 10 Hz / 1 kHz (dB) | psrr | -6.0, -6.0 / -6.1, -5.8 / -5.8, -5.7 | -6.0, -6.0 / -6.0, -6.0 / -6.0, -6.0 | printed |
-| VDD to OUT − vcm, 10 Hz / 1 kHz (dB) | psrr | -62.9, -27.0 / -47.1, -27.8 / -37.7, -31.0 | -62.9, -27.0 / -62.8, -29.5 / -58.8, -32.2 | printed |
-| Trim DAC step (mV) | trim_dac_block | 6.46 / 8.02 / 9.76 | 6.77 / 7.65 / 9.07 |  |
-| Trim DAC worst DNL (LSB) | trim_dac_block | 0.010 / 0.008 / 0.007 | 0.011 / 0.008 / 0.007 | 0.5 (own) |
-| Change of the VCOARSE current over the codes (nA) | trim_dac_block | 0.013 / 0.021 / 0.036 | 0.015 / 0.020 / 0.046 | 10 (own) |
-| Settling after power-up (s) | settle | 2.000 / 2.000 / 2.000 | 2.000 / 2.000 / 2.000 | 10 (own) |
-| Settling after −100 mV / +100 mV on IN (s) | settle | 2.001, 2.001 / 2.001, 2.001 / 2.001, 2.001 | 2.001, 2.001 / 2.001, 2.001 / 2.001, 2.001 | 10 (own) |
-| Model against the transistors, worst of 3 codes (%) | model | 1.79 / 2.20 / 3.05 | 2.16 / 2.80 / 1.77 | 10 |
-| gate_ref start-up, PTAT current 1 ms after the ramp (µA) | gate_ref_startup | – / – / – | 0.545 / 0.670 / 0.878 | held: 0.40 to 1.20 |
+Each cell gives slow / tt / fast.
+
+| Figure | Bench | Spec. mode, schematic S4 | Spec. mode, extracted S5 | Held mode, schematic H2 | Held mode, extracted H3 | Limit |
+|---|---|---|---|---|---|---|
+| Mid-band gain at 1 kHz (dB) | channel_ac | 44.99 / 44.91 / 44.80 | 44.98 / 44.91 / 44.80 | 45.01 / 44.94 / 44.80 | 45.01 / 44.94 / 44.80 | 43 to 48 |
+| Gain of a 1 kHz, 100 µV tone, transient (dB) | channel_tran | 45.00 / 44.93 / 44.83 | 45.00 / 44.93 / 44.83 | 45.00 / 44.93 / 44.83 | 45.00 / 44.93 / 44.83 | 43 to 48 |
+| Input-referred noise, 1 Hz to 10 kHz (µV rms) | noise | 3.90 / 4.12 / 4.43 | 3.90 / 4.12 / 4.43 | 3.92 / 4.13 / 4.43 | 3.92 / 4.13 / 4.43 | 8 (stretch 5 at tt) |
+| Trimmed code | trim | 30 / 39 / 51 | 30 / 39 / 51 | 35 / 35 / 37 | 35 / 35 / 37 |  |
+| Low cut-off after trim (Hz) | trim | 1.560 / 1.617 / 1.645 | 1.563 / 1.633 / 1.645 | 1.675 / 1.749 / 1.636 | 1.669 / 1.750 / 1.637 | 1.3 to 2.0 |
+| Low cut-off before trim, code 32 (Hz) | trim | 1.02 / 8.28 / 100 | 1.03 / 8.28 / 100 | 3.21 / 3.42 / 4.22 | 3.2 / 3.43 / 4.22 | printed |
+| Lowest low cut-off, code 63 (Hz) | trim | 0.0101 / 0.0108 / 0.117 | 0.012 / 0.0104 / 0.117 | 0.0106 / 0.0116 / 0.0113 | 0.0103 / 0.0113 / 0.0113 | 1 or lower |
+| Highest low cut-off, code 0 (Hz) | trim | 179 / 197 / 185 | 179 / 197 / 185 | 188 / 199 / 195 | 192 / 175 / 195 | 60 or higher |
+| High cut-off, spike setting (kHz) | channel_ac | 11.71 / 13.97 / 16.97 | 11.78 / 13.91 / 16.72 | 11.73 / 13.97 / 16.97 | 11.77 / 13.90 / 16.72 | 10 to 20 |
+| High cut-off, field-potential setting (Hz) | channel_ac | 228 / 280 / 351 | 231 / 281 / 348 | 228 / 277 / 351 | 229 / 277 / 348 | 200 to 400 |
+| Supply current, code 63 (µA) | supply | – / 43.5 / – | – / 43.5 / – | – / 44.6 / – | – / 44.5 / – | 100 at tt |
+| Preamplifier phase margin (°) | preamp_loop | 93.6 / 90.8 / 87.6 | 93.9 / 91.1 / 87.9 | 93.6 / 90.8 / 87.6 | 93.9 / 91.2 / 88.0 | 55 |
+| Second-amplifier phase margin (°) | amp2_loop | 84.3 / 82.1 / 78.6 | 86.2 / 83.8 / 80.3 | 84.3 / 82.1 / 78.6 | 86.2 / 83.8 / 80.3 | 55 |
+| fL at 1.7 V, trimmed at the corner's supply (Hz) | supply_hold | 1.560 / 1.343 / 2.134 | 1.563 / 1.343 / 2.134 | 1.675 / 1.759 / 1.646 | 1.670 / 1.760 / 1.647 | held: 1.3 to 2.0 |
+| fL at 1.9 V, trimmed at the corner's supply (Hz) | supply_hold | 4.389 / 1.962 / 1.645 | 4.425 / 1.951 / 1.645 | 1.648 / 1.739 / 1.636 | 1.649 / 1.741 / 1.637 | held: 1.3 to 2.0 |
+| fL at 37 C, trimmed at 27 C (Hz) | test_to_body | – / 2.481 / – | – / 2.481 / – | – / 1.636 / – | – / 1.636 / – | held: 1.3 to 2.0 at tt |
+| Lowest fL, 0 C to 70 C, trimmed at 37 C (Hz) | temperature | 0.355 / 0.280 / 0.232 | 0.355 / 0.279 / 0.233 | 1.552 / 1.559 / 1.632 | 1.551 / 1.559 / 1.634 | 0.8 (stretch) |
+| Highest fL, 0 C to 70 C, trimmed at 37 C (Hz) | temperature | 4.780 / 5.862 / 7.073 | 4.874 / 5.882 / 7.072 | 2.085 / 2.253 / 2.558 | 2.078 / 2.255 / 2.560 | 3.2 (stretch) |
+| VDD to OUT, 10 Hz / 1 kHz (dB) | psrr | -6.0, -6.0 / -6.1, -5.8 / -5.8, -5.7 | -6.0, -5.9 / -6.0, -6.0 / -5.8, -5.7 | -6.0, -6.0 / -6.0, -6.0 / -6.0, -6.0 | -6.0, -6.0 / -6.0, -6.0 / -5.8, -5.8 | printed |
+| VDD to OUT − vcm, 10 Hz / 1 kHz (dB) | psrr | -62.9, -27.0 / -47.1, -27.8 / -37.7, -31.0 | -62.8, -26.4 / -62.5, -28.7 / -38.6, -30.3 | -62.9, -27.0 / -62.8, -29.5 / -58.8, -32.2 | -62.8, -26.4 / -62.5, -28.7 / -38.6, -32.0 | printed |
+| Trim DAC step (mV) | trim_dac_block | 6.46 / 8.02 / 9.76 | 6.46 / 8.02 / 9.76 | 6.77 / 7.65 / 9.07 | 6.77 / 7.65 / 9.07 |  |
+| Trim DAC worst DNL (LSB) | trim_dac_block | 0.010 / 0.008 / 0.007 | 0.010 / 0.008 / 0.007 | 0.011 / 0.008 / 0.007 | 0.011 / 0.008 / 0.007 | 0.5 (own) |
+| Change of the VCOARSE current over the codes (nA) | trim_dac_block | 0.013 / 0.021 / 0.036 | 0.013 / 0.021 / 0.036 | 0.015 / 0.020 / 0.046 | 0.015 / 0.020 / 0.046 | 10 (own) |
+| Settling after power-up (s) | settle | 2.000 / 2.000 / 2.000 | 2.000 / 2.000 / 2.000 | 2.000 / 2.000 / 2.000 | 2.000 / 2.000 / 2.000 | 10 (own) |
+| Settling after −100 mV / +100 mV on IN (s) | settle | 2.001, 2.001 / 2.001, 2.001 / 2.001, 2.001 | 2.001, 2.001 / 2.001, 2.001 / 2.001, 2.001 | 2.001, 2.001 / 2.001, 2.001 / 2.001, 2.001 | 2.001, 2.001 / 2.001, 2.001 / 2.001, 2.001 | 10 (own) |
+| Model against the transistors, worst of 3 codes (%) | model | 1.79 / 2.20 / 3.05 | 1.13 / 2.61 / 3.09 | 2.16 / 2.80 / 1.77 | 1.90 / 2.17 / 0.96 | 10 |
+| gate_ref start-up, PTAT current 1 ms after the ramp (µA) | gate_ref_startup | – / – / – | – / – / – | 0.545 / 0.670 / 0.878 | 0.545 / 0.671 / 0.878 | held: 0.40 to 1.20 |
 
 Mismatch, 20 samples a corner (row lowcut_trimmed_mismatch), low cut-off
-after trim: specification's mode (run S4) 1.445 Hz to 1.770 Hz at slow,
-1.468 Hz to 1.792 Hz at tt, 1.454 Hz to 1.763 Hz at fast; held mode (run
-H2) 1.428 Hz to 1.726 Hz at slow, 1.445 Hz to 1.763 Hz at tt, 1.466 Hz to
-1.749 Hz at fast. Every sample lies within 1.3 Hz to 2.0 Hz. Spread before
-trim (code 32), sigma over mean of the 20 tt samples: 7.5 % in the
-specification's mode, 20.5 % in the held mode, where the mismatch of the
-replica, of R_off and of the PTAT mirrors moves the gate drive of the whole
-channel as well; the trim takes both out.
+after trim, slow / tt / fast: specification's mode 1.445–1.770 /
+1.468–1.792 / 1.454–1.763 Hz (S4, schematic) and 1.443–1.758 / 1.432–1.760
+/ 1.468–1.750 Hz (S5, extracted); held mode 1.428–1.726 / 1.445–1.763 /
+1.466–1.749 Hz (H2) and 1.437–1.757 / 1.424–1.767 / 1.458–1.735 Hz (H3).
+Every sample lies within 1.3 Hz to 2.0 Hz. Spread before trim (code 32),
+sigma over mean of the 20 tt samples: 7.5 % (S4) and 6.5 % (S5) in the
+specification's mode, 20.5 % (H2) and 24.7 % (H3) in the held mode, where
+the mismatch of the replica, of R_off and of the PTAT mirrors moves the
+whole channel's gate drive as well; the trim takes both out.
 
 The noise includes the thermal noise of both pseudo-resistor stacks, which
 the bench adds (section 5); at tt it is 1.74 µV of the 4.13 µV. The
@@ -168,14 +179,14 @@ SIGNOFF PASS: DRC with zero errors in the KLayout deck and in Magic's full
 rules, an LVS match, the noise row at three corners and the planted layout
 fault caught.
 
-The main curves below come from runs S4 and H2 above (preamp extracted,
-the other blocks schematic) and runs/spread.csv (the model), drawn by
-`make plots` (`python3 tools/plots.py`, which reads
-build/signoff/lenbandtrim/spec and build/signoff/lenbandtrim_held/spec);
-the layout plots by `make layout-plot` (layout/plot.py). Each caption names
-its bench, its run folder and which curves are the model's. The gain, trim
-curve, noise and spread plots are of the specification's mode; the
-low cut-off against VDD and against temperature show both modes.
+The main curves below come from runs S5 and H3 above (every leaf
+extracted) and runs/spread.csv (the model), drawn by `make plots`
+(`python3 tools/plots.py`, which reads build/signoff/lenbandtrim/spec and
+build/signoff/lenbandtrim_held/spec); the layout plots by `make
+layout-plot` (layout/plot.py). Each caption names its bench, its run
+folder and which curves are the model's. The gain, trim curve, noise and
+spread plots are of the specification's mode; the low cut-off against VDD
+and against temperature show both modes.
 
 ![Gain against frequency at the trimmed code, both settings, three corners](doc/plots/gain.png)
 
@@ -190,6 +201,12 @@ low cut-off against VDD and against temperature show both modes.
 ![Low cut-off against temperature with one code trimmed at 37 C, both modes, three corners](doc/plots/lowcut_temperature.png)
 
 ![Layout of the preamplifier core](doc/plots/preamp_layout.png)
+
+The leaves take 268 752 µm² in all (the channel's top-level wiring is not
+drawn): preamp 97 201, amp2 78 444, gate_ref 33 675, vcm 31 778, trim_dac
+26 139 and bias 1 515 µm², each from its own sign-off run; their plots are
+doc/plots/layout_NAME.png, and doc/layout.rst gives each block's floor plan,
+matching, checks and planted fault.
 
 ## 4 Use
 
