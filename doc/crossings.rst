@@ -187,3 +187,51 @@ past the upper limits (``signoff sim build/crossings/crossings.toml
 amp2_response --corner ss_passives_low --schematic``, not part of the
 record). Which of the two the silicon follows is open (Layout of the second
 amplifier, section 6).
+
+5 Every leaf extracted
+======================
+
+``python3 tools/crossings.py --jobs 4``, started on commit abe28f6 with
+tools/crossings.py changed as commit a57245c then committed it (it no
+longer adds amp2_response to the configuration it writes, since
+signoff/lenbandtrim.toml carries that bench; the record names a57245c, the
+commit when it ended, whose cells and configurations are abe28f6's), with every leaf of the
+channel extracted: preamp, amp2, trim_dac, gate_ref, vcm and bias
+(capacitance only), and the channel configuration's shunt of 1e-17 S
+(failure note "The channel's operating point lost at slow with the leaves
+extracted"). It took 611 s beside other runs and ended with exit 0; every
+bench worked at every crossing. runs/crossings.txt is its record.
+
+=======================  ==================  ==================  =============  ======
+amp2 block figure        Section 4           Every leaf          Limit          Margin
+                         (preamp, amp2)      extracted
+=======================  ==================  ==================  =============  ======
+Spike, ss_passives_low   18.94 kHz           18.94 kHz           20 kHz max     5.3 %
+Spike, ff_passives_high  10.49 kHz           10.49 kHz           10 kHz min     4.9 %
+Field, ss_passives_low   383.5 Hz            383.5 Hz            400 Hz max     4.1 %
+Field, ff_passives_high  207.7 Hz            207.7 Hz            200 Hz min     3.8 %
+Spike, slow_cold         11.84 kHz           11.84 kHz           10 to 20 kHz   18.4 %
+Field, slow_cold         230.0 Hz            230.0 Hz            200 to 400 Hz  15.0 %
+Spike, fast_75c          16.78 kHz           16.78 kHz           10 to 20 kHz   16.1 %
+Field, fast_75c          344.9 Hz            344.9 Hz            200 to 400 Hz  13.8 %
+=======================  ==================  ==================  =============  ======
+
+amp2's high cut-offs come from its own deck (benches/amp2_response.sp),
+which holds amp2's extraction beside the bias and vcm blocks; extracting
+those two changed none of them within the printed digits. Both passives
+crossings stay 3.8 % or more inside each limit. amp2's phase margin is
+80.2 deg to 86.3 deg. The trim of the whole channel at each crossing:
+
+====================  ============  ========  ==========  ==========  ==============
+Crossing              After trim    Code 32   Lowest      Highest     DAC worst DNL
+====================  ============  ========  ==========  ==========  ==============
+slow_cold             1.563 Hz      1.03 Hz   0.0120 Hz   178.6 Hz    0.010 LSB
+fast_hot_low_supply   1.564 Hz      52.9 Hz   0.308 Hz    191.1 Hz    0.009 LSB
+ss_passives_low       1.515 Hz      1.86 Hz   0.0101 Hz   199.5 Hz    0.012 LSB
+ff_passives_high      1.513 Hz      58.5 Hz   0.0442 Hz   170.1 Hz    0.007 LSB
+fast_75c              1.766 Hz      117 Hz    0.147 Hz    175.6 Hz    0.007 LSB
+====================  ============  ========  ==========  ==========  ==============
+
+Every trimmed low cut-off lies within 1.3 Hz to 2.0 Hz, every lowest one
+at or below 1 Hz and every highest one at or above 60 Hz. The preamp's
+phase margin is 87.9 deg to 93.9 deg.
