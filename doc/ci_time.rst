@@ -69,6 +69,58 @@ version. The cause of the held mode's fallback was found after these runs
 stepping"): a loop of the core and its cascode bias with a collapsed
 state; with the bias redrawn (commit 77acf1a) the held trim's operating
 points mostly complete by dynamic gmin stepping, 3 s to 5 s each in scratch
-decks, but codes 47 to 63 still fall back. Neither configuration has been
-timed again since.
+decks, but codes 47 to 63 still fall back. Section 4 gives the runs after
+it.
 
+
+4 Both modes, the new trim search, every leaf extracted
+=======================================================
+
+Two changes cut the channel runs (commit 8714ec2): the trim reads each
+code's operating point from its own .ac (ngspice's keepopinfo), so a code
+costs one operating point instead of two, and its bisection starts from
+codes 16 and 47 and reaches the end codes only where 1.6 Hz lies near them
+(doc/datasheet.rst, section 6). Runs in /work/main's worktree, not in a
+clean clone, times from the shell:
+
+===========================================  ==========  =======================
+Run                                          Wall time   Summed run time of the
+                                                         trim bench
+===========================================  ==========  =======================
+specification's mode, commit 2e7fc17         11 min 3 s  3426 s
+specification's mode, commit 8714ec2 (S4)    6 min 41 s  1708 s
+held mode, commit 8714ec2 (H2)               9 min 51 s  2514 s
+===========================================  ==========  =======================
+
+With every leaf extracted (commit abe28f6, runs S5 and H3, side by side
+with each other and with other jobs) the two channel runs took 35 min and
+38 min: each operating point of the extracted channel takes longer, and
+points of the slow corner that fail their check are solved again
+(failure note "The channel's operating point lost at slow with the leaves
+extracted"). The blocks' own configurations take about 5 min together
+(runs B1 to B6 of the datasheet, two cores each).
+
+5 CI run of commit a57245c
+==========================
+
+.ci/run was run in a fresh clone of commit a57245c with an empty HOME and a
+copy of shared/ beside it, on this machine (8 cores): `env -i
+HOME=$(mktemp -d) PATH=$PATH CI=true bash .ci/run`. For its first 8
+minutes `python3 tools/crossings.py --jobs 4` ran beside it (section 5 of
+doc/crossings.rst); nothing else ran.
+
+It exited 0 after 2394 s (39 min 54 s): set-up and the model's compile,
+490 Python tests in 52 s, the layouts of all six blocks, then `signoff run`
+on every configuration, each ending SIGNOFF PASS: amp2, bias and gate_ref
+(under a minute each), the specification's mode (spec check 946 s, its two
+planted faults 61 s), the held mode (spec check 1005 s, its three planted
+faults 123 s), preamp (about 1.5 min), trim_dac (about 1.5 min) and vcm.
+signoff/pending was empty.
+
+That is beyond the 30 minutes that CI aims at: the two channel runs with
+every leaf extracted take about 35 of the 40 minutes. Within 30 minutes
+would need about a quarter less simulation, for example fewer operating
+points that fail and are solved again at slow, or the channel's ops
+started from a nearby solved point, which ngspice does not offer; not done.
+The CPU time was not measured; a machine with two cores would take well
+over an hour.

@@ -272,10 +272,12 @@ power-up waveforms at slow).
 
 ## 5 Status
 
-Runs S4 and H2 of section 3 meet every row of both modes, and
-signoff/pending is empty. doc/ci_time.rst records the CI run of this version
-(.ci/run in a fresh clone with an empty HOME), which runs both channel
-configurations and signoff/preamp.toml.
+Runs S5 and H3 of section 3 (every leaf extracted) meet every row of both
+modes, and signoff/pending is empty. .ci/run in a fresh clone of commit
+a57245c with an empty HOME ended green in 39 min 54 s: every configuration
+in signoff/ (both channel modes and the six blocks) ended SIGNOFF PASS
+(doc/ci_time.rst, section 5). That is beyond the 30 minutes that CI aims
+at; the commits after a57245c change documents and plots only.
 
 | Item | Status |
 |---|---|
