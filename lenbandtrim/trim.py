@@ -134,10 +134,8 @@ def lowcut_at(sim, code, ref_db, window=WINDOW, sweep=SWEEP):
     sweep's own operating point is the one checked, so a code costs one
     operating point, not two."""
     sim.set_code(code)
-    name = f"ac_code{code:02d}.txt"
-    swept(sim, code, sweep, name)
-    freq, values = measure.read_wrdata(sim.folder / name)
-    return measure.lowcut_hz(freq, measure.gain_db(values), ref_db, window)
+    freq, gain = response(sim, sweep, f"ac_code{code:02d}.txt")
+    return measure.lowcut_hz(freq, gain, ref_db, window)
 
 
 def _order(value):
@@ -217,25 +215,21 @@ def bisect(source, target_hz=TARGET_HZ):
 
     first, last = CODES[0], CODES[-1]
     lower, upper = QUARTER_CODES
-    if at(lower) != at(upper):
-        falling = at(lower) > at(upper)
+    low, high = (lower, upper) if at(lower) != at(upper) else (first, last)
+    falling = at(low) > at(high)
 
-        def past(code):
-            """The target lies at higher codes than code."""
-            return (at(code) > target_hz) == falling
+    def past(code):
+        """The target lies at higher codes than code."""
+        return (at(code) > target_hz) == falling
 
+    if (low, high) == (lower, upper):
         if not past(lower):
             low, high = first, lower
         elif past(upper):
             low, high = upper, last
-        else:
-            low, high = lower, upper
-    else:
-        low, high = first, last
-        falling = at(low) > at(high)
     while high - low > 1:
         middle = (low + high) // 2
-        if (at(middle) > target_hz) == falling:
+        if past(middle):
             low = middle
         else:
             high = middle
