@@ -863,7 +863,9 @@ all       268 752      leaves only                   (the top level is not drawn
 13 Open items
 =============
 
-signoff/pending is empty: runs S4 and H2 meet every row of both modes.
+signoff/pending holds no row of the channel: runs S4 and H2 meet every row
+of both modes. It lists the digitiser's locked rows, cells and planted
+faults, none of them built yet.
 Runs S3 and H1 (commit 41d2ed8) had left five rows open: in the
 specification's mode 4 of the 60 mismatch runs without an operating point at
 code 63 (slow samples), in the held mode the nominal trim at slow past

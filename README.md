@@ -273,7 +273,9 @@ power-up waveforms at slow).
 ## 5 Status
 
 Runs S5 and H3 of section 3 (every leaf extracted) meet every row of both
-modes, and signoff/pending is empty. .ci/run in a fresh clone of commit
+modes, and signoff/pending holds no row of the channel; it lists the
+digitiser's locked rows, cells and planted faults, none of them built yet
+(the architecture, section 10). .ci/run in a fresh clone of commit
 a57245c with an empty HOME ended green in 39 min 54 s: every configuration
 in signoff/ (both channel modes and the six blocks) ended SIGNOFF PASS
 (doc/ci_time.rst, section 5). That is beyond the 30 minutes that CI aims
