@@ -21,8 +21,11 @@ in every channel by a 6-bit trim, and a high cut-off of 14 kHz for spikes or
   MOS pseudo-resistor stacks across Cf; its core (capacitors, stacks, OTA)
   is drawn, passes DRC and LVS, and is simulated from its extraction.
 - 6-bit current-steering trim DAC on the stacks' gate line: the low cut-off
-  spans 0.01 Hz to 190 Hz over the codes at every corner, a code moves it by
-  1.2 to 1.27 times.
+  reaches 1 Hz or lower and 60 Hz or higher at every corner, and a code
+  moves it by 1.2 to 1.27 times. Code 0 lies above the trim's 0.01 Hz to
+  200 Hz window at every corner, and code 63 below it at every corner but
+  fast in the specification's mode. In the specification's mode at fast,
+  code 0 leaves no passband.
 - Second amplifier, gain -2, sets the high cut-off; BAND switches the band.
 - Production trim procedure in Python (lenbandtrim/trim.py), the same code
   for the transistor benches, the model and a tester's list of codes.
@@ -31,9 +34,9 @@ in every channel by a 6-bit trim, and a high cut-off of 14 kHz for spikes or
 - Two modes (GDRIVE). The specification's mode takes a coarse gate voltage
   at VCOARSE from outside. The held mode sets it inside from a replica of
   the stack device on vcm, stepped by a PTAT current (gate_ref), so the
-  trimmed low cut-off holds within 1 % from 1.7 V to 1.9 V and within the
-  stretch window of 0.8 Hz to 3.2 Hz from 0 C to 70 C. Both modes meet the
-  specification's rows; each has its own sign-off run.
+  trimmed low cut-off holds within 1.3 % from 1.7 V to 1.9 V (run H3) and
+  within the stretch window of 0.8 Hz to 3.2 Hz from 0 C to 70 C. Both modes
+  meet the specification's rows; each has its own sign-off run.
 
 No on-chip logic: the trim code and BAND are static pins.
 
@@ -240,14 +243,14 @@ section 13 gives what they left open.
      - 3.21 / 3.42 / 4.22
      - 3.2 / 3.43 / 4.22
      - printed
-   * - Lowest low cut-off, code 63 (Hz)
+   * - Lowest low cut-off inside the trim's window (Hz)
      - trim
      - 0.0101 / 0.0108 / 0.117
      - 0.012 / 0.0104 / 0.117
      - 0.0106 / 0.0116 / 0.0113
      - 0.0103 / 0.0113 / 0.0113
      - 1 or lower
-   * - Highest low cut-off, code 0 (Hz)
+   * - Highest low cut-off inside the trim's window (Hz)
      - trim
      - 179 / 197 / 185
      - 179 / 197 / 185
@@ -427,8 +430,8 @@ Low cut-off after trim                         1.550    1.617    1.654    Hz    
 Low cut-off after trim, 20 samples a corner    1.453             1.800    Hz      1.3 to 2.0   S1      extracted
 Low cut-off before trim, code 32               1.02     8.14     100.5    Hz      printed      S1      extracted
                                                (slow)            (fast)
-Lowest low cut-off over the codes              0.0101   0.0108   0.117    Hz      1 or lower   S1      extracted
-Highest low cut-off over the codes             174      192      192      Hz      60 or more   S1      extracted
+Lowest low cut-off inside the trim's window    0.0101   0.0108   0.117    Hz      1 or lower   S1      extracted
+Highest low cut-off inside the trim's window   174      192      192      Hz      60 or more   S1      extracted
                                                (slow)            (tt)
 High cut-off, spike setting                    11.97    14.25    17.30    kHz     10 to 20     S1      extracted
 High cut-off, field-potential setting          234      284      360      Hz      200 to 400   S1      extracted

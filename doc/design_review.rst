@@ -393,3 +393,9 @@ preamp extracted, the other blocks schematic), whose figures stand below.
      - ``env -u PDK_ROOT make -B layout``: exists; run on commit db97635,
        the preamp drawn and written. No test in CI runs make with
        PDK_ROOT unset (.ci/run sets it).
+   * - M2
+     - Documents claimed 1 % held-mode supply hold (H3: -1.3 % at slow) and
+       labelled the in-window tuning ends codes 63 and 0.
+     - lesser
+     - Now 1.3 %; rows say inside the trim's window.
+     - Runs H3, S5 (exist, run).

@@ -15,9 +15,9 @@ ground-referenced voltage from outside; the trimmed low cut-off then holds
 only at the supply and temperature of the trim. In the held mode
 (GDRIVE = 1) a gate-drive reference, gate_ref, sets the coarse voltage from
 a replica of the stack device on vcm and steps it by a PTAT current, so the
-trimmed low cut-off holds within 1 % over 1.7 V to 1.9 V and within 0.8 Hz
-to 3.2 Hz from 0 C to 70 C. Both modes meet every row of the specification
-and are signed off in a run each.
+trimmed low cut-off holds within 1.3 % over 1.7 V to 1.9 V (run H3) and
+within 0.8 Hz to 3.2 Hz from 0 C to 70 C. Both modes meet every row of the
+specification and are signed off in a run each.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices
 (cells/). Every leaf is drawn, one short Magic script a block (layout/:
@@ -137,8 +137,8 @@ Each cell gives slow / tt / fast.
 | Trimmed code | trim | 30 / 39 / 51 | 30 / 39 / 51 | 35 / 35 / 37 | 35 / 35 / 37 |  |
 | Low cut-off after trim (Hz) | trim | 1.560 / 1.617 / 1.645 | 1.563 / 1.633 / 1.645 | 1.675 / 1.749 / 1.636 | 1.669 / 1.750 / 1.637 | 1.3 to 2.0 |
 | Low cut-off before trim, code 32 (Hz) | trim | 1.02 / 8.28 / 100 | 1.03 / 8.28 / 100 | 3.21 / 3.42 / 4.22 | 3.2 / 3.43 / 4.22 | printed |
-| Lowest low cut-off, code 63 (Hz) | trim | 0.0101 / 0.0108 / 0.117 | 0.012 / 0.0104 / 0.117 | 0.0106 / 0.0116 / 0.0113 | 0.0103 / 0.0113 / 0.0113 | 1 or lower |
-| Highest low cut-off, code 0 (Hz) | trim | 179 / 197 / 185 | 179 / 197 / 185 | 188 / 199 / 195 | 192 / 175 / 195 | 60 or higher |
+| Lowest low cut-off inside the trim's window (Hz) | trim | 0.0101 / 0.0108 / 0.117 | 0.012 / 0.0104 / 0.117 | 0.0106 / 0.0116 / 0.0113 | 0.0103 / 0.0113 / 0.0113 | 1 or lower |
+| Highest low cut-off inside the trim's window (Hz) | trim | 179 / 197 / 185 | 179 / 197 / 185 | 188 / 199 / 195 | 192 / 175 / 195 | 60 or higher |
 | High cut-off, spike setting (kHz) | channel_ac | 11.71 / 13.97 / 16.97 | 11.78 / 13.91 / 16.72 | 11.73 / 13.97 / 16.97 | 11.77 / 13.90 / 16.72 | 10 to 20 |
 | High cut-off, field-potential setting (Hz) | channel_ac | 228 / 280 / 351 | 231 / 281 / 348 | 228 / 277 / 351 | 229 / 277 / 348 | 200 to 400 |
 | Supply current, code 63 (µA) | supply | – / 43.5 / – | – / 43.5 / – | – / 44.6 / – | – / 44.5 / – | 100 at tt |
