@@ -124,3 +124,28 @@ points that fail and are solved again at slow, or the channel's ops
 started from a nearby solved point, which ngspice does not offer; not done.
 The CPU time was not measured; a machine with two cores would take well
 over an hour.
+
+6 CI run of commit c315a84
+==========================
+
+.ci/run was run in a fresh clone of commit c315a84 (the documents' two
+corrections, the copy of the digitiser's locked limits and its rows in
+signoff/pending) with an empty HOME and a copy of shared/ beside it, on
+this machine (8 cores), nothing else running: `time env -i HOME=$(mktemp
+-d) PATH=$PATH CI=true bash .ci/run`.
+
+It exited 0 after 45 min 9 s of wall time, with 275.7 min of user and
+4.1 min of system time, 280 CPU-minutes: 490 Python tests in 30 s, the
+layouts of all six blocks, then `signoff run` on every configuration, each
+ending SIGNOFF PASS: amp2, bias, gate_ref, the specification's mode (spec
+check 999 s, its two planted faults 55 s), the held mode (spec check
+1301 s, its three planted faults 136 s), preamp, trim_dac and vcm.
+signoff/pending held only the digitiser's rows, which no configuration
+runs yet.
+
+The channel's circuits are those of section 5's run; the held mode's spec
+check took 296 s longer than there. Both figures are beyond the budget of
+120 CPU-minutes and 20 minutes on 8 cores (the architecture, section 9.4):
+nothing of that section is built yet. On a machine with two cores the
+280 CPU-minutes alone take at least 140 minutes, beyond the two hours that
+CI allows.

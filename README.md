@@ -276,10 +276,11 @@ Runs S5 and H3 of section 3 (every leaf extracted) meet every row of both
 modes, and signoff/pending holds no row of the channel; it lists the
 digitiser's locked rows, cells and planted faults, none of them built yet
 (the architecture, section 10). .ci/run in a fresh clone of commit
-a57245c with an empty HOME ended green in 39 min 54 s: every configuration
-in signoff/ (both channel modes and the six blocks) ended SIGNOFF PASS
-(doc/ci_time.rst, section 5). That is beyond the 30 minutes that CI aims
-at; the commits after a57245c change documents and plots only.
+c315a84 with an empty HOME ended green in 45 min 9 s and 280 CPU-minutes:
+every configuration in signoff/ (both channel modes and the six blocks)
+ended SIGNOFF PASS (doc/ci_time.rst, section 6). That is beyond the
+20 minutes and 120 CPU-minutes on 8 cores that CI aims at (the
+architecture, section 9.4).
 
 | Item | Status |
 |---|---|
